@@ -1,0 +1,38 @@
+# livlo build, tests and sign-off
+
+SHELL := bash
+.SHELLFLAGS := -euo pipefail -c
+PYTHON ?= python3
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl test check signoff loop bench pending clean
+
+all: rtl
+
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/livlo_logic.vvp rtl/*.sv
+	yosys -q -p 'read_slang rtl/*.sv --top livlo_logic; synth -top livlo_logic; stat' > build/rtl/synth.log
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	bash tests/rtl/run.sh
+
+# closed loop at the typical corner
+loop: rtl
+	signoff sim signoff/livlo.toml loop --corner tt
+
+bench:
+	signoff sim signoff/livlo.toml $(BENCH) --corner $(CORNER)
+
+signoff: rtl
+	for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build

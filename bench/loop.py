@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Closed-loop bench of livlo at one corner."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from analysis import edges, loop, waves  # noqa: E402
+
+REFERENCE_HZ = 150e6
+REFERENCE_PERIOD = 1 / REFERENCE_HZ
+CHANNEL_N = 32
+TARGET_HZ = CHANNEL_N * REFERENCE_HZ
+STEP = 1 / TARGET_HZ / 50
+ACQUIRE_CYCLES = 24
+RUN_CYCLES = 80
+HOLD_CYCLES = 32
+START_ERROR = 80e-12
+SIGN_THRESHOLD = 5e-12
+
+# Class-C gate bias from the DCO bench
+VB_CODE = 12
+TAIL_CODE = 4
+TARGET_CODE = 5
+
+SUPPLIES = ["vdd_dco", "vdd_div", "vdd_lo", "vdd_aux"]
+
+# tank kick and the bias nodes that a cold operating point gets wrong
+KICK = 0.04
+PRESETS = {}
+
+
+def bus(name, width):
+    return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
+
+
+LOGIC_INPUTS = ["ref_clk", "early", "amp_high", "amp_alive", *bus("count", 12)]
+LOGIC_OUTPUTS = [*bus("fine", 64), *bus("coarse", 6), *bus("vb_code", 5), *bus("tail_code", 3), *bus("target", 3),
+                 "mode_b", *bus("p", 5), *bus("s", 3), "restart", "count_enable", "count_clear", "lock"]
+TOP_PORTS = ["ref_in", "lo_p", "lo_n", "ref_clk", "early", "amp_high", "amp_alive", *bus("count", 12), *bus("fine", 64),
+             *bus("coarse", 6), *bus("vb_code", 5), *bus("tail_code", 3), *bus("target", 3), "mode_b", *bus("p", 5),
+             *bus("s", 3), "restart", "count_enable", "count_clear", *SUPPLIES, "vss"]
+
+
+class Corner:
+    def __init__(self, behavioural=False):
+        self.behavioural = behavioural
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / self.name))
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not behavioural and (not self.header or not self.netlist):
+            raise SystemExit("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
+        self.folder.mkdir(parents=True, exist_ok=True)
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def thermometer(code):
+    return [1 if line < code else 0 for line in range(63, -1, -1)]
+
+
+def static_codes(corner, coarse, fine, mode_b=0):
+    """DC sources on the logic's outputs, for runs without the logic."""
+    levels = dict(zip(bus("fine", 64), thermometer(fine)))
+    levels |= dict(zip(bus("coarse", 6), bits(coarse, 6))) | dict(zip(bus("vb_code", 5), bits(VB_CODE, 5)))
+    levels |= dict(zip(bus("tail_code", 3), bits(TAIL_CODE, 3))) | dict(zip(bus("target", 3), bits(TARGET_CODE, 3)))
+    levels |= {"mode_b": mode_b, "restart": 0, "count_enable": 0, "count_clear": 0}
+    levels |= dict(zip(bus("p", 5), bits(16, 5))) | dict(zip(bus("s", 3), bits(0, 3)))
+    return [f"vcode_{name} {name} 0 {corner.vdd * level:g}" for name, level in levels.items()]
+
+
+def circuit(corner, reference_phase, presets):
+    if corner.behavioural:
+        lines = [f'.include "{ROOT}/bench/behavioural/{name}.spice"' for name in ("dco", "dividers", "livlo")]
+    else:
+        lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{ROOT}/ip/livlo.spice"']
+    lines += [f"v{name} {name} 0 {corner.vdd:g}" for name in SUPPLIES]
+    lines += [f"vreference reference_source 0 sin(0.6 0.4 {REFERENCE_HZ:g} 0 0 {reference_phase:.6f})",
+              "rreference reference_source ref_in 50"]
+    lines += ["rlo_p lo_p 0 2k", "clo_p lo_p 0 150f", "rlo_n lo_n 0 2k", "clo_n lo_n 0 150f"]
+    for name in ["early", "amp_high", "amp_alive", *bus("count", 12)]:
+        lines.append(f"cload_{name} {name} 0 5f")
+    lines.append("xtop " + " ".join("0" if port == "vss" else port for port in TOP_PORTS) + " livlo")
+    if presets:
+        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in presets.items()))
+    return lines
+
+
+def logic_lines(corner):
+    vector = lambda names, prefix="": "[" + " ".join(prefix + name for name in names) + "]"  # noqa: E731
+    return [
+        f"alogic_in {vector(LOGIC_INPUTS)} {vector(LOGIC_INPUTS, 'd_')} logic_input",
+        f".model logic_input adc_bridge in_low={corner.vdd / 2:g} in_high={corner.vdd / 2:g} rise_delay=1p fall_delay=1p",
+        f"alogic {vector(LOGIC_INPUTS, 'd_')} {vector(LOGIC_OUTPUTS, 'd_')} logic_model",
+        '.model logic_model d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=50p',
+        f"alogic_out {vector(LOGIC_OUTPUTS, 'd_')} {vector(LOGIC_OUTPUTS)} logic_output",
+        f".model logic_output dac_bridge out_low=0 out_high={corner.vdd:g} t_rise=50p t_fall=50p",
+        "rlock d_lock_analog 0 1meg",
+    ]
+
+
+def ngspice(corner, name, lines, stop, saves):
+    deck = corner.folder / f"{name}.cir"
+    data = corner.folder / f"{name}.txt"
+    control = [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
+               f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", "rusage totiter traniter tranpoints trantime",
+               f"wrdata {data.name} " + " ".join(saves), "quit", ".endc", ".end"]
+    deck.write_text(f"livlo {name}\n" + "\n".join(lines + control) + "\n")
+    log = corner.folder / f"{name}.log"
+    started = time.process_time()
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|aborted", line)]
+    if done.returncode or bad or not data.exists():
+        raise SystemExit(f"loop: ngspice run {name} failed: {(bad or ['exit ' + str(done.returncode)])[0]} (see {log})")
+    usage = {key: float(value) for key, value in re.findall(r"(?m)^(Transient timepoints|Transient iterations|Total analysis time)[^=]*=\s*(\S+)", text)}
+    return waves.read_wrdata(data), usage, time.process_time() - started
+
+
+def dco_frequency(table, start):
+    t = waves.column(table, "time")
+    difference = waves.column(table, "v(xtop.tank_p)") - waves.column(table, "v(xtop.tank_n)")
+    rising = edges.crossings(t[t > start], difference[t > start], 0.0, "rise", hysteresis=0.05)
+    if len(rising) < 10:
+        raise SystemExit("loop: the DCO did not oscillate in characterisation")
+    return (len(rising) - 1) / (rising[-1] - rising[0]), float(difference[t > start].max())
+
+
+def starting_state(corner):
+    """Nodes preset at the start of every run, and the kick that starts the tank."""
+    if corner.behavioural:
+        return {}, {"xtop.xdco.x": 1.0, "xtop.xdco.y": 0.0}
+    return dict(PRESETS), {"xtop.tank_p": corner.vdd + KICK, "xtop.tank_n": corner.vdd - KICK}
+
+
+def characterise(corner, presets, kick):
+    """Band and fine code of the channel, from runs of the whole top with the codes held."""
+    saves = ["v(xtop.tank_p)", "v(xtop.tank_n)", *(f"v({node})" for node in presets)]
+    runs = []
+
+    def measure(coarse, fine, stop=8e-9):
+        lines = circuit(corner, 0.0, presets | kick) + static_codes(corner, coarse, fine)
+        table, usage, seconds = ngspice(corner, f"tank_{coarse}_{fine}", lines, stop, saves)
+        frequency, amplitude = dco_frequency(table, stop - 5e-9)
+        runs.append((coarse, fine, frequency, amplitude, seconds))
+        print(f"characterise: coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V", file=sys.stderr)
+        return frequency, amplitude, table
+
+    # 1/f^2 is linear in capacitance, so interpolate codes in it
+    def code_for(low_code, low_frequency, high_code, high_frequency):
+        inverse = lambda f: 1 / f ** 2  # noqa: E731
+        share = (inverse(TARGET_HZ) - inverse(low_frequency)) / (inverse(high_frequency) - inverse(low_frequency))
+        return low_code + share * (high_code - low_code)
+
+    bottom = measure(0, 32)[0]
+    top = measure(63, 32)[0]
+    if not bottom < TARGET_HZ < top:
+        raise SystemExit(f"loop: {TARGET_HZ / 1e9:.3f} GHz lies outside the bands ({bottom / 1e9:.3f} to {top / 1e9:.3f} GHz)")
+    coarse = round(code_for(0, bottom, 63, top))
+    band_step = (top - bottom) / 63
+    for attempt in range(4):
+        low = measure(coarse, 16)[0]
+        high = measure(coarse, 48)[0]
+        fine = code_for(16, low, 48, high)
+        if 12 <= fine <= 52:
+            break
+        shift = round((fine - 32) * (low - high) / 32 / band_step)
+        coarse -= shift if shift else (1 if fine > 32 else -1)
+        if not 0 <= coarse <= 63:
+            raise SystemExit("loop: the band search for the channel left the coarse range")
+    else:
+        raise SystemExit("loop: no band puts the channel inside the lock window")
+    frequency, amplitude, table = measure(coarse, round(fine), stop=12e-9)
+    t = waves.column(table, "time")
+    settled = {node: float(waves.column(table, f"v({node})")[t > 10e-9].mean()) for node in presets}
+    unit = (low - high) / 32
+    return {"coarse": coarse, "fine": fine, "frequency": frequency, "amplitude": amplitude, "unit": unit,
+            "presets": settled, "runs": runs}
+
+
+def read_harness(path):
+    rows = path.read_text().split("\n")
+    if not rows or not rows[0].startswith("cycle "):
+        raise SystemExit(f"loop: {path} has no header")
+    names = rows[0].split()
+    records = []
+    for row in rows[1:]:
+        if row.strip():
+            fields = row.split()
+            if len(fields) != len(names) or not all(re.fullmatch(r"-?\d+", field) for field in fields):
+                raise SystemExit(f"loop: {path} has a garbled line: {row!r}")
+            records.append(dict(zip(names, map(int, fields))))
+    if not records:
+        raise SystemExit(f"loop: {path} has no cycles")
+    return records
+
+
+def test_writes(coarse, integrator, mode_b=0):
+    """TEST words: codes, integrator in sixteenths, then entry into ACQUIRE."""
+    sixteenths = round(integrator * 16)
+    if not 0 <= sixteenths <= 1008 or not 0 <= coarse <= 63:
+        raise SystemExit(f"loop: preset out of range (coarse {coarse}, integrator {integrator})")
+    codes = (mode_b << 11) | (VB_CODE << 6) | coarse
+    return [(8, codes), (8, (1 << 14) | sixteenths), (8, (2 << 14) | 5)]
+
+
+def compile_logic(corner, writes):
+    (corner.folder / "loop_writes.svh").write_text("".join(f"write_register(4'd{address}, 16'h{data:04x});\n" for address, data in writes))
+    sources = [str(ROOT / "bench" / "loop_harness.sv"), *sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-o", "loop.vvp", "-I", ".", *sources], cwd=corner.folder, check=True)
+
+
+def closed_loop(corner, name, reference_phase, presets, cycles):
+    lines = circuit(corner, reference_phase, presets) + logic_lines(corner)
+    saves = ["v(ref_clk)", "v(xtop.div_p)", "v(xtop.tank_p)", "v(xtop.tank_n)", *(f"i(v{supply})" for supply in SUPPLIES)]
+    table, usage, seconds = ngspice(corner, name, lines, cycles * REFERENCE_PERIOD, saves)
+    harness = read_harness(corner.folder / "harness.log")
+    (corner.folder / "harness.log").rename(corner.folder / f"{name}_harness.log")
+    return table, harness, usage, seconds
+
+
+def phase_record(corner, table, harness):
+    """Phase error and fine code at each reference edge from the entry on."""
+    t = waves.column(table, "time")
+    reference = edges.crossings(t, waves.column(table, "v(ref_clk)"), corner.vdd / 2, "rise", hysteresis=0.2 * corner.vdd)
+    divider = edges.crossings(t, waves.column(table, "v(xtop.div_p)"), corner.vdd / 2, "rise", hysteresis=0.2 * corner.vdd)
+    entered = [record for record in harness if record["entered"] >= 0]
+    if not entered:
+        raise SystemExit("loop: the logic never entered ACQUIRE through TEST")
+    entry_cycle = entered[0]["entered"]
+    logged = {record["cycle"]: record for record in harness}
+    cycles, times = [], []
+    for cycle in sorted(logged):
+        if cycle >= entry_cycle:
+            nearest = reference[abs(reference - logged[cycle]["time_ps"] * 1e-12).argmin()]
+            if abs(nearest - logged[cycle]["time_ps"] * 1e-12) > 0.2e-9:
+                raise SystemExit(f"loop: the logic's cycle {cycle} has no reference edge beside it")
+            cycles.append(cycle)
+            times.append(nearest)
+    errors = loop.phase_errors(times, divider, REFERENCE_PERIOD)
+    codes = [logged[cycle]["fine"] for cycle in cycles]
+    return cycles, times, errors, codes, divider
+
+
+def run_loop(corner, channel, presets):
+    writes = test_writes(channel["coarse"], channel["fine"])
+    compile_logic(corner, writes)
+
+    # short run to find the phase error at the entry, then shift the reference to the wanted error
+    table, harness, usage, seconds = closed_loop(corner, "entry", 0.0, presets, len(writes) + 9)
+    cycles, times, errors, codes, divider = phase_record(corner, table, harness)
+    advance = (START_ERROR - errors[0]) % REFERENCE_PERIOD
+    phase = 360.0 * advance / REFERENCE_PERIOD
+    print(f"loop: entry error {errors[0] * 1e12:.1f} ps at phase 0, reference advanced {advance * 1e12:.1f} ps", file=sys.stderr)
+
+    table, harness, usage, seconds = closed_loop(corner, "loop", phase, presets, cycles[0] + RUN_CYCLES + 2)
+    cycles, times, errors, codes, divider = phase_record(corner, table, harness)
+    if len(errors) < RUN_CYCLES:
+        raise SystemExit(f"loop: only {len(errors)} cycles after the entry, {RUN_CYCLES} wanted")
+    errors, codes, times = errors[:RUN_CYCLES], codes[:RUN_CYCLES], times[:RUN_CYCLES]
+    hold = loop.hold_window(errors, HOLD_CYCLES, RUN_CYCLES)
+
+    t = waves.column(table, "time")
+    dco = edges.differential_crossings(t, waves.column(table, "v(xtop.tank_p)"), waves.column(table, "v(xtop.tank_n)"), "rise")
+    window = [edge for edge in divider if times[0] - REFERENCE_PERIOD / 2 <= edge <= times[-1] + REFERENCE_PERIOD / 2]
+    counts = loop.cycle_counts(window, dco)
+
+    start, stop = times[RUN_CYCLES - HOLD_CYCLES], times[-1]
+    inside = (t >= start) & (t <= stop)
+    supply_mw = {supply: -1e3 * corner.vdd * float(waves.column(table, f"i(v{supply})")[inside].mean()) for supply in SUPPLIES}
+    return {"errors": errors, "codes": codes, "times": times, "hold_pp": loop.peak_to_peak(hold),
+            "start_error": abs(errors[0]), "count_errors": loop.count_errors(counts, CHANNEL_N),
+            "sign_errors": loop.sign_errors(errors, codes, SIGN_THRESHOLD),
+            "supply_mw": supply_mw, "usage": usage, "seconds": seconds, "counts": counts}
+
+
+def logic_power(corner):
+    done = subprocess.run(["bash", str(ROOT / "scripts" / "logic_power.sh"), corner.name, str(corner.folder / "logic_power")],
+                          cwd=ROOT, capture_output=True, text=True)
+    found = re.search(r"(?m)^logic_power_mw\s*=\s*(\S+)", done.stdout)
+    if done.returncode or not found:
+        raise SystemExit(f"loop: the logic's power estimate failed: {(done.stderr or done.stdout)[-400:]}")
+    return float(found[1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--behavioural", action="store_true", help="behavioural tank, dividers and detector")
+    arguments = parser.parse_args()
+    corner = Corner(arguments.behavioural)
+    presets, kick = starting_state(corner)
+    channel = characterise(corner, presets, kick)
+    presets = channel["presets"] | kick
+    result = run_loop(corner, channel, presets)
+    logic_mw = logic_power(corner)
+    analog_mw = sum(result["supply_mw"].values())
+
+    figures = {
+        "hold_pp_ps": result["hold_pp"] * 1e12,
+        "start_error_ps": result["start_error"] * 1e12,
+        "count_errors": result["count_errors"],
+        "sign_errors": result["sign_errors"],
+        "power_mw": analog_mw + logic_mw,
+        "power_analog_mw": analog_mw,
+        "power_logic_estimate_mw": logic_mw,
+        **{f"power_{supply}_mw": value for supply, value in result["supply_mw"].items()},
+        "channel_coarse": channel["coarse"],
+        "channel_fine": channel["fine"],
+        "fine_unit_mhz": channel["unit"] / 1e6,
+        "amplitude_v": channel["amplitude"],
+        "vb_code": VB_CODE,
+        "loop_cpu_s": result["seconds"],
+        "loop_timepoints": result["usage"].get("Transient timepoints", 0),
+    }
+    (corner.folder / "loop_cycles.txt").write_text("cycle_after_entry error_ps fine\n" + "".join(
+        f"{index} {error * 1e12:.3f} {code}\n" for index, (error, code) in enumerate(zip(result["errors"], result["codes"]))))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,106 @@
+* Bang-bang phase detector
+.subckt bbpd clk d_p d_n early vdd vss
+
+* StrongARM tail
+xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u
+
+* matched input buffers
+* Their delay lines the StrongARM's late decision up with the clk edge. The StrongARM alone flips with the divider 54 ps late.
+xbuf_p1_n dp_b d_p vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_p1_p dp_b d_p vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_p2_n in_p dp_b vss vss sg13_lv_nmos w=1u l=0.13u
+xbuf_p2_p in_p dp_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xbuf_n1_n dn_b d_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xbuf_n1_p dn_b d_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xbuf_n2_n in_n dn_b vss vss sg13_lv_nmos w=1u l=0.13u
+xbuf_n2_p in_n dn_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* input pair
+* time offset is the voltage offset over 64 mV/ps of differential slew, so a small pair is enough
+xinp left in_p tail vss sg13_lv_nmos w=2u l=0.2u
+xinn right in_n tail vss sg13_lv_nmos w=2u l=0.2u
+
+* regeneration
+xlatn_p set_b reset_b left vss sg13_lv_nmos w=1u l=0.13u
+xlatn_n reset_b set_b right vss sg13_lv_nmos w=1u l=0.13u
+xlatp_p set_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* precharge while clk is low
+xpre_set set_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpre_reset reset_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpre_left left clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xpre_right right clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* SR latch
+xsr decision decision_b set_b reset_b vdd vss bbpd_nand_pair
+
+* clock phases for the flop
+xclkb_n clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u
+xclkb_p clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+
+* retiming flop, captures on the falling edge of clk
+xflop decision early clk clk_b vdd vss bbpd_flop
+
+* wire
+cw_tail tail vss 1f
+cw_dp_b dp_b vss 1f
+cw_dn_b dn_b vss 1f
+cw_in_p in_p vss 1f
+cw_in_n in_n vss 1f
+cw_left left vss 1f
+cw_right right vss 1f
+cw_set set_b vss 1.5f
+cw_reset reset_b vss 1.5f
+cw_decision decision vss 1f
+cw_decision_b decision_b vss 1f
+cw_clk_b clk_b vss 2f
+
+.ends bbpd
+
+* Cross-coupled NAND latch, loads kept equal on both outputs
+.subckt bbpd_nand_pair q q_b set_b reset_b vdd vss
+xq_n1 q set_b q_mid vss sg13_lv_nmos w=1u l=0.13u
+xq_n2 q_mid q_b vss vss sg13_lv_nmos w=1u l=0.13u
+xq_p1 q set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xq_p2 q q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xqb_n1 q_b reset_b qb_mid vss sg13_lv_nmos w=1u l=0.13u
+xqb_n2 qb_mid q vss vss sg13_lv_nmos w=1u l=0.13u
+xqb_p1 q_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xqb_p2 q_b q vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends bbpd_nand_pair
+
+* Static master-slave flop, master open while clk is high
+.subckt bbpd_flop d q clk clk_b vdd vss
+
+* master
+xm_tn d clk master vss sg13_lv_nmos w=0.5u l=0.13u
+xm_tp d clk_b master vdd sg13_lv_pmos w=0.5u l=0.13u
+xm_in master_b master vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm_ip master_b master vdd vdd sg13_lv_pmos w=1u l=0.13u
+xm_fn master_keep master_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xm_fp master_keep master_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xm_kn master_keep clk_b master vss sg13_lv_nmos w=0.3u l=0.13u
+xm_kp master_keep clk master vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* slave
+xs_tn master_b clk_b slave vss sg13_lv_nmos w=0.5u l=0.13u
+xs_tp master_b clk slave vdd sg13_lv_pmos w=0.5u l=0.13u
+xs_in slave_b slave vss vss sg13_lv_nmos w=0.5u l=0.13u
+xs_ip slave_b slave vdd vdd sg13_lv_pmos w=1u l=0.13u
+xs_fn slave_keep slave_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+xs_fp slave_keep slave_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xs_kn slave_keep clk slave vss sg13_lv_nmos w=0.3u l=0.13u
+xs_kp slave_keep clk_b slave vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* output driver
+xo_n q slave vss vss sg13_lv_nmos w=1u l=0.13u
+xo_p q slave vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* wire
+cw_master master vss 1f
+cw_master_b master_b vss 1f
+cw_slave slave vss 1f
+cw_slave_b slave_b vss 1f
+
+.ends bbpd_flop

@@ -1,0 +1,98 @@
+`timescale 1ns / 1ps
+
+module tb_registers;
+  `include "tb_common.svh"
+
+  logic [15:0] value, previous;
+
+  // Reset value, a written word and what reads back from it, per address
+  function automatic logic [15:0] reset_value(input int address);
+    case (address)
+      0: return 16'h0001;
+      1: return 16'h0010;
+      2: return 16'h1008;
+      3: return 16'h0101;
+      4: return 16'h0045;
+      5: return 16'hA018;
+      default: return 16'h0020;
+    endcase
+  endfunction
+
+  function automatic logic [15:0] written(input int address);
+    case (address)
+      1: return 16'hFFA3;
+      2: return 16'hFC05;
+      3: return 16'hFE03;
+      4: return 16'hFFE2;
+      5: return 16'h5C30;
+      6: return 16'hFFD1;
+      default: return 16'hFFC7;
+    endcase
+  endfunction
+
+  function automatic logic [15:0] read_back(input int address);
+    case (address)
+      1: return 16'h80A3;
+      2: return 16'h3C05;
+      3: return 16'h3E03;
+      4: return 16'h0062;
+      5: return 16'h5C30;
+      6: return 16'h8011;
+      default: return 16'h8007;
+    endcase
+  endfunction
+
+  initial begin
+    start();
+
+    $display("CASE reset values");
+    for (int address = 0; address < 8; address++) begin
+      read_register(4'(address), value);
+      check(value == reset_value(address),
+            $sformatf("register %0d resets to %h (%h)", address, reset_value(address), value));
+    end
+    check(target == 3'd5 && tail_code == 3'd4, "target 5 and tail code 4 after reset");
+    check(p == 5'd16 && s == 3'd0, "P = 16, S = 0 after reset");
+
+    $display("CASE write and read back");
+    for (int address = 1; address < 8; address++) begin
+      write_register(4'(address), written(address));
+      read_register(4'(address), value);
+      check(value == read_back(address),
+            $sformatf("register %0d reads back %h (%h)", address, read_back(address), value));
+    end
+    cycles(2);
+    check(target == 3'd2 && tail_code == 3'd6, "TRIM drives target and tail_code");
+    check(p == 5'd3 && s == 3'd5, "DIVIDER override drives P and S");
+    check(coarse == 6'd17, "MANUAL coarse override drives coarse");
+    check(fine_lines() == 7, "MANUAL fine override drives the fine lines");
+
+    write_register(4'd0, 16'hFFFD);
+    read_register(4'd0, value);
+    check(value == 16'h0005, $sformatf("CTRL reads back 0005 without the restart strobe (%h)", value));
+    write_register(4'd1, 16'h0010);
+    cycles(2);
+    check(p == 5'd15 && s == 3'd1, "channel N = 31 gives P = 15, S = 1");
+    write_register(4'd0, 16'h0001);
+    cycles(2);
+    check(p == 5'd16 && s == 3'd0, "channel N = 32 gives P = 16, S = 0");
+
+    $display("CASE read-only registers");
+    write_register(4'd6, 16'h0000);
+    write_register(4'd7, 16'h0000);
+    for (int address = 8; address < 16; address++) begin
+      read_register(4'(address), previous);
+      write_register(4'(address), 16'h3FFF);
+      read_register(4'(address), value);
+      check(address == 8 ? value == 16'h0000 : value == previous,
+            $sformatf("register %0d ignores writes", address));
+    end
+    read_register(4'd13, value);
+    check(value == {10'd0, coarse}, "CODES 13 reads coarse");
+    read_register(4'd14, value);
+    check(value == {7'd0, mode_b, 3'd0, vb_code}, "CODES 14 reads mode_b and vb_code");
+    read_register(4'd15, value);
+    check(value[5:0] == 6'(fine_lines()) && value[15:6] == integrator_now(), "CODES 15 reads the fine code and integrator");
+    finish();
+  end
+endmodule

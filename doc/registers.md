@@ -1,0 +1,86 @@
+# livlo logic and registers
+
+The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv) runs on the 150 MHz ref_clk, with an asynchronous reset that is released through a two-flop synchroniser. After reset it starts the core in Class-B, trims the Class-C gate bias down until the peak detector reports the target amplitude, searches the coarse band by counting, and then closes the loop with a PI filter in two gears. Every register is 16 bits wide, written with reg_write, reg_address and reg_wdata at a rising edge of clk, and read back combinationally on reg_rdata. Bits not listed read as 0 and ignore writes.
+
+## Register map
+
+| Addr | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0 | CTRL | read/write | 0x0001 | 0 enable, 1 force_classb, 2 channel, 3 restart (strobe, reads 0) |
+| 1 | DIVIDER | read/write | 0x0010 | 4:0 manual P, 7:5 manual S, 15 override |
+| 2 | GAIN_ACQ | read/write | 0x1008 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
+| 3 | GAIN_TRK | read/write | 0x0101 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
+| 4 | TRIM | read/write | 0x0045 | 2:0 amplitude target, 6:4 tail current code |
+| 5 | GEAR | read/write | 0xA018 | 9:0 cycles of ACQUIRE before the gear shift, 15:10 BAND_UNITS |
+| 6 | MANUAL_COARSE | read/write | 0x0020 | 5:0 coarse code, 15 override |
+| 7 | MANUAL_FINE | read/write | 0x0020 | 5:0 fine code, 15 override |
+| 8 | TEST | write only | | sequence of words, see below |
+| 12 | STATUS | read only | | 0 lock, 1 fallback, 2 trim_fail, 3 osc_fail, 5:4 band hops, 6 tracking gear, 11:8 state |
+| 13 | CODES_COARSE | read only | | 5:0 coarse as driven |
+| 14 | CODES_BIAS | read only | | 4:0 vb_code, 8 mode_b |
+| 15 | CODES_FINE | read only | | 5:0 fine code, 15:6 integrator in sixteenths |
+
+The reset values give acquisition kp = 8 and ki = 1, tracking kp = 1 and ki = 1/16, GEAR = 24, BAND_UNITS = 40, amplitude target 5 (0.75 V) and tail code 4 (4 mA).
+
+channel = 0 selects N = 32 (P = 16, S = 0) and channel = 1 selects N = 31 (P = 15, S = 1). With the DIVIDER override set, P and S come from DIVIDER instead, except during the band search, which always drives P = 16 and S = 0 so that the prescaler stays at divide by 2.
+
+A write to CTRL acts on the sequencer as follows, in this order of priority:
+
+| Write | Effect |
+|---|---|
+| enable = 0 | RESET, held while enable stays 0 |
+| restart = 1 | START_B, with fallback, trim_fail and osc_fail cleared |
+| channel changed, state BAND, ACQUIRE or TRACK | BAND, a new band search for the new channel |
+| any other write during TRACK | START_B, with the flags cleared as for restart |
+
+## State codes
+
+| Code | State | Leaves when |
+|---|---|---|
+| 0 | RESET | 30 cycles with enable set |
+| 1 | START_B | amp_alive (to TRIM, or to BAND when force_classb or fallback is set). After 256 cycles without it osc_fail is set and the wait starts again |
+| 2 | TRIM | amp_high (to HAND_OVER). amp_alive lost, or 16 cycles at vb_code 0 without amp_high, go to FALLBACK with trim_fail |
+| 3 | HAND_OVER | 16 cycles (to BAND) |
+| 4 | BAND | the seventh count (to ACQUIRE with a divider restart) |
+| 5 | ACQUIRE | the gear shift (to TRACK) |
+| 6 | TRACK | a third band hop or the watchdog (to BAND) |
+| 7 | FALLBACK | 16 cycles (to START_B) |
+
+TRIM starts in Class-C (mode_b = 0) at vb_code 31 and lowers vb_code by one every 16 cycles. From HAND_OVER on, a lost amp_alive leads to FALLBACK from every state, which sets mode_b = 1, vb_code = 31 and the fallback flag. START_B then skips the trim and goes straight to a Class-B band search. force_classb does the same without setting fallback or trim_fail. In ACQUIRE and TRACK the watchdog sends the sequencer back to BAND after 4095 cycles without lock.
+
+## Band search
+
+The coarse code is found by a binary search from bit 5 down to bit 0. Each step holds count_clear for 8 settling cycles, raises count_enable for exactly 128 cycles and reads count two cycles after count_enable has fallen. The band counter counts pre_clk, which is the DCO divided by 2, so the target count is 64 N (2048 for N = 32, 1984 for N = 31). A count above the target clears the trial bit. The seventh count measures the neighbour of the searched code that was not measured at the last step, and the code whose count lies nearer the target is kept (the neighbour on a tie). For example, with 4800 MHz wanted and bands 37 and 38 at 4794 and 4806 MHz, the counts are 2045 and 2050, so band 38 is kept.
+
+## PI filter
+
+The integrator holds the fine code in sixteenths of a unit (0 to 1008, that is 0 to 63.0). At each edge in ACQUIRE or TRACK, with e = +1 when early is high and -1 when it is low:
+
+- integrator = clamp(integrator + e ki, 0, 1008);
+- code = clamp(round(integrator / 16) + e kp, 0, 63), using the integrator just updated, with halves rounded up.
+
+early = 1 means the divider leads, so the DCO is fast, and the code rises to add capacitance. The 64 fine lines are the flops of the filter itself (fine[k-1:0] high for code k), loaded from this step at the edge that samples early. A decision that the detector retimes on the falling edge after edge n therefore moves the fine lines at edge n+1.
+
+For example, from a preset of 32.0 in the acquisition gear, three late decisions give integrator 29.0 and code 21, and the next early decision gives integrator 30.0 and code 38.
+
+## Gear shift
+
+The gear shifts in ACQUIRE once GEAR cycles have passed since entry (at edge GEAR after entry, or later), or once lock is detected, at the next sign change of early that ends a settled limit cycle: the run that this sign change ends and the run before it must each be at most 8 cycles long. At that edge the integrator is set to the mean of the last two turning values, which are the integrator at the previous sign change and its present value, and is then stepped once in the tracking gear. Because early is constant between two sign changes, the integrator moves linearly over that run, so this is exactly the mean of the integrator over the run between the last two sign changes, both ends included. The shift edge takes the tracking kp and ki, and the state becomes TRACK. The settling rule keeps the shift out of a slew. From 80 ps of start error the acquisition gear overshoots once and rings for about 30 cycles, and the mean of one run of that ring lies several units from the channel's code, which the tracking gear (1/16 unit a cycle) takes a hundred cycles to correct.
+
+## Lock and band hops
+
+Lock and band hops are judged on the integer part of the integrator, with the window 4 to 59, in both gears. Lock is asserted after 128 cycles in a row in which the integer part stays inside the window and early changed sign within the last 8 cycles. It drops at the first cycle that breaks either rule and is only ever asserted in ACQUIRE and TRACK.
+
+When the integer part stays outside the window for 32 cycles in a row, a band hop follows at the next edge. An integrator that is high means the DCO is still fast with much fine capacitance, so coarse steps down by one band and the integrator moves down by BAND_UNITS. A low integrator steps coarse up and moves the integrator up. A hop restarts the divider and re-enters ACQUIRE, so that the loop does not have to slew the phase that was lost while the integrator was pinned. The third hop, or a hop past either end of the coarse range, starts a new band search instead.
+
+## TEST register
+
+TEST loads a complete loop state and enters it directly. This is how the closed-loop transistor run starts from the state that the model's cold start reached. Each word written to address 8 is selected by bits 15:14:
+
+| Bits 15:14 | Word | Fields |
+|---|---|---|
+| 0 | codes | 11 mode_b, 10:6 vb_code, 5:0 coarse |
+| 1 | integrator | 9:0 preset in sixteenths |
+| 2 | enter | 3:0 entry state (6 for TRACK, any other value for ACQUIRE) |
+
+Words 0 and 1 are only staged and change no output. The enter word applies them at the edge that samples it, together with the fine lines, which show the rounded preset immediately after that edge. The divider is not restarted and the band counter is not enabled, and the PI filter runs from the next edge on. For example, to enter ACQUIRE in Class-C at coarse 41 and vb_code 17 with the integrator at 42.5, write 0x0469, 0x42A8 and 0x8005. The fine lines then show code 43.
