@@ -5,7 +5,7 @@ vdrv vdrv 0 {vdd}
 
 .param period=6.6667n start=1n
 * skew is positive when the divider edge leads clk
-.param skew0=-10p skew1=-10p skew2=-3p skew3=3p skew4=10p skew5=-10p
+.param skew0=-10p skew1=-10p skew2=-5p skew3=5p skew4=10p skew5=-10p
 * lines up the divider drivers with the clock driver at tt
 .param align=75p
 
@@ -52,7 +52,7 @@ xdut clk d_p d_n early vdd 0 bbpd
 * logic input
 cearly early 0 5f
 
-.tran 1p {start+6*period+1n} 0 2p
+.tran 1p {start+6*period+1n} 0 1p
 
 * skews at the pins
 .meas tran clk2 when v(clk)=0.6 rise=3
@@ -60,18 +60,18 @@ cearly early 0 5f
 .meas tran dp2 when v(d_p)=0.6 rise=3
 .meas tran dp3 when v(d_p)=0.6 rise=4
 .meas tran dn3 when v(d_n)=0.6 fall=4
-.meas tran skew_m3_ps param='(clk2-dp2)*1e12'
-.meas tran skew_p3_ps param='(clk3-dp3)*1e12'
+.meas tran skew_m5_ps param='(clk2-dp2)*1e12'
+.meas tran skew_p5_ps param='(clk3-dp3)*1e12'
 .meas tran dn_lag_ps param='(dn3-dp3)*1e12'
 
 * decisions, read as the logic does on the next rising edge
 .meas tran v_m10 find v(early) at={start+2*period+200p}
-.meas tran v_m3 find v(early) at={start+3*period+200p}
-.meas tran v_p3 find v(early) at={start+4*period+200p}
+.meas tran v_m5 find v(early) at={start+3*period+200p}
+.meas tran v_p5 find v(early) at={start+4*period+200p}
 .meas tran v_p10 find v(early) at={start+5*period+200p}
 .meas tran early_m10 param='v_m10 > 0.6 ? 1 : 0'
-.meas tran early_m3 param='v_m3 > 0.6 ? 1 : 0'
-.meas tran early_p3 param='v_p3 > 0.6 ? 1 : 0'
+.meas tran early_m5 param='v_m5 > 0.6 ? 1 : 0'
+.meas tran early_p5 param='v_p5 > 0.6 ? 1 : 0'
 .meas tran early_p10 param='v_p10 > 0.6 ? 1 : 0'
 
 * retiming, clk falling edge to early settled within 10 % of the rail

@@ -4,9 +4,9 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -116,17 +116,20 @@ def ngspice(corner, name, lines, stop, saves):
     control = [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
                f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", "rusage totiter traniter tranpoints trantime",
                f"wrdata {data.name} " + " ".join(saves), "quit", ".endc", ".end"]
-    deck.write_text(f"livlo {name}\n" + "\n".join(lines + control) + "\n")
+    # KLU halves the run time of these transients; it is never used for .noise
+    deck.write_text(f"livlo {name}\n" + "\n".join(lines + [".option klu"] + control) + "\n")
     log = corner.folder / f"{name}.log"
-    started = time.process_time()
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|aborted", line)]
     if done.returncode or bad or not data.exists():
         raise SystemExit(f"loop: ngspice run {name} failed: {(bad or ['exit ' + str(done.returncode)])[0]} (see {log})")
     usage = {key: float(value) for key, value in re.findall(r"(?m)^(Transient timepoints|Transient iterations|Total analysis time)[^=]*=\s*(\S+)", text)}
-    return waves.read_wrdata(data), usage, time.process_time() - started
+    seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
+    return waves.read_wrdata(data), usage, seconds
 
 
 def dco_frequency(table, start):
@@ -254,36 +257,75 @@ def phase_record(corner, table, harness):
     return cycles, times, errors, codes, divider
 
 
-def run_loop(corner, channel, presets):
+def run_loop(corner, channel, presets, run_cycles):
     writes = test_writes(channel["coarse"], channel["fine"])
     compile_logic(corner, writes)
 
-    # short run to find the phase error at the entry, then shift the reference to the wanted error
-    table, harness, usage, seconds = closed_loop(corner, "entry", 0.0, presets, len(writes) + 9)
+    # Short run up to the entry. Until the entry the DCO runs at the logic's reset codes, so
+    # delaying the reference moves the entry along that run's divider edges, which we extend.
+    table, harness, usage, seconds = closed_loop(corner, "entry", 0.0, presets, len(writes) + 6)
     cycles, times, errors, codes, divider = phase_record(corner, table, harness)
-    advance = (START_ERROR - errors[0]) % REFERENCE_PERIOD
-    phase = 360.0 * advance / REFERENCE_PERIOD
-    print(f"loop: entry error {errors[0] * 1e12:.1f} ps at phase 0, reference advanced {advance * 1e12:.1f} ps", file=sys.stderr)
+    entry = times[0]
+    before = [edge for edge in divider if edge < entry - 50e-12]
+    if len(before) < 2:
+        raise SystemExit("loop: the divider gave fewer than two edges before the entry")
+    period = before[-1] - before[-2]
+    ratio = channel["frequency"] * period / CHANNEL_N
+    lead = START_ERROR * ratio
+    edge = before[-1]
+    while edge - lead < entry:
+        edge += period
+    delay = edge - lead - entry
+    phase = -360.0 * delay / REFERENCE_PERIOD % 360.0
+    print(f"loop: entry error {errors[0] * 1e12:.1f} ps at phase 0, reference delayed {delay * 1e12:.1f} ps", file=sys.stderr)
 
-    table, harness, usage, seconds = closed_loop(corner, "loop", phase, presets, cycles[0] + RUN_CYCLES + 2)
+    table, harness, usage, seconds = closed_loop(corner, "loop", phase, presets, cycles[0] + run_cycles + 2)
     cycles, times, errors, codes, divider = phase_record(corner, table, harness)
-    if len(errors) < RUN_CYCLES:
-        raise SystemExit(f"loop: only {len(errors)} cycles after the entry, {RUN_CYCLES} wanted")
-    errors, codes, times = errors[:RUN_CYCLES], codes[:RUN_CYCLES], times[:RUN_CYCLES]
-    hold = loop.hold_window(errors, HOLD_CYCLES, RUN_CYCLES)
+    if len(errors) < run_cycles:
+        raise SystemExit(f"loop: only {len(errors)} cycles after the entry, {run_cycles} wanted")
+    errors, codes, times = errors[:run_cycles], codes[:run_cycles], times[:run_cycles]
+    hold = loop.hold_window(errors, min(HOLD_CYCLES, run_cycles), run_cycles)
 
     t = waves.column(table, "time")
     dco = edges.differential_crossings(t, waves.column(table, "v(xtop.tank_p)"), waves.column(table, "v(xtop.tank_n)"), "rise")
     window = [edge for edge in divider if times[0] - REFERENCE_PERIOD / 2 <= edge <= times[-1] + REFERENCE_PERIOD / 2]
     counts = loop.cycle_counts(window, dco)
 
-    start, stop = times[RUN_CYCLES - HOLD_CYCLES], times[-1]
+    start, stop = times[run_cycles - min(HOLD_CYCLES, run_cycles)], times[-1]
     inside = (t >= start) & (t <= stop)
     supply_mw = {supply: -1e3 * corner.vdd * float(waves.column(table, f"i(v{supply})")[inside].mean()) for supply in SUPPLIES}
     return {"errors": errors, "codes": codes, "times": times, "hold_pp": loop.peak_to_peak(hold),
             "start_error": abs(errors[0]), "count_errors": loop.count_errors(counts, CHANNEL_N),
             "sign_errors": loop.sign_errors(errors, codes, SIGN_THRESHOLD),
             "supply_mw": supply_mw, "usage": usage, "seconds": seconds, "counts": counts}
+
+
+def device_count(corner):
+    """Kit devices of the analog top once every subcircuit is expanded."""
+    text = "\n".join(Path(path).read_text() for path in (corner.netlist, ROOT / "ip" / "livlo.spice"))
+    text = re.sub(r"\n\+", " ", re.sub(r"(?m)^\*.*$|\$.*$", "", text))
+    children, current = {}, None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            children[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0].lower() == "x":
+            model = [word for word in words[1:] if "=" not in word][-1].lower()
+            children[current].append(model)
+
+    def count(cell):
+        total = {}
+        for model in children.get(cell, []):
+            for kind, number in (count(model) if model in children else {model: 1}).items():
+                total[kind] = total.get(kind, 0) + number
+        return total
+
+    return count("livlo")
 
 
 def logic_power(corner):
@@ -298,12 +340,15 @@ def logic_power(corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true", help="behavioural tank, dividers and detector")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="cycles after the entry, for a shorter trial")
     arguments = parser.parse_args()
     corner = Corner(arguments.behavioural)
+    if corner.name != "tt" and not corner.behavioural:
+        raise SystemExit(f"loop: at {corner.name} the closed loop takes the two-run form, which is not built yet")
     presets, kick = starting_state(corner)
     channel = characterise(corner, presets, kick)
     presets = channel["presets"] | kick
-    result = run_loop(corner, channel, presets)
+    result = run_loop(corner, channel, presets, arguments.cycles)
     logic_mw = logic_power(corner)
     analog_mw = sum(result["supply_mw"].values())
 
@@ -324,6 +369,8 @@ def main():
         "loop_cpu_s": result["seconds"],
         "loop_timepoints": result["usage"].get("Transient timepoints", 0),
     }
+    if not corner.behavioural:
+        figures |= {f"devices_{kind}": number for kind, number in sorted(device_count(corner).items())}
     (corner.folder / "loop_cycles.txt").write_text("cycle_after_entry error_ps fine\n" + "".join(
         f"{index} {error * 1e12:.3f} {code}\n" for index, (error, code) in enumerate(zip(result["errors"], result["codes"]))))
     for name, value in figures.items():

@@ -51,9 +51,9 @@ module loop_harness (
     #1 rst_n = 1'b0;
     log = $fopen("harness.log", "w");
     $fwrite(log, "cycle time_ps early fine coarse mode_b lock entered\n");
-    repeat (2) @(negedge clk);
+    @(negedge clk);
     rst_n = 1'b1;
-    repeat (3) @(negedge clk);
+    repeat (2) @(negedge clk);
     `include "loop_writes.svh"
     @(negedge clk);
     reg_write = 1'b0;

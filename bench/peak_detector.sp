@@ -6,11 +6,11 @@ vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
 .param f0=4.8g period=6.6667n tstart=50n
-* ramp times: fast at 5 mV/ns, slow at 0.75 mV/ns through 0.26 to 0.36 V and 0.70 to 0.80 V
-.param t1={tstart+12n} t2={t1+133.33n} t3={t2+68n} t4={t3+133.33n} t5={t4+40n} tstop={t5+10n}
+* ramp times: fast at 5 mV/ns, slow at 0.75 mV/ns through 0.27 to 0.35 V and 0.71 to 0.79 V
+.param t1={tstart+14n} t2={t1+106.67n} t3={t2+72n} t4={t3+106.67n} t5={t4+42n} tstop={t5+10n}
 
 * differential peak amplitude in volts, ramped from 0.2 to 1.0
-venvelope envelope 0 pwl(0 0.2 {tstart} 0.2 {t1} 0.26 {t2} 0.36 {t3} 0.70 {t4} 0.80 {t5} 1.0)
+venvelope envelope 0 pwl(0 0.2 {tstart} 0.2 {t1} 0.27 {t2} 0.35 {t3} 0.71 {t4} 0.79 {t5} 1.0)
 
 * tank drive around vdd
 * The behavioural sources only make the stimulus. The detector sees them through 150 ohm of rppd.
@@ -41,7 +41,7 @@ xdut tank_p tank_n pk_high pk_alive clk amp_high amp_alive vdd 0 peak_detector
 camp_high amp_high 0 5f
 camp_alive amp_alive 0 5f
 
-.tran 8p {tstop} 0 8p
+.tran 10p {tstop} 0 10p
 
 * thresholds, the amplitude when each output first rises
 * An output rises up to one clock period plus its decision time after the crossing, which is

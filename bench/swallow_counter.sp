@@ -115,10 +115,13 @@ meas tran peak_clock_v max v(xdut32.clock)
 meas tran peak_div_p_v max v(div32_p)
 meas tran peak_div_n_v max v(div32_n)
 meas tran peak_mc_v max v(mc31)
-let stress = max(abs(v(pre_clk)), abs(v(vdd) - v(pre_clk)))
-let stress_clock = max(abs(v(xdut32.clock)), abs(v(vdd) - v(xdut32.clock)))
-let stress_v = max(vecmax(stress), vecmax(stress_clock))
-
+let stress_high = vecmax(v(pre_clk))
+let stress_low = 1.2 - vecmin(v(pre_clk))
+let stress_clock_high = vecmax(v(xdut32.clock))
+let stress_clock_low = 1.2 - vecmin(v(xdut32.clock))
+let stress_pin = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)
+let stress_clock = stress_clock_high*(stress_clock_high ge stress_clock_low) + stress_clock_low*(stress_clock_low gt stress_clock_high)
+let stress_v = stress_pin*(stress_pin ge stress_clock) + stress_clock*(stress_clock gt stress_pin)
 print period_cycles period31_cycles mc_cycles mc31_cycles dco_cycles dco31_cycles
 print duty_pct duty31_pct rise_ps fall_ps skew_ps div_delay_ps
 print mc_rise_delay_ps mc_fall_delay_ps restart_cycles restart31_cycles

@@ -1,28 +1,31 @@
 * Bang-bang phase detector
 .subckt bbpd clk d_p d_n early vdd vss
 
-* StrongARM tail
-xtail tail clk vss vss sg13_lv_nmos w=4u l=0.13u
-
 * matched input buffers
-* Their delay lines the StrongARM's late decision up with the clk edge. The StrongARM alone flips with the divider 54 ps late.
-xbuf_p1_n dp_b d_p vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_p1_p dp_b d_p vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf_p2_n in_p dp_b vss vss sg13_lv_nmos w=1u l=0.13u
-xbuf_p2_p in_p dp_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xbuf_n1_n dn_b d_n vss vss sg13_lv_nmos w=0.5u l=0.13u
-xbuf_n1_p dn_b d_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xbuf_n2_n in_n dn_b vss vss sg13_lv_nmos w=1u l=0.13u
-xbuf_n2_p in_n dn_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+* The StrongARM alone decides about 54 ps after the clk edge. These buffers delay the data by
+* nearly as much, and their edge rate sets how the offset moves with corner, so resize them only
+* with the offset bench at tt and slow.
+xbuf_p1_n dp_b d_p vss vss sg13_lv_nmos w=1.25u l=0.13u
+xbuf_p1_p dp_b d_p vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xbuf_p2_n in_p dp_b vss vss sg13_lv_nmos w=0.85u l=0.13u
+xbuf_p2_p in_p dp_b vdd vdd sg13_lv_pmos w=1.7u l=0.13u
+xbuf_n1_n dn_b d_n vss vss sg13_lv_nmos w=1.25u l=0.13u
+xbuf_n1_p dn_b d_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+xbuf_n2_n in_n dn_b vss vss sg13_lv_nmos w=0.85u l=0.13u
+xbuf_n2_p in_n dn_b vdd vdd sg13_lv_pmos w=1.7u l=0.13u
+
+* StrongARM tail
+* wide, so the decision commits early in the clk edge
+xtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u
 
 * input pair
-* time offset is the voltage offset over 64 mV/ps of differential slew, so a small pair is enough
-xinp left in_p tail vss sg13_lv_nmos w=2u l=0.2u
-xinn right in_n tail vss sg13_lv_nmos w=2u l=0.2u
+* time offset is the voltage offset over about 60 mV/ps of differential slew, so 0.8 um2 a side is enough
+xinp left in_p tail vss sg13_lv_nmos w=4u l=0.2u
+xinn right in_n tail vss sg13_lv_nmos w=4u l=0.2u
 
 * regeneration
-xlatn_p set_b reset_b left vss sg13_lv_nmos w=1u l=0.13u
-xlatn_n reset_b set_b right vss sg13_lv_nmos w=1u l=0.13u
+xlatn_p set_b reset_b left vss sg13_lv_nmos w=2u l=0.13u
+xlatn_n reset_b set_b right vss sg13_lv_nmos w=2u l=0.13u
 xlatp_p set_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 

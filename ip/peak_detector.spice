@@ -21,7 +21,7 @@ xchold hold vss cap_cmim w=8.16u l=8.16u $ 0.1 pF, 2 mV ripple a cycle at 1 uA
 
 * replicas
 * A rectifier settles below the peak by a few nVt, so the replicas carry more current
-* than the hold discharge to land at the same voltage. 14 and 7 units put the thresholds
+* than the hold discharge to land at the same voltage. 11 and 8 units put the thresholds
 * on A and 0.4 A at target 5.
 xrep_high_a vdd pk_high replica_high vss sg13_lv_nmos w=2u l=0.26u
 xrep_high_b vdd pk_high replica_high vss sg13_lv_nmos w=2u l=0.26u
@@ -34,8 +34,8 @@ xcrep_alive replica_alive vss cap_cmim w=8.16u l=8.16u
 xpref sink_gate vss vdd vdd sg13_lv_pmos w=0.3u l=5.3u $ about 2 uA
 xnref sink_gate sink_gate vss vss sg13_lv_nmos w=1u l=2u m=2
 xsink_hold hold sink_gate vss vss sg13_lv_nmos w=1u l=2u
-xsink_high replica_high sink_gate vss vss sg13_lv_nmos w=1u l=2u m=14
-xsink_alive replica_alive sink_gate vss vss sg13_lv_nmos w=1u l=2u m=7
+xsink_high replica_high sink_gate vss vss sg13_lv_nmos w=1u l=2u m=11
+xsink_alive replica_alive sink_gate vss vss sg13_lv_nmos w=1u l=2u m=8
 
 * comparators decide on the falling edge of clk
 * The hold node sits near 0.6 V at the high threshold and near 0.4 V at the alive one,

@@ -57,20 +57,19 @@ cwire_qb_p qb_p vss 2f
 cwire_qb_n qb_n vss 2f
 
 * CML to CMOS, pre_clk = not qa
-* pre_clk rises three inverter delays after the input edge that samples mc, so mc never needs hold time
-xconvert_couple qa_p convert_in cap_cmim w=4.5u l=4.5u
-xconvert_feedback convert_in convert_first vss rppd w=0.5u l=40u
-xconvert_dummy qa_n convert_dummy cap_cmim w=4.5u l=4.5u
-xconvert_dummy_n convert_dummy convert_dummy vss vss sg13_lv_nmos w=1u l=0.13u
-xconvert_first_n convert_first convert_in vss vss sg13_lv_nmos w=1u l=0.13u
-xconvert_first_p convert_first convert_in vdd vdd sg13_lv_pmos w=2u l=0.13u
-xconvert_second_n convert_second convert_first vss vss sg13_lv_nmos w=1.5u l=0.13u
-xconvert_second_p convert_second convert_first vdd vdd sg13_lv_pmos w=3u l=0.13u
-xdrive_n pre_clk convert_second vss vss sg13_lv_nmos w=4u l=0.13u
-xdrive_p pre_clk convert_second vdd vdd sg13_lv_pmos w=8u l=0.13u
-cwire_convert_in convert_in vss 1f
-cwire_convert_first convert_first vss 1f
-cwire_convert_second convert_second vss 1f
+* pre_clk rises one converter delay after the input edge that samples mc, so mc never needs hold time
+xconvert_tail convert_tail bias vss vss sg13_lv_nmos w=2u l=0.26u m=4
+xconvert_in_p mirror qa_n convert_tail vss sg13_lv_nmos w=2u l=0.13u
+xconvert_in_n convert_out qa_p convert_tail vss sg13_lv_nmos w=2u l=0.13u
+xconvert_mirror mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u
+xconvert_out convert_out mirror vdd vdd sg13_lv_pmos w=2u l=0.13u
+cwire_mirror mirror vss 1f
+cwire_convert_out convert_out vss 1f
+xdrive_first_n drive convert_out vss vss sg13_lv_nmos w=2u l=0.13u
+xdrive_first_p drive convert_out vdd vdd sg13_lv_pmos w=2u l=0.13u
+cwire_drive drive vss 1f
+xdrive_n pre_clk drive vss vss sg13_lv_nmos w=3u l=0.13u
+xdrive_p pre_clk drive vdd vdd sg13_lv_pmos w=6u l=0.13u
 .ends prescaler
 
 .subckt prescaler_latch d_p d_n clk_p clk_n q_p q_n bias vdd vss

@@ -28,10 +28,10 @@ xsync2 sync1 clock hold vdd vss swallow_counter_flop
 
 * program counter, P down to 1
 * Every bit has a true and a complement flop, so both polarities arrive one flop delay after the clock.
-xc0 next0 clock c0 vdd vss swallow_counter_flop
-xcn0 nextn0 clock cn0 vdd vss swallow_counter_flop
-xc1 next1 clock c1 vdd vss swallow_counter_flop
-xcn1 nextn1 clock cn1 vdd vss swallow_counter_flop
+xc0 next0 clock c0 vdd vss swallow_counter_flop ws=1.5u wq=2u
+xcn0 nextn0 clock cn0 vdd vss swallow_counter_flop ws=1.5u wq=2u
+xc1 next1 clock c1 vdd vss swallow_counter_flop ws=1.5u wq=2u
+xcn1 nextn1 clock cn1 vdd vss swallow_counter_flop ws=1.5u wq=2u
 xc2 next2 clock c2 vdd vss swallow_counter_flop
 xcn2 nextn2 clock cn2 vdd vss swallow_counter_flop
 xc3 next3 clock c3 vdd vss swallow_counter_flop
@@ -47,8 +47,9 @@ xtwo_b cn3 cn4 two_b vdd vss swallow_counter_nand2
 xtwo two_a two_b at_two vdd vss swallow_counter_nor2
 xload_next_n at_two sync1 load_next_n vdd vss swallow_counter_nor2
 xload_next load_next_n load_next vdd vss swallow_counter_inv
-xload load_next clock load vdd vss swallow_counter_flop
-xloadb load_next_n clock loadb vdd vss swallow_counter_flop
+* load drives eleven gates, about 50 fF
+xload load_next clock load vdd vss swallow_counter_flop ws=2u wq=4u
+xloadb load_next_n clock loadb vdd vss swallow_counter_flop ws=1.5u wq=2u
 
 * borrow chain
 xt2 c0 c1 t2 vdd vss swallow_counter_nor2
@@ -265,7 +266,7 @@ cw_div_n div_n vss 2f $ wire, to the output pin
 .ends swallow_counter
 
 * TSPC flop, rising edge
-.subckt swallow_counter_flop d clock q vdd vss
+.subckt swallow_counter_flop d clock q vdd vss ws=1u wq=1u
 * input stage, transparent while the clock is low
 xp1 stack d vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp2 first clock stack vdd sg13_lv_pmos w=1u l=0.13u
@@ -275,13 +276,13 @@ xp3 second clock vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xn2 second first foot vss sg13_lv_nmos w=1u l=0.13u
 xn3 foot clock vss vss sg13_lv_nmos w=1u l=0.13u
 * output stage
-xp4 third second vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn4 third clock tail vss sg13_lv_nmos w=1u l=0.13u
-xn5 tail second vss vss sg13_lv_nmos w=1u l=0.13u
+xp4 third second vdd vdd sg13_lv_pmos w={2*ws} l=0.13u
+xn4 third clock tail vss sg13_lv_nmos w={ws} l=0.13u
+xn5 tail second vss vss sg13_lv_nmos w={ws} l=0.13u
 * outputs
-* fanout of up to six gates, or 10 fF at a divider pin
-xqn q third vss vss sg13_lv_nmos w=1u l=0.13u
-xqp q third vdd vdd sg13_lv_pmos w=2u l=0.13u
+* wq=1u drives about 20 fF, wider for the heavy fanouts
+xqn q third vss vss sg13_lv_nmos w={wq} l=0.13u
+xqp q third vdd vdd sg13_lv_pmos w={2*wq} l=0.13u
 cw_stack stack vss 0.5f $ wire
 cw_first first vss 1f $ wire
 cw_second second vss 1f $ wire
