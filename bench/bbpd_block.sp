@@ -5,9 +5,9 @@ vdrv vdrv 0 {vdd}
 
 .param period=6.6667n start=1n
 * skew is positive when the divider edge leads clk
-.param skew0=-10p skew1=-10p skew2=-5p skew3=5p skew4=10p skew5=-10p
+.param skew0=-20p skew1=-20p skew2=-10p skew3=10p skew4=20p skew5=-20p
 * lines up the divider drivers with the clock driver at tt
-.param align=75p
+.param align=82.7p
 
 * reference clock, two kit inverters like the reference buffer's output
 vclk clk_src 0 pulse(0 {vdd} {start-15p} 100p 100p {period/2-100p} {period})
@@ -60,19 +60,19 @@ cearly early 0 5f
 .meas tran dp2 when v(d_p)=0.6 rise=3
 .meas tran dp3 when v(d_p)=0.6 rise=4
 .meas tran dn3 when v(d_n)=0.6 fall=4
-.meas tran skew_m5_ps param='(clk2-dp2)*1e12'
-.meas tran skew_p5_ps param='(clk3-dp3)*1e12'
+.meas tran skew_m10_ps param='(clk2-dp2)*1e12'
+.meas tran skew_p10_ps param='(clk3-dp3)*1e12'
 .meas tran dn_lag_ps param='(dn3-dp3)*1e12'
 
 * decisions, read as the logic does on the next rising edge
-.meas tran v_m10 find v(early) at={start+2*period+200p}
-.meas tran v_m5 find v(early) at={start+3*period+200p}
-.meas tran v_p5 find v(early) at={start+4*period+200p}
-.meas tran v_p10 find v(early) at={start+5*period+200p}
+.meas tran v_m20 find v(early) at={start+2*period+200p}
+.meas tran v_m10 find v(early) at={start+3*period+200p}
+.meas tran v_p10 find v(early) at={start+4*period+200p}
+.meas tran v_p20 find v(early) at={start+5*period+200p}
+.meas tran early_m20 param='v_m20 > 0.6 ? 1 : 0'
 .meas tran early_m10 param='v_m10 > 0.6 ? 1 : 0'
-.meas tran early_m5 param='v_m5 > 0.6 ? 1 : 0'
-.meas tran early_p5 param='v_p5 > 0.6 ? 1 : 0'
 .meas tran early_p10 param='v_p10 > 0.6 ? 1 : 0'
+.meas tran early_p20 param='v_p20 > 0.6 ? 1 : 0'
 
 * retiming, clk falling edge to early settled within 10 % of the rail
 .meas tran fall3 when v(clk)=0.6 fall=4

@@ -108,6 +108,7 @@ vfine1 fine1 0 {fcode > 1 ? vdd : 0}
 vfine0 fine0 0 {fcode > 0 ? vdd : 0}
 
 * start kick near the steady state
+* The tail preset sets peak_tail_v, since the tail only falls after it.
 .param tail_start='modeb > 0.5 ? 0.48 : 0.2'
 .ic v(tank_p)=1.235 v(tank_n)=1.165 v(xcore.tail)={tail_start}
 
@@ -126,7 +127,6 @@ set f_classc_ghz = "$&f_classc_ghz"
 meas tran high_classc max diff from=5n to=10n
 meas tran low_classc min diff from=5n to=10n
 let amplitude_classc_v = (high_classc - low_classc)/2
-print amplitude_classc_v
 set amplitude_classc_v = "$&amplitude_classc_v"
 meas tran idd_classc avg i(vdd) from=5n to=10n
 let idd_classc_ma = -idd_classc*1e3
@@ -140,6 +140,7 @@ meas tran pg_classc max v(xcore.gate_p)
 meas tran pt_classc max v(xcore.tail)
 meas tran psw_classc max v(xcore.xbit5_0.switch_p)
 meas tran pva_classc max v(xfine.varactor_p)
+* thin-oxide pairs that see the tank, an open coarse switch and an on and an off varactor
 let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
 let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
 let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
@@ -154,25 +155,7 @@ meas tran von_classc max varactor_on
 meas tran voff_classc max varactor_off
 meas tran vbk_classc max varactor_bulk
 meas tran td_classc max tail_drain
-let stress_classc = sg_classc
-if sb_classc > stress_classc
-  let stress_classc = sb_classc
-end
-if sa_classc > stress_classc
-  let stress_classc = sa_classc
-end
-if von_classc > stress_classc
-  let stress_classc = von_classc
-end
-if voff_classc > stress_classc
-  let stress_classc = voff_classc
-end
-if vbk_classc > stress_classc
-  let stress_classc = vbk_classc
-end
-if td_classc > stress_classc
-  let stress_classc = td_classc
-end
+let stress_classc = max(max(max(sg_classc, sb_classc), max(sa_classc, td_classc)), max(max(von_classc, voff_classc), vbk_classc))
 set stress_classc = "$&stress_classc"
 set ptp_classc = "$&ptp_classc"
 set pg_classc = "$&pg_classc"
@@ -230,7 +213,6 @@ set f_classb_ghz = "$&f_classb_ghz"
 meas tran high_classb max diff from=5n to=10n
 meas tran low_classb min diff from=5n to=10n
 let amplitude_classb_v = (high_classb - low_classb)/2
-print amplitude_classb_v
 set amplitude_classb_v = "$&amplitude_classb_v"
 meas tran idd_classb avg i(vdd) from=5n to=10n
 let idd_classb_ma = -idd_classb*1e3
@@ -244,6 +226,7 @@ meas tran pg_classb max v(xcore.gate_p)
 meas tran pt_classb max v(xcore.tail)
 meas tran psw_classb max v(xcore.xbit5_0.switch_p)
 meas tran pva_classb max v(xfine.varactor_p)
+* thin-oxide pairs that see the tank, an open coarse switch and an on and an off varactor
 let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
 let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
 let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
@@ -258,25 +241,7 @@ meas tran von_classb max varactor_on
 meas tran voff_classb max varactor_off
 meas tran vbk_classb max varactor_bulk
 meas tran td_classb max tail_drain
-let stress_classb = sg_classb
-if sb_classb > stress_classb
-  let stress_classb = sb_classb
-end
-if sa_classb > stress_classb
-  let stress_classb = sa_classb
-end
-if von_classb > stress_classb
-  let stress_classb = von_classb
-end
-if voff_classb > stress_classb
-  let stress_classb = voff_classb
-end
-if vbk_classb > stress_classb
-  let stress_classb = vbk_classb
-end
-if td_classb > stress_classb
-  let stress_classb = td_classb
-end
+let stress_classb = max(max(max(sg_classb, sb_classb), max(sa_classb, td_classb)), max(max(von_classb, voff_classb), vbk_classb))
 set stress_classb = "$&stress_classb"
 set ptp_classb = "$&ptp_classb"
 set pg_classb = "$&pg_classb"

@@ -37,7 +37,7 @@ vcoarse2 coarse2 0 0
 vcoarse1 coarse1 0 0
 vcoarse0 coarse0 0 0
 
-* fine code 32, then 40 at 6 ns with 50 ps edges
+* fine code 32, then 40 at 9 ns with 50 ps edges
 vfine63 fine63 0 0
 vfine62 fine62 0 0
 vfine61 fine61 0 0
@@ -62,14 +62,14 @@ vfine43 fine43 0 0
 vfine42 fine42 0 0
 vfine41 fine41 0 0
 vfine40 fine40 0 0
-vfine39 fine39 0 pwl(0 0 6n 0 6.05n {vdd})
-vfine38 fine38 0 pwl(0 0 6n 0 6.05n {vdd})
-vfine37 fine37 0 pwl(0 0 6n 0 6.05n {vdd})
-vfine36 fine36 0 pwl(0 0 6n 0 6.05n {vdd})
-vfine35 fine35 0 pwl(0 0 6n 0 6.05n {vdd})
-vfine34 fine34 0 pwl(0 0 6n 0 6.05n {vdd})
-vfine33 fine33 0 pwl(0 0 6n 0 6.05n {vdd})
-vfine32 fine32 0 pwl(0 0 6n 0 6.05n {vdd})
+vfine39 fine39 0 pwl(0 0 9n 0 9.05n {vdd})
+vfine38 fine38 0 pwl(0 0 9n 0 9.05n {vdd})
+vfine37 fine37 0 pwl(0 0 9n 0 9.05n {vdd})
+vfine36 fine36 0 pwl(0 0 9n 0 9.05n {vdd})
+vfine35 fine35 0 pwl(0 0 9n 0 9.05n {vdd})
+vfine34 fine34 0 pwl(0 0 9n 0 9.05n {vdd})
+vfine33 fine33 0 pwl(0 0 9n 0 9.05n {vdd})
+vfine32 fine32 0 pwl(0 0 9n 0 9.05n {vdd})
 vfine31 fine31 0 {vdd}
 vfine30 fine30 0 {vdd}
 vfine29 fine29 0 {vdd}
@@ -106,15 +106,15 @@ vfine0 fine0 0 {vdd}
 * start kick near the steady state
 .ic v(tank_p)=1.235 v(tank_n)=1.165 v(xcore.tail)=0.2
 
-.tran 4p 15n
+.tran 4p 17n
 
 * frequency before the step and in two windows after it
-.meas tran before_start when v(tank_p,tank_n)=0 rise=1 td=2n
-.meas tran before_stop when v(tank_p,tank_n)=0 rise=16 td=2n
-.meas tran early_start when v(tank_p,tank_n)=0 rise=1 td=7n
-.meas tran early_stop when v(tank_p,tank_n)=0 rise=16 td=7n
-.meas tran late_start when v(tank_p,tank_n)=0 rise=1 td=11n
-.meas tran late_stop when v(tank_p,tank_n)=0 rise=16 td=11n
+.meas tran before_start when v(tank_p)=v(tank_n) rise=1 td=5n
+.meas tran before_stop when v(tank_p)=v(tank_n) rise=16 td=5n
+.meas tran early_start when v(tank_p)=v(tank_n) rise=1 td=10n
+.meas tran early_stop when v(tank_p)=v(tank_n) rise=16 td=10n
+.meas tran late_start when v(tank_p)=v(tank_n) rise=1 td=13.5n
+.meas tran late_stop when v(tank_p)=v(tank_n) rise=16 td=13.5n
 .meas tran f_before_ghz param='15/(before_stop - before_start)/1e9'
 .meas tran f_early_ghz param='15/(early_stop - early_start)/1e9'
 .meas tran f_late_ghz param='15/(late_stop - late_start)/1e9'
@@ -123,7 +123,7 @@ vfine0 fine0 0 {vdd}
 .meas tran fine_unit_mhz param='step_late_mhz/8'
 
 * bank supply
-.meas tran idd avg i(vdd) from=2n to=15n
+.meas tran idd avg i(vdd) from=5n to=17n
 .meas tran idd_ma param='-idd*1e3'
 
 * peaks and stress

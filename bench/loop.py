@@ -34,7 +34,7 @@ SUPPLIES = ["vdd_dco", "vdd_div", "vdd_lo", "vdd_aux"]
 
 # tank kick and the bias nodes that a cold operating point gets wrong
 KICK = 0.04
-PRESETS = {}
+PRESETS = {"xtop.xcore.tail": 0.25}
 
 
 def bus(name, width):

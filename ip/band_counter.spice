@@ -28,21 +28,21 @@ xgated gated_n gated vdd vss band_counter_inv wn=1u wp=2u
 xbit0 toggle0 gated reset_n q0 vdd vss band_counter_toggle
 xqn0 q0 qn0 vdd vss band_counter_inv
 xtoggle0 q0 toggle0 vdd vss band_counter_inv
-xreset_n reset reset_n vdd vss band_counter_inv wn=0.6u wp=1.2u
+xreset_n reset reset_n vdd vss band_counter_inv wn=2u wp=4u
 
 * ripple bits, static flops
 * Each bit is clocked by the falling edge of the bit below, so it counts up.
-xbit1 qn1 qn0 q0 reset q1 qn1 vdd vss band_counter_flop
-xbit2 qn2 qn1 q1 reset q2 qn2 vdd vss band_counter_flop
-xbit3 qn3 qn2 q2 reset q3 qn3 vdd vss band_counter_flop
-xbit4 qn4 qn3 q3 reset q4 qn4 vdd vss band_counter_flop
-xbit5 qn5 qn4 q4 reset q5 qn5 vdd vss band_counter_flop
-xbit6 qn6 qn5 q5 reset q6 qn6 vdd vss band_counter_flop
-xbit7 qn7 qn6 q6 reset q7 qn7 vdd vss band_counter_flop
-xbit8 qn8 qn7 q7 reset q8 qn8 vdd vss band_counter_flop
-xbit9 qn9 qn8 q8 reset q9 qn9 vdd vss band_counter_flop
-xbit10 qn10 qn9 q9 reset q10 qn10 vdd vss band_counter_flop
-xbit11 qn11 qn10 q10 reset q11 qn11 vdd vss band_counter_flop
+xbit1 qn1 qn0 q0 reset reset_n q1 qn1 vdd vss band_counter_flop
+xbit2 qn2 qn1 q1 reset reset_n q2 qn2 vdd vss band_counter_flop
+xbit3 qn3 qn2 q2 reset reset_n q3 qn3 vdd vss band_counter_flop
+xbit4 qn4 qn3 q3 reset reset_n q4 qn4 vdd vss band_counter_flop
+xbit5 qn5 qn4 q4 reset reset_n q5 qn5 vdd vss band_counter_flop
+xbit6 qn6 qn5 q5 reset reset_n q6 qn6 vdd vss band_counter_flop
+xbit7 qn7 qn6 q6 reset reset_n q7 qn7 vdd vss band_counter_flop
+xbit8 qn8 qn7 q7 reset reset_n q8 qn8 vdd vss band_counter_flop
+xbit9 qn9 qn8 q8 reset reset_n q9 qn9 vdd vss band_counter_flop
+xbit10 qn10 qn9 q9 reset reset_n q10 qn10 vdd vss band_counter_flop
+xbit11 qn11 qn10 q10 reset reset_n q11 qn11 vdd vss band_counter_flop
 
 * outputs
 xout0 qn0 count0 vdd vss band_counter_inv
@@ -64,7 +64,7 @@ cw_clock clock vss 3f $ wire
 cw_clock_n clock_n vss 1f $ wire
 cw_clear_n clear_n vss 1f $ wire
 cw_reset reset vss 8f $ wire, along all twelve bits
-cw_reset_n reset_n vss 1f $ wire
+cw_reset_n reset_n vss 8f $ wire, along all twelve bits
 cw_enable_n enable_n vss 1f $ wire
 cw_armed armed vss 1f $ wire
 cw_sync1 sync1 vss 1f $ wire
@@ -144,11 +144,13 @@ cw_third third vss 1f $ wire
 .ends band_counter_toggle
 
 * static flop, rising edge, asynchronous reset
-.subckt band_counter_flop d clock clock_n reset q qn vdd vss
+.subckt band_counter_flop d clock clock_n reset reset_n q qn vdd vss
 * master, transparent while the clock is low
 xm1n d clock_n master vss sg13_lv_nmos w=0.5u l=0.13u
 xm1p d clock master vdd sg13_lv_pmos w=0.5u l=0.13u
-xmaster master reset master_out vdd vss band_counter_nor2
+* The master resets high and the slave low, so the flop reads 0 whichever clock level clear
+* ends on.
+xmaster master reset_n master_out vdd vss band_counter_nand2
 xmaster_back master_out master_back vdd vss band_counter_inv wn=0.3u wp=0.3u
 xm2n master_back clock master vss sg13_lv_nmos w=0.3u l=0.13u
 xm2p master_back clock_n master vdd sg13_lv_pmos w=0.3u l=0.13u

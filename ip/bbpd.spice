@@ -1,18 +1,14 @@
 * Bang-bang phase detector
 .subckt bbpd clk d_p d_n early vdd vss
 
-* matched input buffers
-* The StrongARM alone decides about 54 ps after the clk edge. These buffers delay the data by
-* nearly as much, and their edge rate sets how the offset moves with corner, so resize them only
-* with the offset bench at tt and slow.
-xbuf_p1_n dp_b d_p vss vss sg13_lv_nmos w=1.25u l=0.13u
-xbuf_p1_p dp_b d_p vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xbuf_p2_n in_p dp_b vss vss sg13_lv_nmos w=0.85u l=0.13u
-xbuf_p2_p in_p dp_b vdd vdd sg13_lv_pmos w=1.7u l=0.13u
-xbuf_n1_n dn_b d_n vss vss sg13_lv_nmos w=1.25u l=0.13u
-xbuf_n1_p dn_b d_n vdd vdd sg13_lv_pmos w=2.5u l=0.13u
-xbuf_n2_n in_n dn_b vss vss sg13_lv_nmos w=0.85u l=0.13u
-xbuf_n2_p in_n dn_b vdd vdd sg13_lv_pmos w=1.7u l=0.13u
+* input buffers, crossed
+* The StrongARM decides well after the clk edge. One inverter a side delays the data by nearly
+* as much, and its edge rate sets how the offset moves with corner, so resize it only with the
+* offset bench at tt and slow. Each buffer takes the opposite line to keep the polarity.
+xbuf_p_n in_p d_n vss vss sg13_lv_nmos w=1.5u l=0.13u
+xbuf_p_p in_p d_n vdd vdd sg13_lv_pmos w=3u l=0.13u
+xbuf_n_n in_n d_p vss vss sg13_lv_nmos w=1.5u l=0.13u
+xbuf_n_p in_n d_p vdd vdd sg13_lv_pmos w=3u l=0.13u
 
 * StrongARM tail
 * wide, so the decision commits early in the clk edge
@@ -22,6 +18,12 @@ xtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u
 * time offset is the voltage offset over about 60 mV/ps of differential slew, so 0.8 um2 a side is enough
 xinp left in_p tail vss sg13_lv_nmos w=4u l=0.2u
 xinn right in_n tail vss sg13_lv_nmos w=4u l=0.2u
+
+* regeneration paths
+* The inputs swing rail to rail, so one pair device is off when the latch resolves. These
+* always-on devices let the losing side finish falling instead of stopping at mid supply.
+xleak_p left vdd tail vss sg13_lv_nmos w=1u l=0.13u
+xleak_n right vdd tail vss sg13_lv_nmos w=1u l=0.13u
 
 * regeneration
 xlatn_p set_b reset_b left vss sg13_lv_nmos w=2u l=0.13u
@@ -47,8 +49,6 @@ xflop decision early clk clk_b vdd vss bbpd_flop
 
 * wire
 cw_tail tail vss 1f
-cw_dp_b dp_b vss 1f
-cw_dn_b dn_b vss 1f
 cw_in_p in_p vss 1f
 cw_in_n in_n vss 1f
 cw_left left vss 1f

@@ -3,9 +3,9 @@
 .subckt dco_core tank_p tank_n vb tail_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss
 
 * cross-coupled pair
-* The pair is 48 parallel devices (m=48), never one wide device, because the kit model puts its fixed
-* gate resistance rgo in each instance. A single w=480u device loses about 70 % of its gm at 4.8 GHz.
-xpair_p tank_p gate_p tail vss sg13_hv_nmos w=10u l=0.45u ng=2 m=48 $ 480 um, keeps the tail near 0.3 V at vb = 0.92 V
+* The pair is 48 parallel devices (m=48), not one wide device, because the kit model puts its fixed
+* gate resistance rgo in each instance. One wide device loses most of its gm at 4.8 GHz.
+xpair_p tank_p gate_p tail vss sg13_hv_nmos w=10u l=0.45u ng=2 m=48 $ 480 um, tail stays at 0.24 V with vb at 0.92 V
 xpair_n tank_n gate_n tail vss sg13_hv_nmos w=10u l=0.45u ng=2 m=48
 xcouple_p gate_p tank_n cap_cmim w=60u l=60u $ 5.4 pF, 0.9 of the swing onto the gate
 xcouple_n gate_n tank_p cap_cmim w=60u l=60u
@@ -18,11 +18,11 @@ xgate_res_n gate_n gate_bias vss rppd w=0.5u l=19u
 cgate_bias gate_bias vss 2f $ wire
 
 * mode select
-xmode_inv_n mode_bn mode_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmode_inv_n mode_bn mode_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, three gates of load
 xmode_inv_p mode_bn mode_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpass_n vb mode_bn gate_bias vss sg13_lv_nmos w=1u l=0.13u
+xpass_n vb mode_bn gate_bias vss sg13_lv_nmos w=1u l=0.13u $ carries no DC, a few kohm is fine
 xpass_p vb mode_b gate_bias vdd sg13_lv_pmos w=2u l=0.13u
-xpull gate_bias mode_bn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpull gate_bias mode_bn vdd vdd sg13_lv_pmos w=2u l=0.13u $ as the pass gate
 cmode_bn mode_bn vss 1f $ wire
 
 * tail
@@ -31,7 +31,7 @@ xtail_cap tail vss cap_cmim w=80u l=80u $ 9.6 pF, 3.5 ohm at the second harmonic
 ctail tail vss 10f $ wire
 
 * coarse drivers
-xdrive5_n switch_gate5 coarse5 vss vss sg13_lv_nmos w=1u l=0.13u
+xdrive5_n switch_gate5 coarse5 vss vss sg13_lv_nmos w=1u l=0.13u $ one size for every bit, bit 5 settles in 1 ns
 xdrive5_p switch_gate5 coarse5 vdd vdd sg13_lv_pmos w=2u l=0.13u
 cswitch_gate5 switch_gate5 vss 34f $ wire
 xdrive4_n switch_gate4 coarse4 vss vss sg13_lv_nmos w=1u l=0.13u

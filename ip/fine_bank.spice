@@ -6,11 +6,12 @@
 
 * varactor gate bias
 xdivider_top vdd gate_bias vss rppd w=0.5u l=190u $ 100 kohm, 6 uA
+* The 0.6 V gate bias keeps every varactor within 1.32 V with either channel level and 0.45 V of swing.
 xdivider_bottom gate_bias vss vss rppd w=0.5u l=190u
 cgate_bias gate_bias vss 2f $ wire
 
 * coupling to the tank
-xcouple_p varactor_p tank_p cap_cmim w=20u l=20u
+xcouple_p varactor_p tank_p cap_cmim w=20u l=20u $ 0.6 pF, 0.9 of the swing onto 32 varactors
 xcouple_n varactor_n tank_n cap_cmim w=20u l=20u
 xfeed_p varactor_p gate_bias vss rppd w=0.5u l=95u $ 50 kohm
 xfeed_n varactor_n gate_bias vss rppd w=0.5u l=95u
@@ -90,8 +91,8 @@ xunit0 varactor_p fine0 vdd vss fine_bank_unit
 * fine unit
 * A high line pulls the channel to vss under the 0.6 V gate, so the unit is inverted and at its largest capacitance.
 .subckt fine_bank_unit varactor line vdd vss
-xdrive_n channel line vss vss sg13_lv_nmos w=0.5u l=0.13u
+xdrive_n channel line vss vss sg13_lv_nmos w=0.5u l=0.13u $ 1.4 kohm in series with the varactor, Q above 25
 xdrive_p channel line vdd vdd sg13_lv_pmos w=1u l=0.13u
-xvaractor channel varactor channel vss sg13_lv_nmos w=0.15u l=0.15u rfmode=1 $ 0.6 fF swing, about 0.3 MHz a unit
+xvaractor channel varactor channel vss sg13_lv_nmos w=0.15u l=0.15u rfmode=1 $ 0.7 fF swing, 0.3 MHz a unit at 4.74 GHz
 cchannel channel vss 1f $ wire
 .ends fine_bank_unit

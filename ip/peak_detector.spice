@@ -6,7 +6,7 @@
 * 100 fF puts 0.94 of the tank swing on the rectifier gates and loads the tank with about 6 fF.
 xcouple_p tank_p gate_p cap_cmim w=8.16u l=8.16u
 xcouple_n tank_n gate_n cap_cmim w=8.16u l=8.16u
-xrgate_p gate_p mid vss rppd w=0.5u l=19.4u $ 10 kohm, corner at 160 MHz
+xrgate_p gate_p mid vss rppd w=0.5u l=19.4u $ 10 kohm, corner at 150 MHz
 xrgate_n gate_n mid vss rppd w=0.5u l=19.4u
 
 * gate bias at vdd / 2, the same ratio as the bias block's thresholds
@@ -15,7 +15,7 @@ xrmid_down mid vss vss rppd w=0.5u l=78.5u
 xcmid mid vss cap_cmim w=18u l=18u $ 0.5 pF
 
 * rectifier and hold
-xrect_p vdd gate_p hold vss sg13_lv_nmos w=2u l=0.26u $ weak inversion at the peaks
+xrect_p vdd gate_p hold vss sg13_lv_nmos w=2u l=0.26u $ small gate keeps the coupling ratio high
 xrect_n vdd gate_n hold vss sg13_lv_nmos w=2u l=0.26u
 xchold hold vss cap_cmim w=8.16u l=8.16u $ 0.1 pF, 2 mV ripple a cycle at 1 uA
 

@@ -56,11 +56,11 @@ cwire_qa_n qa_n vss 3f
 cwire_qb_p qb_p vss 2f
 cwire_qb_n qb_n vss 2f
 
-* CML to CMOS, pre_clk = not qa
+* CML to CMOS from the first master, pre_clk = not ma
 * pre_clk rises one converter delay after the input edge that samples mc, so mc never needs hold time
 xconvert_tail convert_tail bias vss vss sg13_lv_nmos w=2u l=0.26u m=4
-xconvert_in_p mirror qa_n convert_tail vss sg13_lv_nmos w=2u l=0.13u
-xconvert_in_n convert_out qa_p convert_tail vss sg13_lv_nmos w=2u l=0.13u
+xconvert_in_p mirror ma_n convert_tail vss sg13_lv_nmos w=2u l=0.13u
+xconvert_in_n convert_out ma_p convert_tail vss sg13_lv_nmos w=2u l=0.13u
 xconvert_mirror mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u
 xconvert_out convert_out mirror vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwire_mirror mirror vss 1f

@@ -74,11 +74,11 @@ xnextn1 load p1 dec1 nextn1 vdd vss swallow_counter_aoi21
 xnextn2 load p2 dec2 nextn2 vdd vss swallow_counter_aoi21
 xnextn3 load p3 dec3 nextn3 vdd vss swallow_counter_aoi21
 xnextn4 load p4 dec4 nextn4 vdd vss swallow_counter_aoi21
-xnext0 nextn0 next0 vdd vss swallow_counter_inv wn=0.6u wp=1.2u
-xnext1 nextn1 next1 vdd vss swallow_counter_inv wn=0.6u wp=1.2u
-xnext2 nextn2 next2 vdd vss swallow_counter_inv wn=0.6u wp=1.2u
-xnext3 nextn3 next3 vdd vss swallow_counter_inv wn=0.6u wp=1.2u
-xnext4 nextn4 next4 vdd vss swallow_counter_inv wn=0.6u wp=1.2u
+xnext0 nextn0 next0 vdd vss swallow_counter_inv wn=1u wp=2u
+xnext1 nextn1 next1 vdd vss swallow_counter_inv wn=1u wp=2u
+xnext2 nextn2 next2 vdd vss swallow_counter_inv wn=1u wp=2u
+xnext3 nextn3 next3 vdd vss swallow_counter_inv wn=1u wp=2u
+xnext4 nextn4 next4 vdd vss swallow_counter_inv wn=1u wp=2u
 
 * swallow counter, S down to 0
 xw0 wnext0 clock w0 vdd vss swallow_counter_flop
@@ -268,8 +268,9 @@ cw_div_n div_n vss 2f $ wire, to the output pin
 * TSPC flop, rising edge
 .subckt swallow_counter_flop d clock q vdd vss ws=1u wq=1u
 * input stage, transparent while the clock is low
-xp1 stack d vdd vdd sg13_lv_pmos w=1u l=0.13u
-xp2 first clock stack vdd sg13_lv_pmos w=1u l=0.13u
+* wide pull-up stack for a short setup time
+xp1 stack d vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp2 first clock stack vdd sg13_lv_pmos w=2u l=0.13u
 xn1 first d vss vss sg13_lv_nmos w=0.6u l=0.13u
 * precharged stage
 xp3 second clock vdd vdd sg13_lv_pmos w=0.8u l=0.13u
