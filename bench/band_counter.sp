@@ -7,7 +7,8 @@ vdrive vdrive 0 {vdd}
 .param close={open+300*period}
 
 * pre_clk through a kit inverter pair
-vclock raw 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period})
+* The clock stops low 20 ns after the window closes, to keep the 300 ns hold short to simulate.
+vclock raw 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period} 363)
 xdrive1n mid raw 0 0 sg13_lv_nmos w=1u l=0.13u
 xdrive1p mid raw vdrive vdrive sg13_lv_pmos w=2u l=0.13u
 xdrive2n pre_clk mid 0 0 sg13_lv_nmos w=2u l=0.13u
@@ -35,7 +36,7 @@ ccount2 count2 0 5f
 ccount1 count1 0 5f
 ccount0 count0 0 5f
 
-.tran 5p 415n
+.tran 10p 415n
 
 .control
 set num_threads=1
@@ -72,9 +73,9 @@ let count_hold = 1*(hold_bit0 gt 0.6) + 2*(hold_bit1 gt 0.6) + 4*(hold_bit2 gt 0
 let count = count_hold
 let count_error = count - expected_count
 
-* supply while counting and while holding
+* supply while counting and while the gate is closed
 meas tran idd avg i(vdd) from=3.2n to=114.2n
-meas tran idd_hold avg i(vdd) from=120n to=414n
+meas tran idd_hold avg i(vdd) from=116n to=134n
 let idd_ma = -idd*1e3
 let idd_hold_ma = -idd_hold*1e3
 

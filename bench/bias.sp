@@ -1,5 +1,4 @@
 Bias testbench
-* start-up from a supply ramp, then every vb_code, then tail_code and target steps
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 * consumer drains on their own supply, out of idd

@@ -302,7 +302,15 @@ let peak_tail_v = max($pt_classc, $pt_classb)
 let peak_switch_v = max($psw_classc, $psw_classb)
 let peak_varactor_v = max($pva_classc, $pva_classb)
 let stress_v = max($stress_classc, $stress_classb)
-print f_classc_ghz f_classb_ghz amplitude_classc_v amplitude_classb_v
+let f_classc_fine0_ghz = $f_classc_fine0_ghz
+let f_classc_fine63_ghz = $f_classc_fine63_ghz
+let f_classc_coarse31_ghz = $f_classc_coarse31_ghz
+let f_classb_fine0_ghz = $f_classb_fine0_ghz
+let f_classb_fine63_ghz = $f_classb_fine63_ghz
+let f_classb_coarse31_ghz = $f_classb_coarse31_ghz
+print f_classc_ghz f_classc_fine0_ghz f_classc_fine63_ghz f_classc_coarse31_ghz
+print f_classb_ghz f_classb_fine0_ghz f_classb_fine63_ghz f_classb_coarse31_ghz
+print amplitude_classc_v amplitude_classb_v
 print fine_unit_classc_mhz fine_unit_classb_mhz band_step_classc_mhz band_step_classb_mhz
 print idd_ma idd_classb_ma
 print peak_tank_v peak_gate_v peak_tail_v peak_switch_v peak_varactor_v stress_v

@@ -12,7 +12,7 @@ xsource_n tank_n in_n 0 rppd w=2u l=0.9u
 * buf_bias reference, 50 uA
 xreference_feed vdd bias 0 rppd w=1u l=50u
 xreference bias bias 0 0 sg13_lv_nmos w=2u l=0.26u
-xreference_decouple bias 0 cap_cmim w=10u l=10u
+xreference_decouple bias 0 cap_cmim w=5u l=5u
 
 xdut in_p in_n out_p out_n bias vdd 0 lo_buffer
 

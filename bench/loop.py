@@ -21,20 +21,23 @@ TARGET_HZ = CHANNEL_N * REFERENCE_HZ
 STEP = 1 / TARGET_HZ / 50
 ACQUIRE_CYCLES = 24
 RUN_CYCLES = 80
+TRANSISTOR_CYCLES = 10
 HOLD_CYCLES = 32
 START_ERROR = 80e-12
 SIGN_THRESHOLD = 5e-12
 
-# Class-C gate bias from the DCO bench
-VB_CODE = 12
+# Class-C gate bias from the DCO bench, and where its band search starts
+VB_CODE = 31
+COARSE_GUESS = 36
+BAND_STEP_GUESS = 12.8e6
 TAIL_CODE = 4
 TARGET_CODE = 5
 
 SUPPLIES = ["vdd_dco", "vdd_div", "vdd_lo", "vdd_aux"]
 
 # tank kick and the bias nodes that a cold operating point gets wrong
-KICK = 0.04
-PRESETS = {"xtop.xcore.tail": 0.25}
+KICK = 0.035
+PRESETS = {"xtop.xcore.tail": 0.243}
 
 
 def bus(name, width):
@@ -50,14 +53,13 @@ TOP_PORTS = ["ref_in", "lo_p", "lo_n", "ref_clk", "early", "amp_high", "amp_aliv
 
 
 class Corner:
-    def __init__(self, behavioural=False):
-        self.behavioural = behavioural
+    def __init__(self):
         self.name = os.environ.get("SIGNOFF_CORNER", "tt")
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
         self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / self.name))
         self.header = os.environ.get("SIGNOFF_HEADER")
         self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not behavioural and (not self.header or not self.netlist):
+        if not self.header or not self.netlist:
             raise SystemExit("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
         self.folder.mkdir(parents=True, exist_ok=True)
 
@@ -80,11 +82,46 @@ def static_codes(corner, coarse, fine, mode_b=0):
     return [f"vcode_{name} {name} 0 {corner.vdd * level:g}" for name, level in levels.items()]
 
 
-def circuit(corner, reference_phase, presets):
-    if corner.behavioural:
-        lines = [f'.include "{ROOT}/bench/behavioural/{name}.spice"' for name in ("dco", "dividers", "livlo")]
-    else:
-        lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f'.include "{ROOT}/ip/livlo.spice"']
+def tank_top(corner):
+    """The analog top less the counters, the reference buffer and the detector, for the band map."""
+    kept, skipping = [], False
+    for line in (ROOT / "ip" / "livlo.spice").read_text().split("\n"):
+        if line.split()[:1] in (["xswallow"], ["xband"], ["xref"], ["xbbpd"]):
+            skipping = True
+            continue
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        kept.append(line)
+    path = corner.folder / "tank_top.spice"
+    path.write_text("\n".join(kept))
+    return path
+
+
+def settling_top(corner, channel):
+    """Behavioural tank and dividers fitted at this corner, with the reference buffer and detector on transistors."""
+    ports = " ".join(TOP_PORTS)
+    coarse = " ".join(bus("coarse", 6))
+    fine = " ".join(bus("fine", 64))
+    bottom = channel["frequency_low"] + channel["unit"] * 16 - channel["band_step"] * channel["coarse"]
+    lines = ["* settling top, written by bench/loop.py", f".subckt livlo {ports}",
+             f"xdco tank_p tank_n {coarse} {fine} vdd_dco vss dco_behavioural f_bottom={bottom:.6g} "
+             f"band_step={channel['band_step']:.6g} fine_unit={channel['unit']:.6g} amplitude={channel['amplitude']:.4g}",
+             f"xdivider tank_p tank_n div_p div_n vdd_div vss divider_behavioural n={CHANNEL_N}",
+             "xref ref_in ref_clk vdd_aux vss ref_buffer", "xbbpd ref_clk div_p div_n early vdd_aux vss bbpd",
+             "cref_clk ref_clk vss 20f", "cdiv_p div_p vss 5f", "cdiv_n div_n vss 5f",
+             "rhigh amp_high vdd_aux 1k", "ralive amp_alive vdd_aux 1k", "rlo_p lo_p vdd_lo 1k", "rlo_n lo_n vdd_lo 1k",
+             *(f"rcount{bit} count{bit} vss 1k" for bit in range(12)), ".ends livlo"]
+    path = corner.folder / "settling_top.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def circuit(corner, reference_phase, presets, top):
+    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    if top.name == "settling_top.spice":
+        lines += [f'.include "{ROOT}/bench/behavioural/{name}.spice"' for name in ("dco", "dividers")]
+    lines.append(f'.include "{top}"')
     lines += [f"v{name} {name} 0 {corner.vdd:g}" for name in SUPPLIES]
     lines += [f"vreference reference_source 0 sin(0.6 0.4 {REFERENCE_HZ:g} 0 0 {reference_phase:.6f})",
               "rreference reference_source ref_in 50"]
@@ -105,7 +142,7 @@ def logic_lines(corner):
         f"alogic {vector(LOGIC_INPUTS, 'd_')} {vector(LOGIC_OUTPUTS, 'd_')} logic_model",
         '.model logic_model d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=50p',
         f"alogic_out {vector(LOGIC_OUTPUTS, 'd_')} {vector(LOGIC_OUTPUTS)} logic_output",
-        f".model logic_output dac_bridge out_low=0 out_high={corner.vdd:g} t_rise=50p t_fall=50p",
+        f".model logic_output dac_bridge out_low=0 out_high={corner.vdd:g} out_undef=0 t_rise=50p t_fall=50p",
         "rlock d_lock_analog 0 1meg",
     ]
 
@@ -116,8 +153,9 @@ def ngspice(corner, name, lines, stop, saves):
     control = [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
                f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", "rusage totiter traniter tranpoints trantime",
                f"wrdata {data.name} " + " ".join(saves), "quit", ".endc", ".end"]
-    # KLU halves the run time of these transients; it is never used for .noise
-    deck.write_text(f"livlo {name}\n" + "\n".join(lines + [".option klu"] + control) + "\n")
+    # KLU halves the run time of these transients; it is never used for .noise. The operating
+    # point of the whole top converges only with a shunt on every node: 1 Gohm adds at most 1.3 nA.
+    deck.write_text(f"livlo {name}\n" + "\n".join(lines + [".option klu rshunt=1e9"] + control) + "\n")
     log = corner.folder / f"{name}.log"
     started = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
@@ -141,56 +179,45 @@ def dco_frequency(table, start):
     return (len(rising) - 1) / (rising[-1] - rising[0]), float(difference[t > start].max())
 
 
-def starting_state(corner):
-    """Nodes preset at the start of every run, and the kick that starts the tank."""
-    if corner.behavioural:
+def starting_state(corner, behavioural=False):
+    """Nodes preset at the start of a run, and the kick that starts the tank."""
+    if behavioural:
         return {}, {"xtop.xdco.x": 1.0, "xtop.xdco.y": 0.0}
     return dict(PRESETS), {"xtop.tank_p": corner.vdd + KICK, "xtop.tank_n": corner.vdd - KICK}
 
 
-def characterise(corner, presets, kick):
-    """Band and fine code of the channel, from runs of the whole top with the codes held."""
+def characterise(corner):
+    """Channel band, fine code, fine unit and band step, from the tank with its real loads and codes held."""
+    presets, kick = starting_state(corner)
+    top = tank_top(corner)
     saves = ["v(xtop.tank_p)", "v(xtop.tank_n)", *(f"v({node})" for node in presets)]
-    runs = []
 
     def measure(coarse, fine, stop=8e-9):
-        lines = circuit(corner, 0.0, presets | kick) + static_codes(corner, coarse, fine)
+        lines = circuit(corner, 0.0, presets | kick, top) + static_codes(corner, coarse, fine)
         table, usage, seconds = ngspice(corner, f"tank_{coarse}_{fine}", lines, stop, saves)
-        frequency, amplitude = dco_frequency(table, stop - 5e-9)
-        runs.append((coarse, fine, frequency, amplitude, seconds))
-        print(f"characterise: coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V", file=sys.stderr)
+        frequency, amplitude = dco_frequency(table, stop - 4e-9)
+        print(f"characterise: coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V, {seconds:.0f} s", file=sys.stderr)
         return frequency, amplitude, table
 
-    # 1/f^2 is linear in capacitance, so interpolate codes in it
-    def code_for(low_code, low_frequency, high_code, high_frequency):
-        inverse = lambda f: 1 / f ** 2  # noqa: E731
-        share = (inverse(TARGET_HZ) - inverse(low_frequency)) / (inverse(high_frequency) - inverse(low_frequency))
-        return low_code + share * (high_code - low_code)
-
-    bottom = measure(0, 32)[0]
-    top = measure(63, 32)[0]
-    if not bottom < TARGET_HZ < top:
-        raise SystemExit(f"loop: {TARGET_HZ / 1e9:.3f} GHz lies outside the bands ({bottom / 1e9:.3f} to {top / 1e9:.3f} GHz)")
-    coarse = round(code_for(0, bottom, 63, top))
-    band_step = (top - bottom) / 63
+    coarse = COARSE_GUESS
     for attempt in range(4):
         low = measure(coarse, 16)[0]
         high = measure(coarse, 48)[0]
-        fine = code_for(16, low, 48, high)
+        unit = (low - high) / 32
+        fine = 16 + (low - TARGET_HZ) / unit
         if 12 <= fine <= 52:
             break
-        shift = round((fine - 32) * (low - high) / 32 / band_step)
-        coarse -= shift if shift else (1 if fine > 32 else -1)
+        coarse -= round((fine - 32) * unit / BAND_STEP_GUESS)
         if not 0 <= coarse <= 63:
-            raise SystemExit("loop: the band search for the channel left the coarse range")
+            raise SystemExit("loop: no band of the coarse range holds the channel")
     else:
         raise SystemExit("loop: no band puts the channel inside the lock window")
-    frequency, amplitude, table = measure(coarse, round(fine), stop=12e-9)
+    above, amplitude, table = measure(coarse + 1, round(fine), stop=10e-9)
     t = waves.column(table, "time")
-    settled = {node: float(waves.column(table, f"v({node})")[t > 10e-9].mean()) for node in presets}
-    unit = (low - high) / 32
-    return {"coarse": coarse, "fine": fine, "frequency": frequency, "amplitude": amplitude, "unit": unit,
-            "presets": settled, "runs": runs}
+    settled = {node: float(waves.column(table, f"v({node})")[t > 8e-9].mean()) for node in presets}
+    band_step = above - (low - unit * (round(fine) - 16))
+    return {"coarse": coarse, "fine": fine, "frequency_low": low, "unit": unit, "band_step": band_step,
+            "amplitude": amplitude, "presets": settled}
 
 
 def read_harness(path):
@@ -225,8 +252,8 @@ def compile_logic(corner, writes):
     subprocess.run(["iverilog", "-g2012", "-o", "loop.vvp", "-I", ".", *sources], cwd=corner.folder, check=True)
 
 
-def closed_loop(corner, name, reference_phase, presets, cycles):
-    lines = circuit(corner, reference_phase, presets) + logic_lines(corner)
+def closed_loop(corner, name, reference_phase, presets, cycles, top):
+    lines = circuit(corner, reference_phase, presets, top) + logic_lines(corner)
     saves = ["v(ref_clk)", "v(xtop.div_p)", "v(xtop.tank_p)", "v(xtop.tank_n)", *(f"i(v{supply})" for supply in SUPPLIES)]
     table, usage, seconds = ngspice(corner, name, lines, cycles * REFERENCE_PERIOD, saves)
     harness = read_harness(corner.folder / "harness.log")
@@ -257,47 +284,62 @@ def phase_record(corner, table, harness):
     return cycles, times, errors, codes, divider
 
 
-def run_loop(corner, channel, presets, run_cycles):
+def loop_figures(corner, table, harness, errors, codes, times, divider, cycles, hold_cycles):
+    if len(errors) < cycles:
+        raise SystemExit(f"loop: only {len(errors)} cycles after the entry, {cycles} wanted")
+    errors, codes, times = errors[:cycles], codes[:cycles], times[:cycles]
+    t = waves.column(table, "time")
+    dco = edges.differential_crossings(t, waves.column(table, "v(xtop.tank_p)"), waves.column(table, "v(xtop.tank_n)"), "rise")
+    window = [edge for edge in divider if times[0] - REFERENCE_PERIOD / 2 <= edge <= times[-1] + REFERENCE_PERIOD / 2]
+    counts = loop.cycle_counts(window, dco)
+    start, stop = times[cycles - hold_cycles], times[-1]
+    inside = (t >= start) & (t <= stop)
+    supply_mw = {supply: -1e3 * corner.vdd * float(waves.column(table, f"i(v{supply})")[inside].mean()) for supply in SUPPLIES}
+    return {"errors": errors, "codes": codes, "hold_pp": loop.peak_to_peak(loop.hold_window(errors, hold_cycles, cycles)),
+            "start_error": abs(errors[0]), "count_errors": loop.count_errors(counts, CHANNEL_N),
+            "sign_errors": loop.sign_errors(errors, codes, SIGN_THRESHOLD), "supply_mw": supply_mw}
+
+
+def settling_run(corner, channel):
+    """The settling run: behavioural tank and dividers, from START_ERROR, 80 cycles."""
+    top = settling_top(corner, channel)
+    presets, kick = starting_state(corner, behavioural=True)
     writes = test_writes(channel["coarse"], channel["fine"])
     compile_logic(corner, writes)
 
     # Short run up to the entry. Until the entry the DCO runs at the logic's reset codes, so
     # delaying the reference moves the entry along that run's divider edges, which we extend.
-    table, harness, usage, seconds = closed_loop(corner, "entry", 0.0, presets, len(writes) + 6)
+    table, harness, usage, seconds = closed_loop(corner, "settling_entry", 0.0, presets | kick, len(writes) + 6, top)
     cycles, times, errors, codes, divider = phase_record(corner, table, harness)
     entry = times[0]
     before = [edge for edge in divider if edge < entry - 50e-12]
     if len(before) < 2:
         raise SystemExit("loop: the divider gave fewer than two edges before the entry")
     period = before[-1] - before[-2]
-    ratio = channel["frequency"] * period / CHANNEL_N
-    lead = START_ERROR * ratio
+    lead = START_ERROR * TARGET_HZ * period / CHANNEL_N
     edge = before[-1]
     while edge - lead < entry:
         edge += period
     delay = edge - lead - entry
     phase = -360.0 * delay / REFERENCE_PERIOD % 360.0
-    print(f"loop: entry error {errors[0] * 1e12:.1f} ps at phase 0, reference delayed {delay * 1e12:.1f} ps", file=sys.stderr)
 
-    table, harness, usage, seconds = closed_loop(corner, "loop", phase, presets, cycles[0] + run_cycles + 2)
+    table, harness, usage, seconds = closed_loop(corner, "settling", phase, presets | kick, cycles[0] + RUN_CYCLES + 2, top)
     cycles, times, errors, codes, divider = phase_record(corner, table, harness)
-    if len(errors) < run_cycles:
-        raise SystemExit(f"loop: only {len(errors)} cycles after the entry, {run_cycles} wanted")
-    errors, codes, times = errors[:run_cycles], codes[:run_cycles], times[:run_cycles]
-    hold = loop.hold_window(errors, min(HOLD_CYCLES, run_cycles), run_cycles)
+    result = loop_figures(corner, table, harness, errors, codes, times, divider, RUN_CYCLES, HOLD_CYCLES)
+    return result | {"seconds": seconds, "usage": usage}
 
-    t = waves.column(table, "time")
-    dco = edges.differential_crossings(t, waves.column(table, "v(xtop.tank_p)"), waves.column(table, "v(xtop.tank_n)"), "rise")
-    window = [edge for edge in divider if times[0] - REFERENCE_PERIOD / 2 <= edge <= times[-1] + REFERENCE_PERIOD / 2]
-    counts = loop.cycle_counts(window, dco)
 
-    start, stop = times[run_cycles - min(HOLD_CYCLES, run_cycles)], times[-1]
-    inside = (t >= start) & (t <= stop)
-    supply_mw = {supply: -1e3 * corner.vdd * float(waves.column(table, f"i(v{supply})")[inside].mean()) for supply in SUPPLIES}
-    return {"errors": errors, "codes": codes, "times": times, "hold_pp": loop.peak_to_peak(hold),
-            "start_error": abs(errors[0]), "count_errors": loop.count_errors(counts, CHANNEL_N),
-            "sign_errors": loop.sign_errors(errors, codes, SIGN_THRESHOLD),
-            "supply_mw": supply_mw, "usage": usage, "seconds": seconds, "counts": counts}
+def transistor_run(corner, channel):
+    """Ten reference cycles with every analog block on transistors, entered at the channel's codes."""
+    top = ROOT / "ip" / "livlo.spice"
+    presets, kick = starting_state(corner)
+    writes = test_writes(channel["coarse"], channel["fine"])
+    compile_logic(corner, writes)
+    table, harness, usage, seconds = closed_loop(corner, "transistors", 0.0, channel["presets"] | kick,
+                                                 len(writes) + 3 + TRANSISTOR_CYCLES + 1, top)
+    cycles, times, errors, codes, divider = phase_record(corner, table, harness)
+    result = loop_figures(corner, table, harness, errors, codes, times, divider, TRANSISTOR_CYCLES, TRANSISTOR_CYCLES)
+    return result | {"seconds": seconds, "usage": usage}
 
 
 def device_count(corner):
@@ -338,41 +380,43 @@ def logic_power(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--behavioural", action="store_true", help="behavioural tank, dividers and detector")
-    parser.add_argument("--cycles", type=int, default=RUN_CYCLES, help="cycles after the entry, for a shorter trial")
-    arguments = parser.parse_args()
-    corner = Corner(arguments.behavioural)
-    if corner.name != "tt" and not corner.behavioural:
-        raise SystemExit(f"loop: at {corner.name} the closed loop takes the two-run form, which is not built yet")
-    presets, kick = starting_state(corner)
-    channel = characterise(corner, presets, kick)
-    presets = channel["presets"] | kick
-    result = run_loop(corner, channel, presets, arguments.cycles)
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    corner = Corner()
+    channel = characterise(corner)
+    transistors = transistor_run(corner, channel)
+    settling = settling_run(corner, channel)
     logic_mw = logic_power(corner)
-    analog_mw = sum(result["supply_mw"].values())
+    analog_mw = sum(transistors["supply_mw"].values())
 
+    print("run settling: behavioural tank and dividers fitted at this corner, reference buffer and detector on transistors")
+    print("run transistors: every analog block on transistors, ten cycles from the entry")
+    print("the logic runs in d_cosim in both; hold_pp_ps and start_error_ps come from the settling run, the rest from the transistor run")
     figures = {
-        "hold_pp_ps": result["hold_pp"] * 1e12,
-        "start_error_ps": result["start_error"] * 1e12,
-        "count_errors": result["count_errors"],
-        "sign_errors": result["sign_errors"],
+        "hold_pp_ps": settling["hold_pp"] * 1e12,
+        "start_error_ps": settling["start_error"] * 1e12,
+        "count_errors": transistors["count_errors"],
+        "sign_errors": transistors["sign_errors"],
         "power_mw": analog_mw + logic_mw,
         "power_analog_mw": analog_mw,
         "power_logic_estimate_mw": logic_mw,
-        **{f"power_{supply}_mw": value for supply, value in result["supply_mw"].items()},
+        **{f"power_{supply}_mw": value for supply, value in transistors["supply_mw"].items()},
+        "settling_count_errors": settling["count_errors"],
+        "settling_sign_errors": settling["sign_errors"],
+        "transistor_start_error_ps": transistors["start_error"] * 1e12,
         "channel_coarse": channel["coarse"],
         "channel_fine": channel["fine"],
         "fine_unit_mhz": channel["unit"] / 1e6,
+        "band_step_mhz": channel["band_step"] / 1e6,
         "amplitude_v": channel["amplitude"],
         "vb_code": VB_CODE,
-        "loop_cpu_s": result["seconds"],
-        "loop_timepoints": result["usage"].get("Transient timepoints", 0),
+        "settling_cpu_s": settling["seconds"],
+        "transistor_cpu_s": transistors["seconds"],
+        "transistor_timepoints": transistors["usage"].get("Transient timepoints", 0),
+        **{f"devices_{kind}": number for kind, number in sorted(device_count(corner).items())},
     }
-    if not corner.behavioural:
-        figures |= {f"devices_{kind}": number for kind, number in sorted(device_count(corner).items())}
-    (corner.folder / "loop_cycles.txt").write_text("cycle_after_entry error_ps fine\n" + "".join(
-        f"{index} {error * 1e12:.3f} {code}\n" for index, (error, code) in enumerate(zip(result["errors"], result["codes"]))))
+    for name, run in (("settling", settling), ("transistors", transistors)):
+        (corner.folder / f"{name}_cycles.txt").write_text("cycle_after_entry error_ps fine\n" + "".join(
+            f"{index} {error * 1e12:.3f} {code}\n" for index, (error, code) in enumerate(zip(run["errors"], run["codes"]))))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,5 +1,4 @@
 Peak detector testbench
-* tank amplitude ramped slowly through both thresholds at target 5
 
 vdd vdd 0 {vdd}
 * clock drivers on their own supply, out of idd

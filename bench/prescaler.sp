@@ -11,8 +11,8 @@ xsource_p tank_p in_p 0 rppd w=2u l=0.9u
 xsource_n tank_n in_n 0 rppd w=2u l=0.9u
 xreference_feed vdd bias 0 rppd w=1u l=50u
 xreference bias bias 0 0 sg13_lv_nmos w=2u l=0.26u
-xreference_decouple bias 0 cap_cmim w=10u l=10u
-vmc mc 0 pulse(0 {vdd} 7n 50p 50p 20n 40n)
+xreference_decouple bias 0 cap_cmim w=5u l=5u
+vmc mc 0 pulse(0 {vdd} 8n 50p 50p 20n 40n)
 xdut in_p in_n mc pre_clk bias vdd 0 prescaler
 cload pre_clk 0 25f
 
@@ -24,7 +24,7 @@ xhigh_source_p high_tank_p high_in_p 0 rppd w=2u l=0.9u
 xhigh_source_n high_tank_n high_in_n 0 rppd w=2u l=0.9u
 xhigh_reference_feed vdd_high high_bias 0 rppd w=1u l=50u
 xhigh_reference high_bias high_bias 0 0 sg13_lv_nmos w=2u l=0.26u
-xhigh_reference_decouple high_bias 0 cap_cmim w=10u l=10u
+xhigh_reference_decouple high_bias 0 cap_cmim w=5u l=5u
 xhigh high_in_p high_in_n mc high_clk high_bias vdd_high 0 prescaler
 chigh_load high_clk 0 25f
 
@@ -36,23 +36,23 @@ xlow_source_p low_tank_p low_in_p 0 rppd w=2u l=0.9u
 xlow_source_n low_tank_n low_in_n 0 rppd w=2u l=0.9u
 xlow_reference_feed vdd_low low_bias 0 rppd w=1u l=50u
 xlow_reference low_bias low_bias 0 0 sg13_lv_nmos w=2u l=0.26u
-xlow_reference_decouple low_bias 0 cap_cmim w=10u l=10u
+xlow_reference_decouple low_bias 0 cap_cmim w=5u l=5u
 xlow low_in_p low_in_n mc low_clk low_bias vdd_low 0 prescaler
 clow_load low_clk 0 25f
 
-.tran 1p 14n
+.tran 1p 15n
 
 * ratios, six output periods in each mode
 .meas tran span_div2 trig v(pre_clk) val=low_level td=4n rise=1 targ v(pre_clk) val=low_level td=4n rise=7
-.meas tran span_div3 trig v(pre_clk) val=low_level td=9n rise=1 targ v(pre_clk) val=low_level td=9n rise=7
+.meas tran span_div3 trig v(pre_clk) val=low_level td=9.5n rise=1 targ v(pre_clk) val=low_level td=9.5n rise=7
 .meas tran ratio_div2 param='span_div2*fmid/6'
 .meas tran ratio_div3 param='span_div3*fmid/6'
 .meas tran span_div2_5g4 trig v(high_clk) val=low_level td=4n rise=1 targ v(high_clk) val=low_level td=4n rise=7
-.meas tran span_div3_5g4 trig v(high_clk) val=low_level td=9n rise=1 targ v(high_clk) val=low_level td=9n rise=7
+.meas tran span_div3_5g4 trig v(high_clk) val=low_level td=9.5n rise=1 targ v(high_clk) val=low_level td=9.5n rise=7
 .meas tran ratio_div2_5g4 param='span_div2_5g4*fhigh/6'
 .meas tran ratio_div3_5g4 param='span_div3_5g4*fhigh/6'
 .meas tran span_div2_4g2 trig v(low_clk) val=low_level td=4n rise=1 targ v(low_clk) val=low_level td=4n rise=7
-.meas tran span_div3_4g2 trig v(low_clk) val=low_level td=9n rise=1 targ v(low_clk) val=low_level td=9n rise=7
+.meas tran span_div3_4g2 trig v(low_clk) val=low_level td=9.5n rise=1 targ v(low_clk) val=low_level td=9.5n rise=7
 .meas tran ratio_div2_4g2 param='span_div2_4g2*flow/6'
 .meas tran ratio_div3_4g2 param='span_div3_4g2*flow/6'
 
@@ -67,7 +67,7 @@ clow_load low_clk 0 25f
 .meas tran pre_clk_fall_ps param='max(fall_early,fall_late)*1e12'
 
 * supply current over both modes
-.meas tran idd avg i(vdd) from=4n to=14n
+.meas tran idd avg i(vdd) from=4n to=15n
 .meas tran idd_ma param='-idd*1e3'
 
 * peaks

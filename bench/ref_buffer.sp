@@ -12,7 +12,7 @@ cload ref_clk 0 40f
 
 .tran 1p 50n 0 1p
 
-* edges in the last five cycles
+* edges once the input coupling has settled
 .meas tran t10r when v(ref_clk)=0.12 td=40n rise=1
 .meas tran t90r when v(ref_clk)=1.08 td=40n rise=1
 .meas tran t90f when v(ref_clk)=1.08 td=40n fall=1

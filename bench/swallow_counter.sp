@@ -14,7 +14,7 @@ xdrive2n pre_clk mid 0 0 sg13_lv_nmos w=2u l=0.13u
 xdrive2p pre_clk mid vdrive vdrive sg13_lv_pmos w=4u l=0.13u
 cw_pre_clk pre_clk 0 8f $ wire, prescaler to both counters
 
-* restart, released about 440 ps before a pre_clk edge
+* restart, released 65 ps after a pre_clk edge
 * Held for 2.9 ns only, which is shorter than the logic ever holds it.
 vrestart restart 0 pwl(0 {vdd} 2.9n {vdd} 2.95n 0)
 
@@ -98,12 +98,11 @@ let search_div = r32_1 - period
 meas tran clock_div when v(pre_clk)=0.6 rise=1 td=$&search_div
 let div_delay_ps = (r32_1 - clock_div)*1e12
 
-* restart to the first div_p edge
+* restart fall to the first div_p edge
 meas tran first32 when v(div32_p)=0.6 rise=1 td=2.95n
 meas tran first31 when v(div31_p)=0.6 rise=1 td=2.95n
-meas tran clock_first when v(pre_clk)=0.6 rise=1 td=2.925n
-let restart_cycles = (first32 - clock_first)/period
-let restart31_cycles = (first31 - clock_first)/period
+let restart_cycles = (first32 - 2.925n)/period
+let restart31_cycles = (first31 - 2.925n)/period
 
 * supply, one instance each
 meas tran idd avg i(vdd) from=$&r32_1 to=$&r32_2

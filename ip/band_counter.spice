@@ -3,15 +3,17 @@
 
 * clock buffer
 xclock1 pre_clk clock1 vdd vss band_counter_inv wn=0.8u wp=1.6u
+* two synchroniser flops, the latch and the gate, about 20 fF
 xclock2 clock1 clock vdd vss band_counter_inv wn=3u wp=6u
 xclockn clock clock_n vdd vss band_counter_inv wn=1u wp=2u
 
 * clear buffer
 xclear1 clear clear_n vdd vss band_counter_inv wn=0.6u wp=1.2u
+* reset and reset_n each run to all twelve bits, about 15 fF
 xclear2 clear_n reset vdd vss band_counter_inv wn=2u wp=4u
 
 * enable synchroniser
-* clear also closes the gate, so a clear with enable still high cannot fight the first flop.
+* Clear also closes the gate, so a clear with enable still high cannot fight bit 0.
 xenable_n enable enable_n vdd vss band_counter_inv
 xarm enable_n reset armed vdd vss band_counter_nor2
 xsync1 armed clock sync1 vdd vss band_counter_tspc
@@ -22,6 +24,7 @@ xsync2 sync1 clock sync2 vdd vss band_counter_tspc
 * already low and never cuts a pulse short.
 xgate_latch sync2 clock clock_n gate vdd vss band_counter_latch
 xgated_n clock gate gated_n vdd vss band_counter_nand2
+* bit 0 clock, about 6 fF
 xgated gated_n gated vdd vss band_counter_inv wn=1u wp=2u
 
 * bit 0, TSPC toggle at the full rate
@@ -102,6 +105,7 @@ cw_qn11 qn11 vss 2f $ wire
 
 * TSPC flop, rising edge, for the free-running synchroniser
 .subckt band_counter_tspc d clock q vdd vss
+* 1u stages settle within a quarter period at 2.7 GHz
 xp1 stack d vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp2 first clock stack vdd sg13_lv_pmos w=1u l=0.13u
 xn1 first d vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -145,6 +149,7 @@ cw_third third vss 1f $ wire
 
 * static flop, rising edge, asynchronous reset
 .subckt band_counter_flop d clock clock_n reset reset_n q qn vdd vss
+* 0.5u pass gates, 0.3u feedback so a write needs no ratio margin
 * master, transparent while the clock is low
 xm1n d clock_n master vss sg13_lv_nmos w=0.5u l=0.13u
 xm1p d clock master vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -171,6 +176,7 @@ cw_slave_back slave_back vss 0.5f $ wire
 
 * static latch, transparent while the clock is low
 .subckt band_counter_latch d clock clock_n q vdd vss
+* feedback devices at 0.3u so the input gate wins
 xin_n d clock_n node vss sg13_lv_nmos w=0.5u l=0.13u
 xin_p d clock node vdd sg13_lv_pmos w=0.5u l=0.13u
 xnode node node_n vdd vss band_counter_inv
@@ -182,11 +188,13 @@ cw_node_n node_n vss 1f $ wire
 .ends band_counter_latch
 
 .subckt band_counter_inv a y vdd vss wn=0.4u wp=0.8u
+* 2:1 for a mid-supply trip point
 xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends band_counter_inv
 
 .subckt band_counter_nand2 a b y vdd vss
+* 1u, it drives the gated clock buffer
 xna y a mid vss sg13_lv_nmos w=1u l=0.13u
 xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u
 xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -194,6 +202,7 @@ xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends band_counter_nand2
 
 .subckt band_counter_nor2 a b y vdd vss
+* series p 4x the n
 xna y a vss vss sg13_lv_nmos w=0.4u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.4u l=0.13u
 xpa mid a vdd vdd sg13_lv_pmos w=1.6u l=0.13u

@@ -22,16 +22,19 @@ xinn right in_n tail vss sg13_lv_nmos w=4u l=0.2u
 * regeneration paths
 * The inputs swing rail to rail, so one pair device is off when the latch resolves. These
 * always-on devices let the losing side finish falling instead of stopping at mid supply.
-xleak_p left vdd tail vss sg13_lv_nmos w=1u l=0.13u
-xleak_n right vdd tail vss sg13_lv_nmos w=1u l=0.13u
+* Their width also sets the decision time, and with it the offset (1 um gave +14 ps).
+xleak_p left vdd tail vss sg13_lv_nmos w=0.5u l=0.13u
+xleak_n right vdd tail vss sg13_lv_nmos w=0.5u l=0.13u
 
 * regeneration
+* nmos twice the pmos, since the fall of set_b or reset_b decides
 xlatn_p set_b reset_b left vss sg13_lv_nmos w=2u l=0.13u
 xlatn_n reset_b set_b right vss sg13_lv_nmos w=2u l=0.13u
 xlatp_p set_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * precharge while clk is low
+* smallest that resets the nodes well within the 3.3 ns low phase
 xpre_set set_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpre_reset reset_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xpre_left left clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -41,6 +44,7 @@ xpre_right right clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xsr decision decision_b set_b reset_b vdd vss bbpd_nand_pair
 
 * clock phases for the flop
+* one small inverter, 2 fF on clk
 xclkb_n clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u
 xclkb_p clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u
 
@@ -61,7 +65,7 @@ cw_clk_b clk_b vss 2f
 
 .ends bbpd
 
-* Cross-coupled NAND latch, loads kept equal on both outputs
+* Cross-coupled NAND latch, 1 um devices, loads kept equal on both outputs
 .subckt bbpd_nand_pair q q_b set_b reset_b vdd vss
 xq_n1 q set_b q_mid vss sg13_lv_nmos w=1u l=0.13u
 xq_n2 q_mid q_b vss vss sg13_lv_nmos w=1u l=0.13u
@@ -77,6 +81,7 @@ xqb_p2 q_b q vdd vdd sg13_lv_pmos w=1u l=0.13u
 .subckt bbpd_flop d q clk clk_b vdd vss
 
 * master
+* keepers at 0.3 um so the pass gates overwrite them
 xm_tn d clk master vss sg13_lv_nmos w=0.5u l=0.13u
 xm_tp d clk_b master vdd sg13_lv_pmos w=0.5u l=0.13u
 xm_in master_b master vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -97,6 +102,7 @@ xs_kn slave_keep clk slave vss sg13_lv_nmos w=0.3u l=0.13u
 xs_kp slave_keep clk_b slave vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * output driver
+* 5 fF logic input, settles about 200 ps after the clk fall
 xo_n q slave vss vss sg13_lv_nmos w=1u l=0.13u
 xo_p q slave vdd vdd sg13_lv_pmos w=2u l=0.13u
 

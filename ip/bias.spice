@@ -14,7 +14,7 @@ xcmpgate pgate vdd cap_cmim w=20u l=20u $ 0.6 pF holds the mirror gates against 
 * start-up
 * The pull-up is weaker than the sense device at any running current, so the kick
 * device is off once the core conducts.
-xpstart kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ about 0.2 uA pull-up
+xpstart kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ 0.6 uA pull-up
 xnsense kick ngate vss vss sg13_lv_nmos w=1u l=1u $ sinks the pull-up when the core runs
 xnkick pgate kick vss vss sg13_lv_nmos w=0.5u l=0.5u $ pulls the mirror gates down from zero current
 
@@ -23,9 +23,9 @@ xptail_base tail_bias pgate vdd vdd sg13_lv_pmos w=4u l=1u m=4 $ four units, 25 
 xptail0 tail_src0 pgate vdd vdd sg13_lv_pmos w=4u l=1u m=1
 xptail1 tail_src1 pgate vdd vdd sg13_lv_pmos w=4u l=1u m=2
 xptail2 tail_src2 pgate vdd vdd sg13_lv_pmos w=4u l=1u m=4
-xpswitch0 tail_src0 tail_off0 tail_bias vdd sg13_lv_pmos w=1u l=0.13u $ under 5 mV drop at 25 uA
-xpswitch1 tail_src1 tail_off1 tail_bias vdd sg13_lv_pmos w=1u l=0.13u
-xpswitch2 tail_src2 tail_off2 tail_bias vdd sg13_lv_pmos w=1u l=0.13u
+xpswitch0 tail_src0 tail_off0 tail_bias vdd sg13_lv_pmos w=4u l=0.13u $ keeps the switched units in saturation
+xpswitch1 tail_src1 tail_off1 tail_bias vdd sg13_lv_pmos w=4u l=0.13u
+xpswitch2 tail_src2 tail_off2 tail_bias vdd sg13_lv_pmos w=4u l=0.13u
 xninv_tail0 tail_off0 tail_code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpinv_tail0 tail_off0 tail_code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xninv_tail1 tail_off1 tail_code1 vss vss sg13_lv_nmos w=0.3u l=0.13u

@@ -20,22 +20,30 @@ xrect_n vdd gate_n hold vss sg13_lv_nmos w=2u l=0.26u
 xchold hold vss cap_cmim w=8.16u l=8.16u $ 0.1 pF, 2 mV ripple a cycle at 1 uA
 
 * replicas
-* A rectifier settles below the peak by a few nVt, so the replicas carry more current
-* than the hold discharge to land at the same voltage. 11 and 8 units put the thresholds
-* on A and 0.4 A at target 5.
-xrep_high_a vdd pk_high replica_high vss sg13_lv_nmos w=2u l=0.26u
-xrep_high_b vdd pk_high replica_high vss sg13_lv_nmos w=2u l=0.26u
+* A rectifier settles below the peak by a few nVt, and that shortfall grows with amplitude.
+* Each replica gate therefore takes 0.76 of its threshold's excursion above vdd / 2, through
+* the bias ladder's 6.7 kohm and the divider below, and each replica carries more current
+* than the hold discharge (1.5 and 3 times) to land at the hold voltage at threshold.
+* The dividers return to the rails, because their current into mid moved the rectifier bias.
+xrscale_high_in pk_high gate_high vss rppd w=0.5u l=111u $ 56.5 kohm, 63 kohm with the ladder
+xrscale_high_up vdd gate_high vss rppd w=0.5u l=787.4u $ 400 kohm
+xrscale_high_down gate_high vss vss rppd w=0.5u l=787.4u
+xrscale_alive_in pk_alive gate_alive vss rppd w=0.5u l=111u
+xrscale_alive_up vdd gate_alive vss rppd w=0.5u l=787.4u
+xrscale_alive_down gate_alive vss vss rppd w=0.5u l=787.4u
+xrep_high_a vdd gate_high replica_high vss sg13_lv_nmos w=2u l=0.26u $ matches the rectifier
+xrep_high_b vdd gate_high replica_high vss sg13_lv_nmos w=2u l=0.26u
 xcrep_high replica_high vss cap_cmim w=8.16u l=8.16u $ 0.1 pF
-xrep_alive_a vdd pk_alive replica_alive vss sg13_lv_nmos w=2u l=0.26u
-xrep_alive_b vdd pk_alive replica_alive vss sg13_lv_nmos w=2u l=0.26u
+xrep_alive_a vdd gate_alive replica_alive vss sg13_lv_nmos w=2u l=0.26u
+xrep_alive_b vdd gate_alive replica_alive vss sg13_lv_nmos w=2u l=0.26u
 xcrep_alive replica_alive vss cap_cmim w=8.16u l=8.16u
 
-* discharge currents, 1 uA a unit
+* discharge currents, 0.5 uA a unit
 xpref sink_gate vss vdd vdd sg13_lv_pmos w=0.3u l=5.3u $ about 2 uA
-xnref sink_gate sink_gate vss vss sg13_lv_nmos w=1u l=2u m=2
-xsink_hold hold sink_gate vss vss sg13_lv_nmos w=1u l=2u
-xsink_high replica_high sink_gate vss vss sg13_lv_nmos w=1u l=2u m=11
-xsink_alive replica_alive sink_gate vss vss sg13_lv_nmos w=1u l=2u m=8
+xnref sink_gate sink_gate vss vss sg13_lv_nmos w=1u l=2u m=4
+xsink_hold hold sink_gate vss vss sg13_lv_nmos w=1u l=2u m=2
+xsink_high replica_high sink_gate vss vss sg13_lv_nmos w=1u l=2u m=3
+xsink_alive replica_alive sink_gate vss vss sg13_lv_nmos w=1u l=2u m=6
 
 * comparators decide on the falling edge of clk
 * The hold node sits near 0.6 V at the high threshold and near 0.4 V at the alive one,
@@ -54,6 +62,8 @@ cwire_mid mid vss 2f $ wire
 cwire_hold hold vss 3f $ wire, to both comparators
 cwire_replica_high replica_high vss 2f $ wire
 cwire_replica_alive replica_alive vss 2f $ wire
+cwire_gate_high gate_high vss 1f $ wire
+cwire_gate_alive gate_alive vss 1f $ wire
 cwire_sink_gate sink_gate vss 2f $ wire
 cwire_clk_eval clk_eval vss 3f $ wire
 cwire_clk_pmos clk_pmos vss 3f $ wire

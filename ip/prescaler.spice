@@ -3,13 +3,13 @@
 .subckt prescaler in_p in_n mc pre_clk bias vdd vss
 
 * tank coupling
-* 45 fF against about 12 fF of inverter input keeps the tank load near 11 fF a side
+* 45 fF against about 12 fF of inverter input keeps the tank load near 9 fF a side
 xcouple_p in_p gate_p cap_cmim w=5.5u l=5.5u
 xcouple_n in_n gate_n cap_cmim w=5.5u l=5.5u
 cwire_gate_p gate_p vss 2f
 cwire_gate_n gate_n vss 2f
 
-* self-biased input inverters
+* self-biased input inverters, small first stage to keep the tank load low
 * The 20 kohm feedback sets each gate at the inverter trip point, about 0.6 V, so the tank swing stays
 * inside the thin-oxide limit.
 xfeedback_p gate_p first_p vss rppd w=0.5u l=40u
@@ -20,6 +20,8 @@ xfirst_nn first_n gate_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 xfirst_np first_n gate_n vdd vdd sg13_lv_pmos w=3u l=0.13u
 cwire_first_p first_p vss 1f
 cwire_first_n first_n vss 1f
+
+* second inverters, sized to drive the clock couplers at 5.4 GHz
 xsecond_pn second_p first_p vss vss sg13_lv_nmos w=2u l=0.13u
 xsecond_pp second_p first_p vdd vdd sg13_lv_pmos w=4u l=0.13u
 xsecond_nn second_n first_n vss vss sg13_lv_nmos w=2u l=0.13u
@@ -39,7 +41,7 @@ xclock_decouple clock_bias vss cap_cmim w=5u l=5u
 cwire_clk_p clk_p vss 5f
 cwire_clk_n clk_n vss 5f
 
-* modulus control
+* modulus control, minimum inverter so mc sees about 2 fF
 xmc_inv_n mc_b mc vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmc_inv_p mc_b mc vdd vdd sg13_lv_pmos w=1u l=0.13u
 cwire_mc_b mc_b vss 1f
@@ -57,7 +59,9 @@ cwire_qb_p qb_p vss 2f
 cwire_qb_n qb_n vss 2f
 
 * CML to CMOS from the first master, pre_clk = not ma
-* pre_clk rises one converter delay after the input edge that samples mc, so mc never needs hold time
+* Reading the master rather than qa makes pre_clk rise about 80 ps after the input edge that samples mc,
+* which leaves mc about 150 ps after the pre_clk rising edge at 5.4 GHz.
+* 200 uA converter tail, PMOS mirror load
 xconvert_tail convert_tail bias vss vss sg13_lv_nmos w=2u l=0.26u m=4
 xconvert_in_p mirror ma_n convert_tail vss sg13_lv_nmos w=2u l=0.13u
 xconvert_in_n convert_out ma_p convert_tail vss sg13_lv_nmos w=2u l=0.13u
@@ -65,6 +69,9 @@ xconvert_mirror mirror mirror vdd vdd sg13_lv_pmos w=2u l=0.13u
 xconvert_out convert_out mirror vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwire_mirror mirror vss 1f
 cwire_convert_out convert_out vss 1f
+
+* The 2u/2u first inverter trips near the middle of the converter swing (0.27 to 0.88 V).
+* The 3u/6u output stage gives about 55 ps edges into 25 fF.
 xdrive_first_n drive convert_out vss vss sg13_lv_nmos w=2u l=0.13u
 xdrive_first_p drive convert_out vdd vdd sg13_lv_pmos w=2u l=0.13u
 cwire_drive drive vss 1f

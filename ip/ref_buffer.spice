@@ -14,6 +14,7 @@ xp1 first gate vdd vdd sg13_lv_pmos w=7u l=0.13u
 
 * inverter chain
 * same p/n ratio throughout to keep the duty at 50 %
+* The second stage is small so the first keeps its slew. Taper about 1.7 a stage after it.
 xn2 second first vss vss sg13_lv_nmos w=1u l=0.13u
 xp2 second first vdd vdd sg13_lv_pmos w=1.75u l=0.13u
 xn3 third second vss vss sg13_lv_nmos w=2u l=0.13u

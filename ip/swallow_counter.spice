@@ -152,8 +152,9 @@ xdivn divnext divnext_n vdd vss swallow_counter_inv
 
 * output flops
 * Two matched flops with equal loads give div_p and div_n the same clock-to-output delay.
-xoutp divnext clock div_p vdd vss swallow_counter_flop
-xoutn divnext_n clock div_n vdd vss swallow_counter_flop
+* 10 fF detector input and wire on each pin
+xoutp divnext clock div_p vdd vss swallow_counter_flop ws=1.5u wq=2u
+xoutn divnext_n clock div_n vdd vss swallow_counter_flop ws=1.5u wq=2u
 * matches the div_n load
 xdiv_p_load div_p div_p_load vdd vss swallow_counter_inv wn=0.4u wp=1.6u
 
@@ -272,11 +273,11 @@ cw_div_n div_n vss 2f $ wire, to the output pin
 xp1 stack d vdd vdd sg13_lv_pmos w=2u l=0.13u
 xp2 first clock stack vdd sg13_lv_pmos w=2u l=0.13u
 xn1 first d vss vss sg13_lv_nmos w=0.6u l=0.13u
-* precharged stage
+* precharged stage, 1u for a 30 ps discharge
 xp3 second clock vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xn2 second first foot vss sg13_lv_nmos w=1u l=0.13u
 xn3 foot clock vss vss sg13_lv_nmos w=1u l=0.13u
-* output stage
+* output stage, p doubled for the slower falling output
 xp4 third second vdd vdd sg13_lv_pmos w={2*ws} l=0.13u
 xn4 third clock tail vss sg13_lv_nmos w={ws} l=0.13u
 xn5 tail second vss vss sg13_lv_nmos w={ws} l=0.13u
@@ -295,6 +296,7 @@ cw_q q vss 1f $ wire
 
 * transmission-gate selector, y = sel ? b : a
 .subckt swallow_counter_mux a b sel seln y vdd vss
+* minimum pair, it only passes static settings and the count
 xan a seln y vss sg13_lv_nmos w=0.5u l=0.13u
 xap a sel y vdd sg13_lv_pmos w=0.7u l=0.13u
 xbn b sel y vss sg13_lv_nmos w=0.5u l=0.13u
@@ -302,11 +304,13 @@ xbp b seln y vdd sg13_lv_pmos w=0.7u l=0.13u
 .ends swallow_counter_mux
 
 .subckt swallow_counter_inv a y vdd vss wn=0.4u wp=0.8u
+* 2:1 for a mid-supply trip point
 xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends swallow_counter_inv
 
 .subckt swallow_counter_nand2 a b y vdd vss
+* series n doubled against the 0.4/0.8 inverter
 xna y a mid vss sg13_lv_nmos w=0.8u l=0.13u
 xnb mid b vss vss sg13_lv_nmos w=0.8u l=0.13u
 xpa y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -314,6 +318,7 @@ xpb y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends swallow_counter_nand2
 
 .subckt swallow_counter_nand3 a b c y vdd vss
+* series n tripled
 xna y a mid1 vss sg13_lv_nmos w=1.2u l=0.13u
 xnb mid1 b mid2 vss sg13_lv_nmos w=1.2u l=0.13u
 xnc mid2 c vss vss sg13_lv_nmos w=1.2u l=0.13u
@@ -323,6 +328,7 @@ xpc y c vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 .ends swallow_counter_nand3
 
 .subckt swallow_counter_aoi221 a b c d e y vdd vss
+* three p in series, so 2.4u each for a rise near the inverter
 xna y a mid1 vss sg13_lv_nmos w=1.2u l=0.13u
 xnb mid1 b vss vss sg13_lv_nmos w=1.2u l=0.13u
 xnc y c mid2 vss sg13_lv_nmos w=1.2u l=0.13u
@@ -336,6 +342,7 @@ xpe y e low vdd sg13_lv_pmos w=2.4u l=0.13u
 .ends swallow_counter_aoi221
 
 .subckt swallow_counter_aoi21 a b c y vdd vss
+* two p in series, 1.6u each
 xna y a mid vss sg13_lv_nmos w=1.2u l=0.13u
 xnb mid b vss vss sg13_lv_nmos w=1.2u l=0.13u
 xnc y c vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -345,6 +352,7 @@ xpc y c top vdd sg13_lv_pmos w=1.6u l=0.13u
 .ends swallow_counter_aoi21
 
 .subckt swallow_counter_aoi22 a b c d y vdd vss
+* two in series both ways, doubled
 xna y a mid1 vss sg13_lv_nmos w=0.8u l=0.13u
 xnb mid1 b vss vss sg13_lv_nmos w=0.8u l=0.13u
 xnc y c mid2 vss sg13_lv_nmos w=0.8u l=0.13u
@@ -356,6 +364,7 @@ xpd y d top vdd sg13_lv_pmos w=1.6u l=0.13u
 .ends swallow_counter_aoi22
 
 .subckt swallow_counter_nor2 a b y vdd vss
+* drives the borrow fanout, p 4x the series inverter
 xna y a vss vss sg13_lv_nmos w=0.6u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.6u l=0.13u
 xpa mid a vdd vdd sg13_lv_pmos w=2.4u l=0.13u
@@ -363,6 +372,7 @@ xpb y b mid vdd sg13_lv_pmos w=2.4u l=0.13u
 .ends swallow_counter_nor2
 
 .subckt swallow_counter_nor3 a b c y vdd vss
+* three p in series, 2.4u each
 xna y a vss vss sg13_lv_nmos w=0.4u l=0.13u
 xnb y b vss vss sg13_lv_nmos w=0.4u l=0.13u
 xnc y c vss vss sg13_lv_nmos w=0.4u l=0.13u

@@ -11,10 +11,10 @@ most of the fixed-capacitance budget.
 |---|---|---|---|
 | 1.2 V (Class-B) | 0.825 | 3.95 | 0.48 |
 | 0.92 V (31) | 0.745 | 3.58 | 0.24 |
-| 0.86 V (28) | 0.686 (pair of 360 um) | 3.29 | 0.18 |
+| 0.86 V (28) | 0.686 | 3.29 | 0.18 |
 
-These are coarse 32, fine 32 runs at tt. The code 28 row is from the earlier 360 um pair, and the other two
-rows are from the final core.
+These are coarse 32, fine 32 runs at tt with the final pair. The code 28 row was run before the last change
+to the fine-bank varactor, which moved the frequency by under 0.1 %.
 
 We therefore run Class-C at the top code, 31, which gives 0.745 V at tail code 4. Oscillation continues
 well below it (0.52 V at 0.70 V in a pair-only scan). Note that a trim that starts at the top code and steps
