@@ -81,12 +81,12 @@ let idd_hold_ma = -idd_hold*1e3
 
 * peaks
 meas tran peak_pre_clk_v max v(pre_clk)
-meas tran peak_clock_v max v(xdut.clock)
+meas tran peak_clock_v max v(xdut.clock_b)
 meas tran peak_gated_v max v(xdut.gated)
 let stress_high = vecmax(v(pre_clk))
 let stress_low = 1.2 - vecmin(v(pre_clk))
-let stress_clock_high = vecmax(v(xdut.clock))
-let stress_clock_low = 1.2 - vecmin(v(xdut.clock))
+let stress_clock_high = vecmax(v(xdut.clock_b))
+let stress_clock_low = 1.2 - vecmin(v(xdut.clock_b))
 let stress_pin = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)
 let stress_clock = stress_clock_high*(stress_clock_high ge stress_clock_low) + stress_clock_low*(stress_clock_low gt stress_clock_high)
 let stress_v = stress_pin*(stress_pin ge stress_clock) + stress_clock*(stress_clock gt stress_pin)

@@ -98,12 +98,12 @@ def tank_top(corner):
     return path
 
 
-def settling_top(corner, channel):
+def settling_top(corner, channel, correction=0.0):
     """Behavioural tank and dividers fitted at this corner, with the reference buffer and detector on transistors."""
     ports = " ".join(TOP_PORTS)
     coarse = " ".join(bus("coarse", 6))
     fine = " ".join(bus("fine", 64))
-    bottom = channel["frequency_low"] + channel["unit"] * 16 - channel["band_step"] * channel["coarse"]
+    bottom = channel["frequency_low"] + channel["unit"] * 16 - channel["band_step"] * channel["coarse"] + correction
     lines = ["* settling top, written by bench/loop.py", f".subckt livlo {ports}",
              f"xdco tank_p tank_n {coarse} {fine} vdd_dco vss dco_behavioural f_bottom={bottom:.6g} "
              f"band_step={channel['band_step']:.6g} fine_unit={channel['unit']:.6g} amplitude={channel['amplitude']:.4g}",
@@ -302,8 +302,18 @@ def loop_figures(corner, table, harness, errors, codes, times, divider, cycles, 
 
 def settling_run(corner, channel):
     """The settling run: behavioural tank and dividers, from START_ERROR, 80 cycles."""
-    top = settling_top(corner, channel)
     presets, kick = starting_state(corner, behavioural=True)
+
+    # The resonator's own integration error (about 0.13 % at 50 steps a period) comes on top of
+    # the fitted band map, so one run at the channel's codes sets its frequency offset.
+    top = settling_top(corner, channel)
+    fine = round(channel["fine"])
+    lines = circuit(corner, 0.0, presets | kick, top) + static_codes(corner, channel["coarse"], fine)
+    table = ngspice(corner, "settling_fit", lines, 12e-9, ["v(xtop.tank_p)", "v(xtop.tank_n)"])[0]
+    wanted = channel["frequency_low"] - channel["unit"] * (fine - 16)
+    correction = wanted - dco_frequency(table, 4e-9)[0]
+    top = settling_top(corner, channel, correction)
+    channel["settling_correction"] = correction
     writes = test_writes(channel["coarse"], channel["fine"])
     compile_logic(corner, writes)
 

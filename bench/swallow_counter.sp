@@ -1,10 +1,10 @@
-Swallow counter testbench, N = 32 and N = 31 at 1.8 GHz
+Swallow counter testbench, N = 32 and N = 31 at 2.4 GHz
 vdd vdd 0 {vdd}
 vdd31 vdd31 0 {vdd}
 vdrive vdrive 0 {vdd}
 
-* The counter misses setup at 2.4 GHz, so this bench runs at the highest rate that has passed.
-.param period=555.556p
+* 2.4 GHz is the pre_clk rate at 4.8 GHz in divide-by-2
+.param period=416.667p
 
 * pre_clk through a kit inverter pair
 vclock raw 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period})
@@ -14,9 +14,9 @@ xdrive2n pre_clk mid 0 0 sg13_lv_nmos w=2u l=0.13u
 xdrive2p pre_clk mid vdrive vdrive sg13_lv_pmos w=4u l=0.13u
 cw_pre_clk pre_clk 0 8f $ wire, prescaler to both counters
 
-* restart, released 65 ps after a pre_clk edge
-* Held for 2.9 ns only, which is shorter than the logic ever holds it.
-vrestart restart 0 pwl(0 {vdd} 2.9n {vdd} 2.95n 0)
+* restart, released about 350 ps before a pre_clk edge
+* Held for 3 ns only, which is shorter than the logic ever holds it.
+vrestart restart 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
 
 * N = 32 (P = 16, S = 0)
 vp32_4 p32_4 0 {vdd}
@@ -53,15 +53,15 @@ cdiv31_n div31_n 0 10f
 .control
 set num_threads=1
 run
-let period = 555.556p
+let period = 416.667p
 
 * first division period after restart
-meas tran r32_1 when v(div32_p)=0.6 rise=1 td=2.95n
-meas tran r32_2 when v(div32_p)=0.6 rise=2 td=2.95n
-meas tran f32_1 when v(div32_p)=0.6 fall=1 td=2.95n
-meas tran r31_1 when v(div31_p)=0.6 rise=1 td=2.95n
-meas tran r31_2 when v(div31_p)=0.6 rise=2 td=2.95n
-meas tran f31_1 when v(div31_p)=0.6 fall=1 td=2.95n
+meas tran r32_1 when v(div32_p)=0.6 rise=1 td=3.05n
+meas tran r32_2 when v(div32_p)=0.6 rise=2 td=3.05n
+meas tran f32_1 when v(div32_p)=0.6 fall=1 td=3.05n
+meas tran r31_1 when v(div31_p)=0.6 rise=1 td=3.05n
+meas tran r31_2 when v(div31_p)=0.6 rise=2 td=3.05n
+meas tran f31_1 when v(div31_p)=0.6 fall=1 td=3.05n
 let period_cycles = (r32_2 - r32_1)/period
 let period31_cycles = (r31_2 - r31_1)/period
 let duty_pct = (f32_1 - r32_1)/(r32_2 - r32_1)*100
@@ -86,11 +86,11 @@ let mc_rise_delay_ps = (mc31_rise - clock_rise)*1e12
 let mc_fall_delay_ps = (mc31_fall - clock_fall)*1e12
 
 * div_p and div_n edges
-meas tran t10r when v(div32_p)=0.12 rise=1 td=2.95n
-meas tran t90r when v(div32_p)=1.08 rise=1 td=2.95n
-meas tran t90f when v(div32_p)=1.08 fall=1 td=2.95n
-meas tran t10f when v(div32_p)=0.12 fall=1 td=2.95n
-meas tran n32_fall when v(div32_n)=0.6 fall=1 td=2.95n
+meas tran t10r when v(div32_p)=0.12 rise=1 td=3.05n
+meas tran t90r when v(div32_p)=1.08 rise=1 td=3.05n
+meas tran t90f when v(div32_p)=1.08 fall=1 td=3.05n
+meas tran t10f when v(div32_p)=0.12 fall=1 td=3.05n
+meas tran n32_fall when v(div32_n)=0.6 fall=1 td=3.05n
 let rise_ps = (t90r - t10r)*1e12
 let fall_ps = (t10f - t90f)*1e12
 let skew_ps = (n32_fall - r32_1)*1e12
@@ -99,10 +99,11 @@ meas tran clock_div when v(pre_clk)=0.6 rise=1 td=$&search_div
 let div_delay_ps = (r32_1 - clock_div)*1e12
 
 * restart fall to the first div_p edge
-meas tran first32 when v(div32_p)=0.6 rise=1 td=2.95n
-meas tran first31 when v(div31_p)=0.6 rise=1 td=2.95n
-let restart_cycles = (first32 - 2.925n)/period
-let restart31_cycles = (first31 - 2.925n)/period
+meas tran first32 when v(div32_p)=0.6 rise=1 td=3.05n
+meas tran first31 when v(div31_p)=0.6 rise=1 td=3.05n
+meas tran clock_first when v(pre_clk)=0.6 rise=1 td=3.025n
+let restart_cycles = (first32 - clock_first)/period
+let restart31_cycles = (first31 - clock_first)/period
 
 * supply, one instance each
 meas tran idd avg i(vdd) from=$&r32_1 to=$&r32_2
