@@ -237,12 +237,12 @@ def read_harness(path):
     return records
 
 
-def test_writes(coarse, integrator, mode_b=0):
+def test_writes(coarse, integrator, mode_b=0, vb_code=VB_CODE):
     """TEST words: codes, integrator in sixteenths, then entry into ACQUIRE."""
     sixteenths = round(integrator * 16)
-    if not 0 <= sixteenths <= 1008 or not 0 <= coarse <= 63:
-        raise SystemExit(f"loop: preset out of range (coarse {coarse}, integrator {integrator})")
-    codes = (mode_b << 11) | (VB_CODE << 6) | coarse
+    if not 0 <= sixteenths <= 1008 or not 0 <= coarse <= 63 or not 0 <= vb_code <= 31:
+        raise SystemExit(f"loop: preset out of range (coarse {coarse}, integrator {integrator}, vb_code {vb_code})")
+    codes = (mode_b << 11) | (vb_code << 6) | coarse
     return [(8, codes), (8, (1 << 14) | sixteenths), (8, (2 << 14) | 5)]
 
 
@@ -346,7 +346,7 @@ def transistor_run(corner, channel):
     writes = test_writes(channel["coarse"], channel["fine"])
     compile_logic(corner, writes)
     table, harness, usage, seconds = closed_loop(corner, "transistors", 0.0, channel["presets"] | kick,
-                                                 len(writes) + 3 + TRANSISTOR_CYCLES + 1, top)
+                                                 len(writes) + 2 + TRANSISTOR_CYCLES + 1, top)
     cycles, times, errors, codes, divider = phase_record(corner, table, harness)
     result = loop_figures(corner, table, harness, errors, codes, times, divider, TRANSISTOR_CYCLES, TRANSISTOR_CYCLES)
     return result | {"seconds": seconds, "usage": usage}

@@ -47,13 +47,12 @@ module loop_harness (
 
   // reset, then the run's register writes; the last one enters the loop
   initial begin
-    // a reset edge at once, so the outputs are defined before the first clock edge
+    // a reset pulse at once, so the outputs are defined before the first clock edge
     #1 rst_n = 1'b0;
+    #1 rst_n = 1'b1;
     log = $fopen("harness.log", "w");
     $fwrite(log, "cycle time_ps early fine coarse mode_b lock entered\n");
-    @(negedge clk);
-    rst_n = 1'b1;
-    repeat (2) @(negedge clk);
+    repeat (2) @(posedge clk);
     `include "loop_writes.svh"
     @(negedge clk);
     reg_write = 1'b0;

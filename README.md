@@ -21,7 +21,26 @@ subcircuit on the kit's devices.
 
 ## Results
 
-RESULTS_TABLE
+The closed loop at the typical corner runs in the specification's two-run form, because 80 reference
+cycles with every block on transistors would take about four hours (doc/notes/loop-transistor-runtime.md).
+The settling run has the tank and dividers behavioural, fitted to the transistor tank at the same corner,
+with the reference buffer and the detector on transistors and the logic in ngspice through d_cosim. The
+transistor run has every analog block on transistors for ten reference cycles from the entry. Nothing is
+drawn yet, so every figure is from the schematic.
+
+| Row | Figure | Limit | Value | Run |
+|---|---|---|---|---|
+| lock_tt | phase error peak to peak, last 32 of 80 cycles | at most 20 ps | RESULT_HOLD | settling run, tt |
+| lock_start | phase error at the entry | at least 60 ps | RESULT_START | settling run, tt |
+| lock_count | cycles whose DCO count is not N | 0 | RESULT_COUNT | transistor run, tt |
+| lock_sign | wrong-way moves with more than 5 ps of error | 0 | RESULT_SIGN | transistor run, tt |
+| power | every supply, LO buffer loaded, plus the logic's synthesised estimate | at most 50 mW | RESULT_POWER | transistor run, tt; logic from OpenSTA at typical Liberty |
+| reset_test | logic outputs unknown after reset | 0 | 0 | Icarus |
+| detector_offset | bang-bang detector offset, slow corner, 30 mismatch samples | within 4 ps | RESULT_OFFSET | bench bbpd |
+
+The rows not listed here (band coverage and overlap, jitter, phase noise, spur, lock time, the model's
+agreement, the logic bench and its flow) are not built yet and stand in signoff/pending with the reasons.
+The block figures are in doc/datasheet.md.
 
 ## Running it
 
