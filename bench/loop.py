@@ -30,6 +30,9 @@ SIGN_THRESHOLD = 5e-12
 VB_CODE = 31
 COARSE_GUESS = 36
 BAND_STEP_GUESS = 12.8e6
+LOCK_WINDOW = (4, 59)
+LOOP_STATES = (5, 6)
+VB_TOP_SHARE = 0.9198 / 1.2
 TAIL_CODE = 4
 TARGET_CODE = 5
 
@@ -199,19 +202,29 @@ def characterise(corner):
         print(f"characterise: coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V, {seconds:.0f} s", file=sys.stderr)
         return frequency, amplitude, table
 
-    coarse = COARSE_GUESS
-    for attempt in range(4):
+    def fine_code(coarse):
         low = measure(coarse, 16)[0]
         high = measure(coarse, 48)[0]
         unit = (low - high) / 32
-        fine = 16 + (low - TARGET_HZ) / unit
-        if 12 <= fine <= 52:
+        return 16 + (low - TARGET_HZ) / unit, low, unit
+
+    # Accept a band whose code lies inside the lock window, and take its neighbour where that
+    # centres the code better: at 20 % overlap a band step is 50 units, wider than 12 to 52.
+    coarse = COARSE_GUESS
+    for attempt in range(4):
+        fine, low, unit = fine_code(coarse)
+        if LOCK_WINDOW[0] <= fine <= LOCK_WINDOW[1]:
             break
-        coarse -= round((fine - 32) * unit / BAND_STEP_GUESS)
+        coarse -= round((fine - 32) * unit / BAND_STEP_GUESS) or (1 if fine > 32 else -1)
         if not 0 <= coarse <= 63:
             raise SystemExit("loop: no band of the coarse range holds the channel")
     else:
         raise SystemExit("loop: no band puts the channel inside the lock window")
+    if abs(fine - 32) > 12:
+        neighbour = coarse - 1 if fine > 32 else coarse + 1
+        other = fine_code(neighbour)
+        if abs(other[0] - 32) < abs(fine - 32):
+            coarse, (fine, low, unit) = neighbour, other
     above, amplitude, table = measure(coarse + 1, round(fine), stop=10e-9)
     t = waves.column(table, "time")
     settled = {node: float(waves.column(table, f"v({node})")[t > 8e-9].mean()) for node in presets}
@@ -287,6 +300,11 @@ def phase_record(corner, table, harness):
 def loop_figures(corner, table, harness, errors, codes, times, divider, cycles, hold_cycles):
     if len(errors) < cycles:
         raise SystemExit(f"loop: only {len(errors)} cycles after the entry, {cycles} wanted")
+    entry = [record for record in harness if record["entered"] >= 0][0]["entered"]
+    for record in harness:
+        if entry < record["cycle"] <= entry + cycles and (record["state"] not in LOOP_STATES or record["mode_b"]):
+            raise SystemExit(f"loop: the logic left the loop at cycle {record['cycle'] - entry} after the entry "
+                             f"(state {record['state']}, mode_b {record['mode_b']}, amp_alive {record['amp_alive']})")
     errors, codes, times = errors[:cycles], codes[:cycles], times[:cycles]
     t = waves.column(table, "time")
     dco = edges.differential_crossings(t, waves.column(table, "v(xtop.tank_p)"), waves.column(table, "v(xtop.tank_n)"), "rise")
@@ -345,7 +363,13 @@ def transistor_run(corner, channel):
     presets, kick = starting_state(corner)
     writes = test_writes(channel["coarse"], channel["fine"])
     compile_logic(corner, writes)
-    table, harness, usage, seconds = closed_loop(corner, "transistors", 0.0, channel["presets"] | kick,
+
+    # The logic's outputs are undefined at the operating point and the bridges drive them low, which
+    # would start the core in Class-C at vb code 0 with its gates 54 ns from their bias. So the gates
+    # and vb start where the logic's reset puts them: Class-B, gates at vdd, vb at its top code.
+    reset_state = {"xtop.xcore.gate_p": corner.vdd, "xtop.xcore.gate_n": corner.vdd,
+                   "xtop.xcore.gate_bias": corner.vdd, "xtop.vb": VB_TOP_SHARE * corner.vdd}
+    table, harness, usage, seconds = closed_loop(corner, "transistors", 0.0, channel["presets"] | reset_state | kick,
                                                  len(writes) + 2 + TRANSISTOR_CYCLES + 1, top)
     cycles, times, errors, codes, divider = phase_record(corner, table, harness)
     result = loop_figures(corner, table, harness, errors, codes, times, divider, TRANSISTOR_CYCLES, TRANSISTOR_CYCLES)

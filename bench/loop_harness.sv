@@ -51,7 +51,7 @@ module loop_harness (
     #1 rst_n = 1'b0;
     #1 rst_n = 1'b1;
     log = $fopen("harness.log", "w");
-    $fwrite(log, "cycle time_ps early fine coarse mode_b lock entered\n");
+    $fwrite(log, "cycle time_ps early amp_alive state fine coarse mode_b lock entered\n");
     repeat (2) @(posedge clk);
     `include "loop_writes.svh"
     @(negedge clk);
@@ -60,8 +60,8 @@ module loop_harness (
   end
 
   always @(posedge clk) begin
-    if (rst_n) $fwrite(log, "%0d %0t %0d %0d %0d %0d %0d %0d\n", cycle, $time, early, $countones(fine), coarse,
-            mode_b, lock, entered);
+    if (rst_n) $fwrite(log, "%0d %0t %0d %0d %0d %0d %0d %0d %0d %0d\n", cycle, $time, early, amp_alive,
+            logic_core.state, $countones(fine), coarse, mode_b, lock, entered);
     if (rst_n) $fflush(log);
     cycle <= cycle + 1;
   end
