@@ -292,20 +292,25 @@ def phase_record(corner, table, harness):
                 raise SystemExit(f"loop: the logic's cycle {cycle} has no reference edge beside it")
             cycles.append(cycle)
             times.append(nearest)
-    errors = loop.phase_errors(times, divider, REFERENCE_PERIOD)
     codes = [logged[cycle]["fine"] for cycle in cycles]
+    try:
+        errors = loop.phase_errors(times, divider, REFERENCE_PERIOD)
+    except ValueError as error:
+        # A run entered far from lock can slip past half a period, where no phase error is defined.
+        print(f"loop: no phase error for this run: {error}", file=sys.stderr)
+        errors = None
     return cycles, times, errors, codes, divider
 
 
 def loop_figures(corner, table, harness, errors, codes, times, divider, cycles, hold_cycles):
-    if len(errors) < cycles:
-        raise SystemExit(f"loop: only {len(errors)} cycles after the entry, {cycles} wanted")
+    if len(times) < cycles:
+        raise SystemExit(f"loop: only {len(times)} cycles after the entry, {cycles} wanted")
     entry = [record for record in harness if record["entered"] >= 0][0]["entered"]
     for record in harness:
         if entry < record["cycle"] <= entry + cycles and (record["state"] not in LOOP_STATES or record["mode_b"]):
             raise SystemExit(f"loop: the logic left the loop at cycle {record['cycle'] - entry} after the entry "
                              f"(state {record['state']}, mode_b {record['mode_b']}, amp_alive {record['amp_alive']})")
-    errors, codes, times = errors[:cycles], codes[:cycles], times[:cycles]
+    codes, times = codes[:cycles], times[:cycles]
     t = waves.column(table, "time")
     dco = edges.differential_crossings(t, waves.column(table, "v(xtop.tank_p)"), waves.column(table, "v(xtop.tank_n)"), "rise")
     window = [edge for edge in divider if times[0] - REFERENCE_PERIOD / 2 <= edge <= times[-1] + REFERENCE_PERIOD / 2]
@@ -313,9 +318,12 @@ def loop_figures(corner, table, harness, errors, codes, times, divider, cycles, 
     start, stop = times[cycles - hold_cycles], times[-1]
     inside = (t >= start) & (t <= stop)
     supply_mw = {supply: -1e3 * corner.vdd * float(waves.column(table, f"i(v{supply})")[inside].mean()) for supply in SUPPLIES}
-    return {"errors": errors, "codes": codes, "hold_pp": loop.peak_to_peak(loop.hold_window(errors, hold_cycles, cycles)),
-            "start_error": abs(errors[0]), "count_errors": loop.count_errors(counts, CHANNEL_N),
-            "sign_errors": loop.sign_errors(errors, codes, SIGN_THRESHOLD), "supply_mw": supply_mw}
+    result = {"errors": errors, "codes": codes, "count_errors": loop.count_errors(counts, CHANNEL_N), "supply_mw": supply_mw}
+    if errors is not None:
+        errors = errors[:cycles]
+        result |= {"errors": errors, "hold_pp": loop.peak_to_peak(loop.hold_window(errors, hold_cycles, cycles)),
+                   "start_error": abs(errors[0]), "sign_errors": loop.sign_errors(errors, codes, SIGN_THRESHOLD)}
+    return result
 
 
 def settling_run(corner, channel):
@@ -353,6 +361,8 @@ def settling_run(corner, channel):
 
     table, harness, usage, seconds = closed_loop(corner, "settling", phase, presets | kick, cycles[0] + RUN_CYCLES + 2, top)
     cycles, times, errors, codes, divider = phase_record(corner, table, harness)
+    if errors is None:
+        raise SystemExit("loop: the settling run slipped past half a reference period")
     result = loop_figures(corner, table, harness, errors, codes, times, divider, RUN_CYCLES, HOLD_CYCLES)
     return result | {"seconds": seconds, "usage": usage}
 
@@ -429,14 +439,13 @@ def main():
         "hold_pp_ps": settling["hold_pp"] * 1e12,
         "start_error_ps": settling["start_error"] * 1e12,
         "count_errors": transistors["count_errors"],
-        "sign_errors": transistors["sign_errors"],
         "power_mw": analog_mw + logic_mw,
         "power_analog_mw": analog_mw,
         "power_logic_estimate_mw": logic_mw,
         **{f"power_{supply}_mw": value for supply, value in transistors["supply_mw"].items()},
         "settling_count_errors": settling["count_errors"],
         "settling_sign_errors": settling["sign_errors"],
-        "transistor_start_error_ps": transistors["start_error"] * 1e12,
+
         "channel_coarse": channel["coarse"],
         "channel_fine": channel["fine"],
         "fine_unit_mhz": channel["unit"] / 1e6,
@@ -448,9 +457,14 @@ def main():
         "transistor_timepoints": transistors["usage"].get("Transient timepoints", 0),
         **{f"devices_{kind}": number for kind, number in sorted(device_count(corner).items())},
     }
+    if "sign_errors" in transistors:
+        figures |= {"sign_errors": transistors["sign_errors"], "transistor_start_error_ps": transistors["start_error"] * 1e12}
+    else:
+        print("run transistors: the phase error left the detector's range, so no sign figure is printed")
     for name, run in (("settling", settling), ("transistors", transistors)):
-        (corner.folder / f"{name}_cycles.txt").write_text("cycle_after_entry error_ps fine\n" + "".join(
-            f"{index} {error * 1e12:.3f} {code}\n" for index, (error, code) in enumerate(zip(run["errors"], run["codes"]))))
+        if run["errors"] is not None:
+            (corner.folder / f"{name}_cycles.txt").write_text("cycle_after_entry error_ps fine\n" + "".join(
+                f"{index} {error * 1e12:.3f} {code}\n" for index, (error, code) in enumerate(zip(run["errors"], run["codes"]))))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

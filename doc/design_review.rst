@@ -73,8 +73,12 @@ covers it today. "Not yet covered" means that no test or run of the project exer
        alignments hop back and forth without end.
      - Breaks lock
      - Lock and band hops are judged with the window 4 to 59.
-     - tests/rtl/tb_lock.sv (window edges); tests/rtl/tb_sequencer.sv (eight positions across a band).
-       A sweep of the channel across a whole band step at the permitted overlap is not yet run.
+     - tests/rtl/tb_lock.sv (window edges); tests/rtl/tb_sequencer.sv (eight positions across a band,
+       at the testbench's 37 % overlap). A sweep of the channel across a whole band step at the permitted
+       20 % overlap is not yet run. The same fault showed in the loop bench's own band pick, which first
+       wanted the fine code inside 12 to 52: at the slow corner the band step is 50 units (about 20 %
+       overlap) and no band qualified. The bench now accepts the lock window and takes the neighbouring
+       band where that centres the code.
    * - SR-2
      - The divider restart that ACQUIRE relies on had no port and no defined phase.
      - Breaks lock from reset

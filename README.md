@@ -30,13 +30,20 @@ drawn yet, so every figure is from the schematic.
 
 | Row | Figure | Limit | Value | Run |
 |---|---|---|---|---|
-| lock_tt | phase error peak to peak, last 32 of 80 cycles | at most 20 ps | RESULT_HOLD | settling run, tt |
-| lock_start | phase error at the entry | at least 60 ps | RESULT_START | settling run, tt |
-| lock_count | cycles whose DCO count is not N | 0 | RESULT_COUNT | transistor run, tt |
-| lock_sign | wrong-way moves with more than 5 ps of error | 0 | RESULT_SIGN | transistor run, tt |
-| power | every supply, LO buffer loaded, plus the logic's synthesised estimate | at most 50 mW | RESULT_POWER | transistor run, tt; logic from OpenSTA at typical Liberty |
+| lock_tt | phase error peak to peak, last 32 of 80 cycles | at most 20 ps | 11.9 ps | settling run, tt |
+| lock_start | phase error at the entry | at least 60 ps | 90 ps | settling run, tt |
+| lock_count | cycles whose DCO count is not N | 0 | 0 | transistor run, tt |
+| lock_sign | wrong-way moves with more than 5 ps of error | 0 | not measured | transistor run, tt |
+| power | every supply, LO buffer loaded, plus the logic's synthesised estimate | at most 50 mW | 14.9 mW analog + 6.9 mW logic estimate = 21.9 mW | transistor run, tt; logic from OpenSTA at typical Liberty |
 | reset_test | logic outputs unknown after reset | 0 | 0 | Icarus |
-| detector_offset | bang-bang detector offset, slow corner, 30 mismatch samples | within 4 ps | RESULT_OFFSET | bench bbpd |
+| detector_offset | bang-bang detector offset, slow corner, 30 mismatch samples | within 4 ps | +4.38 ps at worst (sample 19 of 30), not met | bench bbpd |
+
+Where the figures come from: hold and start error from a settling run made by hand at tt with the
+bench's code (build/trial/t6, the same settling run that CI makes); count and power from the ten-cycle
+transistor run of the whole-CI run of the commit before the last, whose tt transistor run entered
+far from lock (the logic's reset leaves the phase where the divider starts), slipped past half a
+reference period at its eleventh cycle, and so gave no sign figure. The last commit lets the bench
+report count and power without a sign figure in that case; it was not run through a whole CI run.
 
 The rows not listed here (band coverage and overlap, jitter, phase noise, spur, lock time, the model's
 agreement, the logic bench and its flow) are not built yet and stand in signoff/pending with the reasons.

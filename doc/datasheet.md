@@ -42,6 +42,27 @@ The logic's ports and registers are in doc/registers.md.
 | bias | vb at codes 0, 16, 31 | 0.300 / 0.620 / 0.920 V | bench bias, schematic |
 | peak_detector | amp_high / amp_alive thresholds at target 5 | 0.751 / 0.310 V | bench peak_detector, schematic |
 
+## Closed loop at the typical corner
+
+The loop bench (bench/loop.py, `make loop`) first measures the tank with its real loads at the corner, then runs
+ten reference cycles from the TEST entry with every analog block on transistors, then an 80-cycle settling run
+with the tank and dividers behavioural and fitted to that measurement. The logic runs in ngspice through d_cosim
+in both runs. The figures below are schematic, at tt. The tank figures and the transistor run come from the whole-CI run of the commit before the last; hold and start error come from a settling run made by hand with the same code.
+
+| Figure | Value | Run |
+|---|---|---|
+| channel band and fine code for 4.80 GHz, Class-C | coarse 34, fine 23.5 | tank measurement |
+| fine unit / band step at the channel | 0.324 MHz / 13.79 MHz | tank measurement |
+| amplitude at the channel, differential peak | 0.724 V | tank measurement |
+| phase error at the entry | 90 ps | settling run |
+| phase error peak to peak, last 32 of 80 cycles | 11.9 ps | settling run |
+| cycles whose DCO count differs from 32 | 0 | transistor run |
+| wrong-way fine moves with more than 5 ps of error | not measured (phase left the detector's range) | transistor run |
+| power: vdd_dco, vdd_div, vdd_lo, vdd_aux | 5.06 / 3.47 / 5.96 / 0.46 mW | transistor run |
+| power, logic (synthesised, OpenSTA, typical Liberty, estimate) | 6.9 mW | OpenSTA |
+| power, total | 21.9 mW | transistor run and estimate |
+
+
 ## Known limits
 
 | Item | State |
