@@ -63,6 +63,12 @@ in both runs. The figures below are schematic, at tt. The tank figures and the t
 | power, total | 21.9 mW | transistor run and estimate |
 
 
+The plot below is made by scripts/plot_lock.py from the per-cycle record of a settling run made by hand at tt with
+the bench's code (phase error at each reference edge, fine code in force before it). The grey band is the hold
+window of the last 32 cycles.
+
+![Lock transient of the settling run at tt](lock_transient.png)
+
 ## Known limits
 
 | Item | State |
