@@ -39,7 +39,7 @@ drawn yet, so every figure is from the schematic.
 | detector_offset | bang-bang detector offset, slow corner, 30 mismatch samples | within 4 ps | +4.38 ps at worst (sample 19 of 30), not met | bench bbpd |
 
 Where the figures come from: hold and start error from a settling run made by hand at tt with the
-bench's code (build/trial/t6, the same settling run that CI makes); count and power from the ten-cycle
+bench's code (build/trial/t12, the same settling run that CI makes, with the last commit's code); count and power from the ten-cycle
 transistor run of the whole-CI run of the commit before the last, whose tt transistor run entered
 far from lock (the logic's reset leaves the phase where the divider starts), slipped past half a
 reference period at its eleventh cycle, and so gave no sign figure. The last commit lets the bench
