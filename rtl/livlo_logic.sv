@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
 // Start-up sequencer, band search, register block and loop control of the livlo PLL.
-// After reset the core starts in Class-B, the Class-C gate bias is trimmed down until the peak
-// detector reports the target amplitude, and a binary search of the coarse code by counting
-// finds the band. The PI filter then acquires and tracks in two gears, and a lost oscillation
-// at any point after start-up falls back to Class-B with its own band search.
+// After reset the core starts in Class-B at the start current code. In Class-C the top current
+// is then searched one code at a time against the peak detector for the lowest code that holds
+// amp_high, each decision taken after a settling wait, and a binary search of the coarse code by
+// counting finds the band. The PI filter then acquires and tracks in two gears, and a failed trim
+// or a lost oscillation at any point after start-up falls back to Class-B with its own band search.
 module livlo_logic (
   input  logic        clk, rst_n,
   input  logic        early,
@@ -16,8 +17,8 @@ module livlo_logic (
   output logic [15:0] reg_rdata,
   output logic [63:0] fine,
   output logic [5:0]  coarse,
-  output logic [4:0]  vb_code,
-  output logic [2:0]  tail_code, target,
+  output logic [4:0]  current_code,
+  output logic [2:0]  offset_code, target,
   output logic        mode_b,
   output logic [4:0]  p,
   output logic [2:0]  s,
@@ -43,17 +44,20 @@ module livlo_logic (
     WAIT   = 2'd2
   } band_phase_t;
 
-  localparam logic [4:0] VbTop        = 5'd31;
   localparam logic [9:0] Centre       = 10'd512;
   localparam int         ResetCycles  = 30;
   localparam int         StartTimeout = 256;
-  localparam int         TrimStep     = 16;
-  localparam int         HandOver     = 16;
   localparam int         FallbackWait = 16;
+  localparam int         Resumptions  = 2;
   localparam int         SettleCycles = 8;
   localparam int         CountCycles  = 128;
   localparam int         ReadDelay    = 2;
   localparam int         Watchdog     = 4095;
+
+  // Trim register defaults, until the core's curves are measured
+  localparam logic [4:0] StartCode    = 5'd16;
+  localparam logic [4:0] CeilingCode  = 5'd31;
+  localparam logic [9:0] TrimSettle   = 10'd32;
 
   // Reset release
   logic [1:0] reset_sync;
@@ -78,23 +82,25 @@ module livlo_logic (
   logic [5:0] band_units;
   logic [5:0] manual_coarse, manual_fine;
   logic       manual_coarse_on, manual_fine_on;
+  logic [4:0] start_code, ceiling_code;
+  logic [9:0] trim_settle;
 
   // TEST staging
   // TEST (address 8) is written as a sequence, selected by bits 15:14 of each word:
-  //   0: bit 11 mode_b, bits 10:6 vb_code, bits 5:0 coarse
+  //   0: bit 11 mode_b, bits 10:6 current_code, bits 5:0 coarse
   //   1: bits 9:0 integrator preset in sixteenths of a fine unit
   //   2: bits 3:0 entry state (6 for TRACK, any other value for ACQUIRE), applies the staged
   //      words and enters the loop without a divider restart
   // Staged words change no output until the entering write.
   logic [5:0] test_coarse;
-  logic [4:0] test_vb_code;
+  logic [4:0] test_current_code;
   logic       test_mode_b;
   logic [9:0] test_integrator;
 
   // Sequencer state
   state_t      state;
   band_phase_t band_phase;
-  logic [8:0]  timer;
+  logic [9:0]  timer;
   logic [2:0]  band_step;
   logic [5:0]  coarse_code;
   logic [5:0]  measured_code;
@@ -104,6 +110,8 @@ module livlo_logic (
   logic [11:0] watchdog_count;
   logic        tracking;
   logic        fallback, trim_fail, osc_fail;
+  logic        trim_first, trim_down;
+  logic [1:0]  resumptions;
 
   // Loop signals
   logic [5:0]  fine_code;
@@ -133,6 +141,14 @@ module livlo_logic (
   assign channel_p   = channel_31 ? 5'd15 : 5'd16;
   assign channel_s   = channel_31 ? 3'd1 : 3'd0;
   assign band_target = channel_31 ? 12'd1984 : 12'd2048;
+
+  // Trim decisions
+  logic [4:0] entry_code;
+  logic       trim_decide, trim_searching_down;
+
+  assign entry_code          = (start_code > ceiling_code) ? ceiling_code : start_code;
+  assign trim_decide         = 11'(timer) + 11'd1 >= 11'(trim_settle);
+  assign trim_searching_down = trim_first ? amp_high : trim_down;
 
   // Band search arithmetic
   logic [2:0]  trial_bit;
@@ -165,7 +181,10 @@ module livlo_logic (
       kp_track         <= 6'd1;
       ki_track         <= 6'd1;
       target           <= 3'd5;
-      tail_code        <= 3'd4;
+      offset_code      <= 3'd4;
+      start_code       <= StartCode;
+      ceiling_code     <= CeilingCode;
+      trim_settle      <= TrimSettle;
       gear_cycles      <= 10'd24;
       band_units       <= 6'd40;
       manual_coarse    <= 6'd32;
@@ -173,7 +192,7 @@ module livlo_logic (
       manual_fine      <= 6'd32;
       manual_fine_on   <= 1'b0;
       test_coarse      <= 6'd32;
-      test_vb_code     <= VbTop;
+      test_current_code <= StartCode;
       test_mode_b      <= 1'b1;
       test_integrator  <= Centre;
     end else if (reg_write) begin
@@ -182,16 +201,17 @@ module livlo_logic (
         4'd1: {divider_override, manual_s, manual_p} <= {reg_wdata[15], reg_wdata[7:0]};
         4'd2: {ki_acquire, kp_acquire} <= {reg_wdata[13:8], reg_wdata[5:0]};
         4'd3: {ki_track, kp_track} <= {reg_wdata[13:8], reg_wdata[5:0]};
-        4'd4: {tail_code, target} <= {reg_wdata[6:4], reg_wdata[2:0]};
+        4'd4: {ceiling_code, start_code, offset_code, target} <= reg_wdata;
         4'd5: {band_units, gear_cycles} <= reg_wdata;
         4'd6: {manual_coarse_on, manual_coarse} <= {reg_wdata[15], reg_wdata[5:0]};
         4'd7: {manual_fine_on, manual_fine} <= {reg_wdata[15], reg_wdata[5:0]};
         4'd8:
           case (reg_wdata[15:14])
-            2'd0: {test_mode_b, test_vb_code, test_coarse} <= reg_wdata[11:0];
+            2'd0: {test_mode_b, test_current_code, test_coarse} <= reg_wdata[11:0];
             2'd1: test_integrator <= reg_wdata[9:0];
             default: ;
           endcase
+        4'd9: trim_settle <= reg_wdata[9:0];
         default: ;
       endcase
     end
@@ -204,13 +224,14 @@ module livlo_logic (
       4'd1:  reg_rdata = {divider_override, 7'd0, manual_s, manual_p};
       4'd2:  reg_rdata = {2'd0, ki_acquire, 2'd0, kp_acquire};
       4'd3:  reg_rdata = {2'd0, ki_track, 2'd0, kp_track};
-      4'd4:  reg_rdata = {9'd0, tail_code, 1'b0, target};
+      4'd4:  reg_rdata = {ceiling_code, start_code, offset_code, target};
       4'd5:  reg_rdata = {band_units, gear_cycles};
       4'd6:  reg_rdata = {manual_coarse_on, 9'd0, manual_coarse};
       4'd7:  reg_rdata = {manual_fine_on, 9'd0, manual_fine};
-      4'd12: reg_rdata = {4'd0, state, 1'b0, tracking, hops, osc_fail, trim_fail, fallback, lock};
+      4'd9:  reg_rdata = {6'd0, trim_settle};
+      4'd12: reg_rdata = {2'd0, resumptions, state, 1'b0, tracking, hops, osc_fail, trim_fail, fallback, lock};
       4'd13: reg_rdata = {10'd0, coarse};
-      4'd14: reg_rdata = {7'd0, mode_b, 3'd0, vb_code};
+      4'd14: reg_rdata = {7'd0, mode_b, 3'd0, current_code};
       4'd15: reg_rdata = {integrator, fine_code};
       default: reg_rdata = '0;
     endcase
@@ -233,7 +254,10 @@ module livlo_logic (
       watchdog_count <= '0;
       tracking       <= 1'b0;
       mode_b         <= 1'b1;
-      vb_code        <= VbTop;
+      current_code   <= StartCode;
+      trim_first     <= 1'b1;
+      trim_down      <= 1'b0;
+      resumptions    <= '0;
       fallback       <= 1'b0;
       trim_fail      <= 1'b0;
       osc_fail       <= 1'b0;
@@ -253,7 +277,7 @@ module livlo_logic (
           tracking <= 1'b0;
         end
         mode_b         <= test_mode_b;
-        vb_code        <= test_vb_code;
+        current_code   <= test_current_code;
         coarse_code    <= test_coarse;
         gear_count     <= '0;
         watchdog_count <= '0;
@@ -265,7 +289,7 @@ module livlo_logic (
         timer        <= '0;
         tracking     <= 1'b0;
         mode_b       <= 1'b1;
-        vb_code      <= VbTop;
+        current_code <= entry_code;
         count_enable <= 1'b0;
         count_clear  <= 1'b0;
       end else if (restart_request || (ctrl_write && state == TRACK && !channel_change)) begin
@@ -273,7 +297,7 @@ module livlo_logic (
         timer        <= '0;
         tracking     <= 1'b0;
         mode_b       <= 1'b1;
-        vb_code      <= VbTop;
+        current_code <= entry_code;
         fallback     <= 1'b0;
         trim_fail    <= 1'b0;
         osc_fail     <= 1'b0;
@@ -292,20 +316,20 @@ module livlo_logic (
       end else begin
         case (state)
           RESET: begin
-            mode_b  <= 1'b1;
-            vb_code <= VbTop;
+            mode_b       <= 1'b1;
+            current_code <= entry_code;
             if (!enable)
               timer <= '0;
-            else if (timer == 9'(ResetCycles - 1)) begin
+            else if (timer == 10'(ResetCycles - 1)) begin
               state <= START_B;
               timer <= '0;
             end else
-              timer <= timer + 9'd1;
+              timer <= timer + 10'd1;
           end
 
           START_B: begin
-            mode_b  <= 1'b1;
-            vb_code <= VbTop;
+            mode_b       <= 1'b1;
+            current_code <= entry_code;
             if (amp_alive) begin
               timer <= '0;
               if (force_classb || fallback) begin
@@ -316,43 +340,60 @@ module livlo_logic (
                 hops         <= '0;
                 count_clear  <= 1'b1;
               end else begin
-                state  <= TRIM;
-                mode_b <= 1'b0;
+                state       <= TRIM;
+                mode_b      <= 1'b0;
+                trim_first  <= 1'b1;
+                trim_down   <= 1'b0;
+                resumptions <= '0;
               end
-            end else if (timer == 9'(StartTimeout - 1)) begin
+            end else if (timer == 10'(StartTimeout - 1)) begin
               osc_fail <= 1'b1;
               timer    <= '0;
             end else
-              timer <= timer + 9'd1;
+              timer <= timer + 10'd1;
           end
 
-          // Class-C trim, one code down every TrimStep cycles
+          // Class-C trim of the top current
+          // Decisions are taken only after trim_settle cycles without a code or mode change, because
+          // the top current and the peak detector lag the code by several reference cycles.
           TRIM: begin
-            if (!amp_alive || (timer == 9'(TrimStep - 1) && vb_code == 5'd0 && !amp_high)) begin
-              state     <= FALLBACK;
-              timer     <= '0;
-              mode_b    <= 1'b1;
-              vb_code   <= VbTop;
-              fallback  <= 1'b1;
-              trim_fail <= 1'b1;
-            end else if (amp_high) begin
-              state <= HAND_OVER;
-              timer <= '0;
-            end else if (timer == 9'(TrimStep - 1)) begin
-              vb_code <= vb_code - 5'd1;
-              timer   <= '0;
+            if (!amp_alive || (trim_decide && !trim_searching_down && !amp_high
+                               && current_code >= ceiling_code)) begin
+              state        <= FALLBACK;
+              timer        <= '0;
+              mode_b       <= 1'b1;
+              current_code <= entry_code;
+              fallback     <= 1'b1;
+              trim_fail    <= 1'b1;
+            end else if (trim_decide) begin
+              timer      <= '0;
+              trim_first <= 1'b0;
+              if (trim_searching_down) begin
+                trim_down <= 1'b1;
+                if (!amp_high) begin
+                  current_code <= current_code + 5'd1;
+                  state        <= HAND_OVER;
+                end else if (current_code == 5'd0)
+                  state <= HAND_OVER;
+                else
+                  current_code <= current_code - 5'd1;
+              end else if (amp_high)
+                state <= HAND_OVER;
+              else
+                current_code <= current_code + 5'd1;
             end else
-              timer <= timer + 9'd1;
+              timer <= timer + 10'd1;
           end
 
+          // Code frozen for one settling wait, then amp_high is checked once more
           HAND_OVER: begin
             if (!amp_alive) begin
-              state    <= FALLBACK;
-              timer    <= '0;
-              mode_b   <= 1'b1;
-              vb_code  <= VbTop;
-              fallback <= 1'b1;
-            end else if (timer == 9'(HandOver - 1)) begin
+              state        <= FALLBACK;
+              timer        <= '0;
+              mode_b       <= 1'b1;
+              current_code <= entry_code;
+              fallback     <= 1'b1;
+            end else if (trim_decide && amp_high) begin
               state       <= BAND;
               timer       <= '0;
               band_phase  <= SETTLE;
@@ -360,8 +401,22 @@ module livlo_logic (
               coarse_code <= 6'd32;
               hops        <= '0;
               count_clear <= 1'b1;
+            end else if (trim_decide && (resumptions == 2'(Resumptions) || current_code >= ceiling_code)) begin
+              state        <= FALLBACK;
+              timer        <= '0;
+              mode_b       <= 1'b1;
+              current_code <= entry_code;
+              fallback     <= 1'b1;
+              trim_fail    <= 1'b1;
+            end else if (trim_decide) begin
+              state        <= TRIM;
+              timer        <= '0;
+              trim_first   <= 1'b0;
+              trim_down    <= 1'b0;
+              resumptions  <= resumptions + 2'd1;
+              current_code <= current_code + 5'd1;
             end else
-              timer <= timer + 9'd1;
+              timer <= timer + 10'd1;
           end
 
           // Binary search by counting, prescaler held at divide by 2
@@ -370,31 +425,31 @@ module livlo_logic (
               state        <= FALLBACK;
               timer        <= '0;
               mode_b       <= 1'b1;
-              vb_code      <= VbTop;
+              current_code <= entry_code;
               fallback     <= 1'b1;
               count_enable <= 1'b0;
               count_clear  <= 1'b0;
             end else begin
               case (band_phase)
                 SETTLE:
-                  if (timer == 9'(SettleCycles - 1)) begin
+                  if (timer == 10'(SettleCycles - 1)) begin
                     band_phase   <= COUNT;
                     timer        <= '0;
                     count_clear  <= 1'b0;
                     count_enable <= 1'b1;
                   end else
-                    timer <= timer + 9'd1;
+                    timer <= timer + 10'd1;
 
                 COUNT:
-                  if (timer == 9'(CountCycles - 1)) begin
+                  if (timer == 10'(CountCycles - 1)) begin
                     band_phase   <= WAIT;
                     timer        <= '0;
                     count_enable <= 1'b0;
                   end else
-                    timer <= timer + 9'd1;
+                    timer <= timer + 10'd1;
 
                 default:
-                  if (timer == 9'(ReadDelay - 1)) begin
+                  if (timer == 10'(ReadDelay - 1)) begin
                     timer       <= '0;
                     band_phase  <= SETTLE;
                     count_clear <= 1'b1;
@@ -419,19 +474,19 @@ module livlo_logic (
                       watchdog_count <= '0;
                     end
                   end else
-                    timer <= timer + 9'd1;
+                    timer <= timer + 10'd1;
               endcase
             end
           end
 
           ACQUIRE, TRACK: begin
             if (!amp_alive) begin
-              state    <= FALLBACK;
-              timer    <= '0;
-              tracking <= 1'b0;
-              mode_b   <= 1'b1;
-              vb_code  <= VbTop;
-              fallback <= 1'b1;
+              state        <= FALLBACK;
+              timer        <= '0;
+              tracking     <= 1'b0;
+              mode_b       <= 1'b1;
+              current_code <= entry_code;
+              fallback     <= 1'b1;
             end else if ((hop && (hops == 2'd2 || (hop_high ? coarse_code == 6'd0 : coarse_code == 6'd63)))
                          || watchdog_count == 12'(Watchdog)) begin
               state        <= BAND;
@@ -469,12 +524,12 @@ module livlo_logic (
 
           FALLBACK: begin
             mode_b  <= 1'b1;
-            vb_code <= VbTop;
-            if (timer == 9'(FallbackWait - 1)) begin
+            current_code <= entry_code;
+            if (timer == 10'(FallbackWait - 1)) begin
               state <= START_B;
               timer <= '0;
             end else
-              timer <= timer + 9'd1;
+              timer <= timer + 10'd1;
           end
 
           default: state <= RESET;

@@ -11,8 +11,8 @@ module reset_test;
   logic [15:0] reg_rdata;
   logic [63:0] fine;
   logic [5:0]  coarse;
-  logic [4:0]  vb_code;
-  logic [2:0]  tail_code, target;
+  logic [4:0]  current_code;
+  logic [2:0]  offset_code, target;
   logic        mode_b;
   logic [4:0]  p;
   logic [2:0]  s;
@@ -27,7 +27,7 @@ module reset_test;
   function automatic int unknown_bits();
     logic [110:0] outputs;
     int total = 0;
-    outputs = {fine, coarse, vb_code, tail_code, target, mode_b, p, s, restart,
+    outputs = {fine, coarse, current_code, offset_code, target, mode_b, p, s, restart,
                count_enable, count_clear, lock};
     foreach (outputs[index])
       if ($isunknown(outputs[index])) total++;

@@ -6,7 +6,7 @@ root=$(cd "$here/../.." && pwd)
 work=${LOGIC_TEST_DIR:-$root/build/logic/tests}
 mkdir -p "$work"
 
-benches=(tb_latency tb_pi_step tb_gear_shift tb_test_entry tb_registers tb_lock tb_sequencer tb_fallback)
+benches=(tb_latency tb_pi_step tb_gear_shift tb_test_entry tb_registers tb_lock tb_sequencer tb_fallback tb_trim)
 total_passed=0
 total_failed=0
 cases=0
@@ -22,12 +22,20 @@ run_bench() {
   return 0
 }
 
+misses=()
+
+# Cases with a failing check, from a bench log
+failing_cases() {
+  awk '/^CASE / {sub(/^CASE /, ""); current = $0} /^FAIL / && !(current in seen) {seen[current]; print current}' "$1"
+}
+
 for name in "${benches[@]}"; do
   log="$work/$name.log"
   if ! run_bench "$name" "$root/rtl" "$log"; then
     echo "FAIL $name did not compile or run"
     cat "$log"
     errors=$((errors + 1))
+    misses+=("$name: did not compile or run")
     continue
   fi
   grep -E '^(PASS|FAIL) ' "$log" | sed "s/^/$name: /"
@@ -35,29 +43,40 @@ for name in "${benches[@]}"; do
   total_passed=$((total_passed + passed))
   total_failed=$((total_failed + failed))
   cases=$((cases + $(grep -c '^CASE ' "$log")))
+  while IFS= read -r case_name; do
+    misses+=("$name: $case_name")
+  done < <(failing_cases "$log")
 done
 
-# Planted fault: a second register stage in the detector path must fail the latency bench
-fault="$root/tests/faults/latency_two.patch"
-copy="$work/latency_two"
-rm -rf "$copy"
-mkdir -p "$copy"
-cp -r "$root/rtl" "$copy/rtl"
-if ! patch --batch --forward -s -p1 -d "$copy" <"$fault" >"$work/latency_two.patch.log" 2>&1; then
-  echo "FAIL latency_two.patch does not apply"
-  errors=$((errors + 1))
-else
-  log="$work/latency_two.log"
-  run_bench tb_latency "$copy/rtl" "$log"
+# Planted faults, each applied to a copy of rtl/, must fail the named case of their bench
+planted() {
+  local fault=$1 bench=$2 case_name=$3 label copy log status
+  label=$(basename "$fault" .patch)
+  copy="$work/$label"
+  rm -rf "$copy"
+  mkdir -p "$copy"
+  cp -r "$root/rtl" "$copy/rtl"
+  if ! patch --batch --forward -s -p1 -d "$copy" <"$fault" >"$work/$label.patch.log" 2>&1; then
+    echo "FAIL $label.patch does not apply"
+    errors=$((errors + 1))
+    misses+=("$label.patch: does not apply")
+    return
+  fi
+  log="$work/$label.log"
+  run_bench "$bench" "$copy/rtl" "$log"
   status=$?
-  if [ $status -eq 0 ] && grep -Eq '^[0-9]+ passed, [1-9][0-9]* failed$' "$log"; then
-    echo "PASS latency_two.patch is caught by tb_latency"
+  if [ $status -eq 0 ] && failing_cases "$log" | grep -qxF "$case_name"; then
+    echo "PASS $label.patch is caught by $bench ($case_name)"
     total_passed=$((total_passed + 1))
   else
-    echo "FAIL latency_two.patch is not caught by tb_latency"
+    echo "FAIL $label.patch is not caught by $bench ($case_name)"
     total_failed=$((total_failed + 1))
+    misses+=("$label.patch: not caught by $bench")
   fi
-fi
+}
+
+planted "$root/tests/faults/latency_two.patch" tb_latency "one cycle from decision to fine lines"
+planted "$root/tests/faults/trim_early_decision.patch" tb_trim "Class-C tops out at 0.50 V, amplitude 8 cycles late"
 
 # Reset test
 if "$here/reset_test.sh" "$work/reset"; then
@@ -66,10 +85,16 @@ if "$here/reset_test.sh" "$work/reset"; then
 else
   echo "FAIL reset_test"
   total_failed=$((total_failed + 1))
+  misses+=("reset_test")
 fi
 
 total_failed=$((total_failed + errors))
 echo "cases = $cases"
+echo "checks = $((total_passed + total_failed))"
 echo "failures = $total_failed"
+echo "misses = ${#misses[@]}"
+for miss in "${misses[@]}"; do
+  echo "miss: $miss"
+done
 echo "$total_passed passed, $total_failed failed"
 [ $total_failed -eq 0 ]

@@ -12,8 +12,8 @@
   logic [15:0] reg_rdata;
   logic [63:0] fine;
   logic [5:0]  coarse;
-  logic [4:0]  vb_code;
-  logic [2:0]  tail_code, target;
+  logic [4:0]  current_code;
+  logic [2:0]  offset_code, target;
   logic        mode_b;
   logic [4:0]  p;
   logic [2:0]  s;
@@ -74,10 +74,10 @@
   endtask
 
   // Enter the loop through TEST with a preset integrator in sixteenths
-  task automatic enter_test(input logic [5:0] preset_coarse, input logic [4:0] preset_vb,
+  task automatic enter_test(input logic [5:0] preset_coarse, input logic [4:0] preset_current,
                             input logic preset_mode_b, input logic [9:0] preset_integrator,
                             input logic [3:0] entry_state);
-    write_register(4'd8, {2'd0, 2'd0, preset_mode_b, preset_vb, preset_coarse});
+    write_register(4'd8, {2'd0, 2'd0, preset_mode_b, preset_current, preset_coarse});
     write_register(4'd8, {2'd1, 4'd0, preset_integrator});
     write_register(4'd8, {2'd2, 10'd0, entry_state});
   endtask
@@ -97,7 +97,6 @@
   bit  model_on      = 1'b0;
   bit  model_dead    = 1'b0;
   real model_base    = 4350.0;
-  real model_limit   = 0.90;
   real model_phase   = 0.0;
   int  model_n       = 32;
 
@@ -105,21 +104,84 @@
     return model_base + 12.0 * coarse - 0.3 * (fine_lines() - 32);
   endfunction
 
-  function automatic real model_amplitude();
+  // Class-C differential peak in volts against current_code, rows tt, slow and fast
+  // Placeholder curves (0.025 V a code) until the core bench's figures replace them.
+  localparam int Tt = 0, Slow = 1, Fast = 2;
+  localparam real AmpHigh    = 0.75;
+  localparam real AmpAlive   = 0.30;
+  localparam real ClassBGain = 1.10;
+  localparam int  AmpLag     = 8;
+
+  real amplitude_curve [3][32] = '{
+    '{0.410, 0.435, 0.460, 0.485, 0.510, 0.535, 0.560, 0.585, 0.610, 0.635, 0.660, 0.685, 0.710, 0.735, 0.760, 0.785,
+        0.810, 0.835, 0.860, 0.885, 0.910, 0.935, 0.960, 0.985, 1.010, 1.035, 1.060, 1.085, 1.110, 1.135, 1.160, 1.185},
+    '{0.290, 0.315, 0.340, 0.365, 0.390, 0.415, 0.440, 0.465, 0.490, 0.515, 0.540, 0.565, 0.590, 0.615, 0.640, 0.665,
+        0.690, 0.715, 0.740, 0.765, 0.790, 0.815, 0.840, 0.865, 0.890, 0.915, 0.940, 0.965, 0.990, 1.015, 1.040, 1.065},
+    '{0.520, 0.545, 0.570, 0.595, 0.620, 0.645, 0.670, 0.695, 0.720, 0.745, 0.770, 0.795, 0.820, 0.845, 0.870, 0.895,
+        0.920, 0.945, 0.970, 0.995, 1.020, 1.045, 1.070, 1.095, 1.120, 1.145, 1.170, 1.195, 1.220, 1.245, 1.270, 1.295}};
+
+  // Corner, Class-C limit, loss of amplitude, and a dead time ahead of the lag in cycles
+  int  model_corner = Tt;
+  real model_limit  = 0.90;
+  real model_drop   = 0.0;
+  int  model_delay  = 0;
+
+  function automatic real static_amplitude(input logic classb, input logic [4:0] code);
     real amplitude;
-    if (mode_b || vb_code == 5'd31)
-      amplitude = 0.60;
-    else
-      amplitude = 0.60 + 0.02 * (31 - vb_code);
-    if (!mode_b && amplitude > model_limit)
+    amplitude = amplitude_curve[model_corner][code];
+    if (classb)
+      amplitude = ClassBGain * amplitude;
+    else if (amplitude > model_limit)
       amplitude = model_limit;
-    return amplitude;
+    amplitude = amplitude - model_drop;
+    return amplitude < 0.0 ? 0.0 : amplitude;
   endfunction
+
+  // Lowest code up to the ceiling that holds amp_high in Class-C once settled, -1 for none
+  function automatic int lowest_holding_code(input int ceiling);
+    for (int code = 0; code <= ceiling; code++)
+      if (static_amplitude(1'b0, 5'(code)) >= AmpHigh)
+        return code;
+    return -1;
+  endfunction
+
+  // First-order lag of AmpLag cycles behind a dead time of model_delay cycles
+  real model_amplitude = 0.0;
+  real amplitude_history [64];
+
+  always @(posedge clk) begin
+    if (model_on) begin
+      for (int index = 63; index > 0; index--)
+        amplitude_history[index] = amplitude_history[index - 1];
+      amplitude_history[0] = model_dead ? 0.0 : static_amplitude(mode_b, current_code);
+      if (model_dead)
+        model_amplitude = 0.0;
+      else
+        model_amplitude = model_amplitude + (amplitude_history[model_delay] - model_amplitude) / AmpLag;
+    end
+  end
+
+  // Hand-overs and Class-C locks below target, judged on the settled amplitude
+  int handovers = 0, low_handovers = 0, low_locks = 0;
+  logic [3:0] last_state = 4'd0;
+
+  always @(posedge clk) begin
+    #0.5;
+    if (model_on && last_state == 4'd3 && dut.state == 4'd4) begin
+      handovers++;
+      if (static_amplitude(1'b0, current_code) < AmpHigh)
+        low_handovers++;
+    end
+    if (model_on && lock && !mode_b && static_amplitude(1'b0, current_code) < AmpHigh)
+      low_locks++;
+    last_state = dut.state;
+  end
 
   initial begin
     amp_high  = 1'b0;
     amp_alive = 1'b0;
     count     = 12'd0;
+    foreach (amplitude_history[index]) amplitude_history[index] = 0.0;
   end
 
   // A divider restart realigns the divided clock to within a tenth of a DCO cycle
@@ -129,8 +191,8 @@
 
   always @(negedge clk) begin
     if (model_on) begin
-      amp_alive = !model_dead;
-      amp_high  = !model_dead && model_amplitude() >= 0.75;
+      amp_alive = model_amplitude >= AmpAlive;
+      amp_high  = model_amplitude >= AmpHigh;
       early = model_phase > 0.0;
       model_phase = model_phase + model_mhz() / 150.0 - model_n;
     end

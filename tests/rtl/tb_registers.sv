@@ -12,8 +12,9 @@ module tb_registers;
       1: return 16'h0010;
       2: return 16'h1008;
       3: return 16'h0101;
-      4: return 16'h0045;
+      4: return 16'hFC25;
       5: return 16'hA018;
+      9: return 16'h0020;
       default: return 16'h0020;
     endcase
   endfunction
@@ -23,8 +24,9 @@ module tb_registers;
       1: return 16'hFFA3;
       2: return 16'hFC05;
       3: return 16'hFE03;
-      4: return 16'hFFE2;
+      4: return 16'hDB72;
       5: return 16'h5C30;
+      9: return 16'hFC40;
       6: return 16'hFFD1;
       default: return 16'hFFC7;
     endcase
@@ -35,8 +37,9 @@ module tb_registers;
       1: return 16'h80A3;
       2: return 16'h3C05;
       3: return 16'h3E03;
-      4: return 16'h0062;
+      4: return 16'hDB72;
       5: return 16'h5C30;
+      9: return 16'h0040;
       6: return 16'h8011;
       default: return 16'h8007;
     endcase
@@ -46,23 +49,27 @@ module tb_registers;
     start();
 
     $display("CASE reset values");
-    for (int address = 0; address < 8; address++) begin
+    for (int address = 0; address < 10; address++) begin
+      if (address == 8) continue;
       read_register(4'(address), value);
       check(value == reset_value(address),
             $sformatf("register %0d resets to %h (%h)", address, reset_value(address), value));
     end
-    check(target == 3'd5 && tail_code == 3'd4, "target 5 and tail code 4 after reset");
+    check(target == 3'd5 && offset_code == 3'd4, "target 5 and offset code 4 after reset");
     check(p == 5'd16 && s == 3'd0, "P = 16, S = 0 after reset");
 
     $display("CASE write and read back");
-    for (int address = 1; address < 8; address++) begin
+    for (int address = 1; address < 10; address++) begin
+      if (address == 8) continue;
       write_register(4'(address), written(address));
       read_register(4'(address), value);
       check(value == read_back(address),
             $sformatf("register %0d reads back %h (%h)", address, read_back(address), value));
     end
     cycles(2);
-    check(target == 3'd2 && tail_code == 3'd6, "TRIM drives target and tail_code");
+    check(target == 3'd2 && offset_code == 3'd6, "TRIM drives target and offset_code");
+    check(dut.start_code == 5'd13 && dut.ceiling_code == 5'd27 && dut.trim_settle == 10'd64,
+          "TRIM holds the start code and ceiling, TRIM_SETTLE the settling wait");
     check(p == 5'd3 && s == 3'd5, "DIVIDER override drives P and S");
     check(coarse == 6'd17, "MANUAL coarse override drives coarse");
     check(fine_lines() == 7, "MANUAL fine override drives the fine lines");
@@ -81,6 +88,7 @@ module tb_registers;
     write_register(4'd6, 16'h0000);
     write_register(4'd7, 16'h0000);
     for (int address = 8; address < 16; address++) begin
+      if (address == 9) continue;
       read_register(4'(address), previous);
       write_register(4'(address), 16'h3FFF);
       read_register(4'(address), value);
@@ -90,7 +98,7 @@ module tb_registers;
     read_register(4'd13, value);
     check(value == {10'd0, coarse}, "CODES 13 reads coarse");
     read_register(4'd14, value);
-    check(value == {7'd0, mode_b, 3'd0, vb_code}, "CODES 14 reads mode_b and vb_code");
+    check(value == {7'd0, mode_b, 3'd0, current_code}, "CODES 14 reads mode_b and current_code");
     read_register(4'd15, value);
     check(value[5:0] == 6'(fine_lines()) && value[15:6] == integrator_now(), "CODES 15 reads the fine code and integrator");
     finish();

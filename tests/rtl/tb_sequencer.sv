@@ -54,7 +54,8 @@ module tb_sequencer;
     check(states_seen[2] && states_seen[3] && states_seen[4] && states_seen[5] && states_seen[6],
           "passes TRIM, HAND_OVER, BAND, ACQUIRE and TRACK");
     check(!states_seen[7] && !status[1] && !status[2] && !status[3], "no fallback, trim_fail or osc_fail");
-    check(vb_code == 5'd23 && !mode_b, $sformatf("trim stops at the first code with amp_high (%0d)", vb_code));
+    check(current_code == lowest_holding_code(31) && !mode_b,
+          $sformatf("trim stops at the lowest code holding amp_high (%0d)", current_code));
     check(coarse == 6'd38, $sformatf("band search keeps the nearer band 38 (%0d)", coarse));
     check(windows == 7 && bad_windows == 0, $sformatf("seven counts of 128 cycles (%0d)", windows));
     check(s_during_band == 0, "prescaler held at divide by 2 during BAND");
@@ -80,6 +81,7 @@ module tb_sequencer;
     check(lock_edge > 0, "locks in Class-B");
     check(states_seen[1] && !states_seen[2] && !states_seen[3], "skips TRIM and HAND_OVER");
     check(mode_b && !status[2] && !status[1], "mode_b set, trim_fail and fallback clear");
+    check(current_code == 5'd16, $sformatf("Class-B at the start code (%0d)", current_code));
 
     $display("CASE channel at eight positions across a band, both channels");
     for (int channel = 0; channel < 2; channel++)

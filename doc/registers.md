@@ -1,6 +1,6 @@
 # livlo logic and registers
 
-The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv) runs on the 150 MHz ref_clk, with an asynchronous reset that is released through a two-flop synchroniser. After reset it starts the core in Class-B, trims the Class-C gate bias down until the peak detector reports the target amplitude, searches the coarse band by counting, and then closes the loop with a PI filter in two gears. Every register is 16 bits wide, written with reg_write, reg_address and reg_wdata at a rising edge of clk, and read back combinationally on reg_rdata. Bits not listed read as 0 and ignore writes.
+The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv) runs on the 150 MHz ref_clk, with an asynchronous reset that is released through a two-flop synchroniser. After reset it starts the core in Class-B, trims the top current in Class-C to the lowest code at which the peak detector still reports the target amplitude, searches the coarse band by counting, and then closes the loop with a PI filter in two gears. Every register is 16 bits wide, written with reg_write, reg_address and reg_wdata at a rising edge of clk, and read back combinationally on reg_rdata. Bits not listed read as 0 and ignore writes.
 
 ## Register map
 
@@ -10,17 +10,18 @@ The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv
 | 1 | DIVIDER | read/write | 0x0010 | 4:0 manual P, 7:5 manual S, 15 override |
 | 2 | GAIN_ACQ | read/write | 0x1008 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
 | 3 | GAIN_TRK | read/write | 0x0101 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
-| 4 | TRIM | read/write | 0x0045 | 2:0 amplitude target, 6:4 tail current code |
+| 4 | TRIM | read/write | 0xFC25 | 2:0 amplitude target, 5:3 offset_code, 10:6 start code, 15:11 ceiling (see Trim) |
 | 5 | GEAR | read/write | 0xA018 | 9:0 cycles of ACQUIRE before the gear shift, 15:10 BAND_UNITS |
 | 6 | MANUAL_COARSE | read/write | 0x0020 | 5:0 coarse code, 15 override |
 | 7 | MANUAL_FINE | read/write | 0x0020 | 5:0 fine code, 15 override |
 | 8 | TEST | write only | | sequence of words, see below |
-| 12 | STATUS | read only | | 0 lock, 1 fallback, 2 trim_fail, 3 osc_fail, 5:4 band hops, 6 tracking gear, 11:8 state |
+| 9 | TRIM_SETTLE | read/write | 0x0020 | 9:0 cycles of settling before each trim decision |
+| 12 | STATUS | read only | | 0 lock, 1 fallback, 2 trim_fail, 3 osc_fail, 5:4 band hops, 6 tracking gear, 11:8 state, 13:12 trim resumptions |
 | 13 | CODES_COARSE | read only | | 5:0 coarse as driven |
-| 14 | CODES_BIAS | read only | | 4:0 vb_code, 8 mode_b |
+| 14 | CODES_CURRENT | read only | | 4:0 current_code, 8 mode_b |
 | 15 | CODES_FINE | read only | | 5:0 fine code, 15:6 integrator in sixteenths |
 
-The reset values give acquisition kp = 8 and ki = 1, tracking kp = 1 and ki = 1/16, GEAR = 24, BAND_UNITS = 40, amplitude target 5 (0.75 V) and tail code 4 (4 mA).
+The reset values give acquisition kp = 8 and ki = 1, tracking kp = 1 and ki = 1/16, GEAR = 24, BAND_UNITS = 40, amplitude target 5 (0.75 V), offset_code 4, start code 16, ceiling 31 and a settling wait of 32 cycles. The start code, the ceiling and the settling wait are placeholders until the core bench has measured the amplitude against the current code at every corner.
 
 channel = 0 selects N = 32 (P = 16, S = 0) and channel = 1 selects N = 31 (P = 15, S = 1). With the DIVIDER override set, P and S come from DIVIDER instead, except during the band search, which always drives P = 16 and S = 0 so that the prescaler stays at divide by 2.
 
@@ -39,14 +40,33 @@ A write to CTRL acts on the sequencer as follows, in this order of priority:
 |---|---|---|
 | 0 | RESET | 30 cycles with enable set |
 | 1 | START_B | amp_alive (to TRIM, or to BAND when force_classb or fallback is set). After 256 cycles without it osc_fail is set and the wait starts again |
-| 2 | TRIM | amp_high (to HAND_OVER). amp_alive lost, or 16 cycles at vb_code 0 without amp_high, go to FALLBACK with trim_fail |
-| 3 | HAND_OVER | 16 cycles (to BAND) |
+| 2 | TRIM | the lowest code holding amp_high is found (to HAND_OVER). amp_alive lost, or the ceiling reached without amp_high, go to FALLBACK with trim_fail |
+| 3 | HAND_OVER | one settling wait with amp_high (to BAND). Without amp_high, back to TRIM one code up, or after two resumptions to FALLBACK with trim_fail |
 | 4 | BAND | the seventh count (to ACQUIRE with a divider restart) |
 | 5 | ACQUIRE | the gear shift (to TRACK) |
 | 6 | TRACK | a third band hop or the watchdog (to BAND) |
 | 7 | FALLBACK | 16 cycles (to START_B) |
 
-TRIM starts in Class-C (mode_b = 0) at vb_code 31 and lowers vb_code by one every 16 cycles. From HAND_OVER on, a lost amp_alive leads to FALLBACK from every state, which sets mode_b = 1, vb_code = 31 and the fallback flag. START_B then skips the trim and goes straight to a Class-B band search. force_classb does the same without setting fallback or trim_fail. In ACQUIRE and TRACK the watchdog sends the sequencer back to BAND after 4095 cycles without lock.
+From HAND_OVER on, a lost amp_alive leads to FALLBACK from every state, which sets mode_b = 1, the start code and the fallback flag. START_B then skips the trim and goes straight to a Class-B band search. force_classb does the same without setting fallback or trim_fail. In ACQUIRE and TRACK the watchdog sends the sequencer back to BAND after 4095 cycles without lock.
+
+## Trim
+
+The core's amplitude rises with its top current, which current_code sets, and offset_code sets the fixed level shift between the centre tap and the Class-C gate bias. target sets the peak detector's thresholds, with amp_high at the target amplitude and amp_alive at about 40 % of it. The TRIM register holds the fields of the search:
+
+| Bits | Field | Reset | Use |
+|---|---|---|---|
+| 2:0 | target | 5 | amplitude target of the peak detector (5 is 0.75 V) |
+| 5:3 | offset_code | 4 | level shift of the Class-C gate bias below the centre tap |
+| 10:6 | start code | 16 | current_code in RESET, START_B, FALLBACK and Class-B operation, and where the search starts |
+| 15:11 | ceiling | 31 | highest current_code that the search may set |
+
+A start code above the ceiling is replaced by the ceiling. RESET and START_B run in Class-B (mode_b = 1) at the start code. TRIM then sets mode_b = 0 and searches current_code one code at a time. The top current and the peak detector lag a code change by several reference cycles, so every decision is taken TRIM_SETTLE cycles after the last change of code or mode, and amp_high is never sampled in between. TRIM_SETTLE must cover at least four time constants of the bias and the peak detector together. Values 0 and 1 both decide at every cycle.
+
+The first decision sets the direction. With amp_high the search steps down one code per decision until amp_high drops, then goes one code back up and enters HAND_OVER. Without amp_high it steps up until amp_high appears and enters HAND_OVER at that code. Either way the code in HAND_OVER is the lowest one that holds amp_high, which also keeps the amplitude from rising far above the target at the fast corner. Code 0 with amp_high enters HAND_OVER directly. Reaching the ceiling without amp_high, or losing amp_alive at any cycle, sends TRIM to FALLBACK with trim_fail set.
+
+HAND_OVER holds the code for one more settling wait and checks amp_high again at its end. If it has dropped, TRIM resumes upwards from the next code, and STATUS counts the resumption. A third drop, or a drop at the ceiling, goes to FALLBACK with trim_fail set.
+
+For example, with amp_high first reached at code 14 and the start code 16, the search decides at 16, 15, 14 and 13 (high, high, high, low), returns to 14 and hands over to BAND after a fifth wait, 160 cycles after TRIM was entered with the reset wait of 32 cycles.
 
 ## Band search
 
@@ -79,8 +99,8 @@ TEST loads a complete loop state and enters it directly. This is how the closed-
 
 | Bits 15:14 | Word | Fields |
 |---|---|---|
-| 0 | codes | 11 mode_b, 10:6 vb_code, 5:0 coarse |
+| 0 | codes | 11 mode_b, 10:6 current_code, 5:0 coarse |
 | 1 | integrator | 9:0 preset in sixteenths |
 | 2 | enter | 3:0 entry state (6 for TRACK, any other value for ACQUIRE) |
 
-Words 0 and 1 are only staged and change no output. The enter word applies them at the edge that samples it, together with the fine lines, which show the rounded preset immediately after that edge. The divider is not restarted and the band counter is not enabled, and the PI filter runs from the next edge on. For example, to enter ACQUIRE in Class-C at coarse 41 and vb_code 17 with the integrator at 42.5, write 0x0469, 0x42A8 and 0x8005. The fine lines then show code 43.
+Words 0 and 1 are only staged and change no output. The enter word applies them at the edge that samples it, together with the fine lines, which show the rounded preset immediately after that edge. The divider is not restarted and the band counter is not enabled, and the PI filter runs from the next edge on. For example, to enter ACQUIRE in Class-C at coarse 41 and current_code 17 with the integrator at 42.5, write 0x0469, 0x42A8 and 0x8005. The fine lines then show code 43.
