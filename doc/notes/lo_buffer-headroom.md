@@ -2,4 +2,4 @@
 
 A single CML pair on the tank couplers does not fit. With its gates near 0.6 V, a pair that switches 3 mA leaves its tail below 0.1 V, and the devices wide enough to carry it load the tank with far more than 30 fF.
 
-The buffer now has two stages. A pseudo-differential first stage of 6u devices sits on the couplers with its gates biased through rppd from a 0.67 V replica diode. It has no tail, so it needs no headroom. Its 470 ohm loads put the second stage's gates near 0.95 V, which lets the output pair (24u, 3.5 mA tail of buf_bias units) keep its tail at about 0.28 V. At the typical corner this gives 0.91 V peak to peak differential into the mixer port at 4.94 mA, and the tank sees about 13 fF a side.
+The first fix was a pseudo-differential first stage with no tail, biased from a 0.67 V replica diode. Because the input is AC-coupled, the gate bias is free, so the buffer now biases the input gates at 0.72 vdd through rppd instead. The input pair then has a tail of its own (0.16 V at the slow corner), and its gates stay within 1.32 V at 0.5 V a side at fast. The input stage is an 8 um pair at 1.2 mA, and the tank sees about 16 to 17 fF a side.
