@@ -1,134 +1,266 @@
-Swallow counter testbench, N = 32 and N = 31 at 2.4 GHz
-vdd vdd 0 {vdd}
+Swallow counter testbench
+vdd32 vdd32 0 {vdd}
 vdd31 vdd31 0 {vdd}
 vdrive vdrive 0 {vdd}
 
-* 2.4 GHz is the pre_clk rate at 4.8 GHz in divide-by-2
-.param period=416.667p
+* 2.75 GHz first, above the band search's top (divide-by-2 of 5.4 GHz), then 2.1 GHz
+.param period=363.636p
 
-* pre_clk through a kit inverter pair
-vclock raw 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period})
-xdrive1n mid raw 0 0 sg13_lv_nmos w=1u l=0.13u
-xdrive1p mid raw vdrive vdrive sg13_lv_pmos w=2u l=0.13u
-xdrive2n pre_clk mid 0 0 sg13_lv_nmos w=2u l=0.13u
-xdrive2p pre_clk mid vdrive vdrive sg13_lv_pmos w=4u l=0.13u
-cw_pre_clk pre_clk 0 8f $ wire, prescaler to both counters
+* pre_clk from the prescaler's own output stage, 2u/2u then 3u/6u, one for each counter
+* Each also carries the band counter's input inverter and the wire to both counters.
+vraw raw 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period})
+.subckt prescaler_output raw pre_clk vdd
+xfirst_n first raw 0 0 sg13_lv_nmos w=2u l=0.13u
+xfirst_p first raw vdd vdd sg13_lv_pmos w=2u l=0.13u
+xout_n pre_clk first 0 0 sg13_lv_nmos w=3u l=0.13u
+xout_p pre_clk first vdd vdd sg13_lv_pmos w=6u l=0.13u
+xband_n band pre_clk 0 0 sg13_lv_nmos w=2u l=0.13u
+xband_p band pre_clk vdd vdd sg13_lv_pmos w=4u l=0.13u
+cw_first first 0 1f
+cw_pre_clk pre_clk 0 8f
+.ends prescaler_output
+xclock32 raw pre_clk32 vdrive prescaler_output
+xclock31 raw pre_clk vdrive prescaler_output
 
-* restart, released about 350 ps before a pre_clk edge
-* Held for 3 ns only, which is shorter than the logic ever holds it.
-vrestart restart 0 pwl(0 {vdd} 3n {vdd} 3.05n 0)
+* restart from a logic output, released at 2 ns
+vrestart_raw restart_raw 0 pwl(0 0 2n 0 2.05n {vdd})
+xrestart_n restart restart_raw 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xrestart_p restart restart_raw vdrive vdrive sg13_lv_pmos w=1u l=0.13u
 
-* N = 32 (P = 16, S = 0)
-vp32_4 p32_4 0 {vdd}
-vp32_3 p32_3 0 0
-vp32_2 p32_2 0 0
-vp32_1 p32_1 0 0
-vp32_0 p32_0 0 0
-vs32_2 s32_2 0 0
-vs32_1 s32_1 0 0
-vs32_0 s32_0 0 0
-xdut32 pre_clk p32_4 p32_3 p32_2 p32_1 p32_0 s32_2 s32_1 s32_0 restart mc32 div32_p div32_n vdd 0 swallow_counter
+* N = 32 (P = 16, S = 0) and N = 31 (P = 15, S = 1)
+vhigh high 0 {vdd}
+vlow low 0 0
+xdut32 pre_clk32 high low low low low low low low restart mc32 div32_p div32_n vdd32 0 swallow_counter
+xdut31 pre_clk low high high high high low low high restart mc31 div31_p div31_n vdd31 0 swallow_counter
 
-* N = 31 (P = 15, S = 1)
-vp31_4 p31_4 0 0
-vp31_3 p31_3 0 {vdd}
-vp31_2 p31_2 0 {vdd}
-vp31_1 p31_1 0 {vdd}
-vp31_0 p31_0 0 {vdd}
-vs31_2 s31_2 0 0
-vs31_1 s31_1 0 0
-vs31_0 s31_0 0 {vdd}
-xdut31 pre_clk p31_4 p31_3 p31_2 p31_1 p31_0 s31_2 s31_1 s31_0 restart mc31 div31_p div31_n vdd31 0 swallow_counter
+* loads: the prescaler's mc inverter, and the detector's input inverters with 5 fF of wire
+xmc32_n mc32_b mc32 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xmc32_p mc32_b mc32 vdrive vdrive sg13_lv_pmos w=1u l=0.13u
+xmc31_n mc31_b mc31 0 0 sg13_lv_nmos w=0.5u l=0.13u
+xmc31_p mc31_b mc31 vdrive vdrive sg13_lv_pmos w=1u l=0.13u
+cw_mc32 mc32 0 2f
+cw_mc31 mc31 0 2f
+xdiv32_p_n in32_n div32_p 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xdiv32_p_p in32_n div32_p vdrive vdrive sg13_lv_pmos w=3u l=0.13u
+xdiv32_n_n in32_p div32_n 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xdiv32_n_p in32_p div32_n vdrive vdrive sg13_lv_pmos w=3u l=0.13u
+xdiv31_p_n in31_n div31_p 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xdiv31_p_p in31_n div31_p vdrive vdrive sg13_lv_pmos w=3u l=0.13u
+xdiv31_n_n in31_p div31_n 0 0 sg13_lv_nmos w=1.5u l=0.13u
+xdiv31_n_p in31_p div31_n vdrive vdrive sg13_lv_pmos w=3u l=0.13u
+cw_div32_p div32_p 0 5f
+cw_div32_n div32_n 0 5f
+cw_div31_p div31_p 0 5f
+cw_div31_n div31_n 0 5f
+cw_in32_p in32_p 0 2f
+cw_in32_n in32_n 0 2f
+cw_in31_p in31_p 0 2f
+cw_in31_n in31_n 0 2f
 
-* prescaler modulus input and detector inputs
-cmc32 mc32 0 5f
-cdiv32_p div32_p 0 10f
-cdiv32_n div32_n 0 10f
-cmc31 mc31 0 5f
-cdiv31_p div31_p 0 10f
-cdiv31_n div31_n 0 10f
-
-.tran 10p 14.5n
+.tran 10p 16n
 
 .control
 set num_threads=1
 run
-let period = 416.667p
+meas tran supply find v(vdrive) at=1n
+let half = supply/2
+let settled_high = 0.9*supply
+let settled_low = 0.1*supply
+* mc must settle within 150 ps of the pre_clk edge (prescaler testbench at 5.4 GHz)
+let mc_need_ps = 150
+let period = 363.636p
 
-* first division period after restart
-meas tran r32_1 when v(div32_p)=0.6 rise=1 td=3.05n
-meas tran r32_2 when v(div32_p)=0.6 rise=2 td=3.05n
-meas tran f32_1 when v(div32_p)=0.6 fall=1 td=3.05n
-meas tran r31_1 when v(div31_p)=0.6 rise=1 td=3.05n
-meas tran r31_2 when v(div31_p)=0.6 rise=2 td=3.05n
-meas tran f31_1 when v(div31_p)=0.6 fall=1 td=3.05n
-let period_cycles = (r32_2 - r32_1)/period
-let period31_cycles = (r31_2 - r31_1)/period
-let duty_pct = (f32_1 - r32_1)/(r32_2 - r32_1)*100
-let duty31_pct = (f31_1 - r31_1)/(r31_2 - r31_1)*100
+* division period at top
+meas tran r32_1 when v(div32_p)=$&half rise=1 td=2.1n
+meas tran r32_2 when v(div32_p)=$&half rise=2 td=2.1n
+meas tran r32_3 when v(div32_p)=$&half rise=3 td=2.1n
+meas tran r31_1 when v(div31_p)=$&half rise=1 td=2.1n
+meas tran r31_2 when v(div31_p)=$&half rise=2 td=2.1n
+meas tran r31_3 when v(div31_p)=$&half rise=3 td=2.1n
+let a32 = (r32_2 - r32_1)/period
+let b32 = (r32_3 - r32_2)/period
+let period32_top_cycles = a32*(abs(a32 - 16) ge abs(b32 - 16)) + b32*(abs(b32 - 16) gt abs(a32 - 16))
+let a31 = (r31_2 - r31_1)/period
+let b31 = (r31_3 - r31_2)/period
+let period31_top_cycles = a31*(abs(a31 - 15) ge abs(b31 - 15)) + b31*(abs(b31 - 15) gt abs(a31 - 15))
 
-* pre_clk cycles a period with mc high
-meas tran mc32_area integ v(mc32) from=$&r32_1 to=$&r32_2
-meas tran mc31_area integ v(mc31) from=$&r31_1 to=$&r31_2
-let mc_cycles = mc32_area/1.2/period
-let mc31_cycles = mc31_area/1.2/period
-let dco_cycles = 2*period_cycles + mc_cycles
-let dco31_cycles = 2*period31_cycles + mc31_cycles
+* mc: one pulse a period at N = 31, none at N = 32
+meas tran mc31_up when v(mc31)=$&half rise=1 td=$&r31_2
+meas tran mc31_down when v(mc31)=$&half fall=1 td=$&mc31_up
+let after = mc31_down + 50p
+meas tran mc31_extra max v(mc31) from=$&after to=$&r31_3
+let mc31_top_cycles = (mc31_down - mc31_up)/period + 10*(mc31_extra gt half)
+let dco31_top_cycles = 2*period31_top_cycles + mc31_top_cycles
+meas tran mc32_peak max v(mc32) from=$&r32_2 to=$&r32_3
+let mc32_top_peak = mc32_peak/supply
 
-* mc delay from the deciding pre_clk edge
-meas tran mc31_rise when v(mc31)=0.6 rise=1 td=$&r31_1
-meas tran mc31_fall when v(mc31)=0.6 fall=1 td=$&mc31_rise
-let search_rise = mc31_rise - period
-let search_fall = mc31_fall - period
-meas tran clock_rise when v(pre_clk)=0.6 rise=1 td=$&search_rise
-meas tran clock_fall when v(pre_clk)=0.6 rise=1 td=$&search_fall
-let mc_rise_delay_ps = (mc31_rise - clock_rise)*1e12
-let mc_fall_delay_ps = (mc31_fall - clock_fall)*1e12
+* mc after the pre_clk edge that launched it (the last rise before mc crosses half supply)
+meas tran mc_up_settled when v(mc31)=$&settled_high rise=1 td=$&mc31_up
+meas tran mc_down_settled when v(mc31)=$&settled_low fall=1 td=$&mc31_down
+let search = mc31_up - period
+meas tran clock_up when v(pre_clk)=$&half rise=1 td=$&search
+let search = mc31_down - period
+meas tran clock_down when v(pre_clk)=$&half rise=1 td=$&search
+let mc_rise_top_ps = (mc_up_settled - clock_up)*1e12
+let mc_fall_top_ps = (mc_down_settled - clock_down)*1e12
+let mc_settle_top_ps = mc_rise_top_ps*(mc_rise_top_ps ge mc_fall_top_ps) + mc_fall_top_ps*(mc_fall_top_ps gt mc_rise_top_ps)
+let mc_margin_top_ps = mc_need_ps - mc_settle_top_ps
 
-* div_p and div_n edges
-meas tran t10r when v(div32_p)=0.12 rise=1 td=3.05n
-meas tran t90r when v(div32_p)=1.08 rise=1 td=3.05n
-meas tran t90f when v(div32_p)=1.08 fall=1 td=3.05n
-meas tran t10f when v(div32_p)=0.12 fall=1 td=3.05n
-meas tran n32_fall when v(div32_n)=0.6 fall=1 td=3.05n
-let rise_ps = (t90r - t10r)*1e12
-let fall_ps = (t10f - t90f)*1e12
-let skew_ps = (n32_fall - r32_1)*1e12
-let search_div = r32_1 - period
-meas tran clock_div when v(pre_clk)=0.6 rise=1 td=$&search_div
-let div_delay_ps = (r32_1 - clock_div)*1e12
+* div_p against div_n at half supply, both edges
+let search = r32_2 - 150p
+meas tran n32_fall when v(div32_n)=$&half fall=1 td=$&search
+meas tran p32_fall when v(div32_p)=$&half fall=1 td=$&r32_2
+let search = p32_fall - 150p
+meas tran n32_rise when v(div32_n)=$&half rise=1 td=$&search
+let skew_rise32_top_ps = (r32_2 - n32_fall)*1e12
+let skew_fall32_top_ps = (p32_fall - n32_rise)*1e12
+let search = r31_2 - 150p
+meas tran n31_fall when v(div31_n)=$&half fall=1 td=$&search
+meas tran p31_fall when v(div31_p)=$&half fall=1 td=$&r31_2
+let search = p31_fall - 150p
+meas tran n31_rise when v(div31_n)=$&half rise=1 td=$&search
+let skew_rise31_top_ps = (r31_2 - n31_fall)*1e12
+let skew_fall31_top_ps = (p31_fall - n31_rise)*1e12
+let skew_top = vector(4)
+let skew_top[0] = skew_rise32_top_ps
+let skew_top[1] = skew_fall32_top_ps
+let skew_top[2] = skew_rise31_top_ps
+let skew_top[3] = skew_fall31_top_ps
+let skew_high = vecmax(skew_top)
+let skew_low = vecmin(skew_top)
+let div_skew_top_ps = skew_high*(abs(skew_high) ge abs(skew_low)) + skew_low*(abs(skew_low) gt abs(skew_high))
 
-* restart fall to the first div_p edge
-meas tran first32 when v(div32_p)=0.6 rise=1 td=3.05n
-meas tran first31 when v(div31_p)=0.6 rise=1 td=3.05n
-meas tran clock_first when v(pre_clk)=0.6 rise=1 td=3.025n
-let restart_cycles = (first32 - clock_first)/period
-let restart31_cycles = (first31 - clock_first)/period
+* div_p rise time
+meas tran p10 when v(div31_p)=$&settled_low rise=2 td=2.1n
+meas tran p90 when v(div31_p)=$&settled_high rise=2 td=2.1n
+let div_rise_ps = (p90 - p10)*1e12
 
-* supply, one instance each
-meas tran idd avg i(vdd) from=$&r32_1 to=$&r32_2
-meas tran idd31 avg i(vdd31) from=$&r31_1 to=$&r31_2
+* restart, from the first pre_clk rise that samples it to the first div_p rise
+meas tran restart_clock when v(pre_clk)=$&half rise=1 td=2.025n
+let restart32_cycles = (r32_1 - restart_clock)/period
+let restart31_cycles = (r31_1 - restart_clock)/period
+
+* supply over one period at N = 31
+meas tran idd avg i(vdd31) from=$&r31_2 to=$&r31_3
 let idd_ma = -idd*1e3
-let idd31_ma = -idd31*1e3
 
-* peaks
-meas tran peak_pre_clk_v max v(pre_clk)
-meas tran peak_clock_v max v(xdut32.clock)
-meas tran peak_div_p_v max v(div32_p)
-meas tran peak_div_n_v max v(div32_n)
-meas tran peak_mc_v max v(mc31)
-let stress_high = vecmax(v(pre_clk))
-let stress_low = 1.2 - vecmin(v(pre_clk))
-let stress_clock_high = vecmax(v(xdut32.clock))
-let stress_clock_low = 1.2 - vecmin(v(xdut32.clock))
-let stress_pin = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)
-let stress_clock = stress_clock_high*(stress_clock_high ge stress_clock_low) + stress_clock_low*(stress_clock_low gt stress_clock_high)
-let stress_v = stress_pin*(stress_pin ge stress_clock) + stress_clock*(stress_clock gt stress_pin)
-let pre_clk_ghz = 1e-9/period
-print pre_clk_ghz period_cycles period31_cycles mc_cycles mc31_cycles dco_cycles dco31_cycles
-print duty_pct duty31_pct rise_ps fall_ps skew_ps div_delay_ps
-print mc_rise_delay_ps mc_fall_delay_ps restart_cycles restart31_cycles
-print idd_ma idd31_ma stress_v
+* stress after restart: the largest voltage from any of the fastest nodes to either rail
+meas tran peak_clock max v(xdut31.clock) from=2n to=16n
+meas tran peak_count_clock max v(xdut31.count_clock) from=2n to=16n
+meas tran peak_x max v(xdut31.x) from=2n to=16n
+meas tran peak_mc max v(mc31) from=2n to=16n
+meas tran peak_div_p max v(div31_p) from=2n to=16n
+meas tran peak_div_n max v(div31_n) from=2n to=16n
+meas tran peak_pin max v(pre_clk) from=2n to=16n
+meas tran trough_clock min v(xdut31.clock) from=2n to=16n
+meas tran trough_count_clock min v(xdut31.count_clock) from=2n to=16n
+meas tran trough_x min v(xdut31.x) from=2n to=16n
+meas tran trough_mc min v(mc31) from=2n to=16n
+meas tran trough_div_p min v(div31_p) from=2n to=16n
+meas tran trough_div_n min v(div31_n) from=2n to=16n
+meas tran trough_pin min v(pre_clk) from=2n to=16n
+let peaks = vector(7)
+let peaks[0] = peak_clock
+let peaks[1] = peak_count_clock
+let peaks[2] = peak_x
+let peaks[3] = peak_mc
+let peaks[4] = peak_div_p
+let peaks[5] = peak_div_n
+let peaks[6] = peak_pin
+let troughs = vector(7)
+let troughs[0] = trough_clock
+let troughs[1] = trough_count_clock
+let troughs[2] = trough_x
+let troughs[3] = trough_mc
+let troughs[4] = trough_div_p
+let troughs[5] = trough_div_n
+let troughs[6] = trough_pin
+let stress_high = vecmax(peaks)
+let stress_low = supply - vecmin(troughs)
+let stress_v = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)
+
+print period32_top_cycles period31_top_cycles mc32_top_peak mc31_top_cycles dco31_top_cycles
+print mc_rise_top_ps mc_fall_top_ps mc_settle_top_ps mc_margin_top_ps
+print skew_rise32_top_ps skew_fall32_top_ps skew_rise31_top_ps skew_fall31_top_ps div_skew_top_ps
+print div_rise_ps restart32_cycles restart31_cycles idd_ma stress_v
+set skew_top = "$&div_skew_top_ps"
+rusage time
+
+* 2.1 GHz, one period after restart
+alterparam period=476.19p
+reset
+tran 10p 14n
+meas tran supply find v(vdrive) at=1n
+let half = supply/2
+let settled_high = 0.9*supply
+let settled_low = 0.1*supply
+let mc_need_ps = 150
+
+let period = 476.19p
+
+* division period at low
+meas tran r32_1 when v(div32_p)=$&half rise=1 td=2.1n
+meas tran r32_2 when v(div32_p)=$&half rise=2 td=2.1n
+meas tran r31_1 when v(div31_p)=$&half rise=1 td=2.1n
+meas tran r31_2 when v(div31_p)=$&half rise=2 td=2.1n
+let a32 = (r32_2 - r32_1)/period
+let period32_low_cycles = a32
+let a31 = (r31_2 - r31_1)/period
+let period31_low_cycles = a31
+
+* mc: one pulse a period at N = 31, none at N = 32
+meas tran mc31_up when v(mc31)=$&half rise=1 td=$&r31_1
+meas tran mc31_down when v(mc31)=$&half fall=1 td=$&mc31_up
+let after = mc31_down + 50p
+meas tran mc31_extra max v(mc31) from=$&after to=$&r31_2
+let mc31_low_cycles = (mc31_down - mc31_up)/period + 10*(mc31_extra gt half)
+let dco31_low_cycles = 2*period31_low_cycles + mc31_low_cycles
+meas tran mc32_peak max v(mc32) from=$&r32_1 to=$&r32_2
+let mc32_low_peak = mc32_peak/supply
+
+* mc after the pre_clk edge that launched it (the last rise before mc crosses half supply)
+meas tran mc_up_settled when v(mc31)=$&settled_high rise=1 td=$&mc31_up
+meas tran mc_down_settled when v(mc31)=$&settled_low fall=1 td=$&mc31_down
+let search = mc31_up - period
+meas tran clock_up when v(pre_clk)=$&half rise=1 td=$&search
+let search = mc31_down - period
+meas tran clock_down when v(pre_clk)=$&half rise=1 td=$&search
+let mc_rise_low_ps = (mc_up_settled - clock_up)*1e12
+let mc_fall_low_ps = (mc_down_settled - clock_down)*1e12
+let mc_settle_low_ps = mc_rise_low_ps*(mc_rise_low_ps ge mc_fall_low_ps) + mc_fall_low_ps*(mc_fall_low_ps gt mc_rise_low_ps)
+let mc_margin_low_ps = mc_need_ps - mc_settle_low_ps
+
+* div_p against div_n at half supply, both edges
+let search = r32_1 - 150p
+meas tran n32_fall when v(div32_n)=$&half fall=1 td=$&search
+meas tran p32_fall when v(div32_p)=$&half fall=1 td=$&r32_1
+let search = p32_fall - 150p
+meas tran n32_rise when v(div32_n)=$&half rise=1 td=$&search
+let skew_rise32_low_ps = (r32_1 - n32_fall)*1e12
+let skew_fall32_low_ps = (p32_fall - n32_rise)*1e12
+let search = r31_1 - 150p
+meas tran n31_fall when v(div31_n)=$&half fall=1 td=$&search
+meas tran p31_fall when v(div31_p)=$&half fall=1 td=$&r31_1
+let search = p31_fall - 150p
+meas tran n31_rise when v(div31_n)=$&half rise=1 td=$&search
+let skew_rise31_low_ps = (r31_1 - n31_fall)*1e12
+let skew_fall31_low_ps = (p31_fall - n31_rise)*1e12
+let skew_low = vector(4)
+let skew_low[0] = skew_rise32_low_ps
+let skew_low[1] = skew_fall32_low_ps
+let skew_low[2] = skew_rise31_low_ps
+let skew_low[3] = skew_fall31_low_ps
+let skew_high = vecmax(skew_low)
+let skew_low = vecmin(skew_low)
+let div_skew_low_ps = skew_high*(abs(skew_high) ge abs(skew_low)) + skew_low*(abs(skew_low) gt abs(skew_high))
+
+print period32_low_cycles period31_low_cycles mc32_low_peak mc31_low_cycles dco31_low_cycles
+print mc_rise_low_ps mc_fall_low_ps mc_settle_low_ps mc_margin_low_ps
+print skew_rise32_low_ps skew_fall32_low_ps skew_rise31_low_ps skew_fall31_low_ps div_skew_low_ps
+let skew_top = $skew_top
+let div_skew_ps = skew_top*(abs(skew_top) ge abs(div_skew_low_ps)) + div_skew_low_ps*(abs(div_skew_low_ps) gt abs(skew_top))
+print div_skew_ps
+rusage time
 .endc
 
 .end

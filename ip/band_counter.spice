@@ -3,7 +3,7 @@
 
 * clock, inverted once
 * The gate flop and the gate both work from clock_b, so one stage is enough.
-xclock pre_clk clock_b vdd vss band_counter_inv wn=1u wp=2u
+xclock pre_clk clock_b vdd vss band_counter_inv wn=2u wp=4u
 cw_clock_b clock_b vss 2f $ wire
 
 * clear buffer, twelve gates along the bits
@@ -129,12 +129,12 @@ xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends band_counter_inv
 
-* sized for bit 0's clock
+* sized for bit 0's clock at the slow corner
 .subckt band_counter_nor3 a b c y vdd vss
-xna y a vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xnc y c vss vss sg13_lv_nmos w=0.6u l=0.13u
-xpa mid1 c vdd vdd sg13_lv_pmos w=3u l=0.13u
-xpb mid2 b mid1 vdd sg13_lv_pmos w=3u l=0.13u
-xpc y a mid2 vdd sg13_lv_pmos w=3u l=0.13u
+xna y a vss vss sg13_lv_nmos w=1u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=1u l=0.13u
+xnc y c vss vss sg13_lv_nmos w=1u l=0.13u
+xpa mid1 c vdd vdd sg13_lv_pmos w=6u l=0.13u
+xpb mid2 b mid1 vdd sg13_lv_pmos w=6u l=0.13u
+xpc y a mid2 vdd sg13_lv_pmos w=6u l=0.13u
 .ends band_counter_nor3

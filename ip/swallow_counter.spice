@@ -1,120 +1,200 @@
-* Pulse-swallow counter, lean version
+* Pulse-swallow counter, divide-by-2/3 front end
+* A 2/3 stage at pre_clk rate steps a 4-bit count of P/2 once per stage cycle, and the stage
+* stretches one stage cycle a period to three cycles when P is odd. Every single-cycle path at
+* pre_clk is one flop, at most one inverter and one gate. The count and its decodes have at
+* least two cycles.
 .subckt swallow_counter pre_clk p4 p3 p2 p1 p0 s2 s1 s0 restart mc div_p div_n vdd vss
 
-* clock buffer
-* nine flops of about 8 fF clock load each plus the spine
-xclock1 pre_clk clock_b vdd vss swallow_counter_inv wn=2u wp=4u
-xclock2 clock_b clock vdd vss swallow_counter_inv wn=10u wp=20u
-cw_clock_b clock_b vss 1f $ wire
-cw_clock clock vss 10f $ wire, spine to every flop
+* clock buffer, nine flops, the latch and two clock gates on clock
+* pre_clk comes high for longer than low, and the flops precharge and take their data while
+* clock is low, so both stages are skewed to lengthen the low phase.
+xclock1 pre_clk clock_b vdd vss swallow_counter_inv wn=2.5u wp=7u
+xclock2 clock_b clock vdd vss swallow_counter_inv wn=12u wp=20u
 
-* restart synchroniser
-* The load flop is the second stage, so hold reaches the counter two edges after restart.
-xsync restart clock hold_n vdd vss swallow_counter_tspc
+* restart synchroniser and a third stage for the count
+xsync1 restart clock sync_n vdd vss swallow_counter_tspc
+xsync2 sync_n clock hold vdd vss swallow_counter_tspc
+xhold_b hold hold_b vdd vss swallow_counter_inv
+xsync3 hold clock hold2_b vdd vss swallow_counter_tspc
+xhold2 hold2_b hold2 vdd vss swallow_counter_inv
 
-* program counter, P down to 1
-* Each flop leaves its complement on the dynamic third node, which drives gates only. The
-* transmission gates take their data from static nodes to avoid charge sharing.
-* c drives about 10 fF of gates, hence the wide inverters.
-xbit0 d0 clock cn0 vdd vss swallow_counter_tspc ws=2u
-xbit1 d1 clock cn1 vdd vss swallow_counter_tspc ws=2u
-xbit2 d2 clock cn2 vdd vss swallow_counter_tspc ws=2u
-xbit3 d3 clock cn3 vdd vss swallow_counter_tspc ws=2u
-xbit4 d4 clock cn4 vdd vss swallow_counter_tspc ws=2u
-xc0 cn0 c0 vdd vss swallow_counter_inv wn=1u wp=2u
-xc1 cn1 c1 vdd vss swallow_counter_inv wn=1u wp=2u
-xc2 cn2 c2 vdd vss swallow_counter_inv wn=1u wp=2u
-xc3 cn3 c3 vdd vss swallow_counter_inv wn=1u wp=2u
-xc4 cn4 c4 vdd vss swallow_counter_inv wn=1u wp=2u
-xc0_static c0 c0_b vdd vss swallow_counter_inv wn=0.6u wp=1.2u
+* 2/3 stage
+* States x (one cycle a stage cycle), y (the stretch) and neither. hold parks it at x, where
+* the count clock runs every cycle, so the count loads P/2 while held. The x flop takes its
+* gate in the first stage, so the x loop is that one flop.
+xx_flop x y hold_b clock x vdd vss swallow_counter_tspc_oai21 ws=3u
+xx_b x x_b vdd vss swallow_counter_inv wn=1u wp=2u
+xy_next hold_b x stretch y_next vdd vss swallow_counter_nand3
+xy_flop y_next clock y vdd vss swallow_counter_tspc ws=2u
 
-* borrow, one gate deep
-* A rippled borrow does not meet setup at 2.4 GHz, so every borrow and its complement is
-* decoded straight from the flops, the complement from the earlier dynamic node.
-xb2 c1 c0 b2 vdd vss swallow_counter_nor2
-xbn2 cn0 cn1 bn2 vdd vss swallow_counter_nand2
-xb3 c2 c1 c0 b3 vdd vss swallow_counter_nor3
-xbn3 cn0 cn1 cn2 bn3 vdd vss swallow_counter_nand3
-xb4 c3 c2 c1 c0 b4 vdd vss swallow_counter_nor4
-xbn4 cn0 cn1 cn2 cn3 bn4 vdd vss swallow_counter_nand4
+* count clock, thirteen flops, one pulse a stage cycle at the edge that ends x
+* The latch is open while clock is low, so count_clock only ever passes whole high phases.
+xlatch_clock clock latch_clock_b vdd vss swallow_counter_inv wn=1u wp=2u
+xenable_b x clock latch_clock_b enable_b vdd vss swallow_counter_latch
+xenable enable_b enable vdd vss swallow_counter_inv wn=1.5u wp=3u
+xcount_clock_b clock enable count_clock_b vdd vss swallow_counter_nand2 wn=6u wp=6u
+xcount_clock count_clock_b count_clock vdd vss swallow_counter_inv wn=8u wp=16u
 
-* decrement, bit XOR borrow
-* c selects between the static borrow and its complement
-xt1 c0_b c0 c1 cn1 t1 vdd vss swallow_counter_mux
-xt2 b2 bn2 c2 cn2 t2 vdd vss swallow_counter_mux
-xt3 b3 bn3 c3 cn3 t3 vdd vss swallow_counter_mux
-xt4 b4 bn4 c4 cn4 t4 vdd vss swallow_counter_mux
+* count, P/2 down to 1
+xv0_flop v0_next count_clock v0_dyn vdd vss swallow_counter_tspc_slow
+xv1_flop v1_next count_clock v1_dyn vdd vss swallow_counter_tspc_slow
+xv2_flop v2_next count_clock v2_dyn vdd vss swallow_counter_tspc_slow
+xv3_flop v3_next count_clock v3_dyn vdd vss swallow_counter_tspc_slow
+xv0 v0_dyn v0 vdd vss swallow_counter_inv wn=1u wp=2u
+xv1 v1_dyn v1 vdd vss swallow_counter_inv wn=1u wp=2u
+xv2 v2_dyn v2 vdd vss swallow_counter_inv wn=1u wp=2u
+xv3 v3_dyn v3 vdd vss swallow_counter_inv wn=1u wp=2u
+xv0_b v0 v0_b vdd vss swallow_counter_inv wn=1u wp=2u
+xv1_b v1 v1_b vdd vss swallow_counter_inv wn=1u wp=2u
+xv2_b v2 v2_b vdd vss swallow_counter_inv wn=1u wp=2u
+xv3_b v3 v3_b vdd vss swallow_counter_inv wn=1u wp=2u
 
-* load P
-xd0 c0_b p0 load load_n d0 vdd vss swallow_counter_mux
-xd1 t1 p1 load load_n d1 vdd vss swallow_counter_mux
-xd2 t2 p2 load load_n d2 vdd vss swallow_counter_mux
-xd3 t3 p3 load load_n d3 vdd vss swallow_counter_mux
-xd4 t4 p4 load load_n d4 vdd vss swallow_counter_mux
+* decrement
+xzero2 v1 v0 zero2 vdd vss swallow_counter_nor2
+xzero2_b v1_b v0_b zero2_b vdd vss swallow_counter_nand2
+xzero3 v2 v1 v0 zero3 vdd vss swallow_counter_nor3
+xzero3_b v2_b v1_b v0_b zero3_b vdd vss swallow_counter_nand3
+xt1_b v1 v0 v1_b v0_b t1_b vdd vss swallow_counter_aoi22
+xt2_b v2 zero2_b v2_b zero2 t2_b vdd vss swallow_counter_aoi22
+xt3_b v3 zero3_b v3_b zero3 t3_b vdd vss swallow_counter_aoi22
 
-* load select, registered one cycle early at count 2
-xhigh_zero c3 c4 high_zero vdd vss swallow_counter_nor2
-xtwo_n cn0 c1 cn2 high_zero two_n vdd vss swallow_counter_nand4
-xload_next two_n hold_n load_next vdd vss swallow_counter_nand2
-* load drives ten transmission gates and the output gate, about 25 fF
-xload_flop load_next clock load_n vdd vss swallow_counter_tspc ws=2u
-xload load_n load vdd vss swallow_counter_inv wn=1u wp=2u
+* load P/2 at 1, and while held
+* Count 2 is registered as at_one for the next stage cycle, so the load select is one gate
+* from a flop.
+xtwo_b v3_b v2_b v1 v0_b two_b vdd vss swallow_counter_nand4
+xone_flop two_b count_clock at_one vdd vss swallow_counter_tspc_slow ws=1.5u
+xload_b hold2 at_one load_b vdd vss swallow_counter_nor2 wn=2u wp=6u
+xload load_b load vdd vss swallow_counter_inv wn=3u wp=6u
+xp1_b p1 p1_b vdd vss swallow_counter_inv
+xp2_b p2 p2_b vdd vss swallow_counter_inv
+xp3_b p3 p3_b vdd vss swallow_counter_inv
+xp4_b p4 p4_b vdd vss swallow_counter_inv
+xv0_next load p1_b load_b v0 v0_next vdd vss swallow_counter_aoi22
+xv1_next load p2_b load_b t1_b v1_next vdd vss swallow_counter_aoi22
+xv2_next load p3_b load_b t2_b v2_next vdd vss swallow_counter_aoi22
+xv3_next load p4_b load_b t3_b v3_next vdd vss swallow_counter_aoi22
 
-* modulus control, registered count <= S
-* The comparison ripples from bit 0 through two inverting majority gates. The rippled input
-* always takes the gate's input nearest the output, which is what meets setup at 2.4 GHz.
-xs1_n s1 s1_n vdd vss swallow_counter_inv
-xgreater0 s0 cn0 greater0 vdd vss swallow_counter_nor2
-xless1 c1 s1_n greater0 less1 vdd vss swallow_counter_majority_n
-xgreater2 cn2 s2 less1 greater2 vdd vss swallow_counter_majority_n
-xmc_next c4 c3 greater2 mc_next vdd vss swallow_counter_nor3
-xmc_flop mc_next clock mc_n vdd vss swallow_counter_tspc
-xmc mc_n mc vdd vss swallow_counter_inv wn=0.6u wp=1.2u
+* stretch when P is odd, in the stage cycle that ends with the load
+* Registered like at_one, so the y flop sees it straight from a flop.
+xtwo two_b two vdd vss swallow_counter_inv
+xstretch_next p0 two stretch_next vdd vss swallow_counter_nand2
+xstretch_flop stretch_next count_clock stretch vdd vss swallow_counter_tspc_slow ws=1u
+xstretch_b stretch stretch_b vdd vss swallow_counter_inv
 
-* divider output, high from the period start while count >= 8
-* Gating with load keeps div_p low while held, so the first rising edge after restart has
-* a fixed delay for any P. This gives one clean edge a period for P from 9 to 31.
-xdiv_next high_zero load div_next vdd vss swallow_counter_nor2
-xdiv_flop div_next clock div_b vdd vss swallow_counter_tspc ws=2u
-xdiv_p div_b div_p vdd vss swallow_counter_inv wn=1u wp=2u
-xdiv_n div_p div_n vdd vss swallow_counter_inv wn=1u wp=2u
+* modulus window, S cycles from the second stage cycle after the stretch
+* Two shift registers, loaded with the load, hold the window: one for the first halves of
+* stage cycles (ceil(S/2) of them) and one for the second halves (floor(S/2)). This needs
+* S at most P - 5 for odd P and P - 4 for even P, which holds for every S from P = 12 up.
+xs2_b s2 s2_b vdd vss swallow_counter_inv
+xs1_b s1 s1_b vdd vss swallow_counter_inv
+xs0_b s0 s0_b vdd vss swallow_counter_inv
+xhalf1 s2_b s1_b half1 vdd vss swallow_counter_nand2
+xhalf2 s2_b half2 vdd vss swallow_counter_inv
+xhalf3 s2_b s1_b half3 vdd vss swallow_counter_nor2
+xround1 s2_b s1_b s0_b round1 vdd vss swallow_counter_nand3
+xround2 s1_b s0_b s2_b round2 vdd vss swallow_counter_oai21
+xround3 s1_b s0_b s2_b round3 vdd vss swallow_counter_aoi21
+xround4 s2_b s1_b s0_b round4 vdd vss swallow_counter_nor3
+xfirst3_next load round4 first3_next vdd vss swallow_counter_nand2
+xfirst3_flop first3_next count_clock first3 vdd vss swallow_counter_tspc_slow
+xfirst2_next load round3 load_b first3 first2_next vdd vss swallow_counter_aoi22
+xfirst2_flop first2_next count_clock first2 vdd vss swallow_counter_tspc_slow
+xfirst1_next load round2 load_b first2 first1_next vdd vss swallow_counter_aoi22
+xfirst1_flop first1_next count_clock first1 vdd vss swallow_counter_tspc_slow
+xfirst0_next load round1 load_b first1 first0_next vdd vss swallow_counter_aoi22
+xfirst0_flop first0_next count_clock first vdd vss swallow_counter_tspc_slow
+xsecond2_next load half3 second2_next vdd vss swallow_counter_nand2
+xsecond2_flop second2_next count_clock second2 vdd vss swallow_counter_tspc_slow
+xsecond1_next load half2 load_b second2 second1_next vdd vss swallow_counter_aoi22
+xsecond1_flop second1_next count_clock second1 vdd vss swallow_counter_tspc_slow
+xsecond0_next load half1 load_b second1 second0_next vdd vss swallow_counter_aoi22
+xsecond0_flop second0_next count_clock second vdd vss swallow_counter_tspc_slow
+
+* second-half flag, taken at the edge that ends x
+xsecond_next x second x_b second_flag second_next vdd vss swallow_counter_aoi22 wn=0.5u wp=1u
+xsecond_flop second_next clock second_flag vdd vss swallow_counter_tspc
+
+* second cycle of a stage cycle, neither x nor y
+xhalf_next x stretch_b y half_next vdd vss swallow_counter_aoi21 wn=0.5u wp=1u
+xhalf_flop half_next clock second_half vdd vss swallow_counter_tspc
+
+* modulus control, decided two cycles ahead
+* A cycle two ahead of x is the first half of the next stage cycle, or the stretched cycle,
+* which the window never covers, and two ahead of second_half is a second half. The last
+* flop runs on pre_clk itself, with no clock buffer before mc, and a keeper holds mc while
+* pre_clk is low.
+xmc_early x first second_half second_flag clock mc_early_b vdd vss swallow_counter_tspc_aoi22
+xmc_flop mc_early_b pre_clk mc vdd vss swallow_counter_tspc_out
+xmc_keep mc mc_keep vdd vss swallow_counter_inv wn=0.3u wp=0.6u
+xmc_hold_n mc mc_keep vss vss sg13_lv_nmos w=0.15u l=0.5u
+xmc_hold_p mc mc_keep vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+
+* divider output, high from the load while the count is 4 or more
+* Held low while the count loads, so the first rising edge after restart comes as many
+* cycles after the load as every other one, and a fixed number after restart for any P.
+xdiv_b v3 v2 load_b div_b vdd vss swallow_counter_oai21
+xdiv div_b div vdd vss swallow_counter_inv
+
+* matched outputs
+* div_p and div_n each come from their own flop through the same path, on a copy of the count
+* clock of their own for sharp edges. One flop's output rises while the other's falls, so the
+* flops are sized for equal rise and fall delay and cross-coupled inverters at both ends pull
+* the pair together.
+xout_clock_b clock enable out_clock_b vdd vss swallow_counter_nand2 wn=2u wp=2u
+xout_clock out_clock_b out_clock vdd vss swallow_counter_inv wn=3u wp=6u
+xp_flop div out_clock out_p_b vdd vss swallow_counter_tspc_even
+xn_flop div_b out_clock out_n_b vdd vss swallow_counter_tspc_even
+xcross_inner_p out_p_b out_n_b vdd vss swallow_counter_inv wn=0.5u wp=1u
+xcross_inner_n out_n_b out_p_b vdd vss swallow_counter_inv wn=0.5u wp=1u
+xdrive_p out_p_b div_p vdd vss swallow_counter_inv wn=1.5u wp=3u
+xdrive_n out_n_b div_n vdd vss swallow_counter_inv wn=1.5u wp=3u
+xcross_outer_p div_p div_n vdd vss swallow_counter_inv wn=0.5u wp=1u
+xcross_outer_n div_n div_p vdd vss swallow_counter_inv wn=0.5u wp=1u
 
 * wire
-cw_hold_n hold_n vss 1f $ wire
-cw_d0 d0 vss 1f $ wire
-cw_d1 d1 vss 1f $ wire
-cw_d2 d2 vss 1f $ wire
-cw_d3 d3 vss 1f $ wire
-cw_d4 d4 vss 1f $ wire
-cw_c0 c0 vss 2f $ wire
-cw_c1 c1 vss 2f $ wire
-cw_c2 c2 vss 2f $ wire
-cw_c3 c3 vss 2f $ wire
-cw_c4 c4 vss 2f $ wire
-cw_c0_b c0_b vss 1f $ wire
-cw_b2 b2 vss 1f $ wire
-cw_bn2 bn2 vss 1f $ wire
-cw_b3 b3 vss 1f $ wire
-cw_bn3 bn3 vss 1f $ wire
-cw_b4 b4 vss 1f $ wire
-cw_bn4 bn4 vss 1f $ wire
-cw_t1 t1 vss 1f $ wire
-cw_t2 t2 vss 1f $ wire
-cw_t3 t3 vss 1f $ wire
-cw_t4 t4 vss 1f $ wire
-cw_high_zero high_zero vss 1f $ wire
-cw_two_n two_n vss 1f $ wire
-cw_load_next load_next vss 1f $ wire
-cw_load load vss 3f $ wire, along the counter
-cw_s1_n s1_n vss 1f $ wire
-cw_greater0 greater0 vss 1f $ wire
-cw_less1 less1 vss 1f $ wire
-cw_greater2 greater2 vss 1f $ wire
-cw_mc_next mc_next vss 1f $ wire
-cw_div_next div_next vss 1f $ wire
-cw_mc mc vss 2f $ wire, to the output pin
-cw_div_p div_p vss 2f $ wire, to the output pin
-cw_div_n div_n vss 2f $ wire, to the output pin
+cw_clock_b clock_b vss 3f
+cw_clock clock vss 10f
+cw_count_clock count_clock vss 8f
+cw_hold hold vss 1f
+cw_hold2_b hold2_b vss 1f
+cw_hold2 hold2 vss 1f
+cw_x x vss 2f
+cw_x_b x_b vss 2f
+cw_y y vss 1f
+cw_stretch stretch vss 1f
+cw_two two vss 0.5f
+cw_enable enable vss 1f
+cw_enable_b enable_b vss 0.5f
+cw_latch_clock_b latch_clock_b vss 0.5f
+cw_v0 v0 vss 2f
+cw_v1 v1 vss 2f
+cw_v2 v2 vss 2f
+cw_v3 v3 vss 2f
+cw_v0_b v0_b vss 2f
+cw_v1_b v1_b vss 2f
+cw_v2_b v2_b vss 2f
+cw_v3_b v3_b vss 2f
+cw_load load vss 1f
+cw_load_b load_b vss 1f
+cw_at_one at_one vss 1f
+cw_two_b two_b vss 1f
+cw_stretch_b stretch_b vss 2f
+cw_first first vss 1f
+cw_second_half second_half vss 1f
+cw_mc_early_b mc_early_b vss 1f
+cw_mc_keep mc_keep vss 0.5f
+cw_second second vss 1f
+cw_second_flag second_flag vss 1f
+cw_div div vss 1f
+cw_div_b div_b vss 1f
+cw_out_clock out_clock vss 1f
+cw_out_clock_b out_clock_b vss 0.5f
+cw_count_clock_b count_clock_b vss 1f
+cw_mc mc vss 2f
+cw_out_p_b out_p_b vss 1f
+cw_out_n_b out_n_b vss 1f
+cw_div_p div_p vss 2f
+cw_div_n div_n vss 2f
 
 .ends swallow_counter
 
@@ -124,50 +204,141 @@ cw_div_n div_n vss 2f $ wire, to the output pin
 xp1 stack d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xp2 first clock stack vdd sg13_lv_pmos w=1.5u l=0.13u
 xn1 first d vss vss sg13_lv_nmos w=0.6u l=0.13u
-xp3 second clock vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp3 second clock vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn2 second first foot vss sg13_lv_nmos w=1.5u l=0.13u
 xn3 foot clock vss vss sg13_lv_nmos w=1.5u l=0.13u
 xp4 qn second vdd vdd sg13_lv_pmos w={1.6*ws} l=0.13u
 xn4 qn clock tail vss sg13_lv_nmos w={ws} l=0.13u
 xn5 tail second vss vss sg13_lv_nmos w={ws} l=0.13u
-cw_first first vss 1f $ wire
-cw_second second vss 1f $ wire
-cw_qn qn vss 1f $ wire
+cw_first first vss 1f
+cw_second second vss 1f
+cw_qn qn vss 1f
 .ends swallow_counter_tspc
 
-* transmission-gate selector, y = sel ? b : a
-.subckt swallow_counter_mux a b sel sel_n y vdd vss
-xan a sel_n y vss sg13_lv_nmos w=0.6u l=0.13u
-xap a sel y vdd sg13_lv_pmos w=0.8u l=0.13u
-xbn b sel y vss sg13_lv_nmos w=0.6u l=0.13u
-xbp b sel_n y vdd sg13_lv_pmos w=0.8u l=0.13u
-.ends swallow_counter_mux
+* TSPC flop for the count clock, whose low phase is at least one and a half pre_clk cycles
+.subckt swallow_counter_tspc_slow d clock qn vdd vss ws=0.6u
+xp1 stack d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2 first clock stack vdd sg13_lv_pmos w=0.8u l=0.13u
+xn1 first d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp3 second clock vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn2 second first foot vss sg13_lv_nmos w=1u l=0.13u
+xn3 foot clock vss vss sg13_lv_nmos w=1u l=0.13u
+xp4 qn second vdd vdd sg13_lv_pmos w={1.6*ws} l=0.13u
+xn4 qn clock tail vss sg13_lv_nmos w={ws} l=0.13u
+xn5 tail second vss vss sg13_lv_nmos w={ws} l=0.13u
+cw_first first vss 1f
+cw_second second vss 1f
+cw_qn qn vss 1f
+.ends swallow_counter_tspc_slow
 
-* inverting majority, mirror form, c is the fast input
-.subckt swallow_counter_majority_n a b c y vdd vss
-xn1 y a nab vss sg13_lv_nmos w=0.8u l=0.13u
-xn2 nab b vss vss sg13_lv_nmos w=0.8u l=0.13u
-xn3 y c nc vss sg13_lv_nmos w=1.2u l=0.13u
-xn4 nc a vss vss sg13_lv_nmos w=1.2u l=0.13u
-xn5 nc b vss vss sg13_lv_nmos w=1.2u l=0.13u
-xp1 y a pab vdd sg13_lv_pmos w=1.6u l=0.13u
-xp2 pab b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xp3 y c pc vdd sg13_lv_pmos w=2.4u l=0.13u
-xp4 pc a vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xp5 pc b vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-.ends swallow_counter_majority_n
+* TSPC flop with not (a b + c d) in its first stage
+.subckt swallow_counter_tspc_aoi22 a b c d clock qn vdd vss ws=1.5u
+xpa top_ab a vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpb top_ab b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpc top c top_ab vdd sg13_lv_pmos w=3u l=0.13u
+xpd top d top_ab vdd sg13_lv_pmos w=3u l=0.13u
+xpclock first clock top vdd sg13_lv_pmos w=3u l=0.13u
+xna first a mid_ab vss sg13_lv_nmos w=1u l=0.13u
+xnb mid_ab b vss vss sg13_lv_nmos w=1u l=0.13u
+xnc first c mid_cd vss sg13_lv_nmos w=1u l=0.13u
+xnd mid_cd d vss vss sg13_lv_nmos w=1u l=0.13u
+xp3 second clock vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn2 second first foot vss sg13_lv_nmos w=1.5u l=0.13u
+xn3 foot clock vss vss sg13_lv_nmos w=1.5u l=0.13u
+xp4 qn second vdd vdd sg13_lv_pmos w={1.6*ws} l=0.13u
+xn4 qn clock tail vss sg13_lv_nmos w={ws} l=0.13u
+xn5 tail second vss vss sg13_lv_nmos w={ws} l=0.13u
+cw_first first vss 1f
+cw_second second vss 1f
+cw_qn qn vss 1f
+.ends swallow_counter_tspc_aoi22
+
+* TSPC flop for div_p and div_n, equal delay to a rising and a falling qn
+* qn falls one stage after the clock and rises two stages after it, so the falling path is
+* narrowed until the two match into the detector's inputs.
+.subckt swallow_counter_tspc_even d clock qn vdd vss
+xp1 stack d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xp2 first clock stack vdd sg13_lv_pmos w=0.8u l=0.13u
+xn1 first d vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp3 second clock vdd vdd sg13_lv_pmos w=1u l=0.13u
+xn2 second first foot vss sg13_lv_nmos w=2u l=0.13u
+xn3 foot clock vss vss sg13_lv_nmos w=2u l=0.13u
+xp4 qn second vdd vdd sg13_lv_pmos w=3u l=0.13u
+xn4 qn clock tail vss sg13_lv_nmos w=1.3u l=0.13u
+xn5 tail second vss vss sg13_lv_nmos w=1.3u l=0.13u
+cw_first first vss 1f
+cw_second second vss 1f
+.ends swallow_counter_tspc_even
+
+* TSPC flop for mc, straight from pre_clk
+* qn dips while second discharges when qn stays high, so second discharges through wide
+* devices and the output stage is kept narrow against it. The clocked device sits at the
+* foot, so the pre_clk edge does not couple straight into mc.
+.subckt swallow_counter_tspc_out d clock qn vdd vss
+xp1 stack d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xp2 first clock stack vdd sg13_lv_pmos w=1.5u l=0.13u
+xn1 first d vss vss sg13_lv_nmos w=1u l=0.13u
+xp3 second clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xn2 second first foot vss sg13_lv_nmos w=3u l=0.13u
+xn3 foot clock vss vss sg13_lv_nmos w=3u l=0.13u
+xp4 qn second vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+xn5 qn second tail vss sg13_lv_nmos w=1.2u l=0.13u
+xn4 tail clock vss vss sg13_lv_nmos w=1.2u l=0.13u
+cw_first first vss 1f
+cw_second second vss 1f
+.ends swallow_counter_tspc_out
+
+* clocked inverter, open while clock is low
+* TSPC flop with not ((a + b) c) in its first stage, qn is that gate's value a cycle late
+* The clocked device sits at the foot of the output stage, so the clock edge does not couple
+* straight into the widely loaded qn.
+.subckt swallow_counter_tspc_oai21 a b c clock qn vdd vss ws=1u
+xpa stack a vdd vdd sg13_lv_pmos w=4.5u l=0.13u
+xpb top b stack vdd sg13_lv_pmos w=4.5u l=0.13u
+xpc top c vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xpclock first clock top vdd sg13_lv_pmos w=4.5u l=0.13u
+xna first a mid vss sg13_lv_nmos w=1u l=0.13u
+xnb first b mid vss sg13_lv_nmos w=1u l=0.13u
+xnc mid c vss vss sg13_lv_nmos w=1u l=0.13u
+xp3 second clock vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn2 second first foot vss sg13_lv_nmos w=1.5u l=0.13u
+xn3 foot clock vss vss sg13_lv_nmos w=1.5u l=0.13u
+xp4 qn second vdd vdd sg13_lv_pmos w={1.6*ws} l=0.13u
+xn5 qn second tail vss sg13_lv_nmos w={ws} l=0.13u
+xn4 tail clock vss vss sg13_lv_nmos w={ws} l=0.13u
+cw_first first vss 1f
+cw_second second vss 1f
+cw_qn qn vss 1f
+.ends swallow_counter_tspc_oai21
+
+* clocked inverter, open while clock is low
+.subckt swallow_counter_latch d clock clock_b qn vdd vss
+xp1 stack d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xp2 qn clock stack vdd sg13_lv_pmos w=1.5u l=0.13u
+xn2 qn clock_b foot vss sg13_lv_nmos w=0.7u l=0.13u
+xn1 foot d vss vss sg13_lv_nmos w=0.7u l=0.13u
+.ends swallow_counter_latch
 
 .subckt swallow_counter_inv a y vdd vss wn=0.4u wp=0.8u
 xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends swallow_counter_inv
 
-.subckt swallow_counter_nand2 a b y vdd vss
-xna y a mid vss sg13_lv_nmos w=0.8u l=0.13u
-xnb mid b vss vss sg13_lv_nmos w=0.8u l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+.subckt swallow_counter_nand2 a b y vdd vss wn=0.8u wp=0.8u
+xna y a mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends swallow_counter_nand2
+
+.subckt swallow_counter_nand3 a b c y vdd vss
+xna y a mid1 vss sg13_lv_nmos w=1.2u l=0.13u
+xnb mid1 b mid2 vss sg13_lv_nmos w=1.2u l=0.13u
+xnc mid2 c vss vss sg13_lv_nmos w=1.2u l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xpc y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends swallow_counter_nand3
 
 .subckt swallow_counter_nand4 a b c d y vdd vss
 xna y a mid1 vss sg13_lv_nmos w=1.2u l=0.13u
@@ -180,26 +351,17 @@ xpc y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xpd y d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends swallow_counter_nand4
 
-.subckt swallow_counter_nand3 a b c y vdd vss
-xna y a mid1 vss sg13_lv_nmos w=1.2u l=0.13u
-xnb mid1 b mid2 vss sg13_lv_nmos w=1.2u l=0.13u
-xnc mid2 c vss vss sg13_lv_nmos w=1.2u l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xpc y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-.ends swallow_counter_nand3
-
-.subckt swallow_counter_nor2 a b y vdd vss
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u
+.subckt swallow_counter_nor2 a b y vdd vss wn=0.5u wp=2u
+xna y a vss vss sg13_lv_nmos w={wn} l=0.13u
+xnb y b vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b mid vdd sg13_lv_pmos w={wp} l=0.13u
 .ends swallow_counter_nor2
 
 .subckt swallow_counter_nor3 a b c y vdd vss
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u
+xna y a vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnb y b vss vss sg13_lv_nmos w=0.6u l=0.13u
+xnc y c vss vss sg13_lv_nmos w=0.6u l=0.13u
 xpa mid1 a vdd vdd sg13_lv_pmos w=2.4u l=0.13u
 xpb mid2 b mid1 vdd sg13_lv_pmos w=2.4u l=0.13u
 xpc y c mid2 vdd sg13_lv_pmos w=2.4u l=0.13u
@@ -215,3 +377,49 @@ xpb mid2 b mid1 vdd sg13_lv_pmos w=3u l=0.13u
 xpc mid3 c mid2 vdd sg13_lv_pmos w=3u l=0.13u
 xpd y d mid3 vdd sg13_lv_pmos w=3u l=0.13u
 .ends swallow_counter_nor4
+
+* y = not (a b + c d)
+.subckt swallow_counter_aoi22 a b c d y vdd vss wn=1u wp=2u
+xna y a mid_ab vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid_ab b vss vss sg13_lv_nmos w={wn} l=0.13u
+xnc y c mid_cd vss sg13_lv_nmos w={wn} l=0.13u
+xnd mid_cd d vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa top a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb top b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpc y c top vdd sg13_lv_pmos w={wp} l=0.13u
+xpd y d top vdd sg13_lv_pmos w={wp} l=0.13u
+.ends swallow_counter_aoi22
+
+* y = not (a b + c d + e)
+.subckt swallow_counter_aoi221 a b c d e y vdd vss
+xna y a mid_ab vss sg13_lv_nmos w=1u l=0.13u
+xnb mid_ab b vss vss sg13_lv_nmos w=1u l=0.13u
+xnc y c mid_cd vss sg13_lv_nmos w=1u l=0.13u
+xnd mid_cd d vss vss sg13_lv_nmos w=1u l=0.13u
+xne y e vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpa top a vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpb top b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xpc low c top vdd sg13_lv_pmos w=3u l=0.13u
+xpd low d top vdd sg13_lv_pmos w=3u l=0.13u
+xpe y e low vdd sg13_lv_pmos w=3u l=0.13u
+.ends swallow_counter_aoi221
+
+* y = not ((a + b) c)
+.subckt swallow_counter_oai21 a b c y vdd vss
+xna y a mid vss sg13_lv_nmos w=1u l=0.13u
+xnb y b mid vss sg13_lv_nmos w=1u l=0.13u
+xnc mid c vss vss sg13_lv_nmos w=1u l=0.13u
+xpa stack a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xpb y b stack vdd sg13_lv_pmos w=2u l=0.13u
+xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u
+.ends swallow_counter_oai21
+
+* y = not (a b + c)
+.subckt swallow_counter_aoi21 a b c y vdd vss wn=1u wp=2u
+xna y a mid vss sg13_lv_nmos w={wn} l=0.13u
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
+xnc y c vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa top a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb top b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpc y c top vdd sg13_lv_pmos w={wp} l=0.13u
+.ends swallow_counter_aoi21
