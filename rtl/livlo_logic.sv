@@ -54,10 +54,11 @@ module livlo_logic (
   localparam int         ReadDelay    = 2;
   localparam int         Watchdog     = 4095;
 
-  // Trim register defaults, until the core's curves are measured
-  localparam logic [4:0] StartCode    = 5'd16;
-  localparam logic [4:0] CeilingCode  = 5'd31;
-  localparam logic [9:0] TrimSettle   = 10'd32;
+  // Trim register defaults from the dco_core bench: start code 8 starts Class-B at slow and cold, and
+  // 40 cycles cover the 55 ns level-shift time constant after the switch to Class-C
+  localparam logic [4:0] StartCode    = 5'd8;
+  localparam logic [4:0] CeilingCode  = 5'd28;
+  localparam logic [9:0] TrimSettle   = 10'd40;
 
   // Reset release
   logic [1:0] reset_sync;
@@ -181,7 +182,7 @@ module livlo_logic (
       kp_track         <= 6'd1;
       ki_track         <= 6'd1;
       target           <= 3'd5;
-      offset_code      <= 3'd4;
+      offset_code      <= 3'd3;
       start_code       <= StartCode;
       ceiling_code     <= CeilingCode;
       trim_settle      <= TrimSettle;

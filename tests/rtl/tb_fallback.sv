@@ -58,7 +58,7 @@ module tb_fallback;
     cycles(2);
     read_register(4'd12, status);
     check(status[11:8] == 4'd7, $sformatf("%s goes to FALLBACK (state %0d)", name, status[11:8]));
-    check(mode_b && current_code == 5'd16, $sformatf("%s fallback sets mode_b and the start code", name));
+    check(mode_b && current_code == 5'd8, $sformatf("%s fallback sets mode_b and the start code", name));
     check(status[1] && status[2] == (state == 4'd2), $sformatf("%s sets fallback, trim_fail only from TRIM", name));
     check(!lock && !count_enable, $sformatf("%s fallback drops lock and the count window", name));
     model_dead = 1'b0;
@@ -78,7 +78,7 @@ module tb_fallback;
     $display("lock_cycles_fallback = %0d", lock_edge);
     check(lock_edge > 0 && lock_edge < 3750, $sformatf("locks within 25 us after the failed trim (%0d cycles)", lock_edge));
     check(states_seen[7] && status[1] && status[2], "trim runs out, FALLBACK sets fallback and trim_fail");
-    check(mode_b && current_code == 5'd16, "locked in Class-B at the start code");
+    check(mode_b && current_code == 5'd8, "locked in Class-B at the start code");
     check(coarse == 6'd38 && trims_after_fallback == 0, "Class-B band search without a second trim");
 
     lose_oscillation(4'd2, 3);

@@ -12,9 +12,9 @@ module tb_registers;
       1: return 16'h0010;
       2: return 16'h1008;
       3: return 16'h0101;
-      4: return 16'hFC25;
+      4: return 16'hE21D;
       5: return 16'hA018;
-      9: return 16'h0020;
+      9: return 16'h0028;
       default: return 16'h0020;
     endcase
   endfunction
@@ -55,7 +55,7 @@ module tb_registers;
       check(value == reset_value(address),
             $sformatf("register %0d resets to %h (%h)", address, reset_value(address), value));
     end
-    check(target == 3'd5 && offset_code == 3'd4, "target 5 and offset code 4 after reset");
+    check(target == 3'd5 && offset_code == 3'd3, "target 5 and offset code 3 after reset");
     check(p == 5'd16 && s == 3'd0, "P = 16, S = 0 after reset");
 
     $display("CASE write and read back");

@@ -81,7 +81,7 @@ module tb_sequencer;
     check(lock_edge > 0, "locks in Class-B");
     check(states_seen[1] && !states_seen[2] && !states_seen[3], "skips TRIM and HAND_OVER");
     check(mode_b && !status[2] && !status[1], "mode_b set, trim_fail and fallback clear");
-    check(current_code == 5'd16, $sformatf("Class-B at the start code (%0d)", current_code));
+    check(current_code == 5'd8, $sformatf("Class-B at the start code (%0d)", current_code));
 
     $display("CASE channel at eight positions across a band, both channels");
     for (int channel = 0; channel < 2; channel++)

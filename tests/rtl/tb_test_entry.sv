@@ -22,7 +22,7 @@ module tb_test_entry;
     cycles(40);
     write_register(4'd8, {2'd0, 2'd0, 1'b0, 5'd17, 6'd41});
     write_register(4'd8, {2'd1, 4'd0, 10'd680});
-    check(coarse == 6'd32 && current_code == 5'd16 && mode_b, "staged words leave the outputs alone");
+    check(coarse == 6'd32 && current_code == 5'd8 && mode_b, "staged words leave the outputs alone");
     check(fine_lines() == 32, "staged words leave the fine code centred");
     amp_alive = 1'b1;
     write_register(4'd8, {2'd2, 10'd0, 4'd5});

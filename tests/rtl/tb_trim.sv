@@ -112,7 +112,7 @@ module tb_trim;
     wait_lock(6000);
     read_register(4'd12, status);
     check(handovers == 0 && low_handovers == 0, $sformatf("never hands over below target (%0d hand-overs)", handovers));
-    check(max_code == 31, $sformatf("trim climbs to the ceiling (%0d)", max_code));
+    check(max_code == 28, $sformatf("trim climbs to the ceiling of 28 (%0d)", max_code));
     check(states_seen[7] && status[1] && status[2], "FALLBACK with fallback and trim_fail set");
     check(lock_edge > 0 && mode_b && low_locks == 0 && trims_after_fallback == 0,
           $sformatf("locks in Class-B without a second trim (%0d cycles)", lock_edge));
@@ -139,7 +139,7 @@ module tb_trim;
     check(lock_edge > 0 && mode_b && trims_after_fallback == 0, "locks in Class-B");
 
     $display("CASE ceiling reached without amp_high");
-    restart_from_reset(Tt);
+    restart_from_reset(Slow);
     write_register(4'd4, {5'd12, 5'd8, 3'd4, 3'd5});
     wait_lock(5000);
     read_register(4'd12, status);
@@ -176,7 +176,7 @@ module tb_trim;
     wait_lock(5000);
     read_register(4'd12, status);
     check(!states_seen[2] && !states_seen[3] && max_code < 0, "skips TRIM and HAND_OVER, never in Class-C");
-    check(lock_edge > 0 && mode_b && current_code == 5'd16, "locks in Class-B at the start code");
+    check(lock_edge > 0 && mode_b && current_code == 5'd8, "locks in Class-B at the start code");
     check(!status[1] && !status[2], "fallback and trim_fail clear");
     finish();
   end

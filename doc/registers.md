@@ -10,12 +10,12 @@ The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv
 | 1 | DIVIDER | read/write | 0x0010 | 4:0 manual P, 7:5 manual S, 15 override |
 | 2 | GAIN_ACQ | read/write | 0x1008 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
 | 3 | GAIN_TRK | read/write | 0x0101 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
-| 4 | TRIM | read/write | 0xFC25 | 2:0 amplitude target, 5:3 offset_code, 10:6 start code, 15:11 ceiling (see Trim) |
+| 4 | TRIM | read/write | 0xE21D | 2:0 amplitude target, 5:3 offset_code, 10:6 start code, 15:11 ceiling (see Trim) |
 | 5 | GEAR | read/write | 0xA018 | 9:0 cycles of ACQUIRE before the gear shift, 15:10 BAND_UNITS |
 | 6 | MANUAL_COARSE | read/write | 0x0020 | 5:0 coarse code, 15 override |
 | 7 | MANUAL_FINE | read/write | 0x0020 | 5:0 fine code, 15 override |
 | 8 | TEST | write only | | sequence of words, see below |
-| 9 | TRIM_SETTLE | read/write | 0x0020 | 9:0 cycles of settling before each trim decision |
+| 9 | TRIM_SETTLE | read/write | 0x0028 | 9:0 cycles of settling before each trim decision |
 | 12 | STATUS | read only | | 0 lock, 1 fallback, 2 trim_fail, 3 osc_fail, 5:4 band hops, 6 tracking gear, 11:8 state, 13:12 trim resumptions |
 | 13 | CODES_COARSE | read only | | 5:0 coarse as driven |
 | 14 | CODES_CURRENT | read only | | 4:0 current_code, 8 mode_b |
