@@ -76,7 +76,7 @@ planted() {
 }
 
 planted "$root/tests/faults/latency_two.patch" tb_latency "one cycle from decision to fine lines"
-planted "$root/tests/faults/trim_early_decision.patch" tb_trim "Class-C tops out at 0.50 V, amplitude 8 cycles late"
+planted "$root/tests/faults/trim_early_decision.patch" tb_trim "Class-C tops out at 0.50 V at fast, Class-B start above target"
 
 # Reset test
 if "$here/reset_test.sh" "$work/reset"; then
