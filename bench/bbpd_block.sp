@@ -1,96 +1,231 @@
 Bang-bang detector testbench
 vdd vdd 0 {vdd}
-* drivers on their own supply, out of idd
+* reference buffer, counter and clock driver on their own supplies, out of idd
+vdd_ref vdd_ref 0 {vdd}
+vdd_div vdd_div 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-.param period=6.6667n start=1n
-* skew is positive when the divider edge leads clk
-.param skew0=-10p skew1=-10p skew2=-3p skew3=3p skew4=-10p skew5=10p skew6=-10p
-* lines up the divider drivers with the clock driver at tt
-.param align=71p
+.param pre_period=416.667p
+* start of the reference sine, moved by the search
+.param ref_delay=0.3n
+* restart release, moved by whole pre_clk periods to bring the first divider edge near clk
+.param restart_at=1.05n
+* start of the fine-step window
+.param fine=3.2n
 
-* reference clock, two kit inverters like the reference buffer's output
-vclk clk_src 0 pulse(0 {vdd} {start-15p} 100p 100p {period/2-100p} {period})
-xclk_n1 clk_mid clk_src 0 0 sg13_lv_nmos w=3u l=0.13u
-xclk_p1 clk_mid clk_src vdrv vdrv sg13_lv_pmos w=6u l=0.13u
-xclk_n2 clk clk_mid 0 0 sg13_lv_nmos w=10u l=0.13u
-xclk_p2 clk clk_mid vdrv vdrv sg13_lv_pmos w=20u l=0.13u
-* peak detector and clock tree on ref_clk
-cclk clk 0 30f
+* 150 MHz reference behind 50 ohm
+* The sine starts at zero going negative, so the coupling capacitor holds its steady charge
+* from the operating point and the first clean rising edge comes half a period later.
+vosc osc 0 sin(0 0.4 150meg {ref_delay} 0 180)
+xrsrc osc ref_in 0 rppd w=10u l=1.65u
+xref ref_in clk vdd_ref 0 ref_buffer
+* peak detector, logic and wire on ref_clk
+cclk clk 0 25f
 
-* divider outputs, complementary CMOS with 30 ps edges
-.param r0={start-skew0+align} r1={start+period-skew1+align} r2={start+2*period-skew2+align}
-.param r3={start+3*period-skew3+align} r4={start+4*period-skew4+align} r5={start+5*period-skew5+align}
-.param r6={start+6*period-skew6+align}
-.param low=2.5n edge=30p
-vdiv div_src 0 pwl(0 0
-+ {r0-edge/2} 0 {r0+edge/2} {vdd} {r0+low} {vdd} {r0+low+edge} 0
-+ {r1-edge/2} 0 {r1+edge/2} {vdd} {r1+low} {vdd} {r1+low+edge} 0
-+ {r2-edge/2} 0 {r2+edge/2} {vdd} {r2+low} {vdd} {r2+low+edge} 0
-+ {r3-edge/2} 0 {r3+edge/2} {vdd} {r3+low} {vdd} {r3+low+edge} 0
-+ {r4-edge/2} 0 {r4+edge/2} {vdd} {r4+low} {vdd} {r4+low+edge} 0
-+ {r5-edge/2} 0 {r5+edge/2} {vdd} {r5+low} {vdd} {r5+low+edge} 0
-+ {r6-edge/2} 0 {r6+edge/2} {vdd} {r6+low} {vdd} {r6+low+edge} 0)
-vdivb divb_src 0 pwl(0 {vdd}
-+ {r0-edge/2} {vdd} {r0+edge/2} 0 {r0+low} 0 {r0+low+edge} {vdd}
-+ {r1-edge/2} {vdd} {r1+edge/2} 0 {r1+low} 0 {r1+low+edge} {vdd}
-+ {r2-edge/2} {vdd} {r2+edge/2} 0 {r2+low} 0 {r2+low+edge} {vdd}
-+ {r3-edge/2} {vdd} {r3+edge/2} 0 {r3+low} 0 {r3+low+edge} {vdd}
-+ {r4-edge/2} {vdd} {r4+edge/2} 0 {r4+low} 0 {r4+low+edge} {vdd}
-+ {r5-edge/2} {vdd} {r5+edge/2} 0 {r5+low} 0 {r5+low+edge} {vdd}
-+ {r6-edge/2} {vdd} {r6+edge/2} 0 {r6+low} 0 {r6+low+edge} {vdd})
-xdp_n1 dp_mid div_src 0 0 sg13_lv_nmos w=1u l=0.13u
-xdp_p1 dp_mid div_src vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xdp_n2 d_p dp_mid 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xdp_p2 d_p dp_mid vdrv vdrv sg13_lv_pmos w=3u l=0.13u
-xdn_n1 dn_mid divb_src 0 0 sg13_lv_nmos w=1u l=0.13u
-xdn_p1 dn_mid divb_src vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xdn_n2 d_n dn_mid 0 0 sg13_lv_nmos w=1.5u l=0.13u
-xdn_p2 d_n dn_mid vdrv vdrv sg13_lv_pmos w=3u l=0.13u
-* swallow counter's own fanout and wire on each line
-cdp d_p 0 4f
-cdn d_n 0 4f
+* 2.4 GHz pre_clk through a kit inverter pair
+vpre pre_src 0 pulse(0 {vdd} 0 30p 30p {pre_period/2-30p} {pre_period})
+xpre1_n pre_mid pre_src 0 0 sg13_lv_nmos w=1u l=0.13u
+xpre1_p pre_mid pre_src vdrv vdrv sg13_lv_pmos w=2u l=0.13u
+xpre2_n pre_clk pre_mid 0 0 sg13_lv_nmos w=2u l=0.13u
+xpre2_p pre_clk pre_mid vdrv vdrv sg13_lv_pmos w=4u l=0.13u
+cpre pre_clk 0 8f
+
+vrestart restart 0 pwl(0 {vdd} {restart_at} {vdd} {restart_at+50p} 0)
+
+* N = 32 (P = 16, S = 0)
+vp4 p4 0 {vdd}
+vp3 p3 0 0
+vp2 p2 0 0
+vp1 p1 0 0
+vp0 p0 0 0
+vs2 s2 0 0
+vs1 s1 0 0
+vs0 s0 0 0
+xcounter pre_clk p4 p3 p2 p1 p0 s2 s1 s0 restart mc d_p d_n vdd_div 0 swallow_counter
+* prescaler modulus input
+cmc mc 0 5f
+* wire to the detector
+cdp d_p 0 5f
+cdn d_n 0 5f
 
 xdut clk d_p d_n early vdd 0 bbpd
-* logic input
 cearly early 0 5f
 
-.tran 1p {start+7*period+1n} 0 1p
+* time steps of 4 ps from 100 ps before the clk edge to 200 ps after it
+* Every corner of this source is a breakpoint, which pins the edges and the decision while
+* the counter runs on steps of up to 40 ps (checked against a 1 ps run).
+vfine fine_steps 0 pwl(0 0 {fine+0p} 0 {fine+4p} 1 {fine+8p} 0 {fine+12p} 1 {fine+16p} 0
++ {fine+20p} 1 {fine+24p} 0 {fine+28p} 1 {fine+32p} 0 {fine+36p} 1 {fine+40p} 0 {fine+44p} 1
++ {fine+48p} 0 {fine+52p} 1 {fine+56p} 0 {fine+60p} 1 {fine+64p} 0 {fine+68p} 1 {fine+72p} 0
++ {fine+76p} 1 {fine+80p} 0 {fine+84p} 1 {fine+88p} 0 {fine+92p} 1 {fine+96p} 0 {fine+100p} 1
++ {fine+104p} 0 {fine+108p} 1 {fine+112p} 0 {fine+116p} 1 {fine+120p} 0 {fine+124p} 1
++ {fine+128p} 0 {fine+132p} 1 {fine+136p} 0 {fine+140p} 1 {fine+144p} 0 {fine+148p} 1
++ {fine+152p} 0 {fine+156p} 1 {fine+160p} 0 {fine+164p} 1 {fine+168p} 0 {fine+172p} 1
++ {fine+176p} 0 {fine+180p} 1 {fine+184p} 0 {fine+188p} 1 {fine+192p} 0 {fine+196p} 1
++ {fine+200p} 0 {fine+204p} 1 {fine+208p} 0 {fine+212p} 1 {fine+216p} 0 {fine+220p} 1
++ {fine+224p} 0 {fine+228p} 1 {fine+232p} 0 {fine+236p} 1 {fine+240p} 0 {fine+244p} 1
++ {fine+248p} 0 {fine+252p} 1 {fine+256p} 0 {fine+260p} 1 {fine+264p} 0 {fine+268p} 1
++ {fine+272p} 0 {fine+276p} 1 {fine+280p} 0 {fine+284p} 1 {fine+288p} 0 {fine+292p} 1
++ {fine+296p} 0 {fine+300p} 1)
+rfine fine_steps 0 1k
 
-* skews at the pins
-.meas tran clk2 when v(clk)=0.6 rise=3
-.meas tran clk3 when v(clk)=0.6 rise=4
-.meas tran dp2 when v(d_p)=0.6 rise=3
-.meas tran dp3 when v(d_p)=0.6 rise=4
-.meas tran dn3 when v(d_n)=0.6 fall=4
-.meas tran skew_m3_ps param='(clk2-dp2)*1e12'
-.meas tran skew_p3_ps param='(clk3-dp3)*1e12'
-.meas tran dn_lag_ps param='(dn3-dp3)*1e12'
+* Source stepping finds the operating point in about 200 iterations, gmin stepping in 1500.
+.option klu noinit gminsteps=0
 
-* decisions, read as the logic does on the next rising edge
-.meas tran v_m10 find v(early) at={start+2*period+200p}
-.meas tran v_m3 find v(early) at={start+3*period+200p}
-.meas tran v_p3 find v(early) at={start+4*period+200p}
-.meas tran v_p10 find v(early) at={start+6*period+200p}
-.meas tran early_m10 param='v_m10 > 0.6 ? 1 : 0'
-.meas tran early_m3 param='v_m3 > 0.6 ? 1 : 0'
-.meas tran early_p3 param='v_p3 > 0.6 ? 1 : 0'
-.meas tran early_p10 param='v_p10 > 0.6 ? 1 : 0'
+.control
+set num_threads=1
 
-* retiming, clk falling edge to early settled within 10 % of the rail
-.meas tran fall_up when v(clk)=0.6 fall=6
-.meas tran settle_rise when v(early)=1.08 rise=1 from={start+5*period}
-.meas tran fall_down when v(clk)=0.6 fall=7
-.meas tran settle_fall when v(early)=0.12 fall=1 from={start+6*period}
-.meas tran retime_ps param='max(settle_rise-fall_up, settle_fall-fall_down)*1e12'
+* runs: alignment, two runs to reach +3 ps, then the divider 3 ps behind and 3 ps ahead
+* The skew follows the sine start nearly one to one, so each run corrects the start by the
+* slope through the last two runs. The decisions are read from early, 300 ps after the clk fall
+* that retimes them, and must have settled within 10 % of a rail by then.
+set delay = 0.3e-9
+set restart_at = 1.05e-9
+set stop = 6e-9
+set fine = 3.2e-9
+set pass = 0
+set broken = 0
+set last_delay = 0
+set last_skew = 0
+repeat 5
+  alterparam ref_delay = $delay
+  alterparam restart_at = $restart_at
+  alterparam fine = $fine
+  reset
+  tran 10p $stop 0 40p
+  rusage time
 
-.meas tran idd avg i(vdd) from={start+period} to={start+7*period}
-.meas tran idd_ma param='-idd*1e3'
+  * sentinels, since a failed measure keeps no value here
+  let supply = -1e9
+  let clk_edge = -1e9
+  let clk_fall = -1e9
+  let dp_edge = -1e9
+  let dn_edge = -1e9
+  let div_edge = -1e9
+  meas tran supply find v(vdd) at=100p
+  let half = supply/2
+  meas tran clk_edge when v(clk)=$&half rise=1 from=2.5n
+  meas tran clk_fall when v(clk)=$&half fall=1 from=$delay
+  meas tran dp_edge when v(d_p)=$&half rise=1 from=$restart_at
+  meas tran dn_edge when v(d_n)=$&half fall=1 from=$restart_at
+  let search = dp_edge - 100p
+  meas tran div_edge when v(d_p)=v(d_n) cross=1 from=$&search
+  if (supply lt -1e8) or (clk_edge lt -1e8) or (clk_fall lt -1e8) or (dp_edge lt -1e8) or (dn_edge lt -1e8) or (div_edge lt -1e8)
+    set broken = 1
+  end
+  let skew = (clk_edge - div_edge)*1e12
 
-.meas tran peak_clk_v max v(clk)
-.meas tran peak_d_p_v max v(d_p)
-.meas tran peak_d_n_v max v(d_n)
-.meas tran peak_early_v max v(early)
-.meas tran stress_v max par('max(max(v(clk), v(d_p)), max(v(d_n), v(early)))')
+  * decisions on the last two runs
+  if $pass ge 3
+    let clk_fall2 = -1e9
+    let early_v = -1e9
+    meas tran clk_fall2 when v(clk)=$&half fall=1 from=$&clk_edge
+    let read = clk_fall2 + 300p
+    meas tran early_v find v(early) at=$&read
+    if (clk_fall2 lt -1e8) or (early_v lt -1e8)
+      set broken = 1
+    end
+    let early = early_v gt half
+    if (early_v gt 0.1*supply) and (early_v lt 0.9*supply)
+      set broken = 1
+    end
+  end
+  if $pass eq 3
+    let skew_m3_ps = skew
+    let early_m3 = early
+    set skew_m3_ps = "$&skew_m3_ps"
+    set early_m3 = "$&early_m3"
+  end
+  if $pass eq 4
+    let skew_p3_ps = skew
+    let early_p3 = early
+    set skew_p3_ps = "$&skew_p3_ps"
+    set early_p3 = "$&early_p3"
+  end
+
+  * next start
+  if $pass eq 0
+    * restart moved by whole periods, so the divider edge lands just after the first clean clk edge
+    let lag = clk_edge - $delay
+    let shift = floor((lag + 350p - div_edge)/416.667p + 0.5)
+    let shift = shift*(shift gt 0)
+    let next_restart = $restart_at + shift*416.667p
+    let first_div = div_edge + shift*416.667p
+    set lag = "$&lag"
+    set restart_at = "$&next_restart"
+    let next_delay = first_div + 3p - lag
+  else
+    let slope = 1
+    if $pass ge 2
+      let moved = (($delay) - ($last_delay))*1e12
+      if abs(moved) gt 0.5
+        let slope = (skew - ($last_skew))/moved
+      end
+      if (slope lt 0.5) or (slope gt 2)
+        let slope = 1
+      end
+    end
+    let aim = 3
+    if $pass eq 2
+      let aim = -3
+    end
+    let next_delay = $delay + (aim - skew)/slope*1e-12
+  end
+  let next_stop = next_delay + $lag + 450p
+  if $pass ge 2
+    let next_stop = next_delay + $lag + 6.6667n/2 + 500p
+  end
+  echo "run $pass: skew $&skew ps"
+  set last_delay = "$delay"
+  set last_skew = "$&skew"
+  set delay = "$&next_delay"
+  set stop = "$&next_stop"
+  let next_fine = next_delay + $lag - 100p
+  set fine = "$&next_fine"
+  let pass_count = $pass + 1
+  set pass = "$&pass_count"
+end
+
+* supply current over one reference period from the first clk fall
+let from = clk_fall - 50p
+let to = from + 6.6667n
+meas tran charge integ i(vdd) from=$&from to=$&to
+let idd_ma = -charge/6.6667e-9*1e3
+
+* stress on the pins after start-up
+let after = time gt 2.5n
+let high = (v(clk) + v(d_p) + abs(v(clk) - v(d_p)))/2
+let high = (high + v(d_n) + abs(high - v(d_n)))/2
+let high = (high + v(early) + abs(high - v(early)))/2
+let low = (v(clk) + v(d_p) - abs(v(clk) - v(d_p)))/2
+let low = (low + v(d_n) - abs(low - v(d_n)))/2
+let low = (low + v(early) - abs(low - v(early)))/2
+let top = vecmax(high*after)
+let bottom = vecmin(low*after + supply*(1 - after))
+let stress_v = (top + supply - bottom + abs(top - supply + bottom))/2
+
+* StrongARM nodes, which the clk edge kicks above the supply for a few ps
+let inner = (v(xdut.left) + v(xdut.right) + abs(v(xdut.left) - v(xdut.right)))/2
+let inner = (inner + v(xdut.set_b) + abs(inner - v(xdut.set_b)))/2
+let inner = (inner + v(xdut.reset_b) + abs(inner - v(xdut.reset_b)))/2
+let inner = (inner + v(xdut.in_p) + abs(inner - v(xdut.in_p)))/2
+let inner = (inner + v(xdut.in_n) + abs(inner - v(xdut.in_n)))/2
+let inner_peak_v = vecmax(inner*after)
+
+* figures
+let div_skew_ps = (dn_edge - dp_edge)*1e12
+if $broken eq 0
+  echo "skew_p3_ps = $skew_p3_ps"
+  echo "skew_m3_ps = $skew_m3_ps"
+  echo "early_p3 = $early_p3"
+  echo "early_m3 = $early_m3"
+  echo "div_skew_ps = $&div_skew_ps"
+  echo "idd_ma = $&idd_ma"
+  echo "stress_v = $&stress_v"
+  echo "inner_peak_v = $&inner_peak_v"
+else
+  echo "a run lost its measures"
+end
+.endc
 
 .end

@@ -1,5 +1,5 @@
-DCO core testbench, Class-C and Class-B, band and fine steps
-.param ccode=32 fcode=32 modeb=0 vbcode=31
+DCO core testbench, Class-C and Class-B at the trimmed current code
+.param ccode=32 fcode=32 modeb=0 code=24
 .option klu
 
 vdd vdd 0 {vdd}
@@ -7,32 +7,56 @@ vdd_fine vdd_fine 0 {vdd}
 vdd_aux vdd_aux 0 {vdd}
 
 * tank
-xcoil tank_p tank_n vdd coil
-xcore tank_p tank_n vb tail_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd 0 dco_core
+xcoil tank_p tank_n ct coil
+xcore tank_p tank_n ct top_bias shift_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd 0 dco_core
 xfine tank_p tank_n
 + fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + vdd_fine 0 fine_bank
 ctank_p tank_p 0 10f $ wire, core to the three tank taps
 ctank_n tank_n 0 10f $ wire
 
-* prescaler, LO buffer and peak detector inputs
-xpre_p tank_p 0 cap_cmim w=3.6u l=3.6u
-xpre_n tank_n 0 cap_cmim w=3.6u l=3.6u
-xlo_p tank_p 0 cap_cmim w=4.4u l=4.4u
-xlo_n tank_n 0 cap_cmim w=4.4u l=4.4u
-xpeak_p tank_p 0 cap_cmim w=2.5u l=2.5u
-xpeak_n tank_n 0 cap_cmim w=2.5u l=2.5u
+* prescaler, LO buffer and peak detector inputs, coupling MIM onto a gate load with its rppd bias
+xpre_couple_p tank_p pre_p cap_cmim w=5.5u l=5.5u
+xpre_couple_n tank_n pre_n cap_cmim w=5.5u l=5.5u
+xpre_gate_p pre_p 0 cap_cmim w=2.8u l=2.8u $ 12 fF of inverter input
+xpre_gate_n pre_n 0 cap_cmim w=2.8u l=2.8u
+xpre_bias_p pre_p 0 0 rppd w=0.5u l=38u $ 20 kohm
+xpre_bias_n pre_n 0 0 rppd w=0.5u l=38u
+xlo_couple_p tank_p lo_p cap_cmim w=6.3u l=6.3u
+xlo_couple_n tank_n lo_n cap_cmim w=6.3u l=6.3u
+xlo_gate_p lo_p 0 cap_cmim w=4u l=4u $ 24 fF of pair gate
+xlo_gate_n lo_n 0 cap_cmim w=4u l=4u
+xlo_bias_p lo_p 0 0 rppd w=0.5u l=38u
+xlo_bias_n lo_n 0 0 rppd w=0.5u l=38u
+xpeak_couple_p tank_p peak_p cap_cmim w=8.16u l=8.16u
+xpeak_couple_n tank_n peak_n cap_cmim w=8.16u l=8.16u
+xpeak_gate_p peak_p 0 cap_cmim w=2u l=2u $ 6 fF of rectifier gate
+xpeak_gate_n peak_n 0 cap_cmim w=2u l=2u
+xpeak_bias_p peak_p 0 0 rppd w=0.5u l=38u
+xpeak_bias_n peak_n 0 0 rppd w=0.5u l=38u
 
-* Class-C gate bias from a 6 kohm rppd divider
-.param vbset='0.30 + 0.02*vbcode'
-xvb_top vdd_aux vb 0 rppd w=1u l='23u*(1 - vbset/vdd)'
-xvb_bottom vb 0 0 rppd w=1u l='23u*vbset/vdd'
+* bias, offset code 3 and target 5
+xbias current_code4 current_code3 current_code2 current_code1 current_code0 offset_code2 offset_code1 offset_code0
++ target2 target1 target0 top_bias shift_bias cml_bias buf_bias pk_high pk_alive vdd_aux 0 bias
+ctop_bias top_bias 0 20f $ wire, bias to core
+cshift_bias shift_bias 0 10f $ wire
+ccml_bias cml_bias 0 5f $ wire
+cbuf_bias buf_bias 0 5f $ wire
+cpk_high pk_high 0 5f $ wire
+cpk_alive pk_alive 0 5f $ wire
+voffset2 offset_code2 0 0
+voffset1 offset_code1 0 {vdd}
+voffset0 offset_code0 0 {vdd}
+vtarget2 target2 0 {vdd}
+vtarget1 target1 0 0
+vtarget0 target0 0 {vdd}
 
-* tail reference, about 50 uA
-xtail_res vdd_aux tail_bias 0 rppd w=1u l=48u
-xtail_ref tail_bias tail_bias 0 0 sg13_lv_nmos w=2u l=0.5u
-
-* mode and coarse lines
+* current code, mode and coarse lines
+vcurrent4 current_code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcurrent3 current_code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcurrent2 current_code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcurrent1 current_code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcurrent0 current_code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
 vmode mode_b 0 {modeb*vdd}
 vcoarse5 coarse5 0 {vdd*(floor(ccode/32) - 2*floor(ccode/64))}
 vcoarse4 coarse4 0 {vdd*(floor(ccode/16) - 2*floor(ccode/32))}
@@ -107,213 +131,287 @@ vfine2 fine2 0 {fcode > 2 ? vdd : 0}
 vfine1 fine1 0 {fcode > 1 ? vdd : 0}
 vfine0 fine0 0 {fcode > 0 ? vdd : 0}
 
-* start kick near the steady state
-* The tail preset sets peak_tail_v, since the tail only falls after it.
-.param tail_start='modeb > 0.5 ? 0.48 : 0.2'
-.ic v(tank_p)=1.235 v(tank_n)=1.165 v(xcore.tail)={tail_start}
+* start kick, 4 fC across the tank
+* Each run starts from its own operating point, where the pair carries the top current, and grows from the kick.
+ikick tank_p tank_n pulse(0 20u 1n 20p 20p 200p 1)
 
 .control
+
+* low
+let code_now = 4
+alterparam code=$&code_now
+alterparam modeb=0
+alterparam ccode=32
+reset
+save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+tran 4p 22n
+let diff = v(tank_p) - v(tank_n)
+meas tran high_low max diff from=18n to=22n
+meas tran low_low min diff from=18n to=22n
+meas tran idd_low avg i(vdd) from=18n to=22n
+let amplitude_low = (high_low - low_low)/2
+let current_low = -idd_low
+set amplitude_low = "$&amplitude_low"
+set current_low = "$&current_low"
+
+* high
+let code_now = 20
+alterparam code=$&code_now
+alterparam modeb=0
+alterparam ccode=32
+reset
+save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+tran 4p 22n
+let diff = v(tank_p) - v(tank_n)
+meas tran high_high max diff from=18n to=22n
+meas tran low_high min diff from=18n to=22n
+meas tran idd_high avg i(vdd) from=18n to=22n
+let amplitude_high = (high_high - low_high)/2
+let current_high = -idd_high
+set amplitude_high = "$&amplitude_high"
+set current_high = "$&current_high"
+
+* trim code
+* The trim ends at the lowest code that holds amp_high (0.75 V at target 5). We find it on the line
+* through two probe codes, with half a code to spare because the curve sags below that line at slow.
+* Below the low probe the curve falls away from the line (fast), so the code stays at 4 or above.
+let target = 0.75
+let slope = ($amplitude_high - $amplitude_low)/16
+if slope < 1e-3
+  let slope = 1e-3
+end
+let code_trim = ceil(4.5 + (target - $amplitude_low)/slope)
+if code_trim > 31
+  let code_trim = 31
+end
+if code_trim < 4
+  let code_trim = 4
+end
+let code_top = code_trim + 1
+if code_top > 31
+  let code_top = 31
+end
+set code_trim = "$&code_trim"
+set code_top = "$&code_top"
+
 * classc
-alterparam ccode=32
-alterparam fcode=32
+let code_now = $code_trim
+alterparam code=$&code_now
 alterparam modeb=0
+alterparam ccode=32
 reset
-tran 4p 10n
+save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+tran 4p 28n
 let diff = v(tank_p) - v(tank_n)
-meas tran start_classc when diff=0 rise=1 td=5n
-meas tran stop_classc when diff=0 rise=21 td=5n
-let f_classc_ghz = 20/(stop_classc - start_classc)/1e9
-set f_classc_ghz = "$&f_classc_ghz"
-meas tran high_classc max diff from=5n to=10n
-meas tran low_classc min diff from=5n to=10n
-let amplitude_classc_v = (high_classc - low_classc)/2
-set amplitude_classc_v = "$&amplitude_classc_v"
-meas tran idd_classc avg i(vdd) from=5n to=10n
-let idd_classc_ma = -idd_classc*1e3
-set idd_classc_ma = "$&idd_classc_ma"
-meas tran tail_classc_v avg v(xcore.tail) from=5n to=10n
-meas tran gate_classc_v avg v(xcore.gate_p) from=5n to=10n
-meas tran vb_classc_v avg v(vb) from=5n to=10n
-meas tran ptp_classc max v(tank_p)
-meas tran ptn_classc max v(tank_n)
-meas tran pg_classc max v(xcore.gate_p)
-meas tran pt_classc max v(xcore.tail)
-meas tran psw_classc max v(xcore.xbit5_0.switch_p)
-meas tran pva_classc max v(xfine.varactor_p)
-* thin-oxide pairs that see the tank, an open coarse switch and an on and an off varactor
+meas tran high_classc max diff from=23n to=28n
+meas tran low_classc min diff from=23n to=28n
+meas tran idd_classc avg i(vdd) from=23n to=28n
+let amplitude_classc = (high_classc - low_classc)/2
+let current_classc = -idd_classc
+set amplitude_classc = "$&amplitude_classc"
+set current_classc = "$&current_classc"
+meas tran t0_classc when diff=0 rise=1 td=23n
+meas tran t16_classc when diff=0 rise=17 td=23n
+let f_classc = 16/(t16_classc - t0_classc)
+meas tran ct_classc avg v(ct) from=23n to=28n
+meas tran vb_classc avg v(xcore.vb) from=23n to=28n
+meas tran gate_classc avg v(xcore.gate_p) from=23n to=28n
+meas tran trough_classc min v(tank_p) from=23n to=28n
+let drain_current = @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+meas tran peak_current_classc max drain_current from=23n to=28n
+let over = drain_current - 0.1*peak_current_classc
+let conducting = (abs(over) + over)/(2*abs(over) + 1e-15)
+meas tran share_classc avg conducting from=t0_classc to=t16_classc
+let pair_dg = abs(v(tank_p) - v(xcore.gate_p))
+meas tran s0_classc max pair_dg from=23n to=28n
+let pair_ds = abs(v(tank_p))
+meas tran s1_classc max pair_ds from=23n to=28n
+let pair_gs = abs(v(xcore.gate_p))
+meas tran s2_classc max pair_gs from=23n to=28n
+let top_sd = abs(v(vdd) - v(ct))
+meas tran s3_classc max top_sd from=23n to=28n
 let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
-let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
+meas tran s4_classc max switch_gate from=23n to=28n
 let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
+meas tran s5_classc max switch_across from=23n to=28n
+let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
+meas tran s6_classc max switch_bulk from=23n to=28n
 let varactor_on = abs(v(xfine.varactor_p) - v(xfine.xunit0.channel))
+meas tran s7_classc max varactor_on from=23n to=28n
 let varactor_off = abs(v(xfine.varactor_p) - v(xfine.xunit62.channel))
+meas tran s8_classc max varactor_off from=23n to=28n
 let varactor_bulk = abs(v(xfine.varactor_p))
-let tail_drain = abs(v(xcore.tail))
-meas tran sg_classc max switch_gate
-meas tran sb_classc max switch_bulk
-meas tran sa_classc max switch_across
-meas tran von_classc max varactor_on
-meas tran voff_classc max varactor_off
-meas tran vbk_classc max varactor_bulk
-meas tran td_classc max tail_drain
-let stress_classc = max(max(max(sg_classc, sb_classc), max(sa_classc, td_classc)), max(max(von_classc, voff_classc), vbk_classc))
+meas tran s9_classc max varactor_bulk from=23n to=28n
+let stress_classc = max(max(max(max(max(max(max(max(max(s0_classc, s1_classc), s2_classc), s3_classc), s4_classc), s5_classc), s6_classc), s7_classc), s8_classc), s9_classc)
+set f_classc = "$&f_classc"
+set ct_classc = "$&ct_classc"
+set vb_classc = "$&vb_classc"
+set gate_classc = "$&gate_classc"
+set trough_classc = "$&trough_classc"
+set share_classc = "$&share_classc"
 set stress_classc = "$&stress_classc"
-set ptp_classc = "$&ptp_classc"
-set pg_classc = "$&pg_classc"
-set pt_classc = "$&pt_classc"
-set psw_classc = "$&psw_classc"
-set pva_classc = "$&pva_classc"
-
-* classc_fine0
-alterparam ccode=32
-alterparam fcode=0
-alterparam modeb=0
-reset
-tran 4p 10n
-let diff = v(tank_p) - v(tank_n)
-meas tran start_classc_fine0 when diff=0 rise=1 td=5n
-meas tran stop_classc_fine0 when diff=0 rise=21 td=5n
-let f_classc_fine0_ghz = 20/(stop_classc_fine0 - start_classc_fine0)/1e9
-set f_classc_fine0_ghz = "$&f_classc_fine0_ghz"
-
-* classc_fine63
-alterparam ccode=32
-alterparam fcode=63
-alterparam modeb=0
-reset
-tran 4p 10n
-let diff = v(tank_p) - v(tank_n)
-meas tran start_classc_fine63 when diff=0 rise=1 td=5n
-meas tran stop_classc_fine63 when diff=0 rise=21 td=5n
-let f_classc_fine63_ghz = 20/(stop_classc_fine63 - start_classc_fine63)/1e9
-set f_classc_fine63_ghz = "$&f_classc_fine63_ghz"
-
-* classc_coarse31
-alterparam ccode=31
-alterparam fcode=32
-alterparam modeb=0
-reset
-tran 4p 10n
-let diff = v(tank_p) - v(tank_n)
-meas tran start_classc_coarse31 when diff=0 rise=1 td=5n
-meas tran stop_classc_coarse31 when diff=0 rise=21 td=5n
-let f_classc_coarse31_ghz = 20/(stop_classc_coarse31 - start_classc_coarse31)/1e9
-set f_classc_coarse31_ghz = "$&f_classc_coarse31_ghz"
+set s0_classc = "$&s0_classc"
 
 * classb
-alterparam ccode=32
-alterparam fcode=32
+let code_now = $code_trim
+alterparam code=$&code_now
 alterparam modeb=1
+alterparam ccode=32
 reset
-tran 4p 10n
+save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+tran 4p 18n
 let diff = v(tank_p) - v(tank_n)
-meas tran start_classb when diff=0 rise=1 td=5n
-meas tran stop_classb when diff=0 rise=21 td=5n
-let f_classb_ghz = 20/(stop_classb - start_classb)/1e9
-set f_classb_ghz = "$&f_classb_ghz"
-meas tran high_classb max diff from=5n to=10n
-meas tran low_classb min diff from=5n to=10n
-let amplitude_classb_v = (high_classb - low_classb)/2
-set amplitude_classb_v = "$&amplitude_classb_v"
-meas tran idd_classb avg i(vdd) from=5n to=10n
-let idd_classb_ma = -idd_classb*1e3
-set idd_classb_ma = "$&idd_classb_ma"
-meas tran tail_classb_v avg v(xcore.tail) from=5n to=10n
-meas tran gate_classb_v avg v(xcore.gate_p) from=5n to=10n
-meas tran vb_classb_v avg v(vb) from=5n to=10n
-meas tran ptp_classb max v(tank_p)
-meas tran ptn_classb max v(tank_n)
-meas tran pg_classb max v(xcore.gate_p)
-meas tran pt_classb max v(xcore.tail)
-meas tran psw_classb max v(xcore.xbit5_0.switch_p)
-meas tran pva_classb max v(xfine.varactor_p)
-* thin-oxide pairs that see the tank, an open coarse switch and an on and an off varactor
+meas tran high_classb max diff from=14n to=18n
+meas tran low_classb min diff from=14n to=18n
+meas tran idd_classb avg i(vdd) from=14n to=18n
+let amplitude_classb = (high_classb - low_classb)/2
+let current_classb = -idd_classb
+set amplitude_classb = "$&amplitude_classb"
+set current_classb = "$&current_classb"
+meas tran t0_classb when diff=0 rise=1 td=14n
+meas tran t16_classb when diff=0 rise=17 td=14n
+let f_classb = 16/(t16_classb - t0_classb)
+meas tran ct_classb avg v(ct) from=14n to=18n
+meas tran vb_classb avg v(xcore.vb) from=14n to=18n
+meas tran gate_classb avg v(xcore.gate_p) from=14n to=18n
+meas tran trough_classb min v(tank_p) from=14n to=18n
+let drain_current = @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+meas tran peak_current_classb max drain_current from=14n to=18n
+let over = drain_current - 0.1*peak_current_classb
+let conducting = (abs(over) + over)/(2*abs(over) + 1e-15)
+meas tran share_classb avg conducting from=t0_classb to=t16_classb
+let pair_dg = abs(v(tank_p) - v(xcore.gate_p))
+meas tran s0_classb max pair_dg from=14n to=18n
+let pair_ds = abs(v(tank_p))
+meas tran s1_classb max pair_ds from=14n to=18n
+let pair_gs = abs(v(xcore.gate_p))
+meas tran s2_classb max pair_gs from=14n to=18n
+let top_sd = abs(v(vdd) - v(ct))
+meas tran s3_classb max top_sd from=14n to=18n
 let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
-let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
+meas tran s4_classb max switch_gate from=14n to=18n
 let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
+meas tran s5_classb max switch_across from=14n to=18n
+let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
+meas tran s6_classb max switch_bulk from=14n to=18n
 let varactor_on = abs(v(xfine.varactor_p) - v(xfine.xunit0.channel))
+meas tran s7_classb max varactor_on from=14n to=18n
 let varactor_off = abs(v(xfine.varactor_p) - v(xfine.xunit62.channel))
+meas tran s8_classb max varactor_off from=14n to=18n
 let varactor_bulk = abs(v(xfine.varactor_p))
-let tail_drain = abs(v(xcore.tail))
-meas tran sg_classb max switch_gate
-meas tran sb_classb max switch_bulk
-meas tran sa_classb max switch_across
-meas tran von_classb max varactor_on
-meas tran voff_classb max varactor_off
-meas tran vbk_classb max varactor_bulk
-meas tran td_classb max tail_drain
-let stress_classb = max(max(max(sg_classb, sb_classb), max(sa_classb, td_classb)), max(max(von_classb, voff_classb), vbk_classb))
+meas tran s9_classb max varactor_bulk from=14n to=18n
+let stress_classb = max(max(max(max(max(max(max(max(max(s0_classb, s1_classb), s2_classb), s3_classb), s4_classb), s5_classb), s6_classb), s7_classb), s8_classb), s9_classb)
+set f_classb = "$&f_classb"
+set ct_classb = "$&ct_classb"
+set vb_classb = "$&vb_classb"
+set gate_classb = "$&gate_classb"
+set trough_classb = "$&trough_classb"
+set share_classb = "$&share_classb"
 set stress_classb = "$&stress_classb"
-set ptp_classb = "$&ptp_classb"
-set pg_classb = "$&pg_classb"
-set pt_classb = "$&pt_classb"
-set psw_classb = "$&psw_classb"
-set pva_classb = "$&pva_classb"
+set s0_classb = "$&s0_classb"
 
-* classb_fine0
-alterparam ccode=32
-alterparam fcode=0
-alterparam modeb=1
-reset
-tran 4p 10n
-let diff = v(tank_p) - v(tank_n)
-meas tran start_classb_fine0 when diff=0 rise=1 td=5n
-meas tran stop_classb_fine0 when diff=0 rise=21 td=5n
-let f_classb_fine0_ghz = 20/(stop_classb_fine0 - start_classb_fine0)/1e9
-set f_classb_fine0_ghz = "$&f_classb_fine0_ghz"
+* the top of the coarse range, one code above the trim, which the search can visit
 
-* classb_fine63
-alterparam ccode=32
-alterparam fcode=63
-alterparam modeb=1
+* top
+let code_now = $code_top
+alterparam code=$&code_now
+alterparam modeb=0
+alterparam ccode=63
 reset
-tran 4p 10n
+save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+tran 4p 24n
 let diff = v(tank_p) - v(tank_n)
-meas tran start_classb_fine63 when diff=0 rise=1 td=5n
-meas tran stop_classb_fine63 when diff=0 rise=21 td=5n
-let f_classb_fine63_ghz = 20/(stop_classb_fine63 - start_classb_fine63)/1e9
-set f_classb_fine63_ghz = "$&f_classb_fine63_ghz"
-
-* classb_coarse31
-alterparam ccode=31
-alterparam fcode=32
-alterparam modeb=1
-reset
-tran 4p 10n
-let diff = v(tank_p) - v(tank_n)
-meas tran start_classb_coarse31 when diff=0 rise=1 td=5n
-meas tran stop_classb_coarse31 when diff=0 rise=21 td=5n
-let f_classb_coarse31_ghz = 20/(stop_classb_coarse31 - start_classb_coarse31)/1e9
-set f_classb_coarse31_ghz = "$&f_classb_coarse31_ghz"
+meas tran high_top max diff from=20n to=24n
+meas tran low_top min diff from=20n to=24n
+meas tran idd_top avg i(vdd) from=20n to=24n
+let amplitude_top = (high_top - low_top)/2
+let current_top = -idd_top
+set amplitude_top = "$&amplitude_top"
+set current_top = "$&current_top"
+meas tran t0_top when diff=0 rise=1 td=20n
+meas tran t16_top when diff=0 rise=17 td=20n
+let f_top = 16/(t16_top - t0_top)
+meas tran ct_top avg v(ct) from=20n to=24n
+meas tran vb_top avg v(xcore.vb) from=20n to=24n
+meas tran gate_top avg v(xcore.gate_p) from=20n to=24n
+meas tran trough_top min v(tank_p) from=20n to=24n
+let drain_current = @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+meas tran peak_current_top max drain_current from=20n to=24n
+let over = drain_current - 0.1*peak_current_top
+let conducting = (abs(over) + over)/(2*abs(over) + 1e-15)
+meas tran share_top avg conducting from=t0_top to=t16_top
+let pair_dg = abs(v(tank_p) - v(xcore.gate_p))
+meas tran s0_top max pair_dg from=20n to=24n
+let pair_ds = abs(v(tank_p))
+meas tran s1_top max pair_ds from=20n to=24n
+let pair_gs = abs(v(xcore.gate_p))
+meas tran s2_top max pair_gs from=20n to=24n
+let top_sd = abs(v(vdd) - v(ct))
+meas tran s3_top max top_sd from=20n to=24n
+let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
+meas tran s4_top max switch_gate from=20n to=24n
+let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
+meas tran s5_top max switch_across from=20n to=24n
+let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
+meas tran s6_top max switch_bulk from=20n to=24n
+let varactor_on = abs(v(xfine.varactor_p) - v(xfine.xunit0.channel))
+meas tran s7_top max varactor_on from=20n to=24n
+let varactor_off = abs(v(xfine.varactor_p) - v(xfine.xunit62.channel))
+meas tran s8_top max varactor_off from=20n to=24n
+let varactor_bulk = abs(v(xfine.varactor_p))
+meas tran s9_top max varactor_bulk from=20n to=24n
+let stress_top = max(max(max(max(max(max(max(max(max(s0_top, s1_top), s2_top), s3_top), s4_top), s5_top), s6_top), s7_top), s8_top), s9_top)
+set f_top = "$&f_top"
+set ct_top = "$&ct_top"
+set vb_top = "$&vb_top"
+set gate_top = "$&gate_top"
+set trough_top = "$&trough_top"
+set share_top = "$&share_top"
+set stress_top = "$&stress_top"
+set s0_top = "$&s0_top"
 
 * figures
-let f_classc_ghz = $f_classc_ghz
-let f_classb_ghz = $f_classb_ghz
-let amplitude_classc_v = $amplitude_classc_v
-let amplitude_classb_v = $amplitude_classb_v
-let fine_unit_classc_mhz = ($f_classc_fine0_ghz - $f_classc_fine63_ghz)/63*1e3
-let fine_unit_classb_mhz = ($f_classb_fine0_ghz - $f_classb_fine63_ghz)/63*1e3
-let band_step_classc_mhz = ($f_classc_ghz - $f_classc_coarse31_ghz)*1e3
-let band_step_classb_mhz = ($f_classb_ghz - $f_classb_coarse31_ghz)*1e3
-let idd_ma = $idd_classc_ma
-let idd_classb_ma = $idd_classb_ma
-let peak_tank_v = max($ptp_classc, $ptp_classb)
-let peak_gate_v = max($pg_classc, $pg_classb)
-let peak_tail_v = max($pt_classc, $pt_classb)
-let peak_switch_v = max($psw_classc, $psw_classb)
-let peak_varactor_v = max($pva_classc, $pva_classb)
-let stress_v = max($stress_classc, $stress_classb)
-let f_classc_fine0_ghz = $f_classc_fine0_ghz
-let f_classc_fine63_ghz = $f_classc_fine63_ghz
-let f_classc_coarse31_ghz = $f_classc_coarse31_ghz
-let f_classb_fine0_ghz = $f_classb_fine0_ghz
-let f_classb_fine63_ghz = $f_classb_fine63_ghz
-let f_classb_coarse31_ghz = $f_classb_coarse31_ghz
-print f_classc_ghz f_classc_fine0_ghz f_classc_fine63_ghz f_classc_coarse31_ghz
-print f_classb_ghz f_classb_fine0_ghz f_classb_fine63_ghz f_classb_coarse31_ghz
-print amplitude_classc_v amplitude_classb_v
-print fine_unit_classc_mhz fine_unit_classb_mhz band_step_classc_mhz band_step_classb_mhz
-print idd_ma idd_classb_ma
-print peak_tank_v peak_gate_v peak_tail_v peak_switch_v peak_varactor_v stress_v
+let current_code = $code_trim
+let amplitude_code4_v = $amplitude_low
+let amplitude_code20_v = $amplitude_high
+let amplitude_classc_v = $amplitude_classc
+let amplitude_classb_v = $amplitude_classb
+let idd_classc_ma = $current_classc*1e3
+let idd_classb_ma = $current_classb*1e3
+let amplitude_per_ma_classc = amplitude_classc_v/idd_classc_ma
+let amplitude_per_ma_classb = amplitude_classb_v/idd_classb_ma
+let amplitude_per_ma_ratio = amplitude_per_ma_classc/amplitude_per_ma_classb
+let conduction_classc_deg = $share_classc*360
+let conduction_classb_deg = $share_classb*360
+let conduction_narrowing_deg = conduction_classb_deg - conduction_classc_deg
+let ct_classc_v = $ct_classc
+let ct_classb_v = $ct_classb
+let vb_classc_v = $vb_classc
+let gate_classc_v = $gate_classc
+let gate_classb_v = $gate_classb
+let trough_classc_v = $trough_classc
+let trough_classb_v = $trough_classb
+let f_classc_ghz = $f_classc/1e9
+let f_classb_ghz = $f_classb/1e9
+let f_top_ghz = $f_top/1e9
+let amplitude_top_v = $amplitude_top
+let idd_top_ma = $current_top*1e3
+let pair_vdg_classc_v = $s0_classc
+let pair_vdg_classb_v = $s0_classb
+let pair_vdg_top_v = $s0_top
+let stress_classc_v = $stress_classc
+let stress_classb_v = $stress_classb
+let stress_top_v = $stress_top
+let stress_v = max(max(stress_classc_v, stress_classb_v), stress_top_v)
+let idd_ma = idd_classc_ma
+print current_code amplitude_code4_v amplitude_code20_v
+print amplitude_classc_v amplitude_classb_v idd_classc_ma idd_classb_ma
+print amplitude_per_ma_classc amplitude_per_ma_classb amplitude_per_ma_ratio
+print conduction_classc_deg conduction_classb_deg conduction_narrowing_deg
+print ct_classc_v vb_classc_v gate_classc_v trough_classc_v ct_classb_v gate_classb_v trough_classb_v
+print f_classc_ghz f_classb_ghz f_top_ghz amplitude_top_v idd_top_ma
+print pair_vdg_classc_v pair_vdg_classb_v pair_vdg_top_v stress_classc_v stress_classb_v stress_top_v stress_v idd_ma
+rusage time
 .endc
 
 .end

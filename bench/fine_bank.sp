@@ -1,16 +1,16 @@
-Fine bank testbench, eight lines stepped in a running Class-C tank
+Fine bank testbench, 32 lines stepped up and back in a running Class-C tank
 .option klu
 
-vdd vdd 0 {vdd}
-vdd_core vdd_core 0 {vdd}
+vdd_dco vdd_dco 0 {vdd}
+vdd_fine vdd_fine 0 {vdd}
 vdd_aux vdd_aux 0 {vdd}
 
 * tank
-xcoil tank_p tank_n vdd_core coil
-xcore tank_p tank_n vb tail_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd_core 0 dco_core
+xcoil tank_p tank_n ct coil
+xcore tank_p tank_n ct top_bias shift_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd_dco 0 dco_core
 xdut tank_p tank_n
 + fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ vdd 0 fine_bank
++ vdd_fine 0 fine_bank
 ctank_p tank_p 0 10f $ wire
 ctank_n tank_n 0 10f $ wire
 
@@ -22,13 +22,24 @@ xlo_n tank_n 0 cap_cmim w=4.4u l=4.4u
 xpeak_p tank_p 0 cap_cmim w=2.5u l=2.5u
 xpeak_n tank_n 0 cap_cmim w=2.5u l=2.5u
 
-* Class-C bias, vb code 31
-xvb_top vdd_aux vb 0 rppd w=1u l=5.37u
-xvb_bottom vb 0 0 rppd w=1u l=17.63u
-xtail_res vdd_aux tail_bias 0 rppd w=1u l=48u
-xtail_ref tail_bias tail_bias 0 0 sg13_lv_nmos w=2u l=0.5u
+* bias block, current code 12 (4.0 mA), offset code 4, target 5
+xbias current_code4 current_code3 current_code2 current_code1 current_code0 offset_code2 offset_code1 offset_code0
++ target2 target1 target0 top_bias shift_bias cml_bias buf_bias pk_high pk_alive vdd_aux 0 bias
+ccml_bias cml_bias 0 5f
+cbuf_bias buf_bias 0 5f
+vcurrent4 current_code4 0 0
+vcurrent3 current_code3 0 {vdd}
+vcurrent2 current_code2 0 {vdd}
+vcurrent1 current_code1 0 0
+vcurrent0 current_code0 0 0
+voffset2 offset_code2 0 {vdd}
+voffset1 offset_code1 0 0
+voffset0 offset_code0 0 0
+vtarget2 target2 0 {vdd}
+vtarget1 target1 0 0
+vtarget0 target0 0 {vdd}
 
-* mode and coarse code 32
+* Class-C, coarse code 32
 vmode mode_b 0 0
 vcoarse5 coarse5 0 {vdd}
 vcoarse4 coarse4 0 0
@@ -37,7 +48,8 @@ vcoarse2 coarse2 0 0
 vcoarse1 coarse1 0 0
 vcoarse0 coarse0 0 0
 
-* fine code 32, then 40 at 9 ns with 50 ps edges
+* fine code 16, 48 from 26 to 34 ns, then 16 again
+* 32 lines at once with sharper edges have stopped trap at fast with a time step too small.
 vfine63 fine63 0 0
 vfine62 fine62 0 0
 vfine61 fine61 0 0
@@ -54,38 +66,38 @@ vfine51 fine51 0 0
 vfine50 fine50 0 0
 vfine49 fine49 0 0
 vfine48 fine48 0 0
-vfine47 fine47 0 0
-vfine46 fine46 0 0
-vfine45 fine45 0 0
-vfine44 fine44 0 0
-vfine43 fine43 0 0
-vfine42 fine42 0 0
-vfine41 fine41 0 0
-vfine40 fine40 0 0
-vfine39 fine39 0 pwl(0 0 9n 0 9.05n {vdd})
-vfine38 fine38 0 pwl(0 0 9n 0 9.05n {vdd})
-vfine37 fine37 0 pwl(0 0 9n 0 9.05n {vdd})
-vfine36 fine36 0 pwl(0 0 9n 0 9.05n {vdd})
-vfine35 fine35 0 pwl(0 0 9n 0 9.05n {vdd})
-vfine34 fine34 0 pwl(0 0 9n 0 9.05n {vdd})
-vfine33 fine33 0 pwl(0 0 9n 0 9.05n {vdd})
-vfine32 fine32 0 pwl(0 0 9n 0 9.05n {vdd})
-vfine31 fine31 0 {vdd}
-vfine30 fine30 0 {vdd}
-vfine29 fine29 0 {vdd}
-vfine28 fine28 0 {vdd}
-vfine27 fine27 0 {vdd}
-vfine26 fine26 0 {vdd}
-vfine25 fine25 0 {vdd}
-vfine24 fine24 0 {vdd}
-vfine23 fine23 0 {vdd}
-vfine22 fine22 0 {vdd}
-vfine21 fine21 0 {vdd}
-vfine20 fine20 0 {vdd}
-vfine19 fine19 0 {vdd}
-vfine18 fine18 0 {vdd}
-vfine17 fine17 0 {vdd}
-vfine16 fine16 0 {vdd}
+vfine47 fine47 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine46 fine46 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine45 fine45 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine44 fine44 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine43 fine43 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine42 fine42 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine41 fine41 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine40 fine40 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine39 fine39 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine38 fine38 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine37 fine37 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine36 fine36 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine35 fine35 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine34 fine34 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine33 fine33 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine32 fine32 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine31 fine31 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine30 fine30 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine29 fine29 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine28 fine28 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine27 fine27 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine26 fine26 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine25 fine25 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine24 fine24 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine23 fine23 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine22 fine22 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine21 fine21 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine20 fine20 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine19 fine19 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine18 fine18 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine17 fine17 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
+vfine16 fine16 0 pwl(0 0 26n 0 26.1n {vdd} 34n {vdd} 34.1n 0)
 vfine15 fine15 0 {vdd}
 vfine14 fine14 0 {vdd}
 vfine13 fine13 0 {vdd}
@@ -103,38 +115,45 @@ vfine2 fine2 0 {vdd}
 vfine1 fine1 0 {vdd}
 vfine0 fine0 0 {vdd}
 
-* start kick near the steady state
-.ic v(tank_p)=1.235 v(tank_n)=1.165 v(xcore.tail)=0.2
+* A differential charge kick starts the tank and leaves its common mode to the core.
+ikick tank_n tank_p pulse(0 0.5m 10p 10p 10p 100p)
 
-.tran 4p 17n
+.tran 4p 42n
 
-* frequency before the step and in two windows after it
-.meas tran before_start when v(tank_p)=v(tank_n) rise=1 td=5n
-.meas tran before_stop when v(tank_p)=v(tank_n) rise=16 td=5n
-.meas tran early_start when v(tank_p)=v(tank_n) rise=1 td=10n
-.meas tran early_stop when v(tank_p)=v(tank_n) rise=16 td=10n
-.meas tran late_start when v(tank_p)=v(tank_n) rise=1 td=13.5n
-.meas tran late_stop when v(tank_p)=v(tank_n) rise=16 td=13.5n
-.meas tran f_before_ghz param='15/(before_stop - before_start)/1e9'
-.meas tran f_early_ghz param='15/(early_stop - early_start)/1e9'
-.meas tran f_late_ghz param='15/(late_stop - late_start)/1e9'
-.meas tran step_early_mhz param='(f_before_ghz - f_early_ghz)*1e3'
-.meas tran step_late_mhz param='(f_before_ghz - f_late_ghz)*1e3'
-.meas tran fine_unit_mhz param='step_late_mhz/8'
+* frequency before, during and after the step
+* The two windows at code 16 straddle the one at 48, so a linear drift of the core drops out.
+.meas tran before_start when v(tank_p)=v(tank_n) rise=1 td=22n
+.meas tran before_stop when v(tank_p)=v(tank_n) rise=17 td=22n
+.meas tran early_start when v(tank_p)=v(tank_n) rise=1 td=26.5n
+.meas tran early_stop when v(tank_p)=v(tank_n) rise=7 td=26.5n
+.meas tran late_start when v(tank_p)=v(tank_n) rise=1 td=30n
+.meas tran late_stop when v(tank_p)=v(tank_n) rise=17 td=30n
+.meas tran after_start when v(tank_p)=v(tank_n) rise=1 td=38n
+.meas tran after_stop when v(tank_p)=v(tank_n) rise=17 td=38n
+.meas tran f_before_ghz param='16/(before_stop - before_start)/1e9'
+.meas tran f_early_ghz param='6/(early_stop - early_start)/1e9'
+.meas tran f_late_ghz param='16/(late_stop - late_start)/1e9'
+.meas tran f_after_ghz param='16/(after_stop - after_start)/1e9'
+.meas tran fine_unit_mhz param='((f_before_ghz + f_after_ghz)/2 - f_late_ghz)*1e3/32'
+.meas tran fine_unit_early_mhz param='(f_before_ghz - f_early_ghz)*1e3/32'
+.meas tran drift_mhz param='(f_after_ghz - f_before_ghz)*1e3'
 
-* bank supply
-.meas tran idd avg i(vdd) from=5n to=17n
+* rails before and after the step
+.meas tran rail_before_v avg v(xdut.varactor_p) from=22n to=26n
+.meas tran rail_late_v avg v(xdut.varactor_p) from=30n to=34n
+.meas tran swing_pp_v pp par('v(tank_p) - v(tank_n)') from=30n to=34n
+.meas tran amplitude_v param='swing_pp_v/2'
+.meas tran ct_v avg v(ct) from=30n to=34n
+
+* bank supply, divider and drivers
+.meas tran idd avg i(vdd_fine) from=30n to=34n
 .meas tran idd_ma param='-idd*1e3'
 
-* peaks and stress
-.meas tran peak_varactor_p_v max v(xdut.varactor_p)
-.meas tran peak_varactor_n_v max v(xdut.varactor_n)
-.meas tran low_varactor_p_v min v(xdut.varactor_p)
-.meas tran peak_channel_v max v(xdut.xunit32.channel)
-.meas tran stress_on max par('abs(v(xdut.varactor_p) - v(xdut.xunit0.channel))')
-.meas tran stress_off max par('abs(v(xdut.varactor_p) - v(xdut.xunit62.channel))')
-.meas tran stress_step max par('abs(v(xdut.varactor_p) - v(xdut.xunit32.channel))')
-.meas tran stress_bulk max par('abs(v(xdut.varactor_p))')
+* stress after start-up, on, off and stepped units and the rail to its bulk
+.meas tran stress_on max par('abs(v(xdut.varactor_p) - v(xdut.xunit0.channel))') from=12n to=42n
+.meas tran stress_off max par('abs(v(xdut.varactor_p) - v(xdut.xunit62.channel))') from=12n to=42n
+.meas tran stress_step max par('abs(v(xdut.varactor_p) - v(xdut.xunit32.channel))') from=12n to=42n
+.meas tran stress_bulk max par('abs(v(xdut.varactor_p))') from=12n to=42n
 .meas tran stress_v param='max(max(stress_on, stress_off), max(stress_step, stress_bulk))'
 
 .end

@@ -5,40 +5,47 @@
 * The StrongARM decides well after the clk edge. One inverter a side delays the data by nearly
 * as much, and its edge rate sets how the offset moves with corner, so resize it only with the
 * offset bench at tt and slow. Each buffer takes the opposite line to keep the polarity.
-xbuf_p_n in_p d_n vss vss sg13_lv_nmos w=1.5u l=0.13u
-xbuf_p_p in_p d_n vdd vdd sg13_lv_pmos w=3u l=0.13u
-xbuf_n_n in_n d_p vss vss sg13_lv_nmos w=1.5u l=0.13u
-xbuf_n_p in_n d_p vdd vdd sg13_lv_pmos w=3u l=0.13u
+* Twice the first size for mismatch, so about 12 fF of gate on each of d_p and d_n.
+xbuf_p_n in_p d_n vss vss sg13_lv_nmos w=3u l=0.13u
+xbuf_p_p in_p d_n vdd vdd sg13_lv_pmos w=6u l=0.13u
+xbuf_n_n in_n d_p vss vss sg13_lv_nmos w=3u l=0.13u
+xbuf_n_p in_n d_p vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * StrongARM tail
-* wide, so the decision commits early in the clk edge
-xtail tail clk vss vss sg13_lv_nmos w=8u l=0.13u
+* Its width moves the decision time and so the offset at every corner (8 um gave -2.5 ps at
+* slow, 16 um +2.9 ps), so it is the knob that centres the offset after a resize.
+xtail tail clk vss vss sg13_lv_nmos w=10u l=0.13u
 
 * input pair
-* time offset is the voltage offset over about 60 mV/ps of differential slew, so 0.8 um2 a side is enough
-xinp left in_p tail vss sg13_lv_nmos w=4u l=0.2u
-xinn right in_n tail vss sg13_lv_nmos w=4u l=0.2u
+* 1.6 um2 a side, twice the first area for mismatch
+xinp left in_p tail vss sg13_lv_nmos w=8u l=0.2u
+xinn right in_n tail vss sg13_lv_nmos w=8u l=0.2u
 
 * regeneration paths
 * The inputs swing rail to rail, so one pair device is off when the latch resolves. These
 * always-on devices let the losing side finish falling instead of stopping at mid supply.
-* Their width also sets the decision time, and with it the offset (1 um gave +14 ps).
-xleak_p left vdd tail vss sg13_lv_nmos w=0.5u l=0.13u
-xleak_n right vdd tail vss sg13_lv_nmos w=0.5u l=0.13u
+* Their width also sets the decision time, and with it the offset (1 um at 0.13 um gave +14 ps).
+* They carry current through the whole decision, so their mismatch was the largest share of
+* the offset spread at 0.5/0.13 um. They now have four times that area at the same ratio.
+xleak_p left vdd tail vss sg13_lv_nmos w=1u l=0.26u
+xleak_n right vdd tail vss sg13_lv_nmos w=1u l=0.26u
 
 * regeneration
 * nmos twice the pmos, since the fall of set_b or reset_b decides
-xlatn_p set_b reset_b left vss sg13_lv_nmos w=2u l=0.13u
-xlatn_n reset_b set_b right vss sg13_lv_nmos w=2u l=0.13u
-xlatp_p set_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Twice the first widths for mismatch, at minimum length so the latch stays fast at slow.
+xlatn_p set_b reset_b left vss sg13_lv_nmos w=4u l=0.13u
+xlatn_n reset_b set_b right vss sg13_lv_nmos w=4u l=0.13u
+xlatp_p set_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * precharge while clk is low
-* smallest that resets the nodes well within the 3.3 ns low phase
-xpre_set set_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpre_reset reset_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpre_left left clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xpre_right right clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* They still conduct while clk rises and the tail starts the decision, so their mismatch adds
+* to the offset. A longer channel weakens and matches them better, and they still reset the
+* nodes well within the 3.3 ns low phase.
+xpre_set set_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xpre_reset reset_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xpre_left left clk vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+xpre_right right clk vdd vdd sg13_lv_pmos w=0.5u l=0.3u
 
 * SR latch
 xsr decision decision_b set_b reset_b vdd vss bbpd_nand_pair

@@ -1,7 +1,7 @@
-* Bias references and Class-C gate-bias DAC
+* Bias references, top-current and level-shift DACs, amplitude thresholds
 
-.subckt bias vb_code4 vb_code3 vb_code2 vb_code1 vb_code0 tail_code2 tail_code1 tail_code0
-+ target2 target1 target0 vb tail_bias cml_bias buf_bias pk_high pk_alive vdd vss
+.subckt bias current_code4 current_code3 current_code2 current_code1 current_code0 offset_code2 offset_code1 offset_code0
++ target2 target1 target0 top_bias shift_bias cml_bias buf_bias pk_high pk_alive vdd vss
 
 * beta-multiplier core
 xpcore1 pgate pgate vdd vdd sg13_lv_pmos w=4u l=1u $ one 6.25 uA unit at 0.55 V vsg
@@ -18,22 +18,51 @@ xpstart kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ 0.6 uA pull-up
 xnsense kick ngate vss vss sg13_lv_nmos w=1u l=1u $ sinks the pull-up when the core runs
 xnkick pgate kick vss vss sg13_lv_nmos w=0.5u l=0.5u $ pulls the mirror gates down from zero current
 
-* tail reference, 50 uA x (tail_code + 4) / 8
-xptail_base tail_bias pgate vdd vdd sg13_lv_pmos w=4u l=1u m=4 $ four units, 25 uA
-xptail0 tail_src0 pgate vdd vdd sg13_lv_pmos w=4u l=1u m=1
-xptail1 tail_src1 pgate vdd vdd sg13_lv_pmos w=4u l=1u m=2
-xptail2 tail_src2 pgate vdd vdd sg13_lv_pmos w=4u l=1u m=4
-xpswitch0 tail_src0 tail_off0 tail_bias vdd sg13_lv_pmos w=4u l=0.13u $ keeps the switched units in saturation
-xpswitch1 tail_src1 tail_off1 tail_bias vdd sg13_lv_pmos w=4u l=0.13u
-xpswitch2 tail_src2 tail_off2 tail_bias vdd sg13_lv_pmos w=4u l=0.13u
-xninv_tail0 tail_off0 tail_code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpinv_tail0 tail_off0 tail_code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xninv_tail1 tail_off1 tail_code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpinv_tail1 tail_off1 tail_code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xninv_tail2 tail_off2 tail_code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpinv_tail2 tail_off2 tail_code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xntail tail_bias tail_bias vss vss sg13_lv_nmos w=2u l=0.5u $ the dco_core tail unit
-xcmtail tail_bias vss cap_cmim w=26u l=26u $ 1 pF with the 80 tail gates
+* top-current DAC, 1.5625 uA x (13 + current_code) drawn from the dco_core top diode
+* The 13 fixed units keep about 2 mA in the core at code 0, so the core still runs there.
+xtop_base top_bias ngate vss vss sg13_lv_nmos w=1u l=2u m=13 $ quarter units of ncore1
+xtop_unit0 top_src0 ngate vss vss sg13_lv_nmos w=1u l=2u m=1
+xtop_unit1 top_src1 ngate vss vss sg13_lv_nmos w=1u l=2u m=2
+xtop_unit2 top_src2 ngate vss vss sg13_lv_nmos w=1u l=2u m=4
+xtop_unit3 top_src3 ngate vss vss sg13_lv_nmos w=1u l=2u m=8
+xtop_unit4 top_src4 ngate vss vss sg13_lv_nmos w=1u l=2u m=16
+xtop_switch0 top_bias current_code0 top_src0 vss sg13_lv_nmos w=2u l=0.13u
+xtop_switch1 top_bias current_code1 top_src1 vss sg13_lv_nmos w=2u l=0.13u
+xtop_switch2 top_bias current_code2 top_src2 vss sg13_lv_nmos w=2u l=0.13u
+xtop_switch3 top_bias current_code3 top_src3 vss sg13_lv_nmos w=2u l=0.13u
+xtop_switch4 top_bias current_code4 top_src4 vss sg13_lv_nmos w=2u l=0.13u
+
+* threshold reference for the level shift, about 4 uA = Vgs / 71 kohm
+* The level-shift offset is this current times an rppd, so it follows the lv threshold, which moves
+* little between the corners, rather than the beta multiplier, whose I x R grows 25 % at slow.
+xvt_sense vt_drain vt_source vss vss sg13_lv_nmos w=4u l=1u
+xvt_res vt_source vss vss rppd w=0.5u l=140u
+xvt_follow vt_pgate vt_drain vt_source vss sg13_lv_nmos w=4u l=1u
+xvt_pdiode vt_pgate vt_pgate vdd vdd sg13_lv_pmos w=4u l=1u
+xvt_pmirror vt_drain vt_pgate vdd vdd sg13_lv_pmos w=4u l=1u
+xcmvt vt_pgate vdd cap_cmim w=12u l=12u $ 0.2 pF
+
+* threshold reference start-up, as for the core
+xvt_pstart vt_kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u $ 0.6 uA pull-up
+xvt_nsense vt_kick vt_drain vss vss sg13_lv_nmos w=4u l=0.5u $ vt_drain sits near 0.6 V once running
+xvt_nkick vt_pgate vt_kick vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* level-shift DAC, 8 uA x (4 + offset_code) into the shift diode
+xshift_base shift_bias vt_pgate vdd vdd sg13_lv_pmos w=8u l=1u m=4 $ two reference units each
+xshift_unit0 shift_src0 vt_pgate vdd vdd sg13_lv_pmos w=8u l=1u m=1
+xshift_unit1 shift_src1 vt_pgate vdd vdd sg13_lv_pmos w=8u l=1u m=2
+xshift_unit2 shift_src2 vt_pgate vdd vdd sg13_lv_pmos w=8u l=1u m=4
+xshift_switch0 shift_src0 shift_off0 shift_bias vdd sg13_lv_pmos w=4u l=0.13u
+xshift_switch1 shift_src1 shift_off1 shift_bias vdd sg13_lv_pmos w=4u l=0.13u
+xshift_switch2 shift_src2 shift_off2 shift_bias vdd sg13_lv_pmos w=4u l=0.13u
+xninv_shift0 shift_off0 offset_code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpinv_shift0 shift_off0 offset_code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xninv_shift1 shift_off1 offset_code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpinv_shift1 shift_off1 offset_code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xninv_shift2 shift_off2 offset_code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpinv_shift2 shift_off2 offset_code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xshift_diode shift_bias shift_bias vss vss sg13_lv_nmos w=40u l=1u $ the dco_core level-shift sink
+xcmshift shift_bias vss cap_cmim w=18u l=18u $ 0.5 pF
 
 * CML and buffer references, 50 uA each
 xpcml cml_bias pgate vdd vdd sg13_lv_pmos w=4u l=1u m=8
@@ -42,46 +71,6 @@ xcmcml cml_bias vss cap_cmim w=18u l=18u $ 0.5 pF against kick from the switchin
 xpbuf buf_bias pgate vdd vdd sg13_lv_pmos w=4u l=1u m=8
 xnbuf buf_bias buf_bias vss vss sg13_lv_nmos w=2u l=0.26u $ the lo_buffer tail unit
 xcmbuf buf_bias vss cap_cmim w=18u l=18u $ 0.5 pF
-
-* vb_code drivers
-* Two inverters a bit give the ladder legs the true code from a strong output stage.
-xninv_vb0 vb_low0 vb_code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpinv_vb0 vb_low0 vb_code0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xndrv_vb0 vb_leg0 vb_low0 vss vss sg13_lv_nmos w=2u l=0.13u $ 350 ohm, taken off the leg resistor
-xpdrv_vb0 vb_leg0 vb_low0 vdd vdd sg13_lv_pmos w=5.6u l=0.13u $ same on resistance as the nmos
-xninv_vb1 vb_low1 vb_code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpinv_vb1 vb_low1 vb_code1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xndrv_vb1 vb_leg1 vb_low1 vss vss sg13_lv_nmos w=2u l=0.13u
-xpdrv_vb1 vb_leg1 vb_low1 vdd vdd sg13_lv_pmos w=5.6u l=0.13u
-xninv_vb2 vb_low2 vb_code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpinv_vb2 vb_low2 vb_code2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xndrv_vb2 vb_leg2 vb_low2 vss vss sg13_lv_nmos w=2u l=0.13u
-xpdrv_vb2 vb_leg2 vb_low2 vdd vdd sg13_lv_pmos w=5.6u l=0.13u
-xninv_vb3 vb_low3 vb_code3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpinv_vb3 vb_low3 vb_code3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xndrv_vb3 vb_leg3 vb_low3 vss vss sg13_lv_nmos w=2u l=0.13u
-xpdrv_vb3 vb_leg3 vb_low3 vdd vdd sg13_lv_pmos w=5.6u l=0.13u
-xninv_vb4 vb_low4 vb_code4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xpinv_vb4 vb_low4 vb_code4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xndrv_vb4 vb_leg4 vb_low4 vss vss sg13_lv_nmos w=2u l=0.13u
-xpdrv_vb4 vb_leg4 vb_low4 vdd vdd sg13_lv_pmos w=5.6u l=0.13u
-
-* vb ladder, R = 20 kohm
-* The R-2R output is vdd x code / 32 behind 20 kohm. The pull-up and pull-down scale it to
-* 0.30 V + 20 mV a code, all as ratios of vdd.
-xrvb_leg0 vb_leg0 vb_node0 vss rppd w=0.5u l=77.8u $ 2R less the driver
-xrvb_leg1 vb_leg1 vb_node1 vss rppd w=0.5u l=77.8u
-xrvb_leg2 vb_leg2 vb_node2 vss rppd w=0.5u l=77.8u
-xrvb_leg3 vb_leg3 vb_node3 vss rppd w=0.5u l=77.8u
-xrvb_leg4 vb_leg4 vb vss rppd w=0.5u l=77.8u $ 2R, MSB leg on the output node
-xrvb_end vb_node0 vss vss rppd w=0.5u l=78.5u $ 2R termination
-xrvb_series0 vb_node0 vb_node1 vss rppd w=0.5u l=39.11u $ R
-xrvb_series1 vb_node1 vb_node2 vss rppd w=0.5u l=39.11u
-xrvb_series2 vb_node2 vb_node3 vss rppd w=0.5u l=39.11u
-xrvb_series3 vb_node3 vb vss rppd w=0.5u l=39.11u
-xrvb_up vdd vb vss rppd w=0.5u l=83.75u $ 15/60 of the output conductance
-xrvb_down vb vss vss rppd w=0.5u l=96.67u $ 13/60
-xcmvb vb vss cap_cmim w=26u l=26u $ 1 pF, 11 ns with the ladder
 
 * target drivers
 xninv_target0 target_low0 target0 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -114,14 +103,24 @@ xcmpk_high pk_high vss cap_cmim w=12u l=12u $ 0.2 pF against code glitches
 xcmpk_alive pk_alive vss cap_cmim w=12u l=12u
 
 * wire
-cwire_pgate pgate vss 10f $ wire, gate line along 29 mirror units
-cwire_ngate ngate vss 2f $ wire
+cwire_pgate pgate vss 10f $ wire, gate line along 16 mirror units
+cwire_ngate ngate vss 5f $ wire, gate line along the top DAC
 cwire_degen degen vss 1f $ wire
 cwire_kick kick vss 1f $ wire
-cwire_tail0 tail_src0 vss 1f $ wire
-cwire_tail1 tail_src1 vss 1f $ wire
-cwire_tail2 tail_src2 vss 1f $ wire
-cwire_vb vb vss 10f $ wire, ladder spans about 50 um
+cwire_top top_bias vss 20f $ wire, line to the core's top source
+cwire_shift shift_bias vss 10f $ wire
+cwire_top0 top_src0 vss 1f $ wire
+cwire_top1 top_src1 vss 1f $ wire
+cwire_top2 top_src2 vss 1f $ wire
+cwire_top3 top_src3 vss 1f $ wire
+cwire_top4 top_src4 vss 1f $ wire
+cwire_shift0 shift_src0 vss 1f $ wire
+cwire_shift1 shift_src1 vss 1f $ wire
+cwire_shift2 shift_src2 vss 1f $ wire
+cwire_vt_pgate vt_pgate vss 5f $ wire
+cwire_vt_drain vt_drain vss 1f $ wire
+cwire_vt_source vt_source vss 1f $ wire
+cwire_vt_kick vt_kick vss 1f $ wire
 cwire_pk_high pk_high vss 5f $ wire
 cwire_pk_alive pk_alive vss 5f $ wire
 

@@ -1,34 +1,45 @@
 * dco_core, Class-C and Class-B LC core with the coarse bank
 
-.subckt dco_core tank_p tank_n vb tail_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss
+.subckt dco_core tank_p tank_n ct top_bias shift_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss
 
 * cross-coupled pair
-* The pair is 48 parallel devices (m=48), not one wide device, because the kit model puts its fixed
-* gate resistance rgo in each instance. One wide device loses most of its gm at 4.8 GHz.
-xpair_p tank_p gate_p tail vss sg13_hv_nmos w=10u l=0.45u ng=2 m=48 $ 480 um, tail stays at 0.24 V with vb at 0.92 V
-xpair_n tank_n gate_n tail vss sg13_hv_nmos w=10u l=0.45u ng=2 m=48
-xcouple_p gate_p tank_n cap_cmim w=60u l=60u $ 5.4 pF, 0.9 of the swing onto the gate
-xcouple_n gate_n tank_p cap_cmim w=60u l=60u
+* 480 um narrows the conduction at 0.75 V of swing, and its capacitance takes the place of a fixed
+* centring cap. At 640 um the tank falls below the band and the gates lose swing.
+xpair_p tank_p gate_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=96 $ 480 um
+xpair_n tank_n gate_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=96
+xcouple_p gate_p tank_n cap_cmim w=56.6u l=56.6u $ 4.8 pF, 0.85 of the swing onto the gate
+xcouple_n gate_n tank_p cap_cmim w=56.6u l=56.6u
 cgate_p gate_p vss 5f $ wire
 cgate_n gate_n vss 5f $ wire
 
 * gate bias
-xgate_res_p gate_p gate_bias vss rppd w=0.5u l=19u $ 10 kohm, 54 ns with the coupling cap, 1 % of the tank Q
-xgate_res_n gate_n gate_bias vss rppd w=0.5u l=19u
+* 3 kohm costs about 3 % of the tank Q. A longer resistor slows the recharge of the coupling caps at a mode change.
+xgate_res_p gate_p gate_bias vss rppd w=0.5u l=5.7u
+xgate_res_n gate_n gate_bias vss rppd w=0.5u l=5.7u
 cgate_bias gate_bias vss 2f $ wire
 
-* mode select
-xmode_inv_n mode_bn mode_b vss vss sg13_lv_nmos w=0.5u l=0.13u $ static, three gates of load
-xmode_inv_p mode_bn mode_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xpass_n vb mode_bn gate_bias vss sg13_lv_nmos w=1u l=0.13u $ carries no DC, a few kohm is fine
-xpass_p vb mode_b gate_bias vdd sg13_lv_pmos w=2u l=0.13u
-xpull gate_bias mode_bn vdd vdd sg13_lv_pmos w=2u l=0.13u $ as the pass gate
-cmode_bn mode_bn vss 1f $ wire
+* top current source
+* The diode sits here rather than in the bias block so that the mirror shares this supply.
+xtop_diode top_bias top_bias vdd vdd sg13_lv_pmos w=12.5u l=0.26u $ takes the bias block's DAC current
+xtop ct top_bias vdd vdd sg13_lv_pmos w=10u l=0.26u m=128 $ 102.4 times the diode
+xct_cap ct vss cap_cmim w=80u l=80u $ 9.6 pF
+cct ct vss 10f $ wire
 
-* tail
-xtail tail tail_bias vss vss sg13_lv_nmos w=2u l=0.5u m=80 $ 80 units of the bias reference, 4 mA at tail code 4
-xtail_cap tail vss cap_cmim w=80u l=80u $ 9.6 pF, 3.5 ohm at the second harmonic
-ctail tail vss 10f $ wire
+* level shift, vb = ct - I x R
+* The sink current is a threshold over an rppd, so I x R follows the lv threshold and not the resistor corner.
+xshift_res ct vb vss rppd w=1u l=22u $ 5.6 kohm, 0.34 V at 56 uA (offset code 3)
+xshift_sink vb shift_bias vss vss sg13_lv_nmos w=40u l=1u $ 1:1 with the bias block's shift diode
+xshift_cap vb ct cap_cmim w=8u l=8u $ 0.1 pF, holds the offset against ct ripple
+cvb vb vss 5f $ wire
+
+* mode select, gate bias to vb in Class-C and to ct in Class-B
+xmode_inv_n mode_bn mode_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmode_inv_p mode_bn mode_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xclassc_n vb mode_bn gate_bias vss sg13_lv_nmos w=2u l=0.13u
+xclassc_p vb mode_b gate_bias vdd sg13_lv_pmos w=4u l=0.13u
+xclassb_n ct mode_b gate_bias vss sg13_lv_nmos w=2u l=0.13u
+xclassb_p ct mode_bn gate_bias vdd sg13_lv_pmos w=4u l=0.13u
+cmode_bn mode_bn vss 1f $ wire
 
 * coarse drivers
 xdrive5_n switch_gate5 coarse5 vss vss sg13_lv_nmos w=1u l=0.13u $ one size for every bit, bit 5 settles in 1 ns

@@ -5,16 +5,19 @@
 + vdd vss
 
 * varactor gate bias
-xdivider_top vdd gate_bias vss rppd w=0.5u l=190u $ 100 kohm, 6 uA
-* The 0.6 V gate bias keeps every varactor within 1.32 V with either channel level and 0.45 V of swing.
-xdivider_bottom gate_bias vss vss rppd w=0.5u l=190u
+* A stiff 12 kohm divider and 10 kohm feeds let the rails follow a step of the tank common mode
+* (a new current code or mode moves ct) within about 10 ns, where 100 kohm took about 90 ns.
+xdivider_top vdd gate_bias vss rppd w=0.5u l=8.55u $ 4.5 kohm, 100 uA
+* The 0.75 V gate bias (5/8 of vdd) keeps an on unit strongly inverted over the whole swing.
+xdivider_bottom gate_bias vss vss rppd w=0.5u l=14.25u
+xdecap gate_bias vss cap_cmim w=20u l=20u $ 0.6 pF, filters supply steps from the drivers
 cgate_bias gate_bias vss 2f $ wire
 
 * coupling to the tank
 xcouple_p varactor_p tank_p cap_cmim w=20u l=20u $ 0.6 pF, 0.9 of the swing onto 32 varactors
 xcouple_n varactor_n tank_n cap_cmim w=20u l=20u
-xfeed_p varactor_p gate_bias vss rppd w=0.5u l=95u $ 50 kohm
-xfeed_n varactor_n gate_bias vss rppd w=0.5u l=95u
+xfeed_p varactor_p gate_bias vss rppd w=0.5u l=19u $ 10 kohm, 1.5 % more tank loss
+xfeed_n varactor_n gate_bias vss rppd w=0.5u l=19u
 cvaractor_p varactor_p vss 20f $ wire, rail along the 64 units
 cvaractor_n varactor_n vss 20f $ wire
 
@@ -89,10 +92,10 @@ xunit0 varactor_p fine0 vdd vss fine_bank_unit
 .ends fine_bank
 
 * fine unit
-* A high line pulls the channel to vss under the 0.6 V gate, so the unit is inverted and at its largest capacitance.
+* A high line pulls the channel to vss under the 0.75 V gate, so the unit is inverted and at its largest capacitance.
 .subckt fine_bank_unit varactor line vdd vss
-xdrive_n channel line vss vss sg13_lv_nmos w=0.5u l=0.13u $ 1.4 kohm in series with the varactor, Q above 25
+xdrive_n channel line vss vss sg13_lv_nmos w=1u l=0.13u $ 0.7 kohm in series with the varactor, Q above 30
 xdrive_p channel line vdd vdd sg13_lv_pmos w=1u l=0.13u
-xvaractor channel varactor channel vss sg13_lv_nmos w=0.15u l=0.15u rfmode=1 $ 0.7 fF swing, 0.3 MHz a unit at 4.74 GHz
+xvaractor channel varactor channel vss sg13_lv_nmos w=0.15u l=0.2u rfmode=1 $ 1.0 fF swing at slow, l sets it where w barely does
 cchannel channel vss 1f $ wire
 .ends fine_bank_unit

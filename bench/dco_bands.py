@@ -1,0 +1,187 @@
+#!/usr/bin/env python3
+"""Coarse band map, overlap and range of the DCO at one corner, in Class-C and Class-B."""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from analysis import bands, waves  # noqa: E402
+
+# bias codes: 102.4 x 1.5625 uA x (13 + 12) = 4.0 mA of top current, the logic's reset offset and target
+CURRENT_CODE = 12
+OFFSET_CODE = 4
+TARGET_CODE = 5
+
+STEP = 4e-12
+STOP = 16e-9
+SETTLED = 12e-9
+KICK = 0.5e-3
+CHANNEL_HZ = 4.80e9
+
+# Direct runs at the bottoms of bands 31 and 15 check the two carries into bits that were
+# themselves measured (31 to 32 and 15 to 16).
+CHECKS = [(31, 63), (15, 63)]
+MODES = {"classc": 0, "classb": 1}
+
+TANK_LOADS = [
+    "ctank_p tank_p 0 10f", "ctank_n tank_n 0 10f",
+    "xpre_p tank_p 0 cap_cmim w=3.6u l=3.6u", "xpre_n tank_n 0 cap_cmim w=3.6u l=3.6u",
+    "xlo_p tank_p 0 cap_cmim w=4.4u l=4.4u", "xlo_n tank_n 0 cap_cmim w=4.4u l=4.4u",
+    "xpeak_p tank_p 0 cap_cmim w=2.5u l=2.5u", "xpeak_n tank_n 0 cap_cmim w=2.5u l=2.5u",
+]
+
+
+class Corner:
+    def __init__(self):
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+        self.header = os.environ.get("SIGNOFF_HEADER")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST")
+        if not self.header or not self.netlist:
+            raise SystemExit("dco_bands: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dco_bands" / self.name))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.seconds = 0.0
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+
+
+def levels(corner, name, value, width):
+    return [f"v{name}{width - 1 - index} {name}{width - 1 - index} 0 {corner.vdd * level:g}"
+            for index, level in enumerate(bits(value, width))]
+
+
+def tank_lines(corner, coarse, fine, mode_b):
+    """Core, coil, fine bank, bias block and the tank's AC-coupled loads, with the codes held."""
+    coarse_ports = " ".join(f"coarse{bit}" for bit in range(5, -1, -1))
+    fine_ports = " ".join(f"fine{line}" for line in range(63, -1, -1))
+    lines = [
+        f"vdd_dco vdd_dco 0 {corner.vdd:g}", f"vdd_aux vdd_aux 0 {corner.vdd:g}",
+        "xcoil tank_p tank_n ct coil",
+        f"xcore tank_p tank_n ct top_bias shift_bias mode_b {coarse_ports} vdd_dco 0 dco_core",
+        f"xfine tank_p tank_n {fine_ports} vdd_dco 0 fine_bank",
+        *TANK_LOADS,
+        "xbias current_code4 current_code3 current_code2 current_code1 current_code0 offset_code2 offset_code1 offset_code0 "
+        "target2 target1 target0 top_bias shift_bias cml_bias buf_bias pk_high pk_alive vdd_aux 0 bias",
+        "ctop_bias top_bias 0 5f", "cshift_bias shift_bias 0 5f", "ccml_bias cml_bias 0 5f", "cbuf_bias buf_bias 0 5f",
+        *levels(corner, "current_code", CURRENT_CODE, 5), *levels(corner, "offset_code", OFFSET_CODE, 3),
+        *levels(corner, "target", TARGET_CODE, 3),
+        f"vmode mode_b 0 {corner.vdd * mode_b:g}",
+    ]
+    lines += levels(corner, "coarse", coarse, 6)
+    lines += [f"vfine{line} fine{line} 0 {corner.vdd if line < fine else 0:g}" for line in range(64)]
+    return lines
+
+
+def kick_lines():
+    # A differential charge kick starts the tank without forcing its common mode at the operating point.
+    return [f"ikick tank_n tank_p pulse(0 {KICK:g} 10p 10p 10p 100p)"]
+
+
+def simulate(corner, name, lines, stop, saves, step=STEP):
+    """One ngspice transient in the corner's folder; returns its saved vectors."""
+    data = f"{name}.txt"
+    deck = [name.replace("_", " "), f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".option klu", *lines,
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
+            f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {data} " + " ".join(saves), "quit", ".endc", ".end"]
+    (corner.folder / f"{name}.cir").write_text("\n".join(deck) + "\n")
+    log = corner.folder / f"{name}.log"
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    corner.seconds += finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)|[Tt]imestep too small|aborted", line)]
+    if done.returncode or bad or not (corner.folder / data).exists():
+        raise SystemExit(f"{name}: ngspice failed: {(bad or ['exit ' + str(done.returncode)])[0]} (see {log})")
+    return waves.read_wrdata(corner.folder / data)
+
+
+def tank_run(corner, coarse, fine, mode_b):
+    """Frequency, differential peak amplitude and common mode of the tank with the codes held."""
+    name = f"tank_{'b' if mode_b else 'c'}_{coarse}_{fine}"
+    table = simulate(corner, name, tank_lines(corner, coarse, fine, mode_b) + kick_lines(), STOP, ["v(tank_p)", "v(tank_n)"])
+    t = waves.column(table, "time")
+    p = waves.column(table, "v(tank_p)")
+    n = waves.column(table, "v(tank_n)")
+    try:
+        frequency = bands.tank_frequency(t, p, n, SETTLED)
+    except ValueError as error:
+        raise SystemExit(f"{name}: {error}")
+    after = t >= SETTLED
+    amplitude = float((p - n)[after].max() - (p - n)[after].min()) / 2
+    common = float(((p + n) / 2)[after].mean())
+    print(f"{name}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V, common mode {common:.3f} V", file=sys.stderr)
+    return frequency, amplitude, common
+
+
+def run(corner, coarse, fine, mode_b):
+    return tank_run(corner, coarse, fine, mode_b)[0]
+
+
+def channel_band(top, bottom):
+    """The band whose middle lies nearest the channel, among those that hold it, else the nearest band."""
+    holding = [code for code in range(len(top)) if bottom[code] <= CHANNEL_HZ <= top[code]]
+    return min(holding or range(len(top)), key=lambda code: abs((top[code] + bottom[code]) / 2 - CHANNEL_HZ))
+
+
+def mode_figures(corner, mode, mode_b):
+    # Band k is the k-th band down from the top. If the coarse code raises the frequency, band k is code 63 - k.
+    ends = {code: run(corner, code, 0, mode_b) for code in (0, 63)}
+    code_of = (lambda band: band) if ends[0] > ends[63] else (lambda band: 63 - band)  # noqa: E731
+    print(f"dco_bands: {mode}: band k is coarse code {code_of(0)} {'+' if code_of(1) > code_of(0) else '-'} k", file=sys.stderr)
+
+    def measure(band, fine):
+        code = code_of(band)
+        return ends[code] if fine == 0 and code in ends else run(corner, code, fine, mode_b)
+
+    zero = measure(0, 0)
+    bit_runs = [measure(1 << bit, 0) for bit in range(6)]
+    fine_zero = measure(0, 63)
+    fine_full = (measure(63, 0), measure(63, 63))
+    direct = {band: measure(*band) for band in CHECKS}
+    try:
+        top, bottom, errors = bands.band_map(zero, bit_runs, fine_zero, fine_full, direct)
+        overlap, pair = bands.least_overlap(top, bottom)
+    except ValueError as error:
+        raise SystemExit(f"dco_bands: {mode}: {error}")
+    channel = channel_band(top, bottom)
+    record = {"corner": corner.name, "mode": mode, "zero": zero, "bits": bit_runs, "fine_zero": fine_zero, "fine_full": list(fine_full),
+              "direct": {f"{coarse},{fine}": value for (coarse, fine), value in direct.items()},
+              "top": list(top), "bottom": list(bottom), "pair": pair, "overlap_pct": overlap}
+    (corner.folder / f"bands_{mode}.json").write_text(json.dumps(record, indent=1) + "\n")
+    return {
+        f"overlap_{mode}_pct": overlap,
+        f"worst_pair_{mode}": pair,
+        f"f_low_{mode}_ghz": bottom[63] / 1e9,
+        f"f_high_{mode}_ghz": top[0] / 1e9,
+        f"channel_band_{mode}": channel,
+        f"fine_unit_{mode}_mhz": (top[channel] - bottom[channel]) / 63 / 1e6,
+        f"band_step_{mode}_mhz": (top[min(channel, 62)] - top[min(channel, 62) + 1]) / 1e6,
+        f"carry_error_{mode}_mhz": max(abs(errors[code]) for code in CHECKS) / 1e6,
+        f"sum_error_{mode}_mhz": abs(errors[(63, 0)]) / 1e6,
+    }
+
+
+def main():
+    corner = Corner()
+    figures = {}
+    for mode, mode_b in MODES.items():
+        figures |= mode_figures(corner, mode, mode_b)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {corner.seconds:.1f}")
+
+
+if __name__ == "__main__":
+    main()

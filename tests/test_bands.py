@@ -1,0 +1,219 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from analysis.bands import band_map, least_overlap, overlaps, tank_frequency
+
+CASES = Path(__file__).parent / "cases"
+INDUCTANCE = 0.5e-9
+
+
+def lc(capacitance):
+    return 1 / (2 * np.pi * np.sqrt(INDUCTANCE * capacitance))
+
+
+def linear_bands(step, width, count=64, start=5.0e9):
+    top = start - step * np.arange(count)
+    return top, top - width
+
+
+# overlap definition
+
+def test_equal_bands():
+    top, bottom = linear_bands(12e6, 18e6)
+    np.testing.assert_allclose(overlaps(top, bottom), np.full(63, 100 * 6 / 18))
+    value, pair = least_overlap(top, bottom)
+    assert value == pytest.approx(33.333, abs=0.001)
+
+
+def test_gap_is_negative():
+    top, bottom = linear_bands(12e6, 9e6)
+    assert least_overlap(top, bottom)[0] == pytest.approx(-33.333, abs=0.001)
+
+
+@pytest.mark.parametrize("first, second, worst, pair", [
+    (14e6, 16e6, 100 * 2 / 18, 40),
+    (16e6, 14e6, 100 * 2 / 18, 31),
+])
+def test_worst_pair_in_both_orders(first, second, worst, pair):
+    steps = np.full(63, 12e6)
+    steps[31] = first
+    steps[40] = second
+    top = 5.0e9 - np.concatenate([[0.0], np.cumsum(steps)])
+    bottom = top - 18e6
+    value, found = least_overlap(top, bottom)
+    assert found == pair
+    assert value == pytest.approx(worst, abs=1e-6)
+
+
+def test_share_of_the_narrower_band():
+    top = np.array([5.000e9, 4.988e9])
+    bottom = top - np.array([18e6, 24e6])
+    assert overlaps(top, bottom)[0] == pytest.approx(100 * 6 / 18)
+    bottom = top - np.array([24e6, 18e6])
+    assert overlaps(top, bottom)[0] == pytest.approx(100 * 12 / 18)
+
+
+def test_band_above_its_neighbour():
+    # band 1 reaches above the bottom of band 0 at both ends: all of it counts
+    top = np.array([5.000e9, 5.002e9])
+    bottom = np.array([4.980e9, 4.990e9])
+    assert overlaps(top, bottom)[0] == pytest.approx(100 * 12 / 12)
+
+
+# band map by superposition
+
+def synthetic(c_fixed=2.0e-12, lsb=11.5e-15, unit=0.29e-15, unit_slope=0.0):
+    """Exact band edges of an LC tank whose fine unit may grow with the coarse code."""
+    def capacitance(coarse, fine):
+        return c_fixed + coarse * lsb + fine * unit * (1 + unit_slope * coarse * lsb / (63 * lsb))
+    top = np.array([lc(capacitance(code, 0)) for code in range(64)])
+    bottom = np.array([lc(capacitance(code, 63)) for code in range(64)])
+    runs = {"zero": lc(capacitance(0, 0)), "bits": [lc(capacitance(1 << bit, 0)) for bit in range(6)],
+            "fine_zero": lc(capacitance(0, 63)), "fine_full": (lc(capacitance(63, 0)), lc(capacitance(63, 63)))}
+    return top, bottom, runs
+
+
+@pytest.mark.parametrize("slope", [0.0, 0.2])
+def test_superposition_is_exact_for_lc(slope):
+    top, bottom, runs = synthetic(unit_slope=slope)
+    got_top, got_bottom, errors = band_map(**runs)
+    np.testing.assert_allclose(got_top, top, rtol=1e-8)
+    np.testing.assert_allclose(got_bottom, bottom, rtol=1e-8)
+    assert list(errors) == [(63, 0)] and abs(errors[(63, 0)]) < 10
+    expected = 100 * (63 * 0.29 - 11.5) / (63 * 0.29)
+    assert least_overlap(got_top, got_bottom)[0] == pytest.approx(expected, abs=0.5)
+
+
+def test_direct_run_replaces_and_reports():
+    top, bottom, runs = synthetic()
+    got_top, got_bottom, errors = band_map(**runs, direct={(31, 63): bottom[31] + 2e6, (32, 0): top[32]})
+    assert errors[(31, 63)] == pytest.approx(2e6, abs=50)
+    assert errors[(32, 0)] == pytest.approx(0, abs=50)
+    assert got_bottom[31] == pytest.approx(bottom[31] + 2e6)
+
+
+def capacitance_of(frequency):
+    return 1 / (2 * np.pi * frequency) ** 2 / INDUCTANCE
+
+
+def test_factor_two_in_a_bit_fails():
+    runs = synthetic()[2]
+    c0 = capacitance_of(runs["zero"])
+    runs["bits"][5] = lc(c0 + 2 * (capacitance_of(runs["bits"][5]) - c0))
+    with pytest.raises(ValueError, match="do not add up"):
+        band_map(**runs)
+
+
+def test_wrong_bit_shows_at_the_carry():
+    top, bottom, runs = synthetic()
+    c0 = capacitance_of(runs["zero"])
+    runs["bits"][5] = lc(c0 + 1.05 * (capacitance_of(runs["bits"][5]) - c0))
+    _, _, errors = band_map(**runs, direct={(31, 63): bottom[31]})
+    assert abs(errors[(31, 63)]) > 4e6
+    assert abs(errors[(63, 0)]) > 4e6
+
+
+def test_bend_follows_a_tank_that_softens():
+    # each unit adds less capacitance as the code grows, as when the amplitude falls
+    def capacitance(coarse, fine):
+        x = coarse * 11.5e-15
+        return 2.0e-12 + x - 2.0 * x ** 2 / 1e-12 * 0.01 + fine * 0.29e-15
+    runs = {"zero": lc(capacitance(0, 0)), "bits": [lc(capacitance(1 << bit, 0)) for bit in range(6)],
+            "fine_zero": lc(capacitance(0, 63)), "fine_full": (lc(capacitance(63, 0)), lc(capacitance(63, 63)))}
+    top = np.array([lc(capacitance(code, 0)) for code in range(64)])
+    got_top, _, errors = band_map(**runs)
+    assert abs(errors[(63, 0)]) > 5e6
+    np.testing.assert_allclose(got_top, top, rtol=0, atol=0.2e6)
+
+
+def test_fine_range_halved_is_caught():
+    top, bottom, runs = synthetic()
+    good = least_overlap(*band_map(**runs)[:2])[0]
+    runs["fine_zero"] = lc(0.5 * (1 / (2 * np.pi * runs["fine_zero"]) ** 2 / INDUCTANCE
+                                 + 1 / (2 * np.pi * runs["zero"]) ** 2 / INDUCTANCE))
+    runs["fine_full"] = (runs["fine_full"][0], lc(0.5 * (1 / (2 * np.pi * runs["fine_full"][1]) ** 2 / INDUCTANCE
+                                                        + 1 / (2 * np.pi * runs["fine_full"][0]) ** 2 / INDUCTANCE)))
+    assert least_overlap(*band_map(**runs)[:2])[0] < good - 30
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda runs: runs.update(bits=runs["bits"][:5]), "5 bit frequencies"),
+    (lambda runs: runs["bits"].__setitem__(2, float("nan")), "positive frequency"),
+    (lambda runs: runs["bits"].__setitem__(2, "4.7e9x"), "not a number"),
+    (lambda runs: runs.update(zero=None), "not a number"),
+    (lambda runs: runs["bits"].__setitem__(0, runs["zero"] * 1.001), "does not lower"),
+    (lambda runs: runs.update(fine_zero=runs["zero"] * 1.001), "fine bank does not lower"),
+    (lambda runs: runs.update(fine_full=(4.4e9,)), "fine_full"),
+    (lambda runs: runs.update(fine_full=(5.3e9, 5.29e9)), "does not lie below"),
+])
+def test_bad_runs_fail(change, message):
+    runs = synthetic()[2]
+    change(runs)
+    with pytest.raises(ValueError, match=message):
+        band_map(**runs)
+
+
+def test_direct_run_off_an_edge_fails():
+    runs = synthetic()[2]
+    with pytest.raises(ValueError, match="not a band edge"):
+        band_map(**runs, direct={(31, 32): 4.7e9})
+    with pytest.raises(ValueError, match="not a band edge"):
+        band_map(**runs, direct={(64, 0): 4.7e9})
+    with pytest.raises(ValueError, match="not a check"):
+        band_map(**runs, direct={(63, 63): 4.4e9})
+
+
+@pytest.mark.parametrize("top, bottom, message", [
+    ([5.0e9, 4.99e9], [4.98e9], "same length"),
+    ([5.0e9], [4.98e9], "at least two"),
+    ([5.0e9, float("nan")], [4.98e9, 4.97e9], "not finite"),
+    ([5.0e9, 4.99e9], [4.98e9, 4.99e9], "band 1 has no width"),
+])
+def test_garbled_bands_fail(top, bottom, message):
+    with pytest.raises(ValueError, match=message):
+        overlaps(top, bottom)
+
+
+def test_recorded_band_map():
+    case = json.loads((CASES / "bands_map.json").read_text())
+    top, bottom, errors = band_map(case["zero"], case["bits"], case["fine_zero"], case["fine_full"],
+                                   {tuple(map(int, key.split(","))): value for key, value in case["direct"].items()})
+    value, pair = least_overlap(top, bottom)
+    assert pair == case["pair"]
+    assert value == pytest.approx(case["overlap_pct"], abs=0.01)
+
+
+# tank frequency
+
+def tank(frequency=4.8e9, periods=40, points=50, amplitude=0.3, start_periods=0):
+    t = np.arange(periods * points + 1) / (frequency * points)
+    envelope = np.where(t < start_periods / frequency, 0.0, amplitude)
+    s = envelope * np.sin(2 * np.pi * frequency * t + 0.4)
+    return t, 0.6 + s / 2, 0.6 - s / 2
+
+
+def test_frequency_of_a_sine():
+    t, a, b = tank()
+    assert tank_frequency(t, a, b, 0.0) == pytest.approx(4.8e9, rel=1e-6)
+    # swapped sides give the same frequency, not twice it
+    assert tank_frequency(t, b, a, 0.0) == pytest.approx(4.8e9, rel=1e-6)
+
+
+def test_frequency_after_start_only():
+    t, a, b = tank()
+    chirp = np.where(t < 2e-9, 0.6 + 0.15 * np.sin(2 * np.pi * 9e9 * t), a)
+    assert tank_frequency(t, chirp, b, 3e-9) == pytest.approx(4.8e9, rel=1e-6)
+
+
+def test_stopped_tank_fails():
+    t, a, b = tank(amplitude=0.02)
+    with pytest.raises(ValueError, match="does not oscillate"):
+        tank_frequency(t, a, b, 0.0)
+    t, a, b = tank(periods=6)
+    with pytest.raises(ValueError, match="rising crossings"):
+        tank_frequency(t, a, b, 0.0)
+    with pytest.raises(ValueError, match="no samples"):
+        tank_frequency(t, a, b, 1.0)

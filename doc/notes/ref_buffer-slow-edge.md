@@ -1,0 +1,27 @@
+# Reference buffer rise time at slow
+
+At every corner the reference buffer gives these edges into its 40 fF load (ref_buffer testbench, thresholds at 10 % and 90 % of the corner's supply):
+
+| Corner | Rise | Fall | Duty | Delay |
+|---|---|---|---|---|
+| tt | 35.4 ps | 27.9 ps | 49.7 % | 273 ps |
+| slow | 50.3 ps | 39.9 ps | 49.8 % | 401 ps |
+| fast | 25.5 ps | 20.7 ps | 49.6 % | 164 ps |
+
+The rise misses 40 ps at slow. A run with a 0.5 ps maximum step gave 50.2 ps, so the figure is not a step-size effect. The output follows the fifth stage closely: at slow the fifth stage falls in 43 ps (10 to 90 %), and the output's own rise begins as that fall ends, with a slow last 10 % while the output pmos runs out of drain voltage.
+
+We tried these changes at slow, none of which reached 40 ps:
+
+| Change from the present chain | Rise at slow |
+|---|---|
+| output 12/30 um, fifth 8/14 um, fourth 4.5/8 um | 55.0 ps |
+| stages three to five 1.3 to 1.7 times wider | 46.5 ps |
+| as above, output pmos 28 um, fifth nmos 14 um | 48.8 ps |
+| every stage from the third 1.8 times wider | 56.8 ps |
+| output 7/16 um | 46.8 ps |
+| stages skewed for the rising output edge | 48.0 ps |
+| output pmos 32 or 44 um, fifth nmos 10 um | 52.1, 55.1 ps |
+| wider stages three to five with output 7/16 um | 44.0 ps |
+| eight stages at a taper of 1.6, output 10/22 or 14/28 um | 47.0, 52.8 ps |
+
+A wider output stage loads the fifth stage and slows its fall by more than it gains, and a smaller one is limited by the load. The chain is kept as it was, and the row stays open at slow. The best found, wider stages three to five with a 7/16 um output, is a starting point for further work. Note also that the detector alone now loads ref_clk with about 25 fF of gate by its gate area, so with the top level's 20 fF of wire the real load is above 40 fF.
