@@ -1,93 +1,218 @@
-prescaler testbench: divide ratios at 4.2, 4.8 and 5.4 GHz, pre_clk edges, supply current and stress
+prescaler testbench: division by 31 and 32 through the swallow counter at both ends of the band search range
 
-.param fmid=4.8g flow=4.2g fhigh=5.4g
-.param low_level={0.1*vdd} high_level={0.9*vdd}
+.param freq=4.1g
+.param tank_common=0.6
 
-* 4.8 GHz, 0.375 V a side
+* Tank swing a side: 0.30 V at the slow corner (vdd 1.14 V), 0.375 V at tt and fast. The corner is
+* told apart by its supply, which is the only corner value a deck sees.
+.param tank_amplitude={vdd < 1.17 ? 0.30 : 0.375}
+
 vdd vdd 0 {vdd}
-vtank_p tank_p 0 sin({vdd} 0.375 {fmid} 0 0 0)
-vtank_n tank_n 0 sin({vdd} 0.375 {fmid} 0 0 180)
+vdd32 vdd32 0 {vdd}
+vdd_counter vdd_counter 0 {vdd}
+vdd_reference vdd_reference 0 {vdd}
+
+* tank, 150 ohm a side
+vtank_p tank_p 0 sin({tank_common} {tank_amplitude} {freq} 0 0 0)
+vtank_n tank_n 0 sin({tank_common} {tank_amplitude} {freq} 0 0 180)
 xsource_p tank_p in_p 0 rppd w=2u l=0.9u
 xsource_n tank_n in_n 0 rppd w=2u l=0.9u
-xreference_feed vdd bias 0 rppd w=1u l=50u
-xreference bias bias 0 0 sg13_lv_nmos w=2u l=0.26u
-xreference_decouple bias 0 cap_cmim w=5u l=5u
-vmc mc 0 pulse(0 {vdd} 8n 50p 50p 20n 40n)
-xdut in_p in_n mc pre_clk bias vdd 0 prescaler
-cload pre_clk 0 25f
+vtank32_p tank32_p 0 sin({tank_common} {tank_amplitude} {freq} 0 0 0)
+vtank32_n tank32_n 0 sin({tank_common} {tank_amplitude} {freq} 0 0 180)
+xsource32_p tank32_p in32_p 0 rppd w=2u l=0.9u
+xsource32_n tank32_n in32_n 0 rppd w=2u l=0.9u
 
-* 5.4 GHz, 0.35 V a side
-vdd_high vdd_high 0 {vdd}
-vhigh_p high_tank_p 0 sin({vdd} 0.35 {fhigh} 0 0 0)
-vhigh_n high_tank_n 0 sin({vdd} 0.35 {fhigh} 0 0 180)
-xhigh_source_p high_tank_p high_in_p 0 rppd w=2u l=0.9u
-xhigh_source_n high_tank_n high_in_n 0 rppd w=2u l=0.9u
-xhigh_reference_feed vdd_high high_bias 0 rppd w=1u l=50u
-xhigh_reference high_bias high_bias 0 0 sg13_lv_nmos w=2u l=0.26u
-xhigh_reference_decouple high_bias 0 cap_cmim w=5u l=5u
-xhigh high_in_p high_in_n mc high_clk high_bias vdd_high 0 prescaler
-chigh_load high_clk 0 25f
+* cml_bias, a beta-multiplier reference and a 50 uA diode of the prescaler unit for each prescaler
+xpcore1 pgate pgate vdd_reference vdd_reference sg13_lv_pmos w=4u l=1u
+xpcore2 ngate pgate vdd_reference vdd_reference sg13_lv_pmos w=4u l=1u
+xncore1 ngate ngate 0 0 sg13_lv_nmos w=4u l=2u
+xncore2 pgate ngate degen 0 sg13_lv_nmos w=4u l=2u m=4
+xrdegen degen 0 0 rppd w=0.5u l=26.75u
+xcmpgate pgate vdd_reference cap_cmim w=20u l=20u
+xpstart kick 0 vdd_reference vdd_reference sg13_lv_pmos w=0.15u l=10u
+xnsense kick ngate 0 0 sg13_lv_nmos w=1u l=1u
+xnkick pgate kick 0 0 sg13_lv_nmos w=0.5u l=0.5u
+xpcml cml_bias pgate vdd_reference vdd_reference sg13_lv_pmos w=4u l=1u m=8
+xncml cml_bias cml_bias 0 0 sg13_lv_nmos w=2u l=0.26u
+xcmcml cml_bias 0 cap_cmim w=18u l=18u
+xpcml32 cml_bias32 pgate vdd_reference vdd_reference sg13_lv_pmos w=4u l=1u m=8
+xncml32 cml_bias32 cml_bias32 0 0 sg13_lv_nmos w=2u l=0.26u
+xcmcml32 cml_bias32 0 cap_cmim w=18u l=18u
 
-* 4.2 GHz, 0.5 V a side
-vdd_low vdd_low 0 {vdd}
-vlow_p low_tank_p 0 sin({vdd} 0.5 {flow} 0 0 0)
-vlow_n low_tank_n 0 sin({vdd} 0.5 {flow} 0 0 180)
-xlow_source_p low_tank_p low_in_p 0 rppd w=2u l=0.9u
-xlow_source_n low_tank_n low_in_n 0 rppd w=2u l=0.9u
-xlow_reference_feed vdd_low low_bias 0 rppd w=1u l=50u
-xlow_reference low_bias low_bias 0 0 sg13_lv_nmos w=2u l=0.26u
-xlow_reference_decouple low_bias 0 cap_cmim w=5u l=5u
-xlow low_in_p low_in_n mc low_clk low_bias vdd_low 0 prescaler
-clow_load low_clk 0 25f
+* restart, released after 2 ns of clocks
+vrestart restart 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 
-.tran 1p 15n
+* N = 31, P = 15 and S = 1
+vp31_4 p31_4 0 0
+vp31_3 p31_3 0 {vdd}
+vp31_2 p31_2 0 {vdd}
+vp31_1 p31_1 0 {vdd}
+vp31_0 p31_0 0 {vdd}
+vs31_2 s31_2 0 0
+vs31_1 s31_1 0 0
+vs31_0 s31_0 0 {vdd}
+xdut in_p in_n mc pre_clk cml_bias vdd 0 prescaler
+xcounter pre_clk p31_4 p31_3 p31_2 p31_1 p31_0 s31_2 s31_1 s31_0 restart mc div_p div_n vdd_counter 0 swallow_counter
 
-* ratios, six output periods in each mode
-.meas tran span_div2 trig v(pre_clk) val=low_level td=4n rise=1 targ v(pre_clk) val=low_level td=4n rise=7
-.meas tran span_div3 trig v(pre_clk) val=low_level td=9.5n rise=1 targ v(pre_clk) val=low_level td=9.5n rise=7
-.meas tran ratio_div2 param='span_div2*fmid/6'
-.meas tran ratio_div3 param='span_div3*fmid/6'
-.meas tran span_div2_5g4 trig v(high_clk) val=low_level td=4n rise=1 targ v(high_clk) val=low_level td=4n rise=7
-.meas tran span_div3_5g4 trig v(high_clk) val=low_level td=9.5n rise=1 targ v(high_clk) val=low_level td=9.5n rise=7
-.meas tran ratio_div2_5g4 param='span_div2_5g4*fhigh/6'
-.meas tran ratio_div3_5g4 param='span_div3_5g4*fhigh/6'
-.meas tran span_div2_4g2 trig v(low_clk) val=low_level td=4n rise=1 targ v(low_clk) val=low_level td=4n rise=7
-.meas tran span_div3_4g2 trig v(low_clk) val=low_level td=9.5n rise=1 targ v(low_clk) val=low_level td=9.5n rise=7
-.meas tran ratio_div2_4g2 param='span_div2_4g2*flow/6'
-.meas tran ratio_div3_4g2 param='span_div3_4g2*flow/6'
+* N = 32, P = 16 and S = 0, which holds mc low
+vp32_4 p32_4 0 {vdd}
+vp32_3 p32_3 0 0
+vp32_2 p32_2 0 0
+vp32_1 p32_1 0 0
+vp32_0 p32_0 0 0
+vs32_2 s32_2 0 0
+vs32_1 s32_1 0 0
+vs32_0 s32_0 0 0
+xdut32 in32_p in32_n mc32 pre_clk32 cml_bias32 vdd32 0 prescaler
+xcounter32 pre_clk32 p32_4 p32_3 p32_2 p32_1 p32_0 s32_2 s32_1 s32_0 restart mc32 div32_p div32_n vdd_counter 0 swallow_counter
 
-* pre_clk edges, 10 to 90 percent
-* A start time that falls inside an edge pairs crossings of two edges and gives a negative span, so each
-* edge is measured from two start times 60 ps apart and the larger span is kept.
-.meas tran rise_early trig v(pre_clk) val=low_level td=4n rise=1 targ v(pre_clk) val=high_level td=4n rise=1
-.meas tran rise_late trig v(pre_clk) val=low_level td=4.06n rise=1 targ v(pre_clk) val=high_level td=4.06n rise=1
-.meas tran fall_early trig v(pre_clk) val=high_level td=4n fall=1 targ v(pre_clk) val=low_level td=4n fall=1
-.meas tran fall_late trig v(pre_clk) val=high_level td=4.06n fall=1 targ v(pre_clk) val=low_level td=4.06n fall=1
-.meas tran pre_clk_rise_ps param='max(rise_early,rise_late)*1e12'
-.meas tran pre_clk_fall_ps param='max(fall_early,fall_late)*1e12'
+* band counter clock input and wire on pre_clk, detector inputs on div
+xband_n band_clock pre_clk 0 0 sg13_lv_nmos w=1u l=0.13u
+xband_p band_clock pre_clk vdd_counter vdd_counter sg13_lv_pmos w=2u l=0.13u
+cwire_pre_clk pre_clk 0 8f
+xband32_n band_clock32 pre_clk32 0 0 sg13_lv_nmos w=1u l=0.13u
+xband32_p band_clock32 pre_clk32 vdd_counter vdd_counter sg13_lv_pmos w=2u l=0.13u
+cwire_pre_clk32 pre_clk32 0 8f
+* a defined state for the latches, which have no stable balanced operating point
+.nodeset v(xdut.qa_p)={vdd} v(xdut.qa_n)={vdd-0.4} v(xdut.ma_p)={vdd-0.4} v(xdut.ma_n)={vdd}
+.nodeset v(xdut.mb_p)={vdd} v(xdut.mb_n)={vdd-0.4} v(xdut.qb_p)={vdd-0.4} v(xdut.qb_n)={vdd}
+.nodeset v(xdut32.qa_p)={vdd} v(xdut32.qa_n)={vdd-0.4} v(xdut32.ma_p)={vdd-0.4} v(xdut32.ma_n)={vdd}
+.nodeset v(xdut32.mb_p)={vdd} v(xdut32.mb_n)={vdd-0.4} v(xdut32.qb_p)={vdd-0.4} v(xdut32.qb_n)={vdd}
 
-* supply current over both modes
-.meas tran idd avg i(vdd) from=4n to=15n
-.meas tran idd_ma param='-idd*1e3'
+cdiv_p div_p 0 10f
+cdiv_n div_n 0 10f
+cdiv32_p div32_p 0 10f
+cdiv32_n div32_n 0 10f
 
-* peaks
-.meas tran peak_in_p_v max v(in_p)
-.meas tran peak_in_n_v max v(in_n)
-.meas tran peak_pre_clk_v max v(pre_clk)
-.meas tran pre_clk_swing_v pp v(pre_clk) from=5n to=7n
-.meas tran pre_clk_swing_5g4_v pp v(high_clk) from=5n to=7n
-.meas tran peak_in_4g2_v max v(low_in_p)
-.meas tran peak_gate_4g2_v max v(xlow.gate_p)
-.meas tran peak_clock_4g2_v max v(xlow.clk_p)
+.control
+set num_threads=1
+let run = 0
+foreach frequency 4.1g 5.5g
+  alterparam freq=$frequency
+  reset
+  let run = run + 1
+  let f = 4.1e9*(run = 1) + 5.5e9*(run = 2)
+  let step = 0.02/f
+  let stop = 6.5e-9 + 34/f
+  tran $&step $&stop
 
-* thin-oxide stress at the largest input, gates that see the tank and the coupled clock
-.meas tran stress_gate_bulk max v(xlow.gate_p)
-.meas tran stress_gate_source max par('v(vdd_low)-v(xlow.gate_p)')
-.meas tran stress_gate_drain max par('v(xlow.gate_p)-v(xlow.first_p)')
-.meas tran stress_drain_gate max par('v(xlow.first_p)-v(xlow.gate_p)')
-.meas tran stress_clock_bulk max v(xlow.clk_p)
-.meas tran stress_clock_source max par('v(xlow.clk_p)-v(xlow.xmaster_a.tail)')
-.meas tran stress_clock_drain max par('v(xlow.xmaster_a.track)-v(xlow.clk_p)')
-.meas tran stress_v param='max(max(max(stress_gate_bulk,stress_gate_source),max(stress_gate_drain,stress_drain_gate)),max(stress_clock_bulk,max(stress_clock_source,stress_clock_drain)))'
+  * one division period of each counter, from its first rising edge after restart
+  meas tran supply avg v(vdd) from=0 to=1n
+  let half = supply/2
+  let bad31 = 0
+  let bad32 = 0
+  let r31_1 = -1
+  let r31_2 = -1
+  let r32_1 = -1
+  let r32_2 = -1
+  meas tran r31_1 when v(div_p)=$&half rise=1 td=2.05n
+  meas tran r31_2 when v(div_p)=$&half rise=2 td=2.05n
+  meas tran r32_1 when v(div32_p)=$&half rise=1 td=2.05n
+  meas tran r32_2 when v(div32_p)=$&half rise=2 td=2.05n
+  if r31_2 < 0
+    let bad31 = 1
+  end
+  if r32_2 < 0
+    let bad32 = 1
+  end
+  let n31 = (r31_2 - r31_1)*f
+  let n32 = (r32_2 - r32_1)*f
+  let mean32 = n32/16
+
+  * every pre_clk period in that division period
+  let longest31 = 0
+  let shortest31 = 100
+  let threes31 = 0
+  let longest32 = 0
+  let shortest32 = 100
+  let k = 1
+  while k <= 16
+    let e31 = -1
+    let e32 = -1
+    meas tran e31 when v(pre_clk)=$&half rise=$&k td=$&r31_1
+    meas tran e32 when v(pre_clk32)=$&half rise=$&k td=$&r32_1
+    if e31 < 0
+      let bad31 = 1
+    end
+    if e32 < 0
+      let bad32 = 1
+    end
+    if k > 1
+      let p31 = (e31 - last31)*f
+      let p32 = (e32 - last32)*f
+      let longest31 = longest31*(longest31 ge p31) + p31*(p31 gt longest31)
+      let shortest31 = shortest31*(shortest31 le p31) + p31*(p31 lt shortest31)
+      let threes31 = threes31 + (p31 gt 2.5)
+      let longest32 = longest32*(longest32 ge p32) + p32*(p32 gt longest32)
+      let shortest32 = shortest32*(shortest32 le p32) + p32*(p32 lt shortest32)
+    end
+    let last31 = e31
+    let last32 = e32
+    let k = k + 1
+  end
+
+  * supply, swings and stress from 4 ns, after start-up
+  meas tran idd avg i(vdd) from=4n to=$&stop
+  meas tran idd32 avg i(vdd32) from=4n to=$&stop
+  meas tran pre_clk_high max v(pre_clk) from=4n to=$&stop
+  meas tran pre_clk_low min v(pre_clk) from=4n to=$&stop
+  meas tran pre_clk32_high max v(pre_clk32) from=4n to=$&stop
+  meas tran pre_clk32_low min v(pre_clk32) from=4n to=$&stop
+  meas tran clock_high max v(xdut.clk_p) from=4n to=$&stop
+  meas tran clock_low min v(xdut.clk_p) from=4n to=$&stop
+  let track_gap = v(xdut.xmaster_a.track) - v(xdut.clk_p)
+  meas tran track_high max track_gap from=4n to=$&stop
+  meas tran drive_high max v(xdut.convert_out) from=4n to=$&stop
+  meas tran drive_low min v(xdut.convert_out) from=4n to=$&stop
+  meas tran supply_high max v(vdd) from=4n to=$&stop
+
+  * stress after start-up: clock gates, tail drains, converter and output inverter
+  let stress = vecmax(clock_high)
+  let stress = stress*(stress ge track_high) + track_high*(track_high gt stress)
+  let stress = stress*(stress ge pre_clk_high) + pre_clk_high*(pre_clk_high gt stress)
+  let stress_low = supply_high - pre_clk_low
+  let stress = stress*(stress ge stress_low) + stress_low*(stress_low gt stress)
+  let stress = stress*(stress ge drive_high) + drive_high*(drive_high gt stress)
+  let stress_low = supply_high - drive_low
+  let stress = stress*(stress ge stress_low) + stress_low*(stress_low gt stress)
+
+  let idd_ma = -idd*1e3
+  let idd32_ma = -idd32*1e3
+  let pre_clk_swing = pre_clk_high - pre_clk_low
+  let pre_clk32_swing = pre_clk32_high - pre_clk32_low
+  let clock_swing = clock_high - clock_low
+  if run = 1
+    set end = low
+    set stress_first = "$&stress"
+  else
+    set end = high
+    let stress_first = $stress_first
+    let stress = stress*(stress ge stress_first) + stress_first*(stress_first gt stress)
+  end
+  if bad31 = 0
+    echo "n31_$end = $&n31"
+    echo "ratio_div3_$end = $&longest31"
+    echo "shortest31_$end = $&shortest31"
+    echo "div3_periods_$end = $&threes31"
+  end
+  if bad32 = 0
+    echo "n32_$end = $&n32"
+    echo "ratio_div2_$end = $&mean32"
+    echo "longest_div2_$end = $&longest32"
+    echo "shortest32_$end = $&shortest32"
+  end
+  echo "idd_ma_$end = $&idd_ma"
+  echo "idd32_ma_$end = $&idd32_ma"
+  echo "pre_clk_swing_v_$end = $&pre_clk_swing"
+  echo "pre_clk_swing_div2_v_$end = $&pre_clk32_swing"
+  echo "clock_swing_v_$end = $&clock_swing"
+end
+
+meas tran tank_peak max v(tank_p)
+let tank_amplitude_v = tank_peak - 0.6
+print tank_amplitude_v
+echo "stress_v = $&stress"
+rusage time
+.endc
 
 .end

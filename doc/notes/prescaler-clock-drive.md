@@ -1,7 +1,9 @@
 # Prescaler clock drive
 
-Our first prescaler fed the tank, through the MIM couplers, into a pseudo-differential NMOS amplifier biased from a 0.63 V replica, with its rppd loads driving the latch clock pairs directly. At 5.4 GHz the divider stalled at the typical corner, and at the slow corner the clock swing fell to 0.14 V a side. The amplifier's 1.25 kohm loads and the four clock pairs on each line give a pole near 3 GHz. Driving the clock pairs straight from the 0.6 V coupler bias was no better, because the tail units then sit at under 0.1 V.
+The latch clock lines are coupled straight from the tank through 100 fF MIM capacitors and biased through 20 kohm rppd resistors at the gate voltage of a 1.2u/0.13u diode carrying 50 uA from cml_bias. The clock devices are the latch tails, so they work at the diode's current density when the clock crosses.
 
-We now square the input in two self-biased CMOS inverters per side (the rppd feedback puts the input at the trip point, about 0.6 V) and couple the second inverter onto the clock lines through a 37 fF MIM with a 0.8 V rppd bias. The clock pairs then see about 0.3 V a side centred where the tails keep 0.16 V or more.
+We first squared the tank in self-biased CMOS inverters and coupled the last inverter onto the clock lines. At the slow corner and 5.5 GHz an inverter held at its trip point has a gain of about one, because both devices sit near 0.1 V of overdrive. From a 0.5 V peak-to-peak input the chain fell to 0.32, 0.25 and 0.15 V peak to peak over three stages, and a small difference in trip points left the third stage railed. A feedback resistor on every stage kept the stages at their trip points but did not restore the gain.
 
-A 0.86 V clock bias with a 54 fF coupler put 1.34 V on the clock gates at a 0.5 V input, over the 1.32 V thin-oxide limit. The bias and coupler were reduced to 0.8 V and 37 fF, which gives stress_v = 1.20 V at the typical corner.
+Driving the tails from the tank gives about 0.37 V peak to peak on each clock line at the slow corner (0.44 V at tt) with no gain stage at all. The cost is tank load. The 100 fF couplers in series with about 35 fF of clock line load the tank with about 26 fF a side, where the inverter input loaded it with about 9 fF. Against the tank's 2.2 pF a side this moves the frequency down by about 0.4 %.
+
+We first biased the clock lines at cml_bias itself. The 2u/0.26u unit has a higher gate voltage for its current than a short clock device, so the latch current was not set, and the latches drew too little current to switch. The local short diode fixes the ratio.

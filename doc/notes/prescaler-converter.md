@@ -1,5 +1,9 @@
 # Prescaler CML to CMOS converter
 
-The mirror-load converter first drove an inverter of 1u/3u, whose trip point sat above the middle of the converter's 0.27 to 0.88 V swing. At 5.4 GHz pre_clk then reached only 0.25 V. The first inverter is now 2u/2u, and pre_clk swings rail to rail at 5.4 GHz (1.24 V measured).
+pre_clk is the first master (ma) through a mirror-load converter with a 600 uA tail and one 4u/8u inverter. pre_clk rises when ma rises and is high for one input period in both modes, so at 5.5 GHz its high phase is only 182 ps.
 
-We also tried an AC-coupled self-biased inverter as the converter, with a MIM into a diode-connected dummy on the other output to balance the load. The diode makes the dummy a full 30 fF on qa_n, and the unbalanced flip-flop divided by 3 with mc low. That converter was removed.
+With a 400 uA converter and a 3u/6u inverter, pre_clk reached only 1.01 V at the slow corner and 5.5 GHz, and the swallow counter stopped with mc held high. With 6u converter devices, a 600 uA tail and a 4u/8u inverter it reaches 1.16 V and mc toggles again. A 6u/8u inverter reached only 1.07 V, because its larger input slows the converter output. In divide-by-2 at that corner and frequency the low level still stays at 0.45 V. An 800 uA tail with 8u mirror devices brought it to 0.30 V, but the counter still completed no division period, so we kept the 600 uA converter.
+
+We tried two inverters after the converter, with its inputs swapped to keep the polarity. The 2u/3u first stage did not trip from the converter's 0.15 to 0.89 V swing at the slow corner, and the extra stage costs about 60 ps of the modulus window.
+
+The earlier AC-coupled self-biased inverter with a dummy on the other output unbalanced the flip-flop, which then divided by 3 with mc low. It was removed.

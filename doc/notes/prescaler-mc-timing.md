@@ -1,13 +1,14 @@
 # Modulus control timing
 
-mc acts on the second flip-flop's master through a wide pull-down device that forces its output low while mc is low. The master only looks at mc during its transparent half period, which ends at the input edge where qa falls. That edge decides whether the pre_clk period that begins at the next rising edge is two or three input periods long.
+mc is gated into the second slave, which tracks during the second half of the second input period after ma rises. A period that begins when ma rises (the pre_clk rising edge) is three input periods long if mc_low is low while that slave tracks, and two if it is high.
 
-With the converter reading qa, pre_clk rose about 180 ps after that edge at 5.4 GHz, and mc had to arrive within about 60 to 110 ps after the pre_clk rising edge to take effect. The converter now reads the first master, which leads qa by half an input period, so pre_clk rises about 80 ps after the sampling edge.
+The mc pulse from the counter lasts one pre_clk period and follows each pre_clk edge by the same delay D, measured from ma rising through the converter, the counter and the level shifter. Its rising edge must reach the slave before the window of its own period closes, at 2 input periods. Its falling edge must clear before the window of the next period opens, 1.5 input periods after that period starts. The second condition is the tighter one, so D must stay below 1.5 input periods (273 ps at 5.5 GHz, 366 ps at 4.1 GHz).
 
-| Case at tt, 5.4 GHz, divide by 2 | mc at the pin (50 %) after pre_clk rises | Effect |
-|---|---|---|
-| mc changes at the pre_clk edge | -3 ps | next period |
-| mc late | 157 ps | next period |
-| mc too late | 207 ps | one period later |
+| Case, slow corner, 4.1 GHz | ma to pre_clk | pre_clk to mc | mc to mc_low | D | Division period |
+|---|---|---|---|---|---|
+| converter with two inverters, mc through two inverters | 185 ps | 95 ps | 160 ps | 440 ps | 32 at N = 31 |
+| one inverter, mc straight to the steering pair | 130 ps | 115 ps | 65 ps | 310 ps | 31 at N = 31 |
 
-So mc must change after pre_clk rises and be settled at the pin within 150 ps of that edge at 5.4 GHz (more at lower frequencies, since the window grows with the input period). A change at the rising edge itself was still taken for the next period, so there is no hold requirement beyond the counter's own delay. This was measured at the typical corner only.
+With D between 1.5 and 2 input periods both its own period and the next one are stretched, so N = 31 gave 32. We now drive the steering pair's on side from mc itself and its off side from mc_b, and the converter has one inverter. These delays were measured in scratch runs of the prescaler testbench with the swallow counter as it stood at the time.
+
+pre_clk is now high for one input period and low for one or two. The counter must clock from that waveform and keep mc within the window above.

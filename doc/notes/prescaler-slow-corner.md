@@ -1,5 +1,15 @@
 # Prescaler at the slow corner
 
-In scratch runs at ss, 1.14 V and 125 C the divider toggles at 3 GHz but not at 4.2 GHz or above. The latch outputs stay within 40 mV of balance. We tried 300 to 500 uA tails with 0.74 to 1.67 kohm loads, data pairs from 2u to 4u, clock pairs from 2u to 6u and a stronger clock. None divided at 4.8 GHz. Small loads remove the hold pair's regenerative gain, and large devices slow the output nodes, which carry about 40 fF.
+The first prescaler toggled at 3 GHz but not at 4.2 GHz or above at the slow corner (ss, 1.14 V, 125 C). Its latches ran 300 uA into 1.67 kohm and about 40 fF, a 67 ps time constant against a 93 ps half period. The tail, clock pair and data pair were stacked three high, which left the data pair and the tails in triode at 1.14 V, and the force device that made the divide-by-3 decision won only about 60/40 of the shared tail.
 
-This is not solved. The slow corner's band ends near 4.9 GHz, so the divider needs roughly 1.7 times its present speed there. A faster latch (lower swing with more current, within a larger budget) is the next step.
+We rebuilt the divider around a two-high latch. The clock devices are the tails themselves, so each latch has a clock device at vss and a data or hold pair above it. The loads are 600 ohm, and the data and hold pairs are 12u wide so that their overdrive stays near 0.15 V. With 8u/6u pairs the hold pair's loop gain fell below one at the slow corner and the latches settled into a small-signal oscillation of about 80 mV instead of switching.
+
+The gates are proper CML gates. A NOR latch compares each input with the common mode of qa, taken through two 20 kohm resistors. The first master computes not (qa or qb), and the second slave computes mb and mc, where mc arrives as a CML level (mc_low) from a steered 400 uA tail.
+
+| Corner | Tank swing a side | 4.1 GHz | 5.5 GHz |
+|---|---|---|---|
+| tt | 0.375 V | N = 31 and 32 | N = 31 and 32 |
+| slow | 0.30 V | N = 31 and 32 | divides by 2 with mc low, N not reached |
+| fast | 0.375 V | N = 31 and 32 | N = 31 and 32 |
+
+These come from the prescaler testbench with mc and the division period from the swallow counter. At the slow corner we also ran 4.9, 5.05, 5.2 and 5.35 GHz. At 4.9 GHz N = 32 held (32.02) but N = 31 gave 30.84, because the modulus delay (about 310 ps, measured at 4.1 GHz) has reached one and a half input periods (306 ps, see the note on modulus control timing). Above that the counter completed no division period within the run. With mc held low the prescaler still divides by 2 at 5.5 GHz (pre_clk periods of 2.01 input periods), but pre_clk then swings only from 0.45 to 1.15 V, since its high and low phases are each 182 ps. So at the slow corner the range that works with the counter is 4.1 GHz to somewhat below 4.9 GHz, and the top of the band search range is not closed there.
