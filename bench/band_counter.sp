@@ -83,7 +83,8 @@ meas tran idd_hold avg i(vdd) from=114n to=127n
 let idd_ma = -idd*1e3
 let idd_hold_ma = -idd_hold*1e3
 
-* stress after the clear: the largest voltage from a fast node to either rail
+* stress after the clear: the largest voltage from a fast node, or a node of the gate's
+* PMOS stack, to either rail
 meas tran peak_pin max v(pre_clk) from=2.1n to=128n
 meas tran trough_pin min v(pre_clk) from=2.1n to=128n
 meas tran peak_clock max v(xdut.clock_b) from=2.1n to=128n
@@ -92,8 +93,12 @@ meas tran peak_gated max v(xdut.gated) from=2.1n to=128n
 meas tran trough_gated min v(xdut.gated) from=2.1n to=128n
 meas tran peak_bit0 max v(count0) from=2.1n to=128n
 meas tran trough_bit0 min v(count0) from=2.1n to=128n
-let peaks = vector(4)
-let troughs = vector(4)
+meas tran peak_stack1 max v(xdut.xgate.mid1) from=2.1n to=128n
+meas tran trough_stack1 min v(xdut.xgate.mid1) from=2.1n to=128n
+meas tran peak_stack2 max v(xdut.xgate.mid2) from=2.1n to=128n
+meas tran trough_stack2 min v(xdut.xgate.mid2) from=2.1n to=128n
+let peaks = vector(6)
+let troughs = vector(6)
 let peaks[0] = peak_pin
 let troughs[0] = trough_pin
 let peaks[1] = peak_clock
@@ -102,6 +107,10 @@ let peaks[2] = peak_gated
 let troughs[2] = trough_gated
 let peaks[3] = peak_bit0
 let troughs[3] = trough_bit0
+let peaks[4] = peak_stack1
+let troughs[4] = trough_stack1
+let peaks[5] = peak_stack2
+let troughs[5] = trough_stack2
 let stress_high = vecmax(peaks)
 let stress_low = supply - vecmin(troughs)
 let stress_v = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)

@@ -3,7 +3,7 @@ vdd32 vdd32 0 {vdd}
 vdd31 vdd31 0 {vdd}
 vdrive vdrive 0 {vdd}
 
-* 2.75 GHz first, above the band search's top (divide-by-2 of 5.4 GHz), then 2.1 GHz
+* 2.75 GHz first, above the band search's top (divide-by-2 of 5.4 GHz), then 2.4 GHz
 .param period=363.636p
 
 * pre_clk from the prescaler's own output stage, 2u/2u then 3u/6u, one for each counter
@@ -186,27 +186,27 @@ print div_rise_ps restart32_cycles restart31_cycles idd_ma stress_v
 set skew_top = "$&div_skew_top_ps"
 rusage time
 
-* 2.1 GHz, one period after restart
-alterparam period=476.19p
+* 2.4 GHz, the top of the lock range
+alterparam period=416.667p
 reset
-tran 10p 14n
+tran 10p 18n
 meas tran supply find v(vdrive) at=1n
 let half = supply/2
 let settled_high = 0.9*supply
 let settled_low = 0.1*supply
 let mc_need_ps = 150
 
-let period = 476.19p
+let period = 416.667p
 
-* division period at low
+* division period at low, the second after restart
 meas tran r32_1 when v(div32_p)=$&half rise=1 td=2.1n
 meas tran r32_2 when v(div32_p)=$&half rise=2 td=2.1n
+meas tran r32_3 when v(div32_p)=$&half rise=3 td=2.1n
 meas tran r31_1 when v(div31_p)=$&half rise=1 td=2.1n
 meas tran r31_2 when v(div31_p)=$&half rise=2 td=2.1n
-let a32 = (r32_2 - r32_1)/period
-let period32_low_cycles = a32
-let a31 = (r31_2 - r31_1)/period
-let period31_low_cycles = a31
+meas tran r31_3 when v(div31_p)=$&half rise=3 td=2.1n
+let period32_low_cycles = (r32_3 - r32_2)/period
+let period31_low_cycles = (r31_3 - r31_2)/period
 
 * mc: one pulse a period at N = 31, none at N = 32
 meas tran mc31_up when v(mc31)=$&half rise=1 td=$&r31_1

@@ -24,6 +24,10 @@ xhold2 hold2_b hold2 vdd vss swallow_counter_inv
 * gate in the first stage, so the x loop is that one flop.
 xx_flop x y hold_b clock x vdd vss swallow_counter_tspc_oai21 ws=3u
 xx_b x x_b vdd vss swallow_counter_inv wn=1u wp=2u
+* x floats while clock is low, and the precharge of the flop's second node lifts it above
+* vdd at the fast corner. A weak keeper from x_b pulls it back.
+xx_hold_n x x_b vss vss sg13_lv_nmos w=0.15u l=0.5u
+xx_hold_p x x_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xy_next hold_b x stretch y_next vdd vss swallow_counter_nand3
 xy_flop y_next clock y vdd vss swallow_counter_tspc ws=2u
 
@@ -272,8 +276,9 @@ cw_second second vss 1f
 
 * TSPC flop for mc, straight from pre_clk
 * qn dips while second discharges when qn stays high, so second discharges through wide
-* devices and the output stage is kept narrow against it. The clocked device sits at the
-* foot, so the pre_clk edge does not couple straight into mc.
+* devices and the pull-down is kept under the pull-up. The clocked device sits at the foot,
+* so the pre_clk edge does not couple straight into mc. The output stage is sized for mc
+* settled within 150 ps of pre_clk at the slow corner, both ways.
 .subckt swallow_counter_tspc_out d clock qn vdd vss
 xp1 stack d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xp2 first clock stack vdd sg13_lv_pmos w=1.5u l=0.13u
@@ -281,9 +286,9 @@ xn1 first d vss vss sg13_lv_nmos w=1u l=0.13u
 xp3 second clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xn2 second first foot vss sg13_lv_nmos w=3u l=0.13u
 xn3 foot clock vss vss sg13_lv_nmos w=3u l=0.13u
-xp4 qn second vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-xn5 qn second tail vss sg13_lv_nmos w=1.2u l=0.13u
-xn4 tail clock vss vss sg13_lv_nmos w=1.2u l=0.13u
+xp4 qn second vdd vdd sg13_lv_pmos w=3.4u l=0.13u
+xn5 qn second tail vss sg13_lv_nmos w=2u l=0.13u
+xn4 tail clock vss vss sg13_lv_nmos w=2u l=0.13u
 cw_first first vss 1f
 cw_second second vss 1f
 .ends swallow_counter_tspc_out

@@ -10,10 +10,10 @@ div_p and div_n now come from two flops of the same design, clocked together, on
 
 Each output drives the detector's input inverter (1.5/3 um) and 5 fF of wire in the bench.
 
-| Run (swallow_counter bench) | Skew, larger edge |
+| Run (swallow_counter testbench, schematic) | Skew, larger edge |
 |---|---|
 | tt | 1.1 ps |
-| fast | 0.7 ps |
-| slow, 2.1 GHz (the bench's deck by hand) | 2.0 ps |
+| fast | 0.8 ps |
+| slow, 2.4 GHz | 2.4 ps |
 
 The skew depends on the output flops finishing their edge inside the count clock pulse. At the slow corner and 2.75 GHz the pulse is too short (see the note on the divide-by-2/3 front end) and the counter does not divide there.

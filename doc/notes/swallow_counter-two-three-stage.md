@@ -19,15 +19,19 @@ The mc window covers S cycles of every period for S up to P - 4 (even P) or P - 
 - A TSPC output dips while its second node discharges when the output stays high. On mc that dip crossed half supply, so the mc flop discharges its second node through wide devices and keeps a narrow output stage, with the clocked device at the foot.
 - Any decode between the count flops and a single-cycle path (the load, the stretch) was too slow at the slow corner. Those are now registered one count step early (at_one and stretch come straight from flops).
 
+## The mc output stage at the slow corner
+
+At 2.4 GHz and the slow corner mc fell 167 ps after the pre_clk rise, over the 150 ps that the prescaler allows. The pull-down of the mc flop's output stage was two 1.2 um NMOS in series. It is now two 2 um NMOS, and the pull-up is 3.4 um to keep the rise within budget against the larger drain load. Widening the second node's discharge path as well (4 um) put more load on pre_clk, whose edge is about 90 ps at the slow corner, and slowed the rise to 166 ps, so that path stays at 3 um.
+
 ## Status
 
-Runs of the swallow_counter bench (N = 32 and 31 at 2.75 and 2.1 GHz, schematic):
+Runs of the swallow_counter testbench (schematic), N = 32 and 31 at 2.75 and 2.4 GHz:
 
-| Corner | Periods | mc margin | div skew | Result |
+| Corner | Periods | mc margin, 2.75 / 2.4 GHz | div skew | Result |
 |---|---|---|---|---|
-| tt | 16 and 15 at 2.75 and 2.1 GHz | 33 ps | 1.1 ps | passes |
-| fast | 16 and 15 at 2.75 and 2.1 GHz | 61 ps | 0.7 ps | passes |
-| slow, 2.1 GHz (the bench's deck by hand) | 16 and 15 | -9 ps | 2.0 ps | mc settles at 159 ps |
-| slow, 2.75 GHz | one div_p edge after restart, then none | | | fails |
+| fast | 16 and 15 at both | 71 / 71 ps | 0.8 ps | passes, except stress (mc 1.36 V) |
+| tt | 16.001 and 15.004 at 2.75 GHz, 16 and 15 at 2.4 GHz | 44 / 44 ps | 1.1 ps | passes, stress 1.29 V |
+| slow, 2.4 GHz | 16.000 and 15.000 | 7.6 ps (142 ps up, 141 ps down) | 2.4 ps | passes |
+| slow, 2.75 GHz | no div_p edge after restart | | | fails |
 
-At the slow corner and 2.75 GHz the count clock pulse is late and narrow (about 90 ps against 150 ps elsewhere after a stretch), because enable reaches its gate only as the high phase of clock starts. The count and the output flops then miss or half-take a pulse. The next step is an enable that is ready half a cycle earlier (a flop of its own that takes x's next-state value, rather than a latch on x), which gives the count clock the whole high phase.
+At the slow corner and 2.75 GHz the counter does not divide. The clock buffer delays pre_clk by about 130 to 170 ps there, so clock barely reaches 0.2 V in its short low phase, the x flop's output does not settle within a cycle, and the enable latch (about 160 ps from clock falling to enable) passes x only as the next high phase starts. A stronger clock buffer (3u/10u and 20u/24u) restores the low phase and the count clock, but the periods are still wrong (17.2 cycles at N = 31) and it loads pre_clk further. A wider enable latch loads x, which then fails to discharge within its cycle. What remains is a shorter x loop (less load on x, an enable flop of its own that takes x's next-state value) together with a sharper pre_clk, which depends on the prescaler's output stage.
