@@ -3,10 +3,10 @@
 .subckt dco_core tank_p tank_n ct top_bias shift_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd vss
 
 * cross-coupled pair
-* 480 um narrows the conduction at 0.75 V of swing, and its capacitance takes the place of a fixed
-* centring cap. At 640 um the tank falls below the band and the gates lose swing.
-xpair_p tank_p gate_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=96 $ 480 um
-xpair_n tank_n gate_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=96
+* 430 um narrows the conduction at 0.75 V of swing, and its capacitance places the coarse range. At
+* 480 um the top of the range fell short in Class-B at fast, and at 640 um the gates lose swing.
+xpair_p tank_p gate_p vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=86 $ 430 um
+xpair_n tank_n gate_n vss vss sg13_lv_nmos w=5u l=0.13u ng=2 m=86
 xcouple_p gate_p tank_n cap_cmim w=56.6u l=56.6u $ 4.8 pF, 0.85 of the swing onto the gate
 xcouple_n gate_n tank_p cap_cmim w=56.6u l=56.6u
 cgate_p gate_p vss 5f $ wire

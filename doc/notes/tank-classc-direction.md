@@ -8,7 +8,7 @@ amplitude knob that the trim moves.
 
 | Part | Size | Why |
 |---|---|---|
-| Pair | 2 x 480 um lv NMOS (w=5u ng=2 m=96), l=0.13u | narrow conduction at 0.75 V, and its capacitance centres the band |
+| Pair | 2 x 430 um lv NMOS (w=5u ng=2 m=86), l=0.13u | narrow conduction at 0.75 V, and its capacitance places the coarse range |
 | Gate coupling | 4.8 pF MIM a side | 0.85 of the swing onto the gates |
 | Gate bias | 3 kohm rppd a gate | about 3 % of the tank Q |
 | Top source | 1280 um lv PMOS, l=0.26u, with a 12.5 um diode in the core | 102.4 times the bias block's DAC current |
@@ -110,33 +110,33 @@ probes at codes 4 and 20, runs both modes at that code at coarse 32, and runs Cl
 coarse 63 for the stress at the top of the range. The conduction angle is the share of the period in
 which one pair device's channel current exceeds 10 % of its peak, times 360.
 
+The figures below are for the 430 um pair (see the note on the coarse range).
+
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Current code | 12 | 19 | 4 |
-| Class-C amplitude (V) and current (mA) | 0.796, 3.92 | 0.773, 5.53 | 0.804, 2.88 |
-| Class-B amplitude (V) and current (mA) | 0.708, 4.23 | 0.699, 5.86 | 0.695, 3.15 |
-| Amplitude per mA, Class-C over Class-B | 1.21 | 1.17 | 1.26 |
-| Conduction, Class-C and Class-B (deg) | 149.3, 173.6 | 171.5, 187.7 | 133.9, 161.3 |
-| Narrowing (deg) | 24.4 | 16.2 | 27.4 |
-| ct, vb, gate DC in Class-C (V) | 0.636, 0.300, 0.301 | 0.645, 0.337, 0.335 | 0.594, 0.262, 0.256 |
-| Drain trough in Class-C (V) | 0.17 | 0.19 | 0.14 |
-| ct in Class-B (V) | 0.387 | 0.411 | 0.360 |
-| Frequency at coarse 32, Class-C and Class-B (GHz) | 4.703, 4.571 | 4.624, 4.501 | 4.763, 4.620 |
-| Top of the range, code 63 (GHz) and swing (V) | 5.076, 1.01 | 5.037, 1.00 | 5.089, 1.00 |
-| stress_v (V) | 1.27 | 1.24 | 1.25 |
+| Current code | 11 | 17 | 4 |
+| Class-C amplitude (V) and current (mA) | 0.806, 3.78 | 0.762, 5.20 | 0.855, 2.91 |
+| Class-B amplitude (V) and current (mA) | 0.714, 4.08 | 0.695, 5.52 | 0.715, 3.14 |
+| Amplitude per mA, Class-C over Class-B | 1.22 | 1.16 | 1.29 |
+| Conduction, Class-C and Class-B (deg) | 146.5, 172.4 | 169.1, 186.9 | 132.2, 152.9 |
+| Narrowing (deg) | 25.9 | 17.8 | 20.7 |
+| ct, vb, gate DC in Class-C (V) | 0.634, 0.298, 0.292 | 0.648, 0.340, 0.338 | 0.585, 0.253, 0.253 |
+| Drain trough in Class-C (V) | 0.17 | 0.20 | 0.10 |
+| ct in Class-B (V) | 0.389 | 0.412 | 0.365 |
+| Frequency at coarse 32, Class-C and Class-B (GHz) | 4.824, 4.693 | 4.740, 4.624 | 4.888, 4.737 |
+| Top of the range, code 63 (GHz) and swing (V) | 5.227, 1.03 | 5.189, 1.00 | 5.238, 1.03 |
+| stress_v (V) | 1.29 | 1.25 | 1.28 |
 
-The conduction is averaged over 16 periods. At slow the margin is small: an earlier run with the fine
-bank's previous driver and an 8-period average gave 18.1 degrees, and the same bench with the present
-driver gave 14.8 over 8 periods and 16.2 over 16.
+The conduction is averaged over 16 periods. With the 480 um pair the slow narrowing was 16.2 degrees, and
+the smaller pair raised it to 17.8. The stress rose by 0.01 to 0.03 V, and at every corner it is set at
+the top of the range.
 
 A corner takes about 40 s of ngspice analysis time (the bench's cpu_s) and about 2.8 CPU minutes for the
 whole process, because each of the five runs reloads the circuit.
 
 ## Band coverage
 
-At fine code 32 the Class-C band moves by 11 MHz from coarse 31 to 32 at tt, and the fine unit is 0.44 MHz
-(fine bank as it stood). Coarse 0 in Class-C at fast is 4.484 GHz, 136 MHz below 4.62. The top end is
-short in Class-B at fast. There the pair runs into triode at its drain trough, whose capacitance pulls the
-top code down to 4.86 GHz at current code 8 (4.80 GHz at code 13), 30 MHz above 4.83. Class-B at slow
-reaches 4.96 GHz. The range must move up by about 1.5 % and grow by about 10 % to give 100 MHz at both
-ends in both modes.
+In Class-B the pair runs into triode at its drain trough, whose capacitance holds the Class-B tank 150 to
+250 MHz below the Class-C one. With the 430 um pair the dco_bands bench puts the top of the range at
+4.926 GHz in Class-B at fast and the bottom at 4.543 GHz in Class-C at fast, which are the tightest ends
+(see the note on the coarse range).
