@@ -76,19 +76,20 @@ rfine fine_steps 0 1k
 set num_threads=1
 
 * search on the pin skew, clk minus the d_p and d_n crossing, positive when the divider leads
-* The first run finds the alignment, then five runs halve a 16 ps bracket around zero.
+* The first run finds the alignment, then four runs halve a 12 ps bracket around zero. A
+* sample outside +-6 ps fails the search, and the row with it.
 * Each decision is the StrongARM's, read from set_b and reset_b 400 ps after the clk edge.
-set lower = -8
-set upper = 8
+set lower = -6
+set upper = 6
 set lower_found = 0
 set upper_found = 0
 set broken = 0
 set delay = 0.3e-9
 set restart_at = 1.05e-9
-set stop = 6e-9
+set stop = 5.2e-9
 set fine = 3.2e-9
 set pass = 0
-repeat 6
+repeat 5
   alterparam ref_delay = $delay
   alterparam restart_at = $restart_at
   alterparam fine = $fine
@@ -203,7 +204,7 @@ if $broken eq 0
   if ($lower_found eq 1) and ($upper_found eq 1)
     echo "offset_ps = $&offset_ps"
   else
-    echo "offset search failed: no flip inside +-8 ps"
+    echo "offset search failed: no flip inside +-6 ps"
   end
 else
   echo "offset search failed: a run lost its measures"

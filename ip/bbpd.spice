@@ -12,9 +12,9 @@ xbuf_n_n in_n d_p vss vss sg13_lv_nmos w=3u l=0.13u
 xbuf_n_p in_n d_p vdd vdd sg13_lv_pmos w=6u l=0.13u
 
 * StrongARM tail
-* Its width moves the decision time and so the offset at every corner (8 um gave -2.5 ps at
-* slow, 16 um +2.9 ps), so it is the knob that centres the offset after a resize.
-xtail tail clk vss vss sg13_lv_nmos w=10u l=0.13u
+* A wider tail lifts the offset at slow more than at tt (with 8 um latch nmos, 10 um left slow
+* 3.5 ps below tt and 18 um 1.6 ps), and every um adds about 1 fF on clk.
+xtail tail clk vss vss sg13_lv_nmos w=12u l=0.13u
 
 * input pair
 * 1.6 um2 a side, twice the first area for mismatch
@@ -24,19 +24,20 @@ xinn right in_n tail vss sg13_lv_nmos w=8u l=0.2u
 * regeneration paths
 * The inputs swing rail to rail, so one pair device is off when the latch resolves. These
 * always-on devices let the losing side finish falling instead of stopping at mid supply.
-* Their width also sets the decision time, and with it the offset (1 um at 0.13 um gave +14 ps).
-* They carry current through the whole decision, so their mismatch was the largest share of
-* the offset spread at 0.5/0.13 um. They now have four times that area at the same ratio.
-xleak_p left vdd tail vss sg13_lv_nmos w=1u l=0.26u
-xleak_n right vdd tail vss sg13_lv_nmos w=1u l=0.26u
+* Their width sets the decision time, and it is the knob that centres the offset (1, 1.25 and
+* 1.5 um gave -3.7, +1.5 and +3.3 ps at tt). The tail width barely moves it at tt.
+xleak_p left vdd tail vss sg13_lv_nmos w=1.2u l=0.26u
+xleak_n right vdd tail vss sg13_lv_nmos w=1.2u l=0.26u
 
 * regeneration
-* nmos twice the pmos, since the fall of set_b or reset_b decides
-* Twice the first widths for mismatch, at minimum length so the latch stays fast at slow.
-xlatn_p set_b reset_b left vss sg13_lv_nmos w=4u l=0.13u
-xlatn_n reset_b set_b right vss sg13_lv_nmos w=4u l=0.13u
-xlatp_p set_b reset_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+* nmos wider than the pmos, since the fall of set_b or reset_b decides
+* The latch starts to regenerate while the inputs still swap, and its mismatch was the largest
+* share of the offset spread with the counter's edges, hence the extra width. Wider nmos than
+* 6 um slow the decision at slow more than at tt (8 um put slow 3.5 ps below tt).
+xlatn_p set_b reset_b left vss sg13_lv_nmos w=6u l=0.13u
+xlatn_n reset_b set_b right vss sg13_lv_nmos w=6u l=0.13u
+xlatp_p set_b reset_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * precharge while clk is low
 * They still conduct while clk rises and the tail starts the decision, so their mismatch adds

@@ -12,10 +12,11 @@ The first run of each testbench finds the alignment. It measures the reference b
 |---|---|---|
 | 1 | alignment | alignment |
 | 2 | skew about 0 | skew about +3 ps |
-| 3 | bisection of a 16 ps bracket | +3 ps again, corrected |
+| 3 | bisection of a 12 ps bracket | +3 ps again, corrected |
 | 4 | bisection | -3 ps, decision read |
 | 5 | bisection | +3 ps, decision read |
-| 6 | bisection | |
+
+The offset search once took a 16 ps bracket and one more run, at 37 to 59 CPU seconds a sample. Its bracket is now +-6 ps, which still holds every sample that can meet the 4 ps row, and the alignment run stops at 5.2 ns instead of 6 ns. A sample now takes 30 to 34 CPU seconds at tt, and the last bracket is about 0.75 ps wide. A sample outside +-6 ps fails the search.
 
 Near zero skew the slope of the skew against the sine start differs from one by up to about 13 %, probably because the detector's kickback reaches both clk and the counter's outputs. With a one-to-one correction from a run at -6 ps, the block testbench once landed at +1.85 ps for an aim of +3 ps. It now corrects each start by the slope through its last two runs.
 
@@ -37,7 +38,7 @@ The offset search prints idd_ma from the detector's charge between the clk fall 
 
 ## Results with the counter of the time
 
-The counter was being redesigned for matched complementary outputs while these testbenches were written, and the offset moved with its output skew, by about 0.3 ps for each ps while d_n led d_p. Runs at tt with the detector as it is now:
+The counter was being redesigned for matched complementary outputs while these testbenches were written, and the offset moved with its output skew, by about 0.3 ps for each ps while d_n led d_p. Runs at tt with the earlier detector sizes (see the note on the detector offset):
 
 | Counter output skew, d_n fall minus d_p rise | Offset at tt |
 |---|---|
