@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test check signoff loop bench pending clean
+.PHONY: all rtl test check signoff loop loop-transistors bench pending clean
 
 all: rtl
 
@@ -22,6 +22,10 @@ test: rtl
 # closed loop at the typical corner
 loop: rtl
 	signoff sim signoff/livlo.toml loop --corner tt
+
+# whole loop on transistors at tt, from a phase error to a settled hold (hours)
+loop-transistors: rtl
+	signoff sim signoff/livlo.toml loop --corner tt -D loop_form=--all-transistors --out build/loop-transistors
 
 bench:
 	signoff sim signoff/livlo.toml $(BENCH) --corner $(CORNER)

@@ -2,217 +2,135 @@
 """Closed-loop bench of livlo at one corner."""
 
 import argparse
-import os
+import json
 import re
 import resource
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
-from analysis import edges, loop, waves  # noqa: E402
+from analysis import edges, lock, loop, waves  # noqa: E402
+from loop_deck import (REFERENCE_HZ, REFERENCE_PERIOD, SUPPLIES, Corner, circuit, compile_logic, logic_lines,  # noqa: E402
+                       ngspice, preload, read_harness, reference_source, settling_top, static_codes, tank_top)
 
-REFERENCE_HZ = 150e6
-REFERENCE_PERIOD = 1 / REFERENCE_HZ
-CHANNEL_N = 32
-TARGET_HZ = CHANNEL_N * REFERENCE_HZ
-STEP = 1 / TARGET_HZ / 50
-ACQUIRE_CYCLES = 24
-RUN_CYCLES = 80
-TRANSISTOR_CYCLES = 10
-HOLD_CYCLES = 32
-START_ERROR = 80e-12
-SIGN_THRESHOLD = 5e-12
+# DCO core: the codes it runs at, the nodes preset from the tank characterisation (names inside
+# the analog top) and the start of the characterisation itself. A new core changes only this table.
+# The current codes are those that the trim reaches in bench dco_core at each corner (schematic).
+CORE = {
+    "codes": {"current_code": {"tt": 11, "slow": 17, "fast": 4}, "offset_code": 3, "target": 5},
+    "settled_nodes": ["xcore.gate_p", "xcore.gate_n", "xcore.gate_bias", "xcore.vb", "ct", "top_bias", "shift_bias"],
+    "cold_presets": {"ct": 0.63, "xcore.vb": 0.30, "xcore.gate_bias": 0.30, "xcore.gate_p": 0.30, "xcore.gate_n": 0.30},
+    "kick": 0.035,
+}
 
-# Class-C gate bias from the DCO bench, and where its band search starts
-VB_CODE = 31
-COARSE_GUESS = 36
-BAND_STEP_GUESS = 12.8e6
+# reference buffer: its slow node, preset from a run of the buffer alone so that the
+# closed-loop runs start with the buffer in its periodic steady state
+REFERENCE_NODES = ["xref.gate"]
+REFERENCE_SETTLE = 30
+
+# gears written in the preload: (kp in units, ki in sixteenths of a unit)
+GAINS = {"acquire": (8, 1), "track": (2, 1)}
+
+CHANNELS = {32: 4.80e9, 31: 4.65e9}
+COARSE_GUESS = {32: 31, 31: 18}
+BAND_STEP_GUESS = 11e6
 LOCK_WINDOW = (4, 59)
 LOOP_STATES = (5, 6)
-VB_TOP_SHARE = 0.9198 / 1.2
-TAIL_CODE = 4
-TARGET_CODE = 5
+POINTS_PER_PERIOD = 50
+HOLD_CYCLES = 32
+SETTLING_CYCLES = 400
+TRANSISTOR_CYCLES = 16
+TURN_CYCLES = 4
+SETTLE_TIME = 60e-9
+START_ERROR = 80e-12
+TRANSISTOR_LEAD = 25e-12
+ENTRY_TOLERANCE = 5e-12
+SIGN_THRESHOLD = 5e-12
+RESTART_RELEASE = 0.6e-9
+RESTART_LATENCY = 4e-9
+BRIDGE_EDGE = 100e-12
 
-SUPPLIES = ["vdd_dco", "vdd_div", "vdd_lo", "vdd_aux"]
-
-# tank kick and the bias nodes that a cold operating point gets wrong
-KICK = 0.035
-PRESETS = {"xtop.xcore.tail": 0.243}
-
-
-def bus(name, width):
-    return [f"{name}{bit}" for bit in range(width - 1, -1, -1)]
-
-
-LOGIC_INPUTS = ["ref_clk", "early", "amp_high", "amp_alive", *bus("count", 12)]
-LOGIC_OUTPUTS = [*bus("fine", 64), *bus("coarse", 6), *bus("vb_code", 5), *bus("tail_code", 3), *bus("target", 3),
-                 "mode_b", *bus("p", 5), *bus("s", 3), "restart", "count_enable", "count_clear", "lock"]
-TOP_PORTS = ["ref_in", "lo_p", "lo_n", "ref_clk", "early", "amp_high", "amp_alive", *bus("count", 12), *bus("fine", 64),
-             *bus("coarse", 6), *bus("vb_code", 5), *bus("tail_code", 3), *bus("target", 3), "mode_b", *bus("p", 5),
-             *bus("s", 3), "restart", "count_enable", "count_clear", *SUPPLIES, "vss"]
+# step control of the transistor runs, checked against a tighter run in doc/notes/loop-step-control.md
+TRANSISTOR_OPTIONS = ""
 
 
-class Corner:
-    def __init__(self):
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / self.name))
-        self.header = os.environ.get("SIGNOFF_HEADER")
-        self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not self.header or not self.netlist:
-            raise SystemExit("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
-        self.folder.mkdir(parents=True, exist_ok=True)
+class Refused(Exception):
+    """A run that simulated but did not show what its figures need; its figures are left unprinted."""
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width - 1, -1, -1)]
+def step(frequency):
+    return 1 / frequency / POINTS_PER_PERIOD
 
 
-def thermometer(code):
-    return [1 if line < code else 0 for line in range(63, -1, -1)]
+def top_node(node):
+    return f"xtop.{node}"
 
 
-def static_codes(corner, coarse, fine, mode_b=0):
-    """DC sources on the logic's outputs, for runs without the logic."""
-    levels = dict(zip(bus("fine", 64), thermometer(fine)))
-    levels |= dict(zip(bus("coarse", 6), bits(coarse, 6))) | dict(zip(bus("vb_code", 5), bits(VB_CODE, 5)))
-    levels |= dict(zip(bus("tail_code", 3), bits(TAIL_CODE, 3))) | dict(zip(bus("target", 3), bits(TARGET_CODE, 3)))
-    levels |= {"mode_b": mode_b, "restart": 0, "count_enable": 0, "count_clear": 0}
-    levels |= dict(zip(bus("p", 5), bits(16, 5))) | dict(zip(bus("s", 3), bits(0, 3)))
-    return [f"vcode_{name} {name} 0 {corner.vdd * level:g}" for name, level in levels.items()]
+def core_codes(corner):
+    codes = dict(CORE["codes"])
+    codes["current_code"] = CORE["codes"]["current_code"][corner.name]
+    return codes
 
 
-def tank_top(corner):
-    """The analog top less the counters, the reference buffer and the detector, for the band map."""
-    kept, skipping = [], False
-    for line in (ROOT / "ip" / "livlo.spice").read_text().split("\n"):
-        if line.split()[:1] in (["xswallow"], ["xband"], ["xref"], ["xbbpd"]):
-            skipping = True
-            continue
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
-        kept.append(line)
-    path = corner.folder / "tank_top.spice"
-    path.write_text("\n".join(kept))
-    return path
+def tank_kick(presets):
+    """A small differential kick about the centre tap, which is the tank's common mode."""
+    common = presets[top_node("ct")]
+    return {"xtop.tank_p": common + CORE["kick"], "xtop.tank_n": common - CORE["kick"]}
 
 
-def settling_top(corner, channel, correction=0.0):
-    """Behavioural tank and dividers fitted at this corner, with the reference buffer and detector on transistors."""
-    ports = " ".join(TOP_PORTS)
-    coarse = " ".join(bus("coarse", 6))
-    fine = " ".join(bus("fine", 64))
-    bottom = channel["frequency_low"] + channel["unit"] * 16 - channel["band_step"] * channel["coarse"] + correction
-    lines = ["* settling top, written by bench/loop.py", f".subckt livlo {ports}",
-             f"xdco tank_p tank_n {coarse} {fine} vdd_dco vss dco_behavioural f_bottom={bottom:.6g} "
-             f"band_step={channel['band_step']:.6g} fine_unit={channel['unit']:.6g} amplitude={channel['amplitude']:.4g}",
-             f"xdivider tank_p tank_n div_p div_n vdd_div vss divider_behavioural n={CHANNEL_N}",
-             "xref ref_in ref_clk vdd_aux vss ref_buffer", "xbbpd ref_clk div_p div_n early vdd_aux vss bbpd",
-             "cref_clk ref_clk vss 20f", "cdiv_p div_p vss 5f", "cdiv_n div_n vss 5f",
-             "rhigh amp_high vdd_aux 1k", "ralive amp_alive vdd_aux 1k", "rlo_p lo_p vdd_lo 1k", "rlo_n lo_n vdd_lo 1k",
-             *(f"rcount{bit} count{bit} vss 1k" for bit in range(12)), ".ends livlo"]
-    path = corner.folder / "settling_top.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def circuit(corner, reference_phase, presets, top):
-    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    if top.name == "settling_top.spice":
-        lines += [f'.include "{ROOT}/bench/behavioural/{name}.spice"' for name in ("dco", "dividers")]
-    lines.append(f'.include "{top}"')
-    lines += [f"v{name} {name} 0 {corner.vdd:g}" for name in SUPPLIES]
-    lines += [f"vreference reference_source 0 sin(0.6 0.4 {REFERENCE_HZ:g} 0 0 {reference_phase:.6f})",
-              "rreference reference_source ref_in 50"]
-    lines += ["rlo_p lo_p 0 2k", "clo_p lo_p 0 150f", "rlo_n lo_n 0 2k", "clo_n lo_n 0 150f"]
-    for name in ["early", "amp_high", "amp_alive", *bus("count", 12)]:
-        lines.append(f"cload_{name} {name} 0 5f")
-    lines.append("xtop " + " ".join("0" if port == "vss" else port for port in TOP_PORTS) + " livlo")
-    if presets:
-        lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in presets.items()))
-    return lines
-
-
-def logic_lines(corner):
-    vector = lambda names, prefix="": "[" + " ".join(prefix + name for name in names) + "]"  # noqa: E731
-    return [
-        f"alogic_in {vector(LOGIC_INPUTS)} {vector(LOGIC_INPUTS, 'd_')} logic_input",
-        f".model logic_input adc_bridge in_low={corner.vdd / 2:g} in_high={corner.vdd / 2:g} rise_delay=1p fall_delay=1p",
-        f"alogic {vector(LOGIC_INPUTS, 'd_')} {vector(LOGIC_OUTPUTS, 'd_')} logic_model",
-        '.model logic_model d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=50p',
-        f"alogic_out {vector(LOGIC_OUTPUTS, 'd_')} {vector(LOGIC_OUTPUTS)} logic_output",
-        f".model logic_output dac_bridge out_low=0 out_high={corner.vdd:g} out_undef=0 t_rise=50p t_fall=50p",
-        "rlock d_lock_analog 0 1meg",
-    ]
-
-
-def ngspice(corner, name, lines, stop, saves):
-    deck = corner.folder / f"{name}.cir"
-    data = corner.folder / f"{name}.txt"
-    control = [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-               f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", "rusage totiter traniter tranpoints trantime",
-               f"wrdata {data.name} " + " ".join(saves), "quit", ".endc", ".end"]
-    # KLU halves the run time of these transients; it is never used for .noise. The operating
-    # point of the whole top converges only with a shunt on every node: 1 Gohm adds at most 1.3 nA.
-    deck.write_text(f"livlo {name}\n" + "\n".join(lines + [".option klu rshunt=1e9"] + control) + "\n")
-    log = corner.folder / f"{name}.log"
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|aborted", line)]
-    if done.returncode or bad or not data.exists():
-        raise SystemExit(f"loop: ngspice run {name} failed: {(bad or ['exit ' + str(done.returncode)])[0]} (see {log})")
-    usage = {key: float(value) for key, value in re.findall(r"(?m)^(Transient timepoints|Transient iterations|Total analysis time)[^=]*=\s*(\S+)", text)}
-    seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
-    return waves.read_wrdata(data), usage, seconds
+def dco_edges(table):
+    t = waves.column(table, "time")
+    return edges.differential_crossings(t, waves.column(table, "v(xtop.tank_p)"), waves.column(table, "v(xtop.tank_n)"),
+                                        "rise", hysteresis=0.05)
 
 
 def dco_frequency(table, start):
-    t = waves.column(table, "time")
-    difference = waves.column(table, "v(xtop.tank_p)") - waves.column(table, "v(xtop.tank_n)")
-    rising = edges.crossings(t[t > start], difference[t > start], 0.0, "rise", hysteresis=0.05)
+    rising = dco_edges(table)
+    rising = rising[rising > start]
     if len(rising) < 10:
         raise SystemExit("loop: the DCO did not oscillate in characterisation")
+    t = waves.column(table, "time")
+    difference = waves.column(table, "v(xtop.tank_p)") - waves.column(table, "v(xtop.tank_n)")
     return (len(rising) - 1) / (rising[-1] - rising[0]), float(difference[t > start].max())
 
 
-def starting_state(corner, behavioural=False):
-    """Nodes preset at the start of a run, and the kick that starts the tank."""
-    if behavioural:
-        return {}, {"xtop.xdco.x": 1.0, "xtop.xdco.y": 0.0}
-    return dict(PRESETS), {"xtop.tank_p": corner.vdd + KICK, "xtop.tank_n": corner.vdd - KICK}
+# tank characterisation
 
-
-def characterise(corner):
-    """Channel band, fine code, fine unit and band step, from the tank with its real loads and codes held."""
-    presets, kick = starting_state(corner)
+def characterise(corner, channel_n, guess, runs):
+    """Band, fine code, fine unit and band step of one channel, from the tank with its real loads and codes held."""
+    target = CHANNELS[channel_n]
+    presets = {top_node(node): value for node, value in CORE["cold_presets"].items()}
+    kick = tank_kick(presets)
+    settled_names = [top_node(node) for node in CORE["settled_nodes"]]
     top = tank_top(corner)
-    saves = ["v(xtop.tank_p)", "v(xtop.tank_n)", *(f"v({node})" for node in presets)]
+    saves = ["v(xtop.tank_p)", "v(xtop.tank_n)", *(f"v({node})" for node in settled_names)]
 
     def measure(coarse, fine, stop=8e-9):
-        lines = circuit(corner, 0.0, presets | kick, top) + static_codes(corner, coarse, fine)
-        table, usage, seconds = ngspice(corner, f"tank_{coarse}_{fine}", lines, stop, saves)
+        lines = circuit(corner, 0.0, presets | kick, top) + static_codes(corner, coarse, fine, core_codes(corner))
+        table, usage, seconds = ngspice(corner, f"tank_{coarse}_{fine}", lines, stop, saves, step(target))
+        runs.append((f"tank_{coarse}_{fine}", seconds, usage, stop, target))
         frequency, amplitude = dco_frequency(table, stop - 4e-9)
-        print(f"characterise: coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V, {seconds:.0f} s", file=sys.stderr)
+        print(f"characterise: coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V, {seconds:.0f} s",
+              file=sys.stderr)
         return frequency, amplitude, table
 
     def fine_code(coarse):
-        low = measure(coarse, 16)[0]
-        high = measure(coarse, 48)[0]
-        unit = (low - high) / 32
-        return 16 + (low - TARGET_HZ) / unit, low, unit
+        frequency_16 = measure(coarse, 16)[0]
+        frequency_48 = measure(coarse, 48)[0]
+        unit = lock.fine_unit(frequency_16, frequency_48)
+        return lock.channel_code(target, frequency_16, unit), frequency_16, unit
 
     # Accept a band whose code lies inside the lock window, and take its neighbour where that
     # centres the code better: at 20 % overlap a band step is 50 units, wider than 12 to 52.
-    coarse = COARSE_GUESS
+    coarse = guess
     for attempt in range(4):
-        fine, low, unit = fine_code(coarse)
+        fine, frequency_16, unit = fine_code(coarse)
         if LOCK_WINDOW[0] <= fine <= LOCK_WINDOW[1]:
             break
         coarse -= round((fine - 32) * unit / BAND_STEP_GUESS) or (1 if fine > 32 else -1)
@@ -224,194 +142,246 @@ def characterise(corner):
         neighbour = coarse - 1 if fine > 32 else coarse + 1
         other = fine_code(neighbour)
         if abs(other[0] - 32) < abs(fine - 32):
-            coarse, (fine, low, unit) = neighbour, other
+            coarse, (fine, frequency_16, unit) = neighbour, other
+
+    # the band above at the channel's code gives the band step and the settled core
     above, amplitude, table = measure(coarse + 1, round(fine), stop=10e-9)
     t = waves.column(table, "time")
-    settled = {node: float(waves.column(table, f"v({node})")[t > 8e-9].mean()) for node in presets}
-    band_step = above - (low - unit * (round(fine) - 16))
-    return {"coarse": coarse, "fine": fine, "frequency_low": low, "unit": unit, "band_step": band_step,
-            "amplitude": amplitude, "presets": settled}
+    settled = {node: float(waves.column(table, f"v({node})")[t > 8e-9].mean()) for node in settled_names}
+    band_step = above - (frequency_16 - unit * (round(fine) - 16))
+    return {"coarse": coarse, "fine": fine, "frequency_16": frequency_16, "unit": unit, "band_step": band_step,
+            "amplitude": amplitude, "presets": settled, "target": target}
 
 
-def read_harness(path):
-    rows = path.read_text().split("\n")
-    if not rows or not rows[0].startswith("cycle "):
-        raise SystemExit(f"loop: {path} has no header")
-    names = rows[0].split()
-    records = []
-    for row in rows[1:]:
-        if row.strip():
-            fields = row.split()
-            if len(fields) != len(names) or not all(re.fullmatch(r"-?\d+", field) for field in fields):
-                raise SystemExit(f"loop: {path} has a garbled line: {row!r}")
-            records.append(dict(zip(names, map(int, fields))))
-    if not records:
-        raise SystemExit(f"loop: {path} has no cycles")
-    return records
+def settle(corner, channel, runs):
+    """The tank at the channel's codes run until its bias has settled: presets and fine code for the transistor run.
+
+    The core's bias keeps moving the frequency for tens of nanoseconds after the short runs above,
+    about 9 MHz at tt, more than the loop's proportional step.
+    """
+    kick = tank_kick(channel["presets"])
+    names = [top_node(node) for node in CORE["settled_nodes"]]
+    code = round(channel["fine"])
+    lines = circuit(corner, 0.0, channel["presets"] | kick, tank_top(corner)) + static_codes(corner, channel["coarse"], code,
+                                                                                          core_codes(corner))
+    saves = ["v(xtop.tank_p)", "v(xtop.tank_n)", *(f"v({node})" for node in names)]
+    table, usage, seconds = ngspice(corner, "settle", lines, SETTLE_TIME, saves, step(channel["target"]))
+    runs.append(("settle", seconds, usage, SETTLE_TIME, channel["target"]))
+    t = waves.column(table, "time")
+    presets = {node: float(waves.column(table, f"v({node})")[t > SETTLE_TIME - 4e-9].mean()) for node in names}
+    frequency = dco_frequency(table, SETTLE_TIME - 4e-9)[0]
+    return channel | {"presets": presets, "fine": code + (frequency - channel["target"]) / channel["unit"],
+                      "settled_frequency": frequency}
 
 
-def test_writes(coarse, integrator, mode_b=0, vb_code=VB_CODE):
-    """TEST words: codes, integrator in sixteenths, then entry into ACQUIRE."""
-    sixteenths = round(integrator * 16)
-    if not 0 <= sixteenths <= 1008 or not 0 <= coarse <= 63 or not 0 <= vb_code <= 31:
-        raise SystemExit(f"loop: preset out of range (coarse {coarse}, integrator {integrator}, vb_code {vb_code})")
-    codes = (mode_b << 11) | (vb_code << 6) | coarse
-    return [(8, codes), (8, (1 << 14) | sixteenths), (8, (2 << 14) | 5)]
+# reference buffer in steady state
+
+def reference_state(corner, runs):
+    """The buffer alone with its loads, run until settled: the phase of its rising edge and its nodes over a period.
+
+    Its input coupling settles in about 40 ns, so a run that started the reference cold would see
+    its period stretched by up to 20 ps over the first cycles.
+    """
+    lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', f"vdd_aux vdd_aux 0 {corner.vdd:g}",
+             *reference_source(corner, 0.0), "xref ref_in ref_clk vdd_aux 0 ref_buffer", "cref_clk ref_clk 0 20f",
+             "xbbpd ref_clk div_p div_n early vdd_aux 0 bbpd", "vdiv_p div_p 0 0", f"vdiv_n div_n 0 {corner.vdd:g}",
+             "cearly early 0 5f", "cclock_loads ref_clk 0 5f"]
+    stop = REFERENCE_SETTLE * REFERENCE_PERIOD
+    saves = ["v(ref_in)", "v(ref_clk)", *(f"v({node})" for node in REFERENCE_NODES)]
+    table, usage, seconds = ngspice(corner, "reference", lines, stop, saves, REFERENCE_PERIOD / 1000)
+    runs.append(("reference", seconds, usage, stop, REFERENCE_HZ))
+    t = waves.column(table, "time")
+    rising = edges.crossings(t, waves.column(table, "v(ref_clk)"), corner.vdd / 2, "rise", hysteresis=0.2 * corner.vdd)
+    drift = np.abs(np.diff(rising[-6:]) - REFERENCE_PERIOD).max()
+    if drift > 0.2e-12:
+        raise SystemExit(f"loop: the reference buffer had not settled after {REFERENCE_SETTLE} periods "
+                         f"({drift * 1e12:.2f} ps of period error)")
+    return {"table": table, "edge": float(rising[-1] % REFERENCE_PERIOD)}
 
 
-def compile_logic(corner, writes):
-    (corner.folder / "loop_writes.svh").write_text("".join(f"write_register(4'd{address}, 16'h{data:04x});\n" for address, data in writes))
-    sources = [str(ROOT / "bench" / "loop_harness.sv"), *sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))]
-    subprocess.run(["iverilog", "-g2012", "-o", "loop.vvp", "-I", ".", *sources], cwd=corner.folder, check=True)
+def reference_at(reference, edge_time):
+    """Source phase and node presets that put a reference edge at edge_time with the buffer settled."""
+    shift = lock.reference_shift(reference["edge"], edge_time, 0.0, REFERENCE_PERIOD)
+    table = reference["table"]
+    t = waves.column(table, "time")
+    sample = shift + REFERENCE_PERIOD * np.floor((t[-1] - shift) / REFERENCE_PERIOD - 1)
+    presets = {"ref_in": float(np.interp(sample, t, waves.column(table, "v(ref_in)")))}
+    presets |= {top_node(node): float(np.interp(sample, t, waves.column(table, f"v({node})"))) for node in REFERENCE_NODES}
+    return 360.0 * shift / REFERENCE_PERIOD, presets
 
 
-def closed_loop(corner, name, reference_phase, presets, cycles, top):
-    lines = circuit(corner, reference_phase, presets, top) + logic_lines(corner)
-    saves = ["v(ref_clk)", "v(xtop.div_p)", "v(xtop.tank_p)", "v(xtop.tank_n)", *(f"i(v{supply})" for supply in SUPPLIES)]
-    table, usage, seconds = ngspice(corner, name, lines, cycles * REFERENCE_PERIOD, saves)
-    harness = read_harness(corner.folder / "harness.log")
-    (corner.folder / "harness.log").rename(corner.folder / f"{name}_harness.log")
-    return table, harness, usage, seconds
-
+# closed-loop runs
 
 def phase_record(corner, table, harness):
-    """Phase error and fine code at each reference edge from the entry on."""
+    """Phase error at each logged reference edge, with the logic's record of that cycle."""
     t = waves.column(table, "time")
     reference = edges.crossings(t, waves.column(table, "v(ref_clk)"), corner.vdd / 2, "rise", hysteresis=0.2 * corner.vdd)
-    divider = edges.crossings(t, waves.column(table, "v(xtop.div_p)"), corner.vdd / 2, "rise", hysteresis=0.2 * corner.vdd)
-    entered = [record for record in harness if record["entered"] >= 0]
-    if not entered:
-        raise SystemExit("loop: the logic never entered ACQUIRE through TEST")
-    entry_cycle = entered[0]["entered"]
-    logged = {record["cycle"]: record for record in harness}
-    cycles, times = [], []
-    for cycle in sorted(logged):
-        if cycle >= entry_cycle:
-            nearest = reference[abs(reference - logged[cycle]["time_ps"] * 1e-12).argmin()]
-            if abs(nearest - logged[cycle]["time_ps"] * 1e-12) > 0.2e-9:
-                raise SystemExit(f"loop: the logic's cycle {cycle} has no reference edge beside it")
-            cycles.append(cycle)
-            times.append(nearest)
-    codes = [logged[cycle]["fine"] for cycle in cycles]
-    try:
-        errors = loop.phase_errors(times, divider, REFERENCE_PERIOD)
-    except ValueError as error:
-        # A run entered far from lock can slip past half a period, where no phase error is defined.
-        print(f"loop: no phase error for this run: {error}", file=sys.stderr)
-        errors = None
-    return cycles, times, errors, codes, divider
-
-
-def loop_figures(corner, table, harness, errors, codes, times, divider, cycles, hold_cycles):
-    if len(times) < cycles:
-        raise SystemExit(f"loop: only {len(times)} cycles after the entry, {cycles} wanted")
-    entry = [record for record in harness if record["entered"] >= 0][0]["entered"]
+    divider = lock.divider_rising(t, waves.column(table, "v(xtop.div_p)"), corner.vdd)
+    times = []
     for record in harness:
-        if entry < record["cycle"] <= entry + cycles and (record["state"] not in LOOP_STATES or record["mode_b"]):
-            raise SystemExit(f"loop: the logic left the loop at cycle {record['cycle'] - entry} after the entry "
+        nearest = reference[abs(reference - record["time_ps"] * 1e-12).argmin()]
+        if abs(nearest - record["time_ps"] * 1e-12) > 0.2e-9:
+            raise SystemExit(f"loop: the logic's cycle {record['cycle']} has no reference edge beside it")
+        times.append(nearest)
+    try:
+        errors = lock.phase_errors(times, divider, REFERENCE_PERIOD)
+    except ValueError as error:
+        raise SystemExit(f"loop: the phase error left half a reference period: {error}")
+    return times, errors, divider
+
+
+def check_states(harness):
+    for record in harness[1:]:
+        if record["state"] not in LOOP_STATES or record["mode_b"]:
+            raise SystemExit(f"loop: the logic left the loop at cycle {record['cycle']} "
                              f"(state {record['state']}, mode_b {record['mode_b']}, amp_alive {record['amp_alive']})")
-    codes, times = codes[:cycles], times[:cycles]
+
+
+def closed_loop(corner, name, top, behavioural, presets, writes, lead, cycles, frequency, reference, options="",
+                done_cycles=0, turn_cycles=0, saves=()):
+    """A pre-run to the divider's second edge after the restart sets the reference for an entry with lead, then the run."""
+    saves = ["v(ref_clk)", "v(xtop.div_p)", "v(xtop.div_n)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(done)", *saves]
+    lines = logic_lines(corner, BRIDGE_EDGE)
+    runs = []
+
+    compile_logic(corner.folder, writes, RESTART_RELEASE, 1e-3)
+    stop = RESTART_RELEASE + (0.5e-9 + 66 / frequency if behavioural else RESTART_LATENCY + 33 / frequency)
+    phase, reference_presets = reference_at(reference, 0.0)
+    table, usage, seconds = ngspice(corner, f"{name}_entry", circuit(corner, phase, presets | reference_presets, top,
+                                                                    behavioural) + lines, stop, saves, step(frequency), options)
+    runs.append((f"{name}_entry", seconds, usage, stop, frequency))
     t = waves.column(table, "time")
-    dco = edges.differential_crossings(t, waves.column(table, "v(xtop.tank_p)"), waves.column(table, "v(xtop.tank_n)"), "rise")
-    window = [edge for edge in divider if times[0] - REFERENCE_PERIOD / 2 <= edge <= times[-1] + REFERENCE_PERIOD / 2]
-    counts = loop.cycle_counts(window, dco)
-    start, stop = times[cycles - hold_cycles], times[-1]
-    inside = (t >= start) & (t <= stop)
-    supply_mw = {supply: -1e3 * corner.vdd * float(waves.column(table, f"i(v{supply})")[inside].mean()) for supply in SUPPLIES}
-    result = {"errors": errors, "codes": codes, "count_errors": loop.count_errors(counts, CHANNEL_N), "supply_mw": supply_mw}
-    if errors is not None:
-        errors = errors[:cycles]
-        result |= {"errors": errors, "hold_pp": loop.peak_to_peak(loop.hold_window(errors, hold_cycles, cycles)),
-                   "start_error": abs(errors[0]), "sign_errors": loop.sign_errors(errors, codes, SIGN_THRESHOLD)}
-    return result
+    try:
+        divider = lock.divider_rising(t, waves.column(table, "v(xtop.div_p)"), corner.vdd)
+    except ValueError as error:
+        raise SystemExit(f"loop: the divider gave no edge in the pre-run {name}_entry: {error}")
+    divider = divider[divider > RESTART_RELEASE + 0.3e-9]
+
+    # The counter's first period after a restart is one DCO cycle off, so the entry is its second edge.
+    if divider.size < 2:
+        raise SystemExit(f"loop: the pre-run {name}_entry gave fewer than two divider edges after the restart")
+    entry = divider[1] - lead
+    restart_interval = int(loop.cycle_counts(divider[:2], dco_edges(table))[0])
+
+    compile_logic(corner.folder, writes, RESTART_RELEASE, entry - REFERENCE_PERIOD / 2, done_cycles, turn_cycles)
+    stop = entry + (cycles + 0.5) * REFERENCE_PERIOD
+    phase, reference_presets = reference_at(reference, entry)
+    table, usage, seconds = ngspice(corner, name, circuit(corner, phase, presets | reference_presets, top, behavioural) + lines,
+                                    stop, saves, step(frequency), options, stop_when=f"v(done) > {corner.vdd / 2:g}")
+    runs.append((name, seconds, usage, float(waves.column(table, "time")[-1]), frequency))
+    harness = read_harness(corner.folder / "harness.log")
+    (corner.folder / "harness.log").rename(corner.folder / f"{name}_harness.log")
+    if abs(harness[0]["time_ps"] * 1e-12 - entry) > 0.2e-9:
+        raise SystemExit(f"loop: {name} logged its first cycle at {harness[0]['time_ps']} ps, not at the entry")
+    return table, harness, runs, restart_interval
 
 
-def settling_run(corner, channel):
-    """The settling run: behavioural tank and dividers, from START_ERROR, 80 cycles."""
-    presets, kick = starting_state(corner, behavioural=True)
+def cycle_table(path, errors, harness):
+    path.write_text("cycle error_ps fine integrator state lock\n" + "".join(
+        f"{record['cycle']} {error * 1e12:.3f} {record['fine']} {record['integrator']} {record['state']} {record['lock']}\n"
+        for error, record in zip(errors, harness)))
 
-    # The resonator's own integration error (about 0.13 % at 50 steps a period) comes on top of
-    # the fitted band map, so one run at the channel's codes sets its frequency offset.
-    top = settling_top(corner, channel)
+
+def transistor_run(corner, channel, reference, runs, gains):
+    """Every analog block on transistors at N = 31, entered in lock with TRANSISTOR_LEAD of error."""
+    kick = tank_kick(channel["presets"])
+    writes = preload(31, channel["coarse"], channel["fine"], core_codes(corner)["current_code"], gains)
+    table, harness, own, restart_interval = closed_loop(
+        corner, "transistors", ROOT / "ip" / "livlo.spice", False, channel["presets"] | kick, writes, TRANSISTOR_LEAD,
+        TRANSISTOR_CYCLES, channel["target"], reference, TRANSISTOR_OPTIONS, turn_cycles=TURN_CYCLES,
+        saves=["v(xtop.pre_clk)", *(f"i(v{supply})" for supply in SUPPLIES)])
+    runs += own
+
+    # The divider fit serves the settling runs even when this run is refused.
+    t = waves.column(table, "time")
+    dco = dco_edges(table)
+    entry = harness[0]["time_ps"] * 1e-12
+    result = {"divider": lock.divider_fit(t, waves.column(table, "v(xtop.div_p)"), waves.column(table, "v(xtop.div_n)"),
+                                          dco, corner.vdd, entry - 0.5e-9), "restart_interval": restart_interval}
+    try:
+        times, errors, divider = phase_record(corner, table, harness)
+        cycle_table(corner.folder / "transistors_cycles.txt", errors, harness)
+        check_states(harness)
+        if abs(errors[0] - TRANSISTOR_LEAD) > ENTRY_TOLERANCE:
+            raise SystemExit(f"loop: the transistor run entered at {errors[0] * 1e12:.1f} ps, "
+                             f"not {TRANSISTOR_LEAD * 1e12:.0f} ps")
+        try:
+            crossing, turn, overshoot = lock.entry_response(errors)
+        except ValueError as error:
+            raise SystemExit(f"loop: the transistor run is refused: {error}")
+    except SystemExit as refusal:
+        return result | {"refused": str(refusal)}
+
+    count_errors, counts = lock.count_errors_between(divider, dco, times[0] - 0.5e-9, times[-1] - REFERENCE_PERIOD / 2, 31)
+    supply_mw = {supply: lock.supply_power_mw(t, waves.column(table, f"i(v{supply})"), corner.vdd, times[0], times[-1])
+                 for supply in SUPPLIES}
+    integrators = [record["integrator"] for record in harness]
+    return result | {"refused": None, "errors": errors, "crossing": crossing, "turn": turn, "overshoot": overshoot,
+                     "count_errors": count_errors, "counts": counts, "supply_mw": supply_mw,
+                     "sign_errors": lock.sign_errors(errors, integrators, SIGN_THRESHOLD), "cycles": len(errors)}
+
+
+def settling_run(corner, channel, divider, channel_n, reference, runs, gains, name=None, lead=START_ERROR):
+    """Behavioural tank and dividers fitted at this corner, run until a 32-cycle hold follows lock."""
+    name = name or f"settling_{channel_n}"
     fine = round(channel["fine"])
-    lines = circuit(corner, 0.0, presets | kick, top) + static_codes(corner, channel["coarse"], fine)
-    table = ngspice(corner, "settling_fit", lines, 12e-9, ["v(xtop.tank_p)", "v(xtop.tank_n)"])[0]
-    wanted = channel["frequency_low"] - channel["unit"] * (fine - 16)
+    dco_period = 1 / channel["target"]
+    fitted = dict(divider)
+    # The behavioural counter's own delay is the transistor divider's delay less the adc's 1 ps and
+    # the part of the bridge ramp below half the supply, taken modulo the DCO period.
+    ramp = divider["edge"] / 0.6 * (corner.vdd / 2 - divider["low"]) / (divider["high"] - divider["low"])
+    fitted["delay"] = (divider["delay"] - 1e-12 - ramp) % dco_period + 1e-12
+
+    # The resonator's own integration error comes on top of the fitted band map, so one run at the
+    # channel's codes sets its frequency offset.
+    top = settling_top(corner, channel, fitted, channel_n)
+    start = {"xtop.xdco.x": 1.0, "xtop.xdco.y": 0.0}
+    lines = circuit(corner, 0.0, start, top, True) + static_codes(corner, channel["coarse"], fine, core_codes(corner))
+    table, usage, seconds = ngspice(corner, f"{name}_fit", lines, 12e-9, ["v(xtop.tank_p)", "v(xtop.tank_n)"],
+                                    step(channel["target"]))
+    runs.append((f"{name}_fit", seconds, usage, 12e-9, channel["target"]))
+    wanted = channel["frequency_16"] - channel["unit"] * (fine - 16)
     correction = wanted - dco_frequency(table, 4e-9)[0]
-    top = settling_top(corner, channel, correction)
-    channel["settling_correction"] = correction
-    writes = test_writes(channel["coarse"], channel["fine"])
-    compile_logic(corner, writes)
+    top = settling_top(corner, channel, fitted, channel_n, correction)
 
-    # Short run up to the entry. Until the entry the DCO runs at the logic's reset codes, so
-    # delaying the reference moves the entry along that run's divider edges, which we extend.
-    table, harness, usage, seconds = closed_loop(corner, "settling_entry", 0.0, presets | kick, len(writes) + 6, top)
-    cycles, times, errors, codes, divider = phase_record(corner, table, harness)
-    entry = times[0]
-    before = [edge for edge in divider if edge < entry - 50e-12]
-    if len(before) < 2:
-        raise SystemExit("loop: the divider gave fewer than two edges before the entry")
-    period = before[-1] - before[-2]
-    lead = START_ERROR * TARGET_HZ * period / CHANNEL_N
-    edge = before[-1]
-    while edge - lead < entry:
-        edge += period
-    delay = edge - lead - entry
-    phase = -360.0 * delay / REFERENCE_PERIOD % 360.0
-
-    table, harness, usage, seconds = closed_loop(corner, "settling", phase, presets | kick, cycles[0] + RUN_CYCLES + 2, top)
-    cycles, times, errors, codes, divider = phase_record(corner, table, harness)
-    if errors is None:
-        raise SystemExit("loop: the settling run slipped past half a reference period")
-    result = loop_figures(corner, table, harness, errors, codes, times, divider, RUN_CYCLES, HOLD_CYCLES)
-    return result | {"seconds": seconds, "usage": usage}
+    writes = preload(channel_n, channel["coarse"], channel["fine"], core_codes(corner)["current_code"], gains)
+    table, harness, own, restart_interval = closed_loop(
+        corner, name, top, True, start, writes, lead, SETTLING_CYCLES, channel["target"], reference,
+        done_cycles=HOLD_CYCLES + 4)
+    runs += own
+    try:
+        times, errors, divider_edges = phase_record(corner, table, harness)
+        cycle_table(corner.folder / f"{name}_cycles.txt", errors, harness)
+        check_states(harness)
+    except SystemExit as refusal:
+        raise Refused(str(refusal)) from None
+    try:
+        figures = lock.settling_figures(errors, [record["state"] for record in harness], [record["lock"] for record in harness],
+                                        [record["integrator"] for record in harness], SIGN_THRESHOLD, HOLD_CYCLES)
+    except ValueError as error:
+        raise Refused(f"loop: the settling run {name} is refused: {error}") from None
+    return figures | {"correction": correction, "cycles": len(errors)}
 
 
-def transistor_run(corner, channel):
-    """Ten reference cycles with every analog block on transistors, entered at the channel's codes."""
-    top = ROOT / "ip" / "livlo.spice"
-    presets, kick = starting_state(corner)
-    writes = test_writes(channel["coarse"], channel["fine"])
-    compile_logic(corner, writes)
-
-    # The logic's outputs are undefined at the operating point and the bridges drive them low, which
-    # would start the core in Class-C at vb code 0 with its gates 54 ns from their bias. So the gates
-    # and vb start where the logic's reset puts them: Class-B, gates at vdd, vb at its top code.
-    reset_state = {"xtop.xcore.gate_p": corner.vdd, "xtop.xcore.gate_n": corner.vdd,
-                   "xtop.xcore.gate_bias": corner.vdd, "xtop.vb": VB_TOP_SHARE * corner.vdd}
-    table, harness, usage, seconds = closed_loop(corner, "transistors", 0.0, channel["presets"] | reset_state | kick,
-                                                 len(writes) + 2 + TRANSISTOR_CYCLES + 1, top)
-    cycles, times, errors, codes, divider = phase_record(corner, table, harness)
-    result = loop_figures(corner, table, harness, errors, codes, times, divider, TRANSISTOR_CYCLES, TRANSISTOR_CYCLES)
-    return result | {"seconds": seconds, "usage": usage}
-
-
-def device_count(corner):
-    """Kit devices of the analog top once every subcircuit is expanded."""
-    text = "\n".join(Path(path).read_text() for path in (corner.netlist, ROOT / "ip" / "livlo.spice"))
-    text = re.sub(r"\n\+", " ", re.sub(r"(?m)^\*.*$|\$.*$", "", text))
-    children, current = {}, None
-    for line in text.split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            children[current] = []
-        elif words[0].lower() == ".ends":
-            current = None
-        elif current and words[0][0].lower() == "x":
-            model = [word for word in words[1:] if "=" not in word][-1].lower()
-            children[current].append(model)
-
-    def count(cell):
-        total = {}
-        for model in children.get(cell, []):
-            for kind, number in (count(model) if model in children else {model: 1}).items():
-                total[kind] = total.get(kind, 0) + number
-        return total
-
-    return count("livlo")
+def all_transistor_run(corner, channel, reference, runs, gains):
+    """The whole loop on transistors at N = 32 from START_ERROR to a settled hold."""
+    kick = tank_kick(channel["presets"])
+    writes = preload(32, channel["coarse"], channel["fine"], core_codes(corner)["current_code"], gains)
+    table, harness, own, restart_interval = closed_loop(
+        corner, "all_transistors", ROOT / "ip" / "livlo.spice", False, channel["presets"] | kick, writes, START_ERROR,
+        SETTLING_CYCLES, channel["target"], reference, TRANSISTOR_OPTIONS, done_cycles=HOLD_CYCLES + 4)
+    runs += own
+    times, errors, divider = phase_record(corner, table, harness)
+    cycle_table(corner.folder / "all_transistors_cycles.txt", errors, harness)
+    check_states(harness)
+    try:
+        figures = lock.settling_figures(errors, [record["state"] for record in harness], [record["lock"] for record in harness],
+                                        [record["integrator"] for record in harness], SIGN_THRESHOLD, HOLD_CYCLES)
+    except ValueError as error:
+        raise SystemExit(f"loop: the all-transistor run is refused: {error}")
+    count_errors, counts = lock.count_errors_between(divider, dco_edges(table), times[0] - 0.5e-9,
+                                                     times[-1] - REFERENCE_PERIOD / 2, 32)
+    return figures | {"count_errors": count_errors, "cycles": len(errors)}
 
 
 def logic_power(corner):
@@ -423,50 +393,113 @@ def logic_power(corner):
     return float(found[1])
 
 
+def print_runs(runs):
+    for name, seconds, usage, stop, frequency in runs:
+        points = usage.get("Transient timepoints")
+        if points is None:
+            raise SystemExit(f"loop: the log of {name} gives no time points")
+        print(f"run {name}: {seconds:.1f} CPU s, {points:.0f} time points, "
+              f"{points / (stop * frequency):.1f} points a period of {frequency / 1e9:.4g} GHz")
+
+
+def figures_out(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+
+
 def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--all-transistors", action="store_true",
+                        help="the whole loop on transistors at N = 32 from a phase error to a settled hold")
+    arguments = parser.parse_args()
     corner = Corner()
-    channel = characterise(corner)
-    transistors = transistor_run(corner, channel)
-    settling = settling_run(corner, channel)
+    gains = GAINS
+    runs = []
+
+    if arguments.all_transistors:
+        channel = settle(corner, characterise(corner, 32, COARSE_GUESS[32], runs), runs)
+        result = all_transistor_run(corner, channel, reference_state(corner, runs), runs, gains)
+        print("run all_transistors: every analog block on transistors and the logic in d_cosim, N = 32")
+        print_runs(runs)
+        figures_out({"hold_pp_ps": result["hold_pp"] * 1e12, "start_error_ps": result["start_error"] * 1e12,
+                     "mean_error_ps": result["mean_error"] * 1e12, "cycles_to_lock": result["cycles_to_lock"],
+                     "sign_errors": result["sign_errors"], "count_errors": result["count_errors"],
+                     "cycles": result["cycles"], "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime})
+        return
+
+    channels = {31: characterise(corner, 31, COARSE_GUESS[31], runs)}
+    step_guess = round((CHANNELS[32] - CHANNELS[31]) / channels[31]["band_step"])
+    channels[32] = characterise(corner, 32, channels[31]["coarse"] + step_guess, runs)
+    reference = reference_state(corner, runs)
+    settled = settle(corner, channels[31], runs)
+    transistors = transistor_run(corner, settled, reference, runs, gains)
+    (corner.folder / "loop_fit.json").write_text(json.dumps({"channels": channels, "divider": transistors["divider"]}, indent=1))
+    refusals = [transistors["refused"]] if transistors["refused"] else []
+    settling = {}
+    for n in (32, 31):
+        try:
+            settling[n] = settling_run(corner, channels[n], transistors["divider"], n, reference, runs, gains)
+        except Refused as refusal:
+            refusals.append(str(refusal))
     logic_mw = logic_power(corner)
-    analog_mw = sum(transistors["supply_mw"].values())
 
-    print("run settling: behavioural tank and dividers fitted at this corner, reference buffer and detector on transistors")
-    print("run transistors: every analog block on transistors, ten cycles from the entry")
-    print("the logic runs in d_cosim in both; hold_pp_ps and start_error_ps come from the settling run, the rest from the transistor run")
+    print("run transistors: every analog block on transistors, the logic in d_cosim, N = 31, entered in lock")
+    print("run settling_32, settling_31: behavioural tank and dividers fitted at this corner, reference buffer and "
+          "detector on transistors, the logic in d_cosim")
+    print("hold_pp_ps, start_error_ps, mean_error_ps and cycles_to_lock come from the settling runs; count_errors, "
+          "sign_errors and power_mw from the transistor run; power_logic_estimate_mw is the synthesised logic's estimate")
+    print_runs(runs)
+    divider = transistors["divider"]
     figures = {
-        "hold_pp_ps": settling["hold_pp"] * 1e12,
-        "start_error_ps": settling["start_error"] * 1e12,
-        "count_errors": transistors["count_errors"],
-        "power_mw": analog_mw + logic_mw,
-        "power_analog_mw": analog_mw,
-        "power_logic_estimate_mw": logic_mw,
-        **{f"power_{supply}_mw": value for supply, value in transistors["supply_mw"].items()},
-        "settling_count_errors": settling["count_errors"],
-        "settling_sign_errors": settling["sign_errors"],
-
-        "channel_coarse": channel["coarse"],
-        "channel_fine": channel["fine"],
-        "fine_unit_mhz": channel["unit"] / 1e6,
-        "band_step_mhz": channel["band_step"] / 1e6,
-        "amplitude_v": channel["amplitude"],
-        "vb_code": VB_CODE,
-        "settling_cpu_s": settling["seconds"],
-        "transistor_cpu_s": transistors["seconds"],
-        "transistor_timepoints": transistors["usage"].get("Transient timepoints", 0),
-        **{f"devices_{kind}": number for kind, number in sorted(device_count(corner).items())},
+        **{f"channel_{n}_coarse": channels[n]["coarse"] for n in channels},
+        **{f"channel_{n}_fine": channels[n]["fine"] for n in channels},
+        "fine_unit_mhz": channels[32]["unit"] / 1e6,
+        "band_step_mhz": channels[32]["band_step"] / 1e6,
+        "divider_delay_ps": divider["delay"] * 1e12,
+        "divider_duty": divider["duty"],
+        "divider_high_v": divider["high"],
+        "divider_edge_ps": divider["edge"] * 1e12,
+        "divider_skew_ps": divider["skew"] * 1e12,
+        "restart_interval_count": transistors["restart_interval"],
+        "channel_31_settled_fine": settled["fine"],
+        "kp_acquire": gains["acquire"][0], "ki_acquire_sixteenths": gains["acquire"][1],
+        "kp_track": gains["track"][0], "ki_track_sixteenths": gains["track"][1],
     }
-    if "sign_errors" in transistors:
-        figures |= {"sign_errors": transistors["sign_errors"], "transistor_start_error_ps": transistors["start_error"] * 1e12}
-    else:
-        print("run transistors: the phase error left the detector's range, so no sign figure is printed")
-    for name, run in (("settling", settling), ("transistors", transistors)):
-        if run["errors"] is not None:
-            (corner.folder / f"{name}_cycles.txt").write_text("cycle_after_entry error_ps fine\n" + "".join(
-                f"{index} {error * 1e12:.3f} {code}\n" for index, (error, code) in enumerate(zip(run["errors"], run["codes"]))))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    if not transistors["refused"]:
+        analog_mw = sum(transistors["supply_mw"].values())
+        figures |= {
+            "count_errors": transistors["count_errors"],
+            "sign_errors": transistors["sign_errors"],
+            "transistor_start_error_ps": transistors["errors"][0] * 1e12,
+            "transistor_crossing_cycle": transistors["crossing"],
+            "transistor_overshoot_ps": transistors["overshoot"] * 1e12,
+            "transistor_cycles": transistors["cycles"],
+            "power_mw": analog_mw + logic_mw,
+            "power_analog_mw": analog_mw,
+            "power_logic_estimate_mw": logic_mw,
+            **{f"power_{supply}_mw": value for supply, value in transistors["supply_mw"].items()},
+        }
+    for n, run in settling.items():
+        figures |= {f"settling_{n}_hold_pp_ps": run["hold_pp"] * 1e12, f"settling_{n}_mean_error_ps": run["mean_error"] * 1e12,
+                    f"settling_{n}_start_error_ps": run["start_error"] * 1e12, f"settling_{n}_cycles_to_lock": run["cycles_to_lock"],
+                    f"settling_{n}_hold_start": run["hold_start"], f"settling_{n}_sign_errors": run["sign_errors"],
+                    f"settling_{n}_cycles": run["cycles"]}
+    if len(settling) == 2:
+        worse = lock.worst_channel(settling, "hold_pp")
+        offset = lock.worst_channel(settling, "mean_error", magnitude=True)
+        smaller = lock.worst_channel(settling, "start_error", largest=False)
+        slower = lock.worst_channel(settling, "cycles_to_lock")
+        figures |= {"hold_pp_ps": settling[worse]["hold_pp"] * 1e12,
+                    "start_error_ps": settling[smaller]["start_error"] * 1e12,
+                    "mean_error_ps": settling[offset]["mean_error"] * 1e12,
+                    "cycles_to_lock": settling[slower]["cycles_to_lock"],
+                    "settling_sign_errors": sum(run["sign_errors"] for run in settling.values())}
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures_out(figures | {"cpu_s": usage.ru_utime + usage.ru_stime})
+    # A refused run simulated without error, so the bench ends normally and the rows that need its
+    # figures fail as not measured.
+    for refusal in refusals:
+        print(f"refused: {refusal}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@
 + vdd_dco vdd_div vdd_lo vdd_aux vss
 
 * tank
-xcoil tank_p tank_n vdd_dco coil
-xcore tank_p tank_n vb tail_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd_dco vss dco_core
+xcoil tank_p tank_n ct coil
+xcore tank_p tank_n ct top_bias shift_bias mode_b coarse5 coarse4 coarse3 coarse2 coarse1 coarse0 vdd_dco vss dco_core
 xfine tank_p tank_n
 + fine63 fine62 fine61 fine60 fine59 fine58 fine57 fine56 fine55 fine54 fine53 fine52 fine51 fine50 fine49 fine48 fine47 fine46 fine45 fine44 fine43 fine42 fine41 fine40 fine39 fine38 fine37 fine36 fine35 fine34 fine33 fine32 fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + vdd_dco vss fine_bank
@@ -29,10 +29,10 @@ xbbpd ref_clk div_p div_n early vdd_aux vss bbpd
 cref_clk ref_clk vss 20f $ wire, buffer to detector, peak detector and logic
 
 * bias and amplitude
-xbias current_code4 current_code3 current_code2 current_code1 current_code0 offset_code2 offset_code1 offset_code0 target2 target1 target0 vb tail_bias cml_bias buf_bias pk_high pk_alive vdd_aux vss bias
+xbias current_code4 current_code3 current_code2 current_code1 current_code0 offset_code2 offset_code1 offset_code0 target2 target1 target0 top_bias shift_bias cml_bias buf_bias pk_high pk_alive vdd_aux vss bias
 xpeak tank_p tank_n pk_high pk_alive ref_clk amp_high amp_alive vdd_aux vss peak_detector
-cvb vb vss 5f $ wire
-ctail_bias tail_bias vss 5f $ wire
+ctop_bias top_bias vss 20f $ wire, bias to the core's top diode
+cshift_bias shift_bias vss 10f $ wire
 ccml_bias cml_bias vss 5f $ wire
 cbuf_bias buf_bias vss 5f $ wire
 

@@ -6,18 +6,18 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 
-import loop as bench  # noqa: E402
+import loop_deck as bench  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
 
 def test_test_writes_match_the_register_map_example():
-    # doc/registers.md: coarse 41, vb_code 17, integrator 42.5 in Class-C
-    assert bench.test_writes(41, 42.5, vb_code=17) == [(8, 0x0469), (8, 0x42A8), (8, 0x8005)]
+    # doc/registers.md: coarse 41, current_code 17, integrator 42.5 in Class-C
+    assert bench.test_writes(41, 42.5, current_code=17) == [(8, 0x0469), (8, 0x42A8), (8, 0x8005)]
 
 
 def test_test_writes_carry_class_b_and_round_the_integrator():
-    words = bench.test_writes(3, 10.03, mode_b=1, vb_code=31)
+    words = bench.test_writes(3, 10.03, mode_b=1, current_code=31)
     assert words[0] == (8, (1 << 11) | (31 << 6) | 3)
     assert words[1] == (8, (1 << 14) | 160)
 
@@ -50,3 +50,15 @@ def test_read_harness_refuses_a_garbled_log(name):
 def test_read_harness_refuses_a_missing_log(tmp_path):
     with pytest.raises(FileNotFoundError):
         bench.read_harness(tmp_path / "harness.log")
+
+
+def test_preload_enters_last_with_the_channel_and_gears_first():
+    words = bench.preload(31, 23, 46.7, 31, {"acquire": (12, 1), "track": (1, 1)})
+    assert words[0] == (0, 0x0005)
+    assert words[1:3] == [(2, 0x010C), (3, 0x0101)]
+    assert words[-1] == (8, 0x8005)
+    assert bench.preload(32, 23, 46.7, 31, None)[0] == (0, 0x0001)
+    with pytest.raises(SystemExit):
+        bench.preload(30, 23, 46.7, 31, None)
+    with pytest.raises(SystemExit):
+        bench.gain_word(2, 64, 0)

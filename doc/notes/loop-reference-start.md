@@ -1,0 +1,7 @@
+# Reference start and the entry error
+
+The loop bench sets the entry error from a short pre-run of the same deck, which gives the time of the divider's second edge after the restart. The reference is then placed so that one of its edges comes the wanted lead ahead of that divider edge.
+
+The first version shifted the phase of the reference sine, and at tt the first logged reference edge came 1.5 ns away from where the pre-run predicted. The reference buffer's input is AC-coupled and self-biased, so with a new phase the sine starts from a new voltage and the buffer's start-up moves its first edges. The second version held the sine at its midpoint until a start delay, which put the entry edge exactly where it was wanted (27.9 ps against 25 ps, the difference being the detector's kickback on the divider). The following reference periods were then 21, 15, 11, 8 and 5 ps long, because the coupling (1 pF and 40 kohm, about 40 ns) still carried the start-up's offset. The reference appeared to slip by about 70 ps over the first six cycles, more than the loop corrects at its fine unit, and the transistor run was refused because the error never turned.
+
+The bench now runs the reference buffer alone, with the detector and a wire load on ref_clk, for 30 periods (about 17 CPU s). At the end its period error is under 0.01 ps. The closed-loop runs take the sine phase and the buffer's input node voltages (ref_in and the buffer's gate node) from that run at the matching point of its last period, so each run starts with the buffer in its periodic steady state. Its edges then fall at fixed times from t = 0, and the harness ignores the edges before the entry.
