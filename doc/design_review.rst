@@ -97,3 +97,143 @@ covers it today. "Not yet covered" means that no test or run of the project exer
      - Breaks fallback
      - A lost amp_alive leads to FALLBACK from every state after START_B.
      - tests/rtl/tb_fallback.sv (oscillation stopped in each of those states).
+
+Review of the first loop
+------------------------
+
+The first loop was read at the three corners after it landed. The faults below (LR-1 to LR-18) came out
+of that reading, and CR-1 to CR-5 out of a review of the two directions for a real Class-C core. The
+core took direction A (an lv pair fed from the centre tap), and the short runs that confirmed it are in
+doc/notes/tank-classc-direction.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - LR-1, CR-1
+     - The hv pair was not in Class-C (about 160 degrees, 208 against 209 ohm of amplitude per mA), and
+       raising vb cannot help, because conduction is set by the pair's width, current and swing.
+     - Breaks the Class-C technique
+     - An lv pair of 480 um with its sources at vss, a PMOS top source into ct with 9.6 pF, gates
+       AC-coupled through 4.8 pF and biased through 3 kohm.
+     - bench dco_core at every corner: rows dco_conduction_narrowing and dco_amplitude_per_ma.
+   * - CR-2, CR-3
+     - Nothing saturated sets ct, so with a fixed vb ct drifts or the core dies, and the old DAC and the
+       Class-B pull-up to vdd leave an lv core without a start.
+     - No start, trim unstable
+     - vb = ct - I x R inside the core (5.6 kohm, I from a threshold reference). Class-B ties the gate
+       bias to ct. The top current is the trim knob.
+     - bench dco_core prints ct, vb, gate bias and drain trough in both modes; bench bias rows on both
+       DACs; Class-B start from rest at slow and at slow and cold by hand runs (the note on the Class-C
+       direction). The cold start is not a CI row.
+   * - CR-4
+     - Class-C can give only about 1.2 times Class-B's amplitude per mA, so the FoM stretch row is at
+       the edge of reach.
+     - Expectation set
+     - Class-C is held only to be no worse than Class-B in amplitude per mA. The FoM comes from the
+       noise budget.
+     - Row dco_amplitude_per_ma. fom_gain_db is not yet covered (no noise bench).
+   * - CR-5
+     - The pair's drain-gate voltage grows with amplitude, and at fast a large code or the top of the
+       coarse range drives it past 1.32 V.
+     - Stress at fast
+     - The trim stops at the lowest code that holds amp_high, the start code is 8, and the offset
+       follows the lv threshold.
+     - Row dco_stress (Class-C one code above the trim, coarse 63, every corner).
+   * - LR-2
+     - The trim walked down a curve that rises the other way, sampled amp_high before the bias settled,
+       and never checked it again, so it could hand over below target.
+     - Breaks calibration
+     - TRIM searches the top current against amp_high after a settling wait (TRIM_SETTLE, 40 cycles),
+       HAND_OVER checks amp_high again, and a ceiling bounds the code.
+     - tests/rtl/tb_trim.sv with the measured curves of the three corners and an 8-cycle lag, the
+       0.50 V cases at tt and fast, and tests/faults/trim_early_decision.patch, which run.sh must see
+       caught.
+   * - LR-3
+     - The lock rows passed a loop whose gains were zero.
+     - Lock rows measured nothing
+     - The hold is judged only after the first zero crossing in TRACK with lock asserted, and the mean
+       error in the hold window is printed.
+     - The loop bench and tests/test_loop_lock.py with a recorded frozen-gain case that must be refused.
+   * - LR-4
+     - The settling run did not settle within 80 cycles.
+     - lock_tt met on an unsettled loop
+     - The settling run goes on until its hold window follows lock.
+     - The loop bench's settling run at every corner.
+   * - LR-5
+     - The transistor run did not start in lock and measured a bias transient.
+     - lock_sign unmeasured
+     - TEST words before the first reference edge, core preset at its Class-C bias, divider restart,
+       entry with 20 to 30 ps of error at N = 31.
+     - The loop bench's transistor run at every corner.
+   * - LR-6
+     - The prescaler did not divide at slow above 4.2 GHz.
+     - No divided clock at slow
+     - Two-high CML latches with 600 ohm loads, clocked straight from the tank.
+     - bench prescaler at every corner from 4.1 to 5.5 GHz with the swallow counter driving mc.
+   * - LR-7
+     - The swallow counter failed at 2.7 GHz at tt and at 2.4 GHz at slow, and N = 31 was never run in
+       the loop.
+     - No lock at slow
+     - A divide-by-2/3 stage every pre_clk cycle with a gated count clock, and mc decided two cycles
+       ahead.
+     - bench swallow_counter at every corner (N = 31 and 32 at 2.75 and 2.1 GHz, mc margin); the loop
+       bench's transistor run at N = 31.
+   * - LR-8
+     - div_n was div_p through one more inverter, 56 ps of skew.
+     - Detector gain undefined at lock
+     - Two matched output flops with equal rise and fall delay.
+     - Row swallow_counter_div_skew (at most 3 ps) at every corner; the detector benches take their
+       inputs from the counter's output stage.
+   * - LR-9
+     - The least band overlap was 18 % at slow.
+     - Breaks band_overlap at slow
+     - A larger varactor unit (l = 0.2 um) biased at 5/8 of vdd, with a faster rail.
+     - bench dco_bands at every corner in both modes.
+   * - LR-10
+     - The LO buffer gave 0.67 V pp at slow.
+     - Misses its own row at slow
+     - Three CML stages with cross-coupled loads.
+     - bench lo_buffer at every corner from 0.30 V a side.
+   * - LR-11
+     - Benches biased blocks from stand-ins, read stress from t = 0, and hard-coded 1.2 V thresholds.
+     - Corner figures untrustworthy
+     - Bias from the bias block or its reference unit, stress after start-up, thresholds from the
+       corner's vdd, mc from the counter.
+     - Every block bench at every corner.
+   * - LR-12
+     - Seven mutations of the loop bench's measurements survived its tests.
+     - A wrong figure passes
+     - The measurements live in analysis/ with known-answer tests.
+     - tests/test_loop*.py, tests/test_edges.py; doc/notes/loop-mutations.md records each mutation
+       run.
+   * - LR-13
+     - The behavioural dividers were fitted to nothing.
+     - Settling run sees another divider
+     - Delay, duty and swing fitted at the corner from the transistor dividers in the same bench.
+     - The loop bench's settling run.
+   * - LR-14
+     - CI took 43 to 105 minutes, with the fast transistor run as its critical path.
+     - CI limit
+     - Logic preloaded, looser step control checked once against a tighter run, fewer cycles.
+     - Every bench prints cpu_s; doc/notes/loop-step-control.md.
+   * - LR-15, LR-16
+     - force_classb is ignored outside START_B, and a channel outside the range loops for ever.
+     - Hang, wrong mode
+     - Not yet fixed.
+     - Not yet covered.
+   * - LR-17
+     - .ci/run installed only part of what the project uses and checked no tool.
+     - A fresh machine fails
+     - .ci/run installs every package the project imports and checks each tool and the PDK.
+     - .ci/run.
+   * - LR-18
+     - At fast the acquisition overshot and was still swinging when the hold window opened.
+     - Breaks lock at fast
+     - Gears chosen for the largest start error at every corner's fine unit.
+     - The loop bench's settling run at every corner; doc/notes/loop-gears.md.

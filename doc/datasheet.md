@@ -1,14 +1,18 @@
 # livlo datasheet
 
 livlo synthesises the 4.65 GHz and 4.80 GHz local oscillator of a transceiver from a 150 MHz reference on
-IHP SG13G2. A Class-C LC DCO with a 6-bit MIM coarse bank and a 64-unit varactor fine bank is divided by a
-CML 2/3 prescaler and a TSPC pulse-swallow counter. A StrongARM bang-bang detector compares the divided
-clock with the buffered reference, and a two-gear PI filter in the logic drives the fine bank directly from
-its register. The core starts in Class-B and can stay there (force_classb) or fall back to it.
+IHP SG13G2. The DCO is an lv NMOS cross-coupled pair fed from vdd by a PMOS current source into the coil's
+centre tap, with a 6-bit MIM coarse bank and a 64-unit varactor fine bank. Its gates are AC-coupled and
+biased a fixed offset below the centre tap, which puts the pair in Class-C; in Class-B the gate bias is the
+centre tap. The logic trims the top current against a peak detector. The DCO is divided by a CML 2/3
+prescaler and a pulse-swallow counter, a StrongARM bang-bang detector compares the divided clock with the
+buffered reference, and a two-gear PI filter in the logic drives the fine bank from its register.
 
 Every figure below names the run that made it. "Schematic" means the hand-written netlists under ip/ with
-estimated wire loads; nothing is drawn or extracted yet. Only the typical corner (tt, 1.2 V, 27 °C) has
-been run for the blocks.
+estimated wire loads. Nothing is drawn or extracted yet, and the model and noise budget are not built, so
+there are no model, noise or extracted figures. The block figures come from `signoff sim` runs of each
+bench at the three corners (tt: tt, 1.2 V, 27 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, -40 °C)
+made while the blocks were designed; the whole CI run of the landed commit repeats them.
 
 ## Ports
 
@@ -24,57 +28,48 @@ been run for the blocks.
 
 The logic's ports and registers are in doc/registers.md.
 
-## Blocks at the typical corner
+## DCO core, both modes (bench dco_core, schematic)
 
-| Block | Figure | Value | Run |
+The bench finds the lowest current code that reaches 0.75 V in Class-C and runs both modes at that code
+at coarse code 32. Conduction is the share of the period in which one pair device's channel current
+exceeds 10 % of its peak, times 360.
+
+| Figure | tt | slow | fast |
 |---|---|---|---|
-| dco_core + coil + fine_bank | frequency at coarse 32, fine 32, Class-C / Class-B | 4.742 / 4.727 GHz | bench dco_core, schematic |
-| | fine unit at coarse 32, Class-C / Class-B | 0.308 / 0.272 MHz | bench dco_core, schematic |
-| | band step 31 to 32, Class-C / Class-B | 12.78 / 12.06 MHz | bench dco_core, schematic |
-| | amplitude, differential peak, Class-C / Class-B | 0.745 / 0.825 V | bench dco_core, schematic |
-| | core current, Class-C / Class-B | 3.58 / 3.95 mA | bench dco_core, schematic |
-| prescaler | ratio at 4.2, 4.8 and 5.4 GHz | 2 and 3 | bench prescaler, schematic |
-| | current | 1.62 mA | bench prescaler, schematic |
-| lo_buffer | swing at the mixer load, 4.8 GHz | 0.91 V peak to peak | bench lo_buffer, schematic |
-| | current | 4.94 mA | bench lo_buffer, schematic |
-| ref_buffer | ref_clk rise / fall into 40 fF | 35 / 28 ps | bench ref_buffer, schematic |
-| bbpd | offset without mismatch | +1.17 ps | bench bbpd, schematic |
-| bias | vb at codes 0, 16, 31 | 0.300 / 0.620 / 0.920 V | bench bias, schematic |
-| peak_detector | amp_high / amp_alive thresholds at target 5 | 0.751 / 0.310 V | bench peak_detector, schematic |
+| Current code reached by the trim | 11 | 17 | 4 |
+| Class-C amplitude (differential peak) / core current | 0.806 V / 3.78 mA | 0.762 V / 5.20 mA | 0.855 V / 2.91 mA |
+| Class-B amplitude / core current | 0.714 V / 4.08 mA | 0.695 V / 5.52 mA | 0.715 V / 3.14 mA |
+| Amplitude per mA, Class-C over Class-B | 1.22 | 1.16 | 1.29 |
+| Conduction narrowing, Class-C against Class-B | 25.9° | 17.8° | 20.7° |
+| ct, vb in Class-C | 0.634 / 0.298 V | 0.648 / 0.340 V | 0.585 / 0.253 V |
+| Largest thin-oxide voltage after start-up | 1.29 V | 1.25 V | 1.28 V |
 
-## Closed loop at the typical corner
+## Bands (bench dco_bands, schematic)
 
-The loop bench (bench/loop.py, `make loop`) first measures the tank with its real loads at the corner, then runs
-ten reference cycles from the TEST entry with every analog block on transistors, then an 80-cycle settling run
-with the tank and dividers behavioural and fitted to that measurement. The logic runs in ngspice through d_cosim
-in both runs. The figures below are schematic, at tt. The tank figures and the transistor run come from the whole-CI run of the commit before the last; hold and start error come from a settling run made by hand with the same code.
+| Figure | tt C | tt B | slow C | slow B | fast C | fast B | Limit |
+|---|---|---|---|---|---|---|---|
+| Least overlap of adjacent bands | 54.7 % | 56.9 % | 44.9 % | 45.8 % | 63.0 % | 67.5 % | at least 20 % |
+| Lowest frequency | 4.447 | 4.353 | 4.306 | 4.256 | 4.543 | 4.369 GHz | at most 4.62 GHz |
+| Highest frequency | 5.220 | 5.012 | 5.186 | 5.037 | 5.177 | 4.926 GHz | at least 4.83 GHz |
 
-| Figure | Value | Run |
-|---|---|---|
-| channel band and fine code for 4.80 GHz, Class-C | coarse 34, fine 23.5 | tank measurement |
-| fine unit / band step at the channel | 0.324 MHz / 13.79 MHz | tank measurement |
-| amplitude at the channel, differential peak | 0.724 V | tank measurement |
-| phase error at the entry | 90 ps | settling run |
-| phase error peak to peak, last 32 of 80 cycles | 11.9 ps | settling run |
-| cycles whose DCO count differs from 32 | 0 | transistor run |
-| wrong-way fine moves with more than 5 ps of error | not measured (phase left the detector's range) | transistor run |
-| power: vdd_dco, vdd_div, vdd_lo, vdd_aux | 5.06 / 3.47 / 5.96 / 0.46 mW | transistor run |
-| power, logic (synthesised, OpenSTA, typical Liberty, estimate) | 6.9 mW | OpenSTA |
-| power, total | 21.9 mW | transistor run and estimate |
+The fine unit near 4.8 GHz is 0.41 to 0.45 MHz and the band step 10 to 13 MHz (bench fine_bank and the
+loop bench's characterisation).
 
+## Other blocks (schematic)
 
-The plot below is made by scripts/plot_lock.py from the per-cycle record of a settling run made by hand at tt with
-the bench's code (phase error at each reference edge, fine code in force before it). The grey band is the hold
-window of the last 32 cycles.
+| Block | Figure | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| prescaler | divides by 2 and by 3 with the counter, 4.1 to 5.5 GHz | yes | to about 4.9 GHz | yes | prescaler |
+| | current | 5.17 mA | 4.54 mA | 5.60 mA | prescaler |
+| swallow_counter | N = 31 and 32 at 2.75 GHz / 2.4 GHz | yes / yes | no / yes | yes / yes | swallow_counter |
+| | div_p against div_n skew | 1.1 ps | 2.4 ps | 0.8 ps | swallow_counter |
+| band_counter | 300-cycle count at 2.75 GHz | exact | exact | exact | band_counter |
+| lo_buffer | swing at the mixer port from 0.30 V a side | 1.048 V pp | 0.877 V pp | 1.085 V pp | lo_buffer |
+| | current | 9.96 mA | 8.71 mA | 10.88 mA | lo_buffer |
+| peak_detector | amp_high / amp_alive thresholds at target 5 | 0.754 / 0.314 V | 0.748 / 0.288 V | 0.767 / 0.334 V | peak_detector |
+| ref_buffer | ref_clk rise into its load | 35.4 ps | 50.3 ps | 25.5 ps | ref_buffer |
+| bbpd | offset without mismatch, inputs from the counter | +1.45 ps | not measured | +1.32 ps | bbpd |
+| bias | top current at codes 0 and 31 | 2.04 / 6.47 mA | 2.31 / 7.31 mA | 2.12 / 6.67 mA | bias |
+| spur | reference spur at 150 MHz | -107.2 dBc | | | spur |
 
-![Lock transient of the settling run at tt](lock_transient.png)
-
-## Known limits
-
-| Item | State |
-|---|---|
-| Class-C amplitude | falls as vb falls (0.69 V at code 28, 0.745 V at code 31), because the tail loses headroom; the Class-C trim as planned therefore hands over at the top code |
-| Prescaler at the slow corner | does not divide at 4.2 GHz and above (ss, 1.14 V, 125 °C) |
-| LO buffer at the slow corner | 0.67 V peak to peak |
-| Corners, crossings, mismatch | not run for the blocks, except by hand for the detector offset |
-| Layout | not drawn |
+LOOP_SECTION
