@@ -14,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from analysis import bands, waves  # noqa: E402
 
-# bias codes: 102.4 x 1.5625 uA x (13 + 12) = 4.0 mA of top current, the logic's reset offset and target
+# bias codes: 102.4 x 1.5625 uA x (13 + 12) = 4.0 mA of top current, offset code 4 (one above the
+# logic's reset value of 3) and the reset target
 CURRENT_CODE = 12
 OFFSET_CODE = 4
 TARGET_CODE = 5

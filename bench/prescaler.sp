@@ -1,5 +1,6 @@
 prescaler testbench: division by 31 and 32 through the swallow counter at both ends of the band search range
 
+.option rshunt=1e9
 .param freq=4.1g
 .param tank_common=0.6
 

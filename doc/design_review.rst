@@ -175,15 +175,17 @@ doc/notes/tank-classc-direction.md.
      - The prescaler did not divide at slow above 4.2 GHz.
      - No divided clock at slow
      - Two-high CML latches with 600 ohm loads, clocked straight from the tank.
-     - bench prescaler at every corner from 4.1 to 5.5 GHz with the swallow counter driving mc.
+     - bench prescaler at every corner from 4.1 to 5.5 GHz with the swallow counter driving mc. At slow it
+       divides with the counter only up to about 4.9 GHz, which stays open in signoff/pending.
    * - LR-7
      - The swallow counter failed at 2.7 GHz at tt and at 2.4 GHz at slow, and N = 31 was never run in
        the loop.
      - No lock at slow
      - A divide-by-2/3 stage every pre_clk cycle with a gated count clock, and mc decided two cycles
        ahead.
-     - bench swallow_counter at every corner (N = 31 and 32 at 2.75 and 2.1 GHz, mc margin); the loop
-       bench's transistor run at N = 31.
+     - bench swallow_counter at every corner (N = 31 and 32 at 2.75 and 2.4 GHz, mc margin); the loop
+       bench's transistor run at N = 31. At slow the counter divides at 2.4 GHz but not at 2.75 GHz,
+       which stays open in signoff/pending.
    * - LR-8
      - div_n was div_p through one more inverter, 56 ps of skew.
      - Detector gain undefined at lock
@@ -220,8 +222,11 @@ doc/notes/tank-classc-direction.md.
    * - LR-14
      - CI took 43 to 105 minutes, with the fast transistor run as its critical path.
      - CI limit
-     - Logic preloaded, looser step control checked once against a tighter run, fewer cycles.
-     - Every bench prints cpu_s; doc/notes/loop-step-control.md.
+     - Logic preloaded before the first reference edge, the transistor run stopped once its first
+       crossing and overshoot show, the reference buffer started in its steady state. A looser step
+       control saved 16 % of the points and moved the phase error by up to 10 ps, so it was not taken.
+     - Every bench prints cpu_s; doc/notes/loop-step-control.md. The loop bench took 1,378 CPU s at tt
+       (bench loop by hand, schematic).
    * - LR-15, LR-16
      - force_classb is ignored outside START_B, and a channel outside the range loops for ever.
      - Hang, wrong mode
@@ -235,5 +240,8 @@ doc/notes/tank-classc-direction.md.
    * - LR-18
      - At fast the acquisition overshot and was still swinging when the hold window opened.
      - Breaks lock at fast
-     - Gears chosen for the largest start error at every corner's fine unit.
+     - Acquisition ki cut to 1/16 of a unit so that the proportional path dominates a large step, and
+       the tracking gear's kp raised to 2 so that the detector's decisions change sign within the lock
+       detector's 8 cycles. The bench writes both gears; the logic's reset values still hold the old
+       ones.
      - The loop bench's settling run at every corner; doc/notes/loop-gears.md.
