@@ -70,6 +70,57 @@ loop bench's characterisation).
 | ref_buffer | ref_clk rise into its load | 35.4 ps | 50.3 ps | 25.5 ps | ref_buffer |
 | bbpd | offset without mismatch, inputs from the counter | +1.45 ps | not measured | +1.32 ps | bbpd |
 | bias | top current at codes 0 and 31 | 2.04 / 6.47 mA | 2.31 / 7.31 mA | 2.12 / 6.67 mA | bias |
-| spur | reference spur at 150 MHz | -107.2 dBc | | | spur |
+| spur | reference spur at 150 MHz | -103.8 dBc (whole CI run) | | | spur |
 
-LOOP_SECTION
+## Closed loop (bench loop, schematic)
+
+The loop bench first measures the tank with its real loads at the corner and finds the coarse band and
+fine code of both channels. The transistor run has every analog block on transistors and the logic in
+ngspice through d_cosim. It is entered in lock at N = 31 with about +25 ps of phase error, and runs until
+the first zero crossing and the overshoot after it show. The settling runs, one a channel, have the tank
+and dividers behavioural and fitted at the corner (the dividers from the transistor run's own div_p and
+div_n), the reference buffer and detector on transistors, and run from about 80 ps until a 32-cycle hold
+follows lock. Both runs write the gears in the logic's preload: acquisition kp 8 and ki 1/16, tracking kp 2
+and ki 1/16.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| channel 31 / 32 coarse code | 20 / 33 | 27 / 38 | 12 / 27 | characterisation, whole CI run |
+| fine unit / band step at 4.80 GHz | 0.49 / 12.6 MHz | 0.45 / 15.1 MHz | 0.52 / 10.2 MHz | characterisation |
+| phase error at the entry, smaller channel | 83.7 ps | no lock | 81.7 ps | settling runs |
+| cycles to lock, slower channel | 166 | no lock | 165 | settling runs |
+| phase error peak to peak over the hold, worse channel | 10.4 ps | no lock | 11.7 ps | settling runs |
+| mean phase error over the hold, worse channel | -4.6 ps | no lock | -3.2 ps | settling runs |
+| cycles whose DCO count is not 31 | 0 | refused | 0 | transistor run |
+| wrong-way moves with more than 5 ps of error | 0 | refused | 0 | transistor run |
+| overshoot after the first crossing | 26.0 ps | refused | 20.4 ps | transistor run |
+| power, analog supplies | 25.9 mW | | 26.6 mW | transistor run |
+| power, logic (synthesised, OpenSTA at the corner's Liberty, estimate) | 7.1 mW | | 9.0 mW | scripts/logic_power.sh |
+| power, total | 33.1 mW | | 35.6 mW | transistor run and estimate |
+| CPU seconds of the bench | 1,393 | 2,063 | 1,434 | whole CI run |
+
+The tt column of the transistor run (count, sign, overshoot and power) comes from the bench run by hand
+at tt (build/lead/loop_tt2) with the same blocks and gears: in the whole CI run of commit 2cee5d8 the tt
+transistor run stopped four cycles after the detector turned, before the phase error had turned, and was
+refused. The other tt figures and the fast column come from that CI run. At slow the transistor run
+entered at 33.4 ps and its divider did not hold N = 31, and the settling runs fitted to it never crossed
+zero.
+
+The plot below is made by scripts/plot_lock.py from the per-cycle records of the bench run by hand at tt
+(build/lead/loop_tt2). The shaded bands are the hold windows.
+
+![Lock transient at tt](lock_transient.png)
+
+## Known limits
+
+| Item | State | Run |
+|---|---|---|
+| Lock at slow | the divider does not hold N = 31 in the transistor run, so no lock row is met at slow | loop, whole CI run |
+| Swallow counter at slow | divides N = 31 and 32 at 2.4 GHz but gives no div_p edge at 2.75 GHz | swallow_counter |
+| Prescaler at slow | divides with the counter only up to about 4.9 GHz | prescaler |
+| Detector offset | not measured at slow (no divider edge in its bench); at tt 30 samples gave -0.33 to +4.27 ps with 5 beyond the search | bbpd |
+| Counter stress | mc at 1.36 V at fast; the band counter's clock gate at 1.35 V at tt and 1.52 V at fast | swallow_counter, band_counter |
+| Reference buffer | 50.3 ps rise at slow against the 40 ps row | ref_buffer |
+| Range margin | 96 MHz at the top (Class-B, fast) and 77 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
+| Power budget | LO buffer about 10 mA and prescaler 5.2 mA, over their budget lines; total inside the 50 mW row | lo_buffer, prescaler, loop |
+| Model, noise, jitter, lock time, layout, flow, crossings | not built or not run | |
