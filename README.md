@@ -42,19 +42,21 @@ corner named), except where a row names a run by hand.
 | range_low_classc / classb | lowest frequency | at most 4.62 GHz | 4.447 / 4.353 | 4.306 / 4.256 | 4.543 / 4.369 | dco_bands |
 | range_high_classc / classb | highest frequency | at least 4.83 GHz | 5.220 / 5.012 | 5.186 / 5.037 | 5.177 / 4.926 | dco_bands |
 | ref_spur | reference spur at 150 MHz | at most -40 dBc | -103.8 dBc | | | spur |
-| lock_tt, lock | phase error peak to peak over the 32-cycle hold after lock, worse channel | at most 20 ps | 10.4 ps | no lock (pending) | 11.7 ps | loop, settling runs |
-| lock_start | phase error at the entry, smaller channel | at least 60 ps | 83.7 ps | pending | 81.7 ps | loop, settling runs |
-| lock_count | reference cycles whose DCO count is not 31 | 0 | 0 (run by hand) | pending | 0 | loop, transistor run |
-| lock_sign | wrong-way moves with more than 5 ps of error | 0 | 0 (run by hand) | pending | 0 | loop, transistor run |
-| power | every supply with the LO buffer loaded, plus the logic's synthesised estimate | at most 50 mW | 33.1 mW (25.9 + 7.1 estimate, run by hand) | | 35.6 mW | loop, transistor run |
+| lock_tt, lock | phase error peak to peak over the 32-cycle hold after lock, worse channel | at most 20 ps | 10.2 ps (by hand) | no lock (pending) | 11.7 ps | loop, settling runs |
+| lock_start | phase error at the entry, smaller channel | at least 60 ps | 80.2 ps (by hand) | pending | 81.7 ps | loop, settling runs |
+| lock_count | reference cycles whose DCO count is not 31 | 0 | 0 (by hand) | pending | 0 | loop, transistor run |
+| lock_sign | wrong-way moves with more than 5 ps of error | 0 | 0 (by hand) | pending | 0 | loop, transistor run |
+| lock_mean_error | mean phase error over the hold, worse channel | within 10 ps | -5.1 ps (by hand) | pending | -3.2 ps | loop, settling runs |
+| power | every supply with the LO buffer loaded, plus the logic's synthesised estimate | at most 50 mW | 32.7 mW (25.5 + 7.1 estimate, by hand) | | 35.6 mW (26.6 + 9.0) | loop, transistor run |
 | detector_offset | detector offset, 30 mismatch samples | within 4 ps | | not measured (pending) | | bbpd |
 | reset_test | logic outputs unknown after reset | 0 | 0 | | | reset |
 | Class-C against Class-B | conduction narrowing / amplitude per mA ratio | at least 15° / 1.0 | 25.9° / 1.22 | 17.8° / 1.16 | 20.7° / 1.29 | dco_core |
 
 The CI run's transistor run at tt was refused because it stopped four cycles after the detector turned,
-before the phase error had turned; it now runs eight. The tt figures marked "run by hand" come from the
-loop bench run by hand at tt with the same blocks and gears and four cycles (build/lead/loop_tt2). At slow
-the divider does not hold N = 31 in the transistor run, so the slow lock rows stand in signoff/pending.
+before the phase error had turned; it now runs eight. The loop figures at tt marked "by hand" come from
+the loop bench of the landed code run by hand at tt (`signoff sim signoff/livlo.toml loop --corner tt`,
+1,585 CPU s). At slow the divider does not hold N = 31 in the transistor run, so the slow lock rows stand
+in signoff/pending.
 
 Every row, its state at each corner and the run that made it are in doc/datasheet.md. Rows not met stand
 in signoff/pending with their reasons.

@@ -87,27 +87,28 @@ and ki 1/16.
 |---|---|---|---|---|
 | channel 31 / 32 coarse code | 20 / 33 | 27 / 38 | 12 / 27 | characterisation, whole CI run |
 | fine unit / band step at 4.80 GHz | 0.49 / 12.6 MHz | 0.45 / 15.1 MHz | 0.52 / 10.2 MHz | characterisation |
-| phase error at the entry, smaller channel | 83.7 ps | no lock | 81.7 ps | settling runs |
-| cycles to lock, slower channel | 166 | no lock | 165 | settling runs |
-| phase error peak to peak over the hold, worse channel | 10.4 ps | no lock | 11.7 ps | settling runs |
-| mean phase error over the hold, worse channel | -4.6 ps | no lock | -3.2 ps | settling runs |
+| phase error at the entry, smaller channel | 80.2 ps | no lock | 81.7 ps | settling runs |
+| cycles to lock, slower channel | 162 | no lock | 165 | settling runs |
+| phase error peak to peak over the hold, worse channel | 10.2 ps | no lock | 11.7 ps | settling runs |
+| mean phase error over the hold, worse channel | -5.1 ps | no lock | -3.2 ps | settling runs |
 | cycles whose DCO count is not 31 | 0 | refused | 0 | transistor run |
 | wrong-way moves with more than 5 ps of error | 0 | refused | 0 | transistor run |
-| overshoot after the first crossing | 26.0 ps | refused | 20.4 ps | transistor run |
-| power, analog supplies | 25.9 mW | | 26.6 mW | transistor run |
+| overshoot after the first crossing | 26.9 ps | refused | 20.4 ps | transistor run |
+| power, analog supplies | 25.5 mW | | 26.6 mW | transistor run |
 | power, logic (synthesised, OpenSTA at the corner's Liberty, estimate) | 7.1 mW | | 9.0 mW | scripts/logic_power.sh |
-| power, total | 33.1 mW | | 35.6 mW | transistor run and estimate |
-| CPU seconds of the bench | 1,393 | 2,063 | 1,434 | whole CI run |
+| power, total | 32.7 mW | | 35.6 mW | transistor run and estimate |
+| CPU seconds of the bench | 1,585 (by hand) | 2,063 | 1,434 | whole CI run at slow and fast |
 
-The tt column of the transistor run (count, sign, overshoot and power) comes from the bench run by hand
-at tt (build/lead/loop_tt2) with the same blocks and gears: in the whole CI run of commit 2cee5d8 the tt
-transistor run stopped four cycles after the detector turned, before the phase error had turned, and was
-refused. The other tt figures and the fast column come from that CI run. At slow the transistor run
+The tt column comes from the loop bench of the landed code run by hand at tt (`signoff sim`), because
+in the whole CI run of commit 2cee5d8 the tt transistor run stopped four cycles after the detector
+turned, before the phase error had turned, and was refused (it now runs eight). The slow and fast columns
+come from that CI run. At slow the transistor run
 entered at 33.4 ps and its divider did not hold N = 31, and the settling runs fitted to it never crossed
 zero.
 
-The plot below is made by scripts/plot_lock.py from the per-cycle records of the bench run by hand at tt
-(build/lead/loop_tt2). The shaded bands are the hold windows.
+The plot below is made by scripts/plot_lock.py from the per-cycle records of an earlier run by hand of
+the bench at tt, with the same blocks and gears and a transistor run four cycles shorter. The shaded bands
+are the hold windows.
 
 ![Lock transient at tt](lock_transient.png)
 
