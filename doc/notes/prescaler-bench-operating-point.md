@@ -3,8 +3,8 @@
 The prescaler bench includes the swallow counter, which closes mc back to the prescaler. After the
 counter's latest change (a keeper on x and a larger mc output stage) the bench found no operating point
 at two of the three corners in the whole CI run: gmin stepping and source stepping both failed, and every
-row of the bench was void. The prescaler alone had converged, and the counter's own bench, which starts
-from a held restart, converged too.
+row of the bench was void. The same bench had converged with the counter before that change, and the
+counter's own bench, which starts from a held restart, converged in the same CI run.
 
 The loop of TSPC and latch nodes through mc has no well-defined DC solution while the clocks are held at
 their sine's starting values. We added `.option rshunt=1e9` to the deck, as the loop bench already does
