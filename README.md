@@ -70,7 +70,7 @@ preinstalled tool and the PDK, and calls `make check`.
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make loop` | the closed loop at the typical corner: tank characterisation, the transistor run and both settling runs | about 30 CPU minutes |
-| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 49 minutes for the whole CI run (2,922 s), of which the loop bench at slow took 34 CPU minutes |
+| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 49 minutes (2,922 s) for the whole CI run of commit 2cee5d8, which ended SIGNOFF FAIL on three items mended since; the loop bench at slow took 34 CPU minutes |
 | `make test` | the project's own tests: pytest on the measurements, the logic's Icarus testbenches and reset test | about 1 minute |
 | `make bench BENCH=prescaler CORNER=tt` | one bench at one corner | 1 to 10 CPU minutes |
 | `make loop-transistors` | the whole loop on transistors at tt from a phase error to a settled hold | several CPU hours, not run in CI |
