@@ -77,6 +77,20 @@ module tb_trim;
     endcase
   endfunction
 
+  // Class-C capped at 0.50 V with the amplitude 8 cycles late: no hand-over, FALLBACK, Class-B lock
+  task automatic capped_classc(input int corner);
+    logic [15:0] status;
+    restart_from_reset(corner);
+    model_limit = 0.50;
+    model_delay = 8;
+    wait_lock(6000);
+    read_register(4'd12, status);
+    check(handovers == 0 && low_handovers == 0, $sformatf("never hands over below target (%0d hand-overs)", handovers));
+    check(states_seen[7] && status[1] && status[2], "FALLBACK with fallback and trim_fail set");
+    check(lock_edge > 0 && mode_b && low_locks == 0 && trims_after_fallback == 0,
+          $sformatf("locks in Class-B without a second trim (%0d cycles)", lock_edge));
+  endtask
+
   task automatic normal_trim(input int corner, input int settle);
     string name;
     int expected;
@@ -106,28 +120,14 @@ module tb_trim;
     normal_trim(Slow, 64);
 
     $display("CASE Class-C tops out at 0.50 V, amplitude 8 cycles late");
-    restart_from_reset(Tt);
-    model_limit = 0.50;
-    model_delay = 8;
-    wait_lock(6000);
-    read_register(4'd12, status);
-    check(handovers == 0 && low_handovers == 0, $sformatf("never hands over below target (%0d hand-overs)", handovers));
+    capped_classc(Tt);
     check(max_code == 28, $sformatf("trim climbs to the ceiling of 28 (%0d)", max_code));
-    check(states_seen[7] && status[1] && status[2], "FALLBACK with fallback and trim_fail set");
-    check(lock_edge > 0 && mode_b && low_locks == 0 && trims_after_fallback == 0,
-          $sformatf("locks in Class-B without a second trim (%0d cycles)", lock_edge));
+
 
     // At fast the Class-B start is above target, so a stale amp_high is still asserted when TRIM begins.
     $display("CASE Class-C tops out at 0.50 V at fast, Class-B start above target");
-    restart_from_reset(Fast);
-    model_limit = 0.50;
-    model_delay = 8;
-    wait_lock(6000);
-    read_register(4'd12, status);
-    check(handovers == 0 && low_handovers == 0, $sformatf("never hands over below target (%0d hand-overs)", handovers));
-    check(states_seen[7] && status[1] && status[2], "FALLBACK with fallback and trim_fail set");
-    check(lock_edge > 0 && mode_b && low_locks == 0 && trims_after_fallback == 0,
-          $sformatf("locks in Class-B without a second trim (%0d cycles)", lock_edge));
+    capped_classc(Fast);
+
 
     $display("CASE amp_high lost during HAND_OVER");
     restart_from_reset(Tt);
