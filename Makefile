@@ -24,8 +24,10 @@ loop: rtl
 	signoff sim signoff/livlo.toml loop --corner tt
 
 # whole loop on transistors at tt, from a phase error to a settled hold (hours)
+# The all-transistor run takes hours, so its copy of the configuration multiplies the time-out.
 loop-transistors: rtl
-	signoff sim signoff/livlo.toml loop --corner tt -D loop_form=--all-transistors --out build/loop-transistors
+	{ echo 'patience = 8'; cat signoff/livlo.toml; } > build/loop-transistors.toml
+	signoff sim build/loop-transistors.toml loop --corner tt -D loop_form=--all-transistors --out build/loop-transistors
 
 bench:
 	signoff sim signoff/livlo.toml $(BENCH) --corner $(CORNER)
