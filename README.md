@@ -58,6 +58,13 @@ the loop bench of the landed code run by hand at tt (`signoff sim signoff/livlo.
 1,585 CPU s). At slow the divider does not hold N = 31 in the transistor run, so the slow lock rows stand
 in signoff/pending.
 
+The whole loop on transistors at tt was run once with `make loop-transistors` (commit f3f5465, schematic):
+every analog block on transistors and the logic in d_cosim at N = 32, entered through TEST with 80.1 ps of
+phase error. The logic declared lock at cycle 178, and the 32-cycle hold after it gave 8.39 ps peak to peak
+with a mean of -3.33 ps, no count errors and no sign errors over 214 reference cycles, in 11,756 CPU s. That
+form prints no power figure and no agreement, so its power and model_agreement rows are reported as not
+measured and the command exits non-zero.
+
 Every row, its state at each corner and the run that made it are in doc/datasheet.md. Rows not met stand
 in signoff/pending with their reasons.
 
@@ -70,10 +77,10 @@ preinstalled tool and the PDK, and calls `make check`.
 | Command | What it does | Time on 8 cores |
 |---|---|---|
 | `make loop` | the closed loop at the typical corner: tank characterisation, the transistor run and both settling runs | about 30 CPU minutes |
-| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 49 minutes (2,922 s) for the whole CI run of commit 2cee5d8, which ended SIGNOFF FAIL on three items mended since; the loop bench at slow took 34 CPU minutes |
+| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 52 minutes (3,121 s) for the whole CI run of commit f3f5465 on a clean clone with an empty HOME, which ended SIGNOFF OPEN for both configurations, on a machine shared with other runs |
 | `make test` | the project's own tests: pytest on the measurements, the logic's Icarus testbenches and reset test | about 1 minute |
 | `make bench BENCH=prescaler CORNER=tt` | one bench at one corner | 1 to 10 CPU minutes |
-| `make loop-transistors` | the whole loop on transistors at tt from a phase error to a settled hold | several CPU hours, not run in CI |
+| `make loop-transistors` | the whole loop on transistors at tt from a phase error to a settled hold, with the time-outs multiplied by 8 | 11,756 CPU s (3.3 hours), not run in CI |
 
 The project needs these tools, which come preinstalled on this kind of machine and are checked by
 `.ci/run`: ngspice 45 with KLU, XSPICE d_cosim and the Icarus bridge (ivlng), Icarus Verilog 13, Yosys with

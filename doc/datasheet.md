@@ -106,6 +106,14 @@ come from that CI run. At slow the transistor run
 entered at 33.4 ps and its divider did not hold N = 31, and the settling runs fitted to it never crossed
 zero.
 
+The whole CI run of commit f3f5465 gave the same design these figures: at tt a hold of 10.2 ps, a mean
+of -5.1 ps, no count or sign errors and 32.7 mW (1,633 CPU s), and at fast a hold of 14.9 ps, a mean of
+-3.4 ps, no count or sign errors and 35.6 mW (1,765 CPU s). At slow it was refused as before (2,256 CPU s).
+
+The whole loop on transistors at tt (`make loop-transistors`, commit f3f5465, schematic, N = 32) entered
+at 80.1 ps, declared lock at cycle 178 and held 8.39 ps peak to peak with a mean of -3.33 ps over its
+32-cycle hold, with no count or sign errors in 214 cycles (11,756 CPU s).
+
 The plot below is made by scripts/plot_lock.py from the per-cycle records of an earlier run by hand of
 the bench at tt, with the same blocks and gears and a transistor run four cycles shorter. The shaded bands
 are the hold windows.

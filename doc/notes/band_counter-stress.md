@@ -14,8 +14,9 @@ Runs by hand of the band_counter testbench circuit, 300-cycle window at 2.75 GHz
 | clock_b at the vdd end of the stack | gated 1.25 V, stack 1.38 V, 300 counts | 68 counts |
 | clock_b NMOS 3 um | gated 1.39 V, mid2 1.52 V | 300 counts, window 2 short |
 | NAND3 on pre_clk, enable and clear_n, then an inverter | gated 1.32 V, NAND output 1.37 V | 151 counts |
+| flop output and clear into a static NOR2, NAND2 on pre_clk, inverter with 2 um NMOS, clock_b inverter 1.5u/1.5u | 300 counts, stress 1.34 V (NAND output 1.34 V, clock_b 1.32 V, gated 1.32 V) | 301 counts, stress 1.22 V |
 
-None of these both counts at slow and stays within 1.32 V at fast, so the circuit is unchanged. The testbench now includes both nodes of the NOR3's PMOS stack in stress_v, so the stress row shows the pumped node.
+The last one removes the floating node, because no clock drives a PMOS stack, but the NAND output and clock_b are still lifted above vdd by the rising pre_clk (by up to 0.08 V at fast), and one extra pulse passes at slow. None of these both counts at slow and stays within 1.32 V at fast, so the circuit is unchanged. The testbench now includes both nodes of the NOR3's PMOS stack in stress_v, so the stress row shows the pumped node.
 
 ## Status
 
