@@ -23,8 +23,8 @@ test: rtl
 loop: rtl
 	signoff sim signoff/livlo.toml loop --corner tt
 
-# whole loop on transistors at tt, from a phase error to a settled hold (hours)
-# The all-transistor run takes hours, so its copy of the configuration multiplies the time-out.
+# whole loop on transistors at tt, from a phase error to a settled hold
+# It runs for hours, so a copy of the configuration multiplies the bench's time-out by 8.
 loop-transistors: rtl
 	{ echo 'patience = 8'; cat signoff/livlo.toml; } > build/loop-transistors.toml
 	signoff sim build/loop-transistors.toml loop --corner tt -D loop_form=--all-transistors --out build/loop-transistors
