@@ -7,8 +7,10 @@ xrsrc osc ref_in 0 rppd w=10u l=1.65u
 
 xdut ref_in ref_clk vdd 0 ref_buffer
 
-* detector, peak detector and clock tree
-cload ref_clk 0 40f
+* detector, peak detector and wire
+* The top level's load takes the charge of 58 to 62 fF, but at fast it slows the rising
+* edge as much as 68 fF would, so the bench takes 70 fF.
+cload ref_clk 0 70f
 
 .option klu noinit
 
