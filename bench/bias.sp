@@ -51,10 +51,10 @@ vcml_meas vload cml_meas 0
 xcml_meas cml_meas cml_bias 0 0 sg13_lv_nmos w=2u l=0.26u
 xcml_load vload cml_bias 0 0 sg13_lv_nmos w=2u l=0.26u m=26
 
-* lo_buffer tail, taken as 120 units
+* lo_buffer tails, 126 units
 vbuf_meas vload buf_meas 0
 xbuf_meas buf_meas buf_bias 0 0 sg13_lv_nmos w=2u l=0.26u
-xbuf_load vload buf_bias 0 0 sg13_lv_nmos w=2u l=0.26u m=119
+xbuf_load vload buf_bias 0 0 sg13_lv_nmos w=2u l=0.26u m=125
 
 * peak detector replica gates
 cpk_high pk_high 0 5f $ wire

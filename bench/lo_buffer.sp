@@ -110,11 +110,10 @@ xmixer_stress_n out_stress_n 0 0 rppd w=1u l=7.5u
 .meas tran stress_out_drain_source max par('v(out_stress_n)-v(xstress.tail)') from=2n to=6n
 .meas tran stress_out_drain_gate max par('v(out_stress_n)-v(xstress.drive_p)') from=2n to=6n
 .meas tran stress_out_gate_source max par('v(xstress.drive_p)-v(xstress.tail)') from=2n to=6n
-.meas tran stress_cross_drain_source max par('v(out_stress_p)-v(xstress.tail_cross)') from=2n to=6n
 .meas tran stress_supply max v(vdd) from=2n to=6n
 .meas tran stress_input_v param='max(max(stress_gate,stress_input_drain_source),max(stress_input_drain_gate,stress_input_gate_source))'
 .meas tran stress_drive_v param='max(stress_drive_drain_source,max(stress_drive_drain_gate,stress_drive_gate_source))'
-.meas tran stress_out_v param='max(max(stress_out_drain_source,stress_cross_drain_source),max(stress_out_drain_gate,stress_out_gate_source))'
+.meas tran stress_out_v param='max(stress_out_drain_source,max(stress_out_drain_gate,stress_out_gate_source))'
 .meas tran stress_v param='max(max(stress_input_v,stress_drive_v),max(stress_out_v,stress_supply))'
 
 .end

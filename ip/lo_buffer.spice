@@ -15,40 +15,33 @@ xgate_up vdd gate_bias vss rppd w=0.5u l=20u
 xgate_down gate_bias vss vss rppd w=0.5u l=52u
 xgate_decouple gate_bias vss cap_cmim w=10u l=10u
 
-* Every stage has a cross-coupled pair on its loads. At this node's gm per mA a plain CML
-* stage gains about 1 at 4.8 GHz, and the negative conductance raises the gain without
-* the pole of a larger load. Keep each pair's gm below its load conductance: with 2 mV a
-* side the buffer stays linear at fast, where the pairs are strongest.
+* The stages limit, so the swing is set by each stage's current into its load at 4.8 GHz.
+* Every pair is split into fingers, because one wide finger carries about twice the drain
+* junction in the kit's model. The model also makes a split device weaker at equal width
+* (0.7 to 0.85 of the current at the same gate voltage), so the widths were set with the
+* fingers in place. The tails are copies of the bias block's 2 um unit at 50 uA, and deliver
+* 80 to 90 % of that at their low drain voltage.
 
-* input stage, 1.2 mA into 425 ohm
-xtail_input tail_input bias vss vss sg13_lv_nmos w=2u l=0.26u m=24
-xinput_p input_n gate_p tail_input vss sg13_lv_nmos w=8u l=0.13u
-xinput_n input_p gate_n tail_input vss sg13_lv_nmos w=8u l=0.13u
-xinput_load_p vdd input_p vss rppd w=1u l=1.5u
-xinput_load_n vdd input_n vss rppd w=1u l=1.5u
-xtail_input_cross tail_input_cross bias vss vss sg13_lv_nmos w=2u l=0.26u m=12
-xinput_cross_p input_p input_n tail_input_cross vss sg13_lv_nmos w=4u l=0.13u
-xinput_cross_n input_n input_p tail_input_cross vss sg13_lv_nmos w=4u l=0.13u
+* input stage, 0.7 mA at tt into 800 ohm
+xtail_input tail_input bias vss vss sg13_lv_nmos w=2u l=0.26u m=16
+xinput_p input_n gate_p tail_input vss sg13_lv_nmos w=9u l=0.13u ng=2 $ tank sees 16 to 17 fF a side
+xinput_n input_p gate_n tail_input vss sg13_lv_nmos w=9u l=0.13u ng=2
+xinput_load_p vdd input_p vss rppd w=1u l=2.85u $ driver gates are light, so the load can be high
+xinput_load_n vdd input_n vss rppd w=1u l=2.85u
 
-* driver stage, 2.5 mA into 200 ohm
-xtail_drive tail_drive bias vss vss sg13_lv_nmos w=2u l=0.26u m=50
-xdrive_p drive_n input_p tail_drive vss sg13_lv_nmos w=18u l=0.13u
-xdrive_n drive_p input_n tail_drive vss sg13_lv_nmos w=18u l=0.13u
-xdrive_load_p vdd drive_p vss rppd w=2u l=1.4u
-xdrive_load_n vdd drive_n vss rppd w=2u l=1.4u
-xtail_drive_cross tail_drive_cross bias vss vss sg13_lv_nmos w=2u l=0.26u m=24
-xdrive_cross_p drive_p drive_n tail_drive_cross vss sg13_lv_nmos w=8u l=0.13u
-xdrive_cross_n drive_n drive_p tail_drive_cross vss sg13_lv_nmos w=8u l=0.13u
+* driver stage, 1.45 mA at tt into 510 ohm
+xtail_drive tail_drive bias vss vss sg13_lv_nmos w=2u l=0.26u m=34
+xdrive_p drive_n input_p tail_drive vss sg13_lv_nmos w=12u l=0.13u ng=2 $ switches 1.45 mA from 0.9 V pp
+xdrive_n drive_p input_n tail_drive vss sg13_lv_nmos w=12u l=0.13u ng=2
+xdrive_load_p vdd drive_p vss rppd w=1u l=1.7u $ about 1.2 V pp into the output gates
+xdrive_load_n vdd drive_n vss rppd w=1u l=1.7u
 
-* output stage, 4 mA into 142 ohm
-xtail tail bias vss vss sg13_lv_nmos w=2u l=0.26u m=80
-xout_p out_n drive_p tail vss sg13_lv_nmos w=32u l=0.13u
-xout_n out_p drive_n tail vss sg13_lv_nmos w=32u l=0.13u
-xload_p vdd out_p vss rppd w=5u l=2.6u
-xload_n vdd out_n vss rppd w=5u l=2.6u
-xtail_cross tail_cross bias vss vss sg13_lv_nmos w=2u l=0.26u m=24
-xcross_p out_p out_n tail_cross vss sg13_lv_nmos w=12u l=0.13u
-xcross_n out_n out_p tail_cross vss sg13_lv_nmos w=12u l=0.13u
+* output stage, 3.0 mA at tt into 305 ohm
+xtail tail bias vss vss sg13_lv_nmos w=2u l=0.26u m=76
+xout_p out_n drive_p tail vss sg13_lv_nmos w=24u l=0.13u ng=4 $ switches fully, drain 15 fF against 23 fF in one finger
+xout_n out_p drive_n tail vss sg13_lv_nmos w=24u l=0.13u ng=4
+xload_p vdd out_p vss rppd w=2u l=2.1u $ common mode 0.65 V at tt, lower would starve the tail
+xload_n vdd out_n vss rppd w=2u l=2.1u
 
 * wire
 cwire_gate_p gate_p vss 2f
