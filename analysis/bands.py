@@ -49,9 +49,10 @@ def band_map(zero, bits, fine_zero, fine_full, direct=None):
     2^k and fine 0, fine_zero the frequency at coarse 0 and fine 63, and fine_full
     the pair (frequency at coarse 63 and fine 0, at coarse 63 and fine 63). 1/f^2
     is the tank capacitance to within the coil's constant, so the coarse bits add
-    in it. The tank's own capacitance moves a little with its amplitude across the
-    range, so the sum is bent by one quadratic term, y = x - q x^2 of the summed
-    bit capacitance x, with q fitted so that every single-bit run and the run at
+    in it. The tank's own capacitance grows as its amplitude falls, and the
+    amplitude follows the whole tank, not any one bit. The sum is therefore bent
+    by a term in the bent value itself, y = x + k y^2 for the summed bit
+    capacitance x, with k fitted so that every single-bit run and the run at
     coarse 63 are met exactly. The fine range in 1/f^2 is taken to vary linearly
     between the two ends, because the varactor swing follows the tank amplitude.
 
@@ -85,12 +86,10 @@ def band_map(zero, bits, fine_zero, fine_full, direct=None):
     steps = np.array([inverse(value) - base for value in bits])
     y_end = inverse(top_end)
     errors = {(CODES - 1, 0): top_end - 1.0 / np.sqrt(base + steps.sum())}
-    q = _bend(steps, y_end - base)
-    intrinsic = _unbend(steps, q)
+    k = _bend(steps, y_end - base)
     codes = np.arange(CODES)
     weights = (codes[:, None] >> np.arange(BITS)[None, :]) & 1
-    summed = weights @ intrinsic
-    y_top = base + summed - q * summed ** 2
+    y_top = base + _bent(weights @ _unbend(steps, k), k)
 
     # fine range, interpolated between the two ends
     range_zero = inverse(fine_zero) - base
@@ -117,20 +116,24 @@ def band_map(zero, bits, fine_zero, fine_full, direct=None):
     return top, bottom, errors
 
 
-def _unbend(y, q):
-    """x with x - q x^2 = y, on the branch through zero."""
-    if q == 0:
-        return np.asarray(y, dtype=float)
-    return (1 - np.sqrt(1 - 4 * q * np.asarray(y, dtype=float))) / (2 * q)
+def _unbend(y, k):
+    """x = y - k y^2."""
+    y = np.asarray(y, dtype=float)
+    return y - k * y ** 2
+
+
+def _bent(x, k):
+    """y with y - k y^2 = x, on the branch through zero."""
+    x = np.asarray(x, dtype=float)
+    return 2 * x / (1 + np.sqrt(1 - 4 * k * x))
 
 
 def _bend(steps, total, iterations=200):
-    """The q at which the unbent bit steps, summed and bent again, give total."""
-    def miss(q):
-        summed = _unbend(steps, q).sum()
-        return summed - q * summed ** 2 - total
+    """The k at which the unbent bit steps, summed and bent again, give total."""
+    def miss(k):
+        return _bent(_unbend(steps, k).sum(), k) - total
 
-    # |q x| stays under 0.25 across the range: a larger bend is not a tank but a broken run
+    # |k y| stays under 0.25 across the range: a larger bend is not a tank but a broken run
     limit = 0.25 / max(abs(total), steps.sum())
     low, high = -limit, limit
     if miss(low) * miss(high) > 0:

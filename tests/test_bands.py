@@ -129,6 +129,50 @@ def test_bend_follows_a_tank_that_softens():
     np.testing.assert_allclose(got_top, top, rtol=0, atol=0.2e6)
 
 
+def state_tank(bend=0.1, lsb=11.5e-15):
+    """A tank whose extra capacitance follows its own state, y = x + k y^2, with k y = bend at coarse 63."""
+    k = bend / (63 * lsb) * (1 - bend)
+
+    def capacitance(coarse, fine):
+        x = coarse * lsb + fine * 0.29e-15
+        return 2.0e-12 + 2 * x / (1 + np.sqrt(1 - 4 * k * x))
+    top = np.array([lc(capacitance(code, 0)) for code in range(64)])
+    bottom = np.array([lc(capacitance(code, 63)) for code in range(64)])
+    runs = {"zero": lc(capacitance(0, 0)), "bits": [lc(capacitance(1 << bit, 0)) for bit in range(6)],
+            "fine_zero": lc(capacitance(0, 63)), "fine_full": (lc(capacitance(63, 0)), lc(capacitance(63, 63)))}
+    return top, bottom, runs
+
+
+def test_bend_follows_the_tank_state():
+    top, _, runs = state_tank()
+    got_top, _, errors = band_map(**runs)
+    np.testing.assert_allclose(got_top, top, rtol=1e-8)
+    assert errors[(63, 0)] < -30e6
+
+
+@pytest.mark.parametrize("bit", range(6))
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_factor_two_in_any_bit_fails_the_check(bit, factor):
+    _, bottom, runs = state_tank()
+    c0 = capacitance_of(runs["zero"])
+    runs["bits"][bit] = lc(c0 + factor * (capacitance_of(runs["bits"][bit]) - c0))
+    try:
+        _, _, errors = band_map(**runs, direct={(31, 63): bottom[31], (15, 63): bottom[15]})
+    except ValueError:
+        return
+    assert max(abs(errors[(31, 63)]), abs(errors[(15, 63)])) > 3e6
+
+
+def test_settled_runs_meet_the_direct_tops():
+    # transistor runs held until settled: the band tops at the two carries are the map's own error
+    case = json.loads((CASES / "bands_settled_classb_slow.json").read_text())
+    direct = {tuple(map(int, key.split(","))): value for key, value in case["direct"].items()}
+    _, _, errors = band_map(case["zero"], case["bits"], case["fine_zero"], case["fine_full"], direct)
+    assert errors[(63, 0)] == pytest.approx(-43.6e6, abs=0.1e6)
+    assert abs(errors[(31, 0)]) < 2e6 and abs(errors[(15, 0)]) < 1e6
+    assert abs(errors[(31, 63)]) < 1.5e6 and abs(errors[(15, 63)]) < 1.5e6
+
+
 def test_fine_range_halved_is_caught():
     top, bottom, runs = synthetic()
     good = least_overlap(*band_map(**runs)[:2])[0]

@@ -20,34 +20,72 @@ band k is code 63 - k there, and the bench finds the direction from its first tw
 | (31, 63), (15, 63) | checks at the carries into bits 5 and 4 |
 
 The map is built in 1/f^2, which is the tank capacitance to within the coil's constant, so the coarse bits add
-there. On the redesigned core each bit alone matches the LSB times its weight to within about 4 %, but the plain sum of the six bits
-misses the run at band 63 by 27 MHz in Class-C and 16 MHz in Class-B at tt, and by up to 43 MHz at slow. The
-tank's own capacitance moves with its amplitude, which falls from about 1.06 V at the top of the range to
-0.66 V at the bottom in Class-C at tt. We therefore bend the sum by one quadratic term, y = x - q x^2, with q
-chosen so that every single-bit run and the run at band 63 are met exactly. The fine range in 1/f^2 is
-interpolated linearly between its two measured ends. A bend of more than a quarter across the range is taken
-for a broken run and stops the bench.
+there. Each bit alone matches the LSB times its weight to within about 4 %, but the plain sum of the six bits
+misses the run at band 63 by about 40 MHz in both modes at slow. The tank's own capacitance grows as its
+amplitude falls, from about 0.72 V at the top of the range to 0.48 V at the bottom in Class-B at slow, and
+the amplitude follows the whole tank rather than any one bit. We therefore bend the sum by a term in the bent
+value, y = x + k y^2, where x is the sum of the bit capacitances. k is chosen so that every single-bit run and
+the run at band 63 are met exactly. The fine range in 1/f^2 is interpolated linearly between its two measured
+ends. A bend of more than a quarter across the range is taken for a broken run and stops the bench.
 
 The direct runs at the bottoms of bands 31 and 15 are not used to build the map. Their difference from the
 map is printed (carry_error_classc_mhz, carry_error_classb_mhz) and held to 3 MHz, about a tenth of the fine
 range, and then they replace the mapped values, so the two carries that meet a measured bit are judged on
-direct runs.
+direct runs. On a synthetic tank with the same bend, one bit step wrong by a factor of 2 either stops the map
+or misses one of the two checks by at least 6 MHz.
 
 The overlap of bands k and k + 1 is the part of band k + 1 above the bottom of band k, as a share of the
 narrower band, and a gap counts as negative. The bench prints the least value over the 63 pairs and the
 pair where it falls, the fine unit and band step of the band nearest 4.80 GHz, and f_low and f_high.
 
+## Carry check in Class-B at slow
+
+The first map bent the sum as y = x - q x^2, a quadratic in the summed bit capacitance. On the 430 um pair its
+check read 3.06 MHz in Class-B at slow, against 3 MHz, with the direct run at the bottom of band 31 above the
+map. To find the cause we reran the bench's own decks at slow for 40 ns instead of 16 ns (about 75 CPU s
+each), read them from 32 to 40 ns, and added direct runs at the tops of bands 15 and 31. The miss at the
+bottom of band 31 has three parts, where a positive figure is a direct run above the map:
+
+| Bottom of band 31, slow, schematic | Class-C | Class-B |
+|---|---|---|
+| Top of band 31, settled runs, bend in x | +1.88 MHz | +3.22 MHz |
+| Top of band 31, settled runs, bend in y | +0.56 MHz | +1.33 MHz |
+| Fine range at band 31, settled runs | -1.68 MHz | -0.90 MHz |
+| Bottom of band 31, bend in x, settled / bench | +0.18 / -0.67 MHz | +2.30 / +3.06 MHz |
+| Bottom of band 31, bend in y, settled / bench | -1.13 / -2.14 MHz | +0.43 / +1.35 MHz |
+
+The largest part was the form of the bend. Taking the bit runs as equal units, the extra capacitance grows with
+about the 2.3rd power of the band number in both modes, and a quadratic in x cannot follow that. The bend in y
+is the same one-parameter fit from the same runs, and it halves the error at the tops of bands 15 and 31 in
+both modes. A cubic in x overshoots (-3.5 MHz at the top of band 31 in Class-B), and an amplitude term for the
+switched-off units alone did no better than the quadratic in x.
+
+The second part is the fine range. In 1/f^2 it grows from band 0 to band 63 by 12 % in Class-C and by 20 % in
+Class-B, but not along a straight line. Most of the growth comes between bands 0 and 31, and in
+Class-C the range at band 31 already exceeds the one at band 63. The straight line between the two ends
+therefore places the bottom of band 31 too high by 0.9 to 1.7 MHz. In Class-C this part used to cancel most
+of the error of the bend, which is why only Class-B failed. Neither a line in amplitude nor one in band number
+fits both modes, and a third fine run in the middle of the range would cost about 50 CPU s a corner.
+
+The third part is settling. In Class-B at slow the frequency at band 0 settles with a time constant of about
+9 ns, and it still rises by about 2 MHz every 2 ns while the bench reads it. The run there reads 7.8 MHz
+below its settled value and the run at band 63 is settled, so the 12 to 16 ns window adds about 0.9 MHz to
+the check at band 31. Reading after 32 ns would need runs of 40 ns, about 2.5 times the bench's CPU time.
+The early reading errs on the safe side for both ends of the range (f_high reads 5.037 against a settled
+5.045 GHz in Class-B, and f_low 4.306 against 4.304 GHz in Class-C).
+
+## Results
+
 | dco_bands, schematic | tt, Class-C | tt, Class-B | slow, Class-C | slow, Class-B | fast, Class-C | fast, Class-B |
 |---|---|---|---|---|---|---|
-| Least overlap (band pair) | 55.9 % (0) | 57.4 % (1) | 44.7 % (62) | 44.8 % (62) | 62.4 % (0) | 67.2 % (7) |
-| f_low | 4.349 GHz | 4.260 GHz | 4.212 GHz | 4.163 GHz | 4.445 GHz | 4.274 GHz |
-| f_high | 5.073 GHz | 4.876 GHz | 5.038 GHz | 4.898 GHz | 5.035 GHz | 4.789 GHz |
-| Fine unit near 4.80 GHz | 0.427 MHz | 0.399 MHz | 0.427 MHz | 0.377 MHz | 0.427 MHz | 0.441 MHz |
-| Band step near 4.80 GHz | 11.7 MHz | 10.6 MHz | 13.2 MHz | 12.1 MHz | 9.8 MHz | 9.0 MHz |
-| Carry check error | 0.14 MHz | 0.86 MHz | 1.01 MHz | 2.57 MHz | 1.84 MHz | 0.11 MHz |
-| CPU time, both modes | 577 s | | 561 s | | 601 s | |
+| Least overlap (band pair) | 54.7 % (0) | 56.8 % (7) | 44.9 % (62) | 45.3 % (62) | 63.0 % (7) | 67.5 % (0) |
+| f_low | 4.447 GHz | 4.353 GHz | 4.306 GHz | 4.256 GHz | 4.543 GHz | 4.369 GHz |
+| f_high | 5.220 GHz | 5.012 GHz | 5.186 GHz | 5.037 GHz | 5.177 GHz | 4.926 GHz |
+| Fine unit near 4.80 GHz | 0.434 MHz | 0.401 MHz | 0.406 MHz | 0.383 MHz | 0.427 MHz | 0.453 MHz |
+| Band step near 4.80 GHz | 11.9 MHz | 10.8 MHz | 13.9 MHz | 12.9 MHz | 9.4 MHz | 9.3 MHz |
+| Carry check error, bend in y | 0.83 MHz | 0.34 MHz | 2.14 MHz | 1.35 MHz | 0.67 MHz | 0.10 MHz |
+| Carry check error, bend in x, same runs | 1.52 MHz | 0.56 MHz | 1.13 MHz | 3.06 MHz | 0.68 MHz | 0.09 MHz |
+| CPU time, both modes | 679 s | | 704 s | | 672 s | |
 
-Every overlap holds 20 % with room, and the worst corner is slow at 44.7 %. In Class-B at fast the range tops
-out at 4.789 GHz, under the 4.83 GHz that the specification asks for. The Class-B tank runs 150 to 250 MHz below
-the Class-C one at every corner (its centre tap sits near 0.4 V against 0.6 V), and at fast no band holds
-4.80 GHz in Class-B, so the fine unit and step in that column are those of band 0.
+Every overlap holds 20 % with room, and the worst corner is slow at 44.9 %. The tightest check is now Class-C
+at slow, where the fine range accounts for most of the 2.14 MHz.
