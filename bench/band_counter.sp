@@ -7,17 +7,30 @@ vdrive vdrive 0 {vdd}
 .param open={8.5*period}
 .param close={open+300*period}
 
-* pre_clk from the prescaler's own output stage, 2u/2u then 3u/6u, running through the hold
-vraw raw 0 pulse(0 {vdd} 0 30p 30p {period/2-30p} {period})
-xfirst_n first raw 0 0 sg13_lv_nmos w=2u l=0.13u
-xfirst_p first raw vdrive vdrive sg13_lv_pmos w=2u l=0.13u
-xout_n pre_clk first 0 0 sg13_lv_nmos w=3u l=0.13u
-xout_p pre_clk first vdrive vdrive sg13_lv_pmos w=6u l=0.13u
+* pre_clk from the prescaler's converter and output inverter, 600 uA tail, fed with the first
+* master's CML swing
+* The master is high for 55 % of the period, so that pre_clk is high for longer than low at
+* every corner (51 % at fast, 60 % at slow), the harder case for the low phase that the gate
+* passes.
+.param swing=0.54
+.param master_high={0.55*period}
+vmaster_p master_p 0 pulse({vdd-swing} {vdd} 0 25p 25p {master_high-25p} {period})
+vmaster_n master_n 0 pulse({vdd} {vdd-swing} 0 25p 25p {master_high-25p} {period})
+itail tail 0 600u
+xconvert_in_p mirror master_n tail 0 sg13_lv_nmos w=6u l=0.13u
+xconvert_in_n convert_out master_p tail 0 sg13_lv_nmos w=6u l=0.13u
+xconvert_mirror mirror mirror vdrive vdrive sg13_lv_pmos w=6u l=0.13u
+xconvert_out convert_out mirror vdrive vdrive sg13_lv_pmos w=6u l=0.13u
+cmirror mirror 0 1f
+cconvert_out convert_out 0 1f
+xdrive_n pre_clk convert_out 0 0 sg13_lv_nmos w=4u l=0.13u
+xdrive_p pre_clk convert_out vdrive vdrive sg13_lv_pmos w=8u l=0.13u
 * swallow counter's clock input and the wire to both counters
 cpre_clk pre_clk 0 23f
 
-* clear, then a window of exactly 300 periods, edges between pre_clk edges
-* The logic holds the count two reference cycles (13.3 ns) before it reads it.
+* clear, then a window of exactly 300 periods
+* enable moves midway between the rising pre_clk edges that sample it, so the window has
+* one right count. The logic holds the count two reference cycles (13.3 ns) before it reads it.
 vclear clear 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 venable enable 0 pwl(0 0 {open} 0 {open+50p} {vdd} {close} {vdd} {close+50p} 0)
 
@@ -83,38 +96,121 @@ meas tran idd_hold avg i(vdd) from=114n to=127n
 let idd_ma = -idd*1e3
 let idd_hold_ma = -idd_hold*1e3
 
-* stress after the clear: the largest voltage from a fast node, or a node of the gate's
-* PMOS stack, to either rail
+* pre_clk's high and low phases in the window
+meas tran pre_rise when v(pre_clk)=$&half rise=100
+meas tran pre_fall when v(pre_clk)=$&half fall=1 td=$&pre_rise
+meas tran pre_next when v(pre_clk)=$&half rise=1 td=$&pre_fall
+let pre_high_ps = (pre_fall - pre_rise)*1e12
+let pre_low_ps = (pre_next - pre_fall)*1e12
+
+* stress after the clear: the largest voltage from any node of the clock path, the gate, its
+* flop or bit 0 to either rail
+* clock path and gate
 meas tran peak_pin max v(pre_clk) from=2.1n to=128n
 meas tran trough_pin min v(pre_clk) from=2.1n to=128n
 meas tran peak_clock max v(xdut.clock_b) from=2.1n to=128n
 meas tran trough_clock min v(xdut.clock_b) from=2.1n to=128n
+meas tran peak_gate max v(xdut.gated_b) from=2.1n to=128n
+meas tran trough_gate min v(xdut.gated_b) from=2.1n to=128n
+meas tran peak_stack max v(xdut.xgate.middle) from=2.1n to=128n
+meas tran trough_stack min v(xdut.xgate.middle) from=2.1n to=128n
+meas tran peak_tie max v(xdut.tie) from=2.1n to=128n
+meas tran trough_tie min v(xdut.tie) from=2.1n to=128n
 meas tran peak_gated max v(xdut.gated) from=2.1n to=128n
 meas tran trough_gated min v(xdut.gated) from=2.1n to=128n
+* enable path and gate flop
+meas tran peak_enable_nand max v(xdut.enable_nand) from=2.1n to=128n
+meas tran trough_enable_nand min v(xdut.enable_nand) from=2.1n to=128n
+meas tran peak_enable_stack max v(xdut.xenable_nand.middle) from=2.1n to=128n
+meas tran trough_enable_stack min v(xdut.xenable_nand.middle) from=2.1n to=128n
+meas tran peak_enable_and max v(xdut.enable_and) from=2.1n to=128n
+meas tran trough_enable_and min v(xdut.enable_and) from=2.1n to=128n
+meas tran peak_flop_stack max v(xdut.xgate_flop.stack) from=2.1n to=128n
+meas tran trough_flop_stack min v(xdut.xgate_flop.stack) from=2.1n to=128n
+meas tran peak_flop_first max v(xdut.xgate_flop.first) from=2.1n to=128n
+meas tran trough_flop_first min v(xdut.xgate_flop.first) from=2.1n to=128n
+meas tran peak_flop_second max v(xdut.xgate_flop.second) from=2.1n to=128n
+meas tran trough_flop_second min v(xdut.xgate_flop.second) from=2.1n to=128n
+meas tran peak_flop_foot max v(xdut.xgate_flop.foot) from=2.1n to=128n
+meas tran trough_flop_foot min v(xdut.xgate_flop.foot) from=2.1n to=128n
+meas tran peak_flop_tail max v(xdut.xgate_flop.tail) from=2.1n to=128n
+meas tran trough_flop_tail min v(xdut.xgate_flop.tail) from=2.1n to=128n
+meas tran peak_gate_off max v(xdut.gate_off) from=2.1n to=128n
+meas tran trough_gate_off min v(xdut.gate_off) from=2.1n to=128n
+meas tran peak_gate_on max v(xdut.gate_on) from=2.1n to=128n
+meas tran trough_gate_on min v(xdut.gate_on) from=2.1n to=128n
+* bit 0
+meas tran peak_bit0_stack max v(xdut.xbit0.stack) from=2.1n to=128n
+meas tran trough_bit0_stack min v(xdut.xbit0.stack) from=2.1n to=128n
+meas tran peak_bit0_first max v(xdut.xbit0.first) from=2.1n to=128n
+meas tran trough_bit0_first min v(xdut.xbit0.first) from=2.1n to=128n
+meas tran peak_bit0_second max v(xdut.xbit0.second) from=2.1n to=128n
+meas tran trough_bit0_second min v(xdut.xbit0.second) from=2.1n to=128n
+meas tran peak_bit0_foot max v(xdut.xbit0.foot) from=2.1n to=128n
+meas tran trough_bit0_foot min v(xdut.xbit0.foot) from=2.1n to=128n
+meas tran peak_bit0_tail max v(xdut.xbit0.tail) from=2.1n to=128n
+meas tran trough_bit0_tail min v(xdut.xbit0.tail) from=2.1n to=128n
+meas tran peak_bit0_q_b max v(xdut.q0_b) from=2.1n to=128n
+meas tran trough_bit0_q_b min v(xdut.q0_b) from=2.1n to=128n
+meas tran peak_bit0_q_in max v(xdut.xbit0.q_in) from=2.1n to=128n
+meas tran trough_bit0_q_in min v(xdut.xbit0.q_in) from=2.1n to=128n
 meas tran peak_bit0 max v(count0) from=2.1n to=128n
 meas tran trough_bit0 min v(count0) from=2.1n to=128n
-meas tran peak_stack1 max v(xdut.xgate.mid1) from=2.1n to=128n
-meas tran trough_stack1 min v(xdut.xgate.mid1) from=2.1n to=128n
-meas tran peak_stack2 max v(xdut.xgate.mid2) from=2.1n to=128n
-meas tran trough_stack2 min v(xdut.xgate.mid2) from=2.1n to=128n
-let peaks = vector(6)
-let troughs = vector(6)
+let peaks = vector(24)
+let troughs = vector(24)
 let peaks[0] = peak_pin
 let troughs[0] = trough_pin
 let peaks[1] = peak_clock
 let troughs[1] = trough_clock
-let peaks[2] = peak_gated
-let troughs[2] = trough_gated
-let peaks[3] = peak_bit0
-let troughs[3] = trough_bit0
-let peaks[4] = peak_stack1
-let troughs[4] = trough_stack1
-let peaks[5] = peak_stack2
-let troughs[5] = trough_stack2
+let peaks[2] = peak_gate
+let troughs[2] = trough_gate
+let peaks[3] = peak_stack
+let troughs[3] = trough_stack
+let peaks[4] = peak_tie
+let troughs[4] = trough_tie
+let peaks[5] = peak_gated
+let troughs[5] = trough_gated
+let peaks[6] = peak_enable_nand
+let troughs[6] = trough_enable_nand
+let peaks[7] = peak_enable_stack
+let troughs[7] = trough_enable_stack
+let peaks[8] = peak_enable_and
+let troughs[8] = trough_enable_and
+let peaks[9] = peak_flop_stack
+let troughs[9] = trough_flop_stack
+let peaks[10] = peak_flop_first
+let troughs[10] = trough_flop_first
+let peaks[11] = peak_flop_second
+let troughs[11] = trough_flop_second
+let peaks[12] = peak_flop_foot
+let troughs[12] = trough_flop_foot
+let peaks[13] = peak_flop_tail
+let troughs[13] = trough_flop_tail
+let peaks[14] = peak_gate_off
+let troughs[14] = trough_gate_off
+let peaks[15] = peak_gate_on
+let troughs[15] = trough_gate_on
+let peaks[16] = peak_bit0_stack
+let troughs[16] = trough_bit0_stack
+let peaks[17] = peak_bit0_first
+let troughs[17] = trough_bit0_first
+let peaks[18] = peak_bit0_second
+let troughs[18] = trough_bit0_second
+let peaks[19] = peak_bit0_foot
+let troughs[19] = trough_bit0_foot
+let peaks[20] = peak_bit0_tail
+let troughs[20] = trough_bit0_tail
+let peaks[21] = peak_bit0_q_b
+let troughs[21] = trough_bit0_q_b
+let peaks[22] = peak_bit0_q_in
+let troughs[22] = trough_bit0_q_in
+let peaks[23] = peak_bit0
+let troughs[23] = trough_bit0
 let stress_high = vecmax(peaks)
 let stress_low = supply - vecmin(troughs)
 let stress_v = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)
-print count_window count expected_count count_error window_error idd_ma idd_hold_ma stress_v
+
+print count_window count expected_count count_error window_error idd_ma idd_hold_ma pre_high_ps pre_low_ps stress_v
 rusage time
 .endc
 

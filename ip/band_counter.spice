@@ -1,23 +1,36 @@
 * Band-search counter, lean version
 .subckt band_counter pre_clk enable clear count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0 vdd vss
 
-* clock, inverted once
-* The gate flop and the gate both work from clock_b, so one stage is enough.
-xclock pre_clk clock_b vdd vss band_counter_inv wn=2u wp=4u
-cw_clock_b clock_b vss 2f $ wire
-
 * clear buffer, twelve gates along the bits
 xclear_n clear clear_n vdd vss band_counter_inv wn=1u wp=2u
 cw_clear_n clear_n vss 8f $ wire, along all twelve bits
 
-* clock gate
-* enable is sampled as pre_clk falls and settles while pre_clk is low, when the gate is shut,
-* so every gated pulse is whole. One flop has half a pre_clk period to settle from
-* metastability, which we accept for a count that is read two reference cycles later.
-* enable_b is dynamic while pre_clk is high, so pre_clk must not stop high.
-xgate_flop enable clock_b enable_b vdd vss band_counter_tspc
-xgate clock_b enable_b clear gated vdd vss band_counter_nor3
-cw_enable_b enable_b vss 1f $ wire
+* enable, sampled as pre_clk rises
+* The gate passes the low phase of pre_clk, so gate_on must move while pre_clk is high and
+* clock_b holds the gate shut, which keeps every gated pulse whole. That is the longer phase.
+* The flop's output stage is skewed so that the gate opens and closes about equally far inside
+* it. One flop has that phase to settle from metastability, which we accept for a count that
+* is read two reference cycles later.
+xenable_nand enable clear_n enable_nand vdd vss band_counter_nand2 wn=0.5u wp=0.5u
+xenable enable_nand enable_and vdd vss band_counter_inv wn=0.5u wp=1u
+xgate_flop enable_and pre_clk gate_off vdd vss band_counter_tspc
+xgate_on gate_off gate_on vdd vss band_counter_inv wn=2u wp=4u
+* keeper, gate_off floats while pre_clk is low
+xkeep_n gate_off gate_on vss vss sg13_lv_nmos w=0.15u l=0.5u
+xkeep_p gate_off gate_on vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+* tie follows gate_on one stage late, so it still holds the gate's stack node while clock_b
+* falls at the edge that opens the gate
+xtie gate_on tie vdd vss band_counter_inv wn=0.3u wp=0.6u
+cw_gate_on gate_on vss 1f $ wire
+
+* clock gate, gated = not pre_clk and gate_on
+* The stages are small against their loads, so that no edge is fast enough to kick the next
+* node more than about 50 mV past a rail at the fast corner.
+xclock pre_clk clock_b vdd vss band_counter_inv wn=0.5u wp=1u
+xgate clock_b gate_on tie gated_b vdd vss band_counter_gate
+xgated gated_b gated vdd vss band_counter_inv wn=2u wp=4u
+cw_clock_b clock_b vss 1f $ wire
+cw_gated_b gated_b vss 1f $ wire
 cw_gated gated vss 2f $ wire
 
 * bit 0, TSPC toggle at the full rate
@@ -38,19 +51,19 @@ xbit10 count9 clear_n count10 vdd vss band_counter_flop
 xbit11 count10 clear_n count11 vdd vss band_counter_flop
 
 * wire
-cw_q0_b q0_b vss 1f $ wire
-cw_count0 count0 vss 2f $ wire
-cw_count1 count1 vss 2f $ wire
-cw_count2 count2 vss 2f $ wire
-cw_count3 count3 vss 2f $ wire
-cw_count4 count4 vss 2f $ wire
-cw_count5 count5 vss 2f $ wire
-cw_count6 count6 vss 2f $ wire
-cw_count7 count7 vss 2f $ wire
-cw_count8 count8 vss 2f $ wire
-cw_count9 count9 vss 2f $ wire
-cw_count10 count10 vss 2f $ wire
-cw_count11 count11 vss 2f $ wire
+cw_q0_b q0_b vss 1f
+cw_count0 count0 vss 2f
+cw_count1 count1 vss 2f
+cw_count2 count2 vss 2f
+cw_count3 count3 vss 2f
+cw_count4 count4 vss 2f
+cw_count5 count5 vss 2f
+cw_count6 count6 vss 2f
+cw_count7 count7 vss 2f
+cw_count8 count8 vss 2f
+cw_count9 count9 vss 2f
+cw_count10 count10 vss 2f
+cw_count11 count11 vss 2f
 
 .ends band_counter
 
@@ -62,9 +75,10 @@ xn1 first d vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp3 second clock vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 xn2 second first foot vss sg13_lv_nmos w=1u l=0.13u
 xn3 foot clock vss vss sg13_lv_nmos w=1u l=0.13u
-xp4 qn second vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xn4 qn clock tail vss sg13_lv_nmos w=1u l=0.13u
-xn5 tail second vss vss sg13_lv_nmos w=1u l=0.13u
+* output stage, a strong rise to speed up the two-stage path that closes the gate
+xp4 qn second vdd vdd sg13_lv_pmos w=2u l=0.13u
+xn4 qn clock tail vss sg13_lv_nmos w=0.7u l=0.13u
+xn5 tail second vss vss sg13_lv_nmos w=0.7u l=0.13u
 cw_first first vss 1f $ wire
 cw_second second vss 1f $ wire
 .ends band_counter_tspc
@@ -77,14 +91,18 @@ xp1 stack q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xp2 first clock stack vdd sg13_lv_pmos w=1u l=0.13u
 xn1 first q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xp3 second clock vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-xn2 second first foot vss sg13_lv_nmos w=1u l=0.13u
-xn3 foot clock vss vss sg13_lv_nmos w=1u l=0.13u
+* The clock is high only for the low phase of pre_clk, so second must fall within it.
+xn2 second first foot vss sg13_lv_nmos w=2u l=0.13u
+xn3 foot clock vss vss sg13_lv_nmos w=2u l=0.13u
 xp4 q_b second vdd vdd sg13_lv_pmos w=1.6u l=0.13u
 xn4 q_b clock tail vss sg13_lv_nmos w=1u l=0.13u
 xn5 tail second vss vss sg13_lv_nmos w=1u l=0.13u
 * output drives bit 1 and the pin
-xqn q q_b vss vss sg13_lv_nmos w=0.6u l=0.13u
-xqp q q_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+* The resistor, about 6 kohm, slows the edge into the output stage. Driven straight from q_b,
+* q overshot the rail by 50 mV at the fast corner.
+xq_slow q_b q_in vss rppd w=0.5u l=12u
+xqn q q_in vss vss sg13_lv_nmos w=0.6u l=0.13u
+xqp q q_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 * keeper, far weaker than the output stage
 xkeep_n q_b q vss vss sg13_lv_nmos w=0.15u l=0.5u
 xkeep_p q_b q vdd vdd sg13_lv_pmos w=0.15u l=0.5u
@@ -129,12 +147,20 @@ xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 .ends band_counter_inv
 
-* sized for bit 0's clock at the slow corner
-.subckt band_counter_nor3 a b c y vdd vss
-xna y a vss vss sg13_lv_nmos w=1u l=0.13u
-xnb y b vss vss sg13_lv_nmos w=1u l=0.13u
-xnc y c vss vss sg13_lv_nmos w=1u l=0.13u
-xpa mid1 c vdd vdd sg13_lv_pmos w=6u l=0.13u
-xpb mid2 b mid1 vdd sg13_lv_pmos w=6u l=0.13u
-xpc y a mid2 vdd sg13_lv_pmos w=6u l=0.13u
-.ends band_counter_nor3
+.subckt band_counter_nand2 a b y vdd vss wn=0.5u wp=0.5u
+xna y a middle vss sg13_lv_nmos w={wn} l=0.13u
+xnb middle b vss vss sg13_lv_nmos w={wn} l=0.13u
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.ends band_counter_nand2
+
+* clock gate, y = not (clock and on)
+* No clock device sits in a PMOS stack. While the gate is shut, tie holds the stack node low,
+* because clock_b falling would kick it below ground if it floated.
+.subckt band_counter_gate clock on tie y vdd vss
+xn_on y on middle vss sg13_lv_nmos w=1.5u l=0.13u
+xn_clock middle clock vss vss sg13_lv_nmos w=1.2u l=0.13u
+xp_clock y clock vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+xp_on y on vdd vdd sg13_lv_pmos w=1u l=0.13u
+xtie middle tie vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends band_counter_gate

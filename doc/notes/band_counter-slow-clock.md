@@ -17,3 +17,7 @@ The bench now runs at 2.75 GHz with pre_clk from the prescaler's output stage (2
 | tt | 300 of 300 | 0.31 mA | 85 s |
 | slow | 300 of 300 | 0.27 mA | 36 s |
 | fast | 300 of 300 | 0.34 mA | 99 s |
+
+## Later changes
+
+The NOR3 and the 2u/4u clock inverter have since given way to a NAND2 gate that passes the low phase of pre_clk, and the bench now drives pre_clk from the prescaler's converter and output inverter. The note "Band counter: clock gate above vdd at the fast corner" has the reasons and the present figures.
