@@ -2,26 +2,25 @@ prescaler testbench: division by 31 and 32 through the swallow counter at both e
 
 .option rshunt=1e9
 .param freq=4.1g
-.param tank_common=0.6
 
-* Tank swing a side: 0.30 V at the slow corner (vdd 1.14 V), 0.375 V at tt and fast. The corner is
-* told apart by its supply, which is the only corner value a deck sees.
-.param tank_amplitude={vdd < 1.17 ? 0.30 : 0.375}
+* Tank swing a side and common mode: 0.41 V around 0.68 V at slow, 0.40 V around 0.63 V at tt,
+* 0.43 V around 0.585 V at fast. The corner is told apart by its supply, which is the only corner
+* value a deck sees.
+.param tank_amplitude={vdd < 1.17 ? 0.41 : (vdd < 1.23 ? 0.40 : 0.43)}
+.param tank_common={vdd < 1.17 ? 0.68 : (vdd < 1.23 ? 0.63 : 0.585)}
 
 vdd vdd 0 {vdd}
 vdd32 vdd32 0 {vdd}
 vdd_counter vdd_counter 0 {vdd}
 vdd_reference vdd_reference 0 {vdd}
 
-* tank, 150 ohm a side
+* tank, 20 ohm a side, about the tank's own impedance at 5 GHz
 vtank_p tank_p 0 sin({tank_common} {tank_amplitude} {freq} 0 0 0)
 vtank_n tank_n 0 sin({tank_common} {tank_amplitude} {freq} 0 0 180)
-xsource_p tank_p in_p 0 rppd w=2u l=0.9u
-xsource_n tank_n in_n 0 rppd w=2u l=0.9u
-vtank32_p tank32_p 0 sin({tank_common} {tank_amplitude} {freq} 0 0 0)
-vtank32_n tank32_n 0 sin({tank_common} {tank_amplitude} {freq} 0 0 180)
-xsource32_p tank32_p in32_p 0 rppd w=2u l=0.9u
-xsource32_n tank32_n in32_n 0 rppd w=2u l=0.9u
+rsource_p tank_p in_p 20
+rsource_n tank_n in_n 20
+rsource32_p tank_p in32_p 20
+rsource32_n tank_n in32_n 20
 
 * cml_bias, a beta-multiplier reference and a 50 uA diode of the prescaler unit for each prescaler
 xpcore1 pgate pgate vdd_reference vdd_reference sg13_lv_pmos w=4u l=1u
@@ -210,7 +209,8 @@ foreach frequency 4.1g 5.5g
 end
 
 meas tran tank_peak max v(tank_p)
-let tank_amplitude_v = tank_peak - 0.6
+meas tran tank_trough min v(tank_p)
+let tank_amplitude_v = (tank_peak - tank_trough)/2
 print tank_amplitude_v
 echo "stress_v = $&stress"
 rusage time

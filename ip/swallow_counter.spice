@@ -6,10 +6,11 @@
 .subckt swallow_counter pre_clk p4 p3 p2 p1 p0 s2 s1 s0 restart mc div_p div_n vdd vss
 
 * clock buffer, nine flops, the latch and two clock gates on clock
-* pre_clk comes high for longer than low, and the flops precharge and take their data while
-* clock is low, so both stages are skewed to lengthen the low phase.
-xclock1 pre_clk clock_b vdd vss swallow_counter_inv wn=2.5u wp=7u
-xclock2 clock_b clock vdd vss swallow_counter_inv wn=12u wp=20u
+* The x flop needs most of the high phase and the enable latch most of the low phase at the
+* slow corner. A buffer skewed for a long low phase left clock high for only 165 ps of a 430 ps
+* period at 4.65 GHz. These sizes give about 190 ps high and 240 ps low there.
+xclock1 pre_clk clock_b vdd vss swallow_counter_inv wn=3.5u wp=7u
+xclock2 clock_b clock vdd vss swallow_counter_inv wn=14u wp=32u
 
 * restart synchroniser and a third stage for the count
 xsync1 restart clock sync_n vdd vss swallow_counter_tspc
@@ -22,22 +23,30 @@ xhold2 hold2_b hold2 vdd vss swallow_counter_inv
 * States x (one cycle a stage cycle), y (the stretch) and neither. hold parks it at x, where
 * the count clock runs every cycle, so the count loads P/2 while held. The x flop takes its
 * gate in the first stage, so the x loop is that one flop.
-xx_flop x y hold_b clock x vdd vss swallow_counter_tspc_oai21 ws=3u
+* x drives about 30 fF and must fall within one high phase of clock, which is only 150 ps at
+* the slow corner after a divide-by-3 period, hence the 6u output stage.
+xx_flop x y hold_b clock x vdd vss swallow_counter_tspc_oai21 ws=6u
 xx_b x x_b vdd vss swallow_counter_inv wn=1u wp=2u
 * x floats while clock is low, and the precharge of the flop's second node lifts it above
-* vdd at the fast corner. A weak keeper from x_b pulls it back.
+* vdd at the fast corner. The keeper's pull-up is cut off while clock is high, so it holds x
+* at vdd without fighting its fall.
 xx_hold_n x x_b vss vss sg13_lv_nmos w=0.15u l=0.5u
-xx_hold_p x x_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xx_hold_p x_hold x_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xx_hold_clock x clock x_hold vdd sg13_lv_pmos w=1u l=0.13u
 xy_next hold_b x stretch y_next vdd vss swallow_counter_nand3
 xy_flop y_next clock y vdd vss swallow_counter_tspc ws=2u
 
 * count clock, thirteen flops, one pulse a stage cycle at the edge that ends x
-* The latch is open while clock is low, so count_clock only ever passes whole high phases.
-xlatch_clock clock latch_clock_b vdd vss swallow_counter_inv wn=1u wp=2u
+* The latch is open while clock is low, so count_clock only ever passes whole high phases. x
+* settles late in the high phase at the slow corner, so the latch and enable are sized to pass
+* it within the low phase.
+xlatch_clock clock latch_clock_b vdd vss swallow_counter_inv wn=2u wp=4u
 xenable_b x clock latch_clock_b enable_b vdd vss swallow_counter_latch
-xenable enable_b enable vdd vss swallow_counter_inv wn=1.5u wp=3u
-xcount_clock_b clock enable count_clock_b vdd vss swallow_counter_nand2 wn=6u wp=6u
-xcount_clock count_clock_b count_clock vdd vss swallow_counter_inv wn=8u wp=16u
+xenable enable_b enable vdd vss swallow_counter_inv wn=2.5u wp=5u
+* Both gates are skewed for a fast rising count_clock. Balanced, they delayed it by 120 ps at
+* the slow corner and left the count flops a 120 ps pulse.
+xcount_clock_b clock enable count_clock_b vdd vss swallow_counter_nand2 wn=12u wp=4u
+xcount_clock count_clock_b count_clock vdd vss swallow_counter_inv wn=8u wp=24u
 
 * count, P/2 down to 1
 xv0_flop v0_next count_clock v0_dyn vdd vss swallow_counter_tspc_slow
@@ -126,12 +135,14 @@ xhalf_flop half_next clock second_half vdd vss swallow_counter_tspc
 * A cycle two ahead of x is the first half of the next stage cycle, or the stretched cycle,
 * which the window never covers, and two ahead of second_half is a second half. The last
 * flop runs on pre_clk itself, with no clock buffer before mc, and a keeper holds mc while
-* pre_clk is low.
+* pre_clk is low. As on x, the keeper's pull-up works only while pre_clk is low, where it
+* clamps the lift from the precharge (mc reached 1.36 V at the fast corner with a weak keeper).
 xmc_early x first second_half second_flag clock mc_early_b vdd vss swallow_counter_tspc_aoi22
 xmc_flop mc_early_b pre_clk mc vdd vss swallow_counter_tspc_out
 xmc_keep mc mc_keep vdd vss swallow_counter_inv wn=0.3u wp=0.6u
 xmc_hold_n mc mc_keep vss vss sg13_lv_nmos w=0.15u l=0.5u
-xmc_hold_p mc mc_keep vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xmc_hold_p mc_hold mc_keep vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmc_hold_clock mc pre_clk mc_hold vdd sg13_lv_pmos w=1u l=0.13u
 
 * divider output, high from the load while the count is 4 or more
 * Held low while the count loads, so the first rising edge after restart comes as many
@@ -144,8 +155,8 @@ xdiv div_b div vdd vss swallow_counter_inv
 * clock of their own for sharp edges. One flop's output rises while the other's falls, so the
 * flops are sized for equal rise and fall delay and cross-coupled inverters at both ends pull
 * the pair together.
-xout_clock_b clock enable out_clock_b vdd vss swallow_counter_nand2 wn=2u wp=2u
-xout_clock out_clock_b out_clock vdd vss swallow_counter_inv wn=3u wp=6u
+xout_clock_b clock enable out_clock_b vdd vss swallow_counter_nand2 wn=4u wp=1.5u
+xout_clock out_clock_b out_clock vdd vss swallow_counter_inv wn=2u wp=8u
 xp_flop div out_clock out_p_b vdd vss swallow_counter_tspc_even
 xn_flop div_b out_clock out_n_b vdd vss swallow_counter_tspc_even
 xcross_inner_p out_p_b out_n_b vdd vss swallow_counter_inv wn=0.5u wp=1u
@@ -293,7 +304,6 @@ cw_first first vss 1f
 cw_second second vss 1f
 .ends swallow_counter_tspc_out
 
-* clocked inverter, open while clock is low
 * TSPC flop with not ((a + b) c) in its first stage, qn is that gate's value a cycle late
 * The clocked device sits at the foot of the output stage, so the clock edge does not couple
 * straight into the widely loaded qn.
@@ -306,8 +316,9 @@ xna first a mid vss sg13_lv_nmos w=1u l=0.13u
 xnb first b mid vss sg13_lv_nmos w=1u l=0.13u
 xnc mid c vss vss sg13_lv_nmos w=1u l=0.13u
 xp3 second clock vdd vdd sg13_lv_pmos w=2u l=0.13u
-xn2 second first foot vss sg13_lv_nmos w=1.5u l=0.13u
-xn3 foot clock vss vss sg13_lv_nmos w=1.5u l=0.13u
+* second stage wide for the 6u output stage of x
+xn2 second first foot vss sg13_lv_nmos w=2.5u l=0.13u
+xn3 foot clock vss vss sg13_lv_nmos w=2.5u l=0.13u
 xp4 qn second vdd vdd sg13_lv_pmos w={1.6*ws} l=0.13u
 xn5 qn second tail vss sg13_lv_nmos w={ws} l=0.13u
 xn4 tail clock vss vss sg13_lv_nmos w={ws} l=0.13u
@@ -318,10 +329,10 @@ cw_qn qn vss 1f
 
 * clocked inverter, open while clock is low
 .subckt swallow_counter_latch d clock clock_b qn vdd vss
-xp1 stack d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xp2 qn clock stack vdd sg13_lv_pmos w=1.5u l=0.13u
-xn2 qn clock_b foot vss sg13_lv_nmos w=0.7u l=0.13u
-xn1 foot d vss vss sg13_lv_nmos w=0.7u l=0.13u
+xp1 stack d vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp2 qn clock stack vdd sg13_lv_pmos w=2.5u l=0.13u
+xn2 qn clock_b foot vss sg13_lv_nmos w=1.5u l=0.13u
+xn1 foot d vss vss sg13_lv_nmos w=1.2u l=0.13u
 .ends swallow_counter_latch
 
 .subckt swallow_counter_inv a y vdd vss wn=0.4u wp=0.8u

@@ -1,9 +1,48 @@
 # Swallow counter: wrong count at slow behind the real prescaler
 
-In the loop bench's transistor run at the slow corner, the divider chain does not hold N = 31 (P = 15, S = 1) at 4.65 GHz. The tank swings about 0.41 V a side around 0.68 V, pre_clk swings rail to rail, and the prescaler divides by 2 with an occasional divide-by-3, but the swallow counter gives 18, 16, 15, 17, 13, 14, 14, 14 and 14 pre_clk cycles per div_p period where 15 is right. The loop's phase error then runs away by about 450 ps a cycle.
+In the loop bench's transistor run at the slow corner, the divider chain did not hold N = 31 (P = 15, S = 1) at 4.65 GHz. The tank swings about 0.41 V a side around 0.68 V, pre_clk swings rail to rail, and the prescaler divides by 2 with an occasional divide-by-3, but the swallow counter gave 18, 16, 15, 17, 13, 14, 14, 14 and 14 pre_clk cycles per div_p period where 15 is right.
 
-We reproduced this outside the loop in a short hand-run deck: the prescaler and the swallow counter on one 1.14 V supply (through 0.5 ohm), the loads of the top level on pre_clk, div_p and div_n, the slow corner's models, and a 4.65 GHz sine of 0.41 V a side through 20 ohm a side in place of the tank. Over 30 ns (61 CPU s) the counter gave 15, 17 and 17 pre_clk cycles per period (29.9, 35.0 and 35.0 input periods). pre_clk is high for about 230 ps of its 442 ps period there, as in the loop (about 222 ps high and 142 ps low).
+## Repro deck
 
-The counter testbench divides N = 31 and 32 correctly at slow at 2.4 GHz, because it drives pre_clk from a 50 % pulse through an inverter pair, and the prescaler testbench drives its counter with the tank at 0.30 V a side around 0.6 V. Neither sees the real prescaler's duty, so no testbench row catches this fault yet.
+The deck holds the prescaler and the swallow counter on one 1.14 V supply through 0.5 ohm, the slow corner's models, the loads of the top level (a 2u/4u inverter and 8 fF on pre_clk, 2 fF on mc, the detector's 3u/6u input inverters and 5 fF on div_p and div_n), cml_bias from a 50 uA diode, and a sine of 0.41 V a side around 0.68 V through 20 ohm a side in place of the tank. Over 30 ns at 4.65 GHz (schematic, 223 CPU s at a 2 ps step) the counter gave 14 pre_clk cycles (29.0 input periods) per division period after the first. pre_clk was high for 227 to 233 ps of its 430 ps period.
 
-The cause has not been found. The first suspect is the counter's TSPC flops, which precharge while pre_clk is low, so the short low phase may be too short at slow. A shared supply alone is not the cause, since the deck's stiff supply still fails. The next step is to record the count, the count clock and the modulus flop in that deck, and then either correct the prescaler output's duty or make the counter tolerate it. Once the deck divides by 31, the counter testbench must take pre_clk with the real duty.
+The testbenches did not see this. The counter testbench drove pre_clk from a 50 % pulse, and the prescaler testbench drove the tank at 0.30 V a side.
+
+## Cause
+
+The counter's clock buffer was skewed to lengthen the low phase of clock, for a pre_clk that is high for longer than low at 5.5 GHz. At 4.65 GHz, where pre_clk is close to 50 %, it left clock high for only 165 ps and low for 265 ps. The x flop's output is a TSPC output that moves only while clock is high and floats while it is low. It drives about 30 fF, and its fall was slowed further by the 0.6u PMOS keeper from x_b, which stays on until x crosses the trip point of x_b. In that high phase x fell from 1.14 V to only 0.4 to 0.6 V and then floated there.
+
+The enable latch read that level as high, so count_clock fired in a cycle where it should not, and the x flop's next state came from the same half level. The count then stepped twice in three cycles (6, 5, 4 in the record of the run) or a stage cycle was lost, and the periods came out at 14 instead of 15. The count flops themselves, at_one, load, stretch and mc took correct values from what they were given.
+
+Once the buffer was balanced, two more paths showed up at 4.8 GHz. The high phase of clock after a divide-by-3 period is about 35 ps shorter than the others (153 against 190 ps), because the buffer's rising edge is 20 ps later after a long low phase, and x again stopped at 0.3 to 0.4 V there. The enable latch (0.7u NMOS) then passed x too late for the next high phase.
+
+## Fix
+
+| Change | Reason |
+|---|---|
+| Clock buffer 3.5u/7u, then 14u/32u | clock high for 190 ps of 430 at 4.65 GHz, against 165 before |
+| x flop output stage 6u, its second stage 2.5u | x falls within the 150 ps high phase after a divide-by-3 period |
+| keeper pull-ups on x and mc gated by clock and pre_clk | they clamp the lift above vdd while the clock is low and no longer fight a falling output |
+| enable latch 2u/2.5u and 1.2u/1.5u, enable 2.5u/5u, its clock inverter 2u/4u | enable settles within the low phase |
+| count_clock and out_clock gates skewed for a fast rise (NAND 12u/4u then 8u/24u, NAND 4u/1.5u then 2u/8u) | balanced gates delayed count_clock by 120 ps at slow and left the count flops a 120 ps pulse |
+
+Repro runs at the slow corner with the final counter (schematic, 24 ns at a 4 ps step, 54 to 67 CPU s each):
+
+| Tank frequency | pre_clk cycles (input periods), first and second division period after restart |
+|---|---|
+| 4.1 GHz | 15 (30.98), 15 (31.00) |
+| 4.3 GHz | 15 (30.96), 15 (31.00) |
+| 4.5 GHz | 15 (30.92), 15 (31.00) |
+| 4.65 GHz | 15 (30.88), 15 (31.00) |
+| 4.8 GHz | 15 (30.99), 15 (31.00) |
+| 4.9 GHz | no division, the counter stops with mc high |
+
+The first period after restart is up to 25 ps short because div_p leaves later after the first load than after later ones. It still holds 15 pre_clk cycles.
+
+The swallow_counter testbench (N = 32 and 31, from the prescaler at 5.5 and 4.8 GHz) gives at slow, at 4.8 GHz, 16 and 15 cycles, 31.0001 input periods at N = 31, mc settled 184 ps (up) and 195 ps (down) after pre_clk, which is 45 ps over the 150 ps of the mc margin row although N = 31 holds, and a div skew of -1.27 ps (schematic, 188 CPU s). At 5.5 GHz it gives no div_p edge, so every row of the bench is void at slow. At tt and fast every row passes.
+
+## Still open at slow
+
+Above about 4.8 GHz at the slow corner the counter stops. The clock buffer's rising edge comes 170 to 180 ps after pre_clk's, against a high phase of pre_clk of about one input period (204 ps at 4.9 GHz), so clock only reaches 0.8 V and the x flop does not switch. mc then stays high, the prescaler divides by 3 for good, and the high phase of pre_clk is still one input period, so the chain does not recover. A balanced buffer (5u/7u, then 12u/34u) gave clock high 253 ps and low 177 ps at 4.65 GHz and broke the count there, so the buffer alone cannot close this. What remains is a lighter clock net (fewer flops on the full-rate clock) or a three-stage buffer, together with the prescaler's modulus delay (see the note on the prescaler at the slow corner).
+
+The swallow_counter testbench now takes pre_clk from the prescaler itself, driven at the tank's amplitude of each corner, so it sees this duty.

@@ -16,6 +16,8 @@ Runs by hand of the swallow_counter testbench circuit, N = 31, fast at 2.75 GHz 
 
 A keeper strong enough to hold the output under 1.32 V fights the next falling edge, and mc then misses its 150 ps at the slow corner. We kept the original weak mc keeper and added the x keeper (0.6u/0.13u PMOS from x_b), which brings x to 1.32 V and costs nothing at 2.4 GHz slow.
 
-## Status
+## Fix
 
-mc still reaches 1.36 V at fast (swallow_counter testbench, stress_v), so the stress row fails there. What remains to be tried is an mc output that is driven in both clock phases (a clocked output stage with a static hold), sized together with the 150 ps budget at the slow corner.
+The keeper's pull-up on mc is now 1u/0.13u in series with a 1u/0.13u PMOS whose gate is pre_clk, and the one on x is the same with clock in place of pre_clk. The keeper then clamps the output at vdd while the clock is low, which is when the lift happens, and is cut off while the clock is high, when the output may be falling. In repro runs at the slow corner (see the note on the wrong count at slow) mc settled 198 ps after pre_clk with the weak keeper and 195 ps with the gated one, so the gated keeper costs no mc timing.
+
+In the swallow_counter testbench at the fast corner (schematic, 221 CPU s), mc now peaks at 1.312 V and x at 1.305 V. The largest stress is now count_clock's undershoot to -0.059 V, 1.319 V from vdd against the 1.32 V limit. With a 6u/24u count_clock inverter it was -0.063 V (1.323 V), so its pull-down is 8u.

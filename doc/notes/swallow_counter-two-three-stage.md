@@ -35,3 +35,5 @@ Runs of the swallow_counter testbench (schematic), N = 32 and 31 at 2.75 and 2.4
 | slow, 2.75 GHz | no div_p edge after restart | | | fails |
 
 At the slow corner and 2.75 GHz the counter does not divide. The clock buffer delays pre_clk by about 130 to 170 ps there, so clock barely reaches 0.2 V in its short low phase, the x flop's output does not settle within a cycle, and the enable latch (about 160 ps from clock falling to enable) passes x only as the next high phase starts. A stronger clock buffer (3u/10u and 20u/24u) restores the low phase and the count clock, but the periods are still wrong (17.2 cycles at N = 31) and it loads pre_clk further. A wider enable latch loads x, which then fails to discharge within its cycle. What remains is a shorter x loop (less load on x, an enable flop of its own that takes x's next-state value) together with a sharper pre_clk, which depends on the prescaler's output stage.
+
+These figures come from the earlier testbench, which drove pre_clk with a 50 % pulse. The testbench now takes pre_clk from the prescaler, and the note on the wrong count at slow has the figures since then.
