@@ -55,6 +55,19 @@ def divider_rising(t, v, vdd):
     return crossings(t, v, vdd / 2, "rise", hysteresis=0.2 * vdd)
 
 
+def divider_pulses(t, v, vdd, shortest):
+    """Rising edges of a divider output whose pulse stays high at least shortest; a pulse still high at the end counts.
+
+    The counter's restart can leave a runt pulse of a few hundred picoseconds, which is no divider edge.
+    """
+    if not (np.isfinite(shortest) and shortest > 0):
+        raise ValueError(f"shortest pulse {shortest} must be positive")
+    rising = divider_rising(t, v, vdd)
+    falling = crossings(t, v, vdd / 2, "fall", hysteresis=0.2 * vdd)
+    kept = [edge for edge in rising if not np.any((falling > edge) & (falling < edge + shortest))]
+    return np.array(kept, dtype=float)
+
+
 def count_errors_between(divider_edges, dco_edges, start, stop, n):
     """DCO cycles miscounted over every divider interval that starts in [start, stop]."""
     divider = _edges("divider edges", divider_edges, minimum=2)
@@ -226,6 +239,6 @@ def divider_fit(t, div_p, div_n, dco_edges, vdd, start):
             "period": period}
 
 
-__all__ = ["fine_unit", "channel_code", "reference_shift", "divider_rising", "count_errors_between",
+__all__ = ["fine_unit", "channel_code", "reference_shift", "divider_rising", "divider_pulses", "count_errors_between",
            "supply_power_mw", "sign_errors", "first_crossing", "entry_response", "hold_window",
            "settling_figures", "worst_channel", "divider_fit", "phase_errors"]

@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,8 +17,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from analysis import edges, lock, loop, waves  # noqa: E402
-from loop_deck import (REFERENCE_HZ, REFERENCE_PERIOD, SUPPLIES, Corner, circuit, compile_logic, logic_lines,  # noqa: E402
-                       ngspice, preload, read_harness, reference_source, settling_top, static_codes, tank_top)
+from loop_deck import (REFERENCE_HZ, REFERENCE_PERIOD, SUPPLIES, Corner, child, circuit, compile_logic,  # noqa: E402
+                       logic_lines, ngspice, preload, read_harness, reference_source, settling_top, static_codes,
+                       stop_children, tank_top)
 
 # DCO core: the codes it runs at, the nodes preset from the tank characterisation (names inside
 # the analog top) and the start of the characterisation itself. A new core changes only this table.
@@ -102,7 +104,7 @@ def dco_frequency(table, start):
 
 # tank characterisation
 
-def characterise(corner, channel_n, guess, runs):
+def characterise(corner, channel_n, guess, runs, pool):
     """Band, fine code, fine unit and band step of one channel, from the tank with its real loads and codes held."""
     target = CHANNELS[channel_n]
     presets = {top_node(node): value for node, value in CORE["cold_presets"].items()}
@@ -114,15 +116,16 @@ def characterise(corner, channel_n, guess, runs):
     def measure(coarse, fine, stop=8e-9):
         lines = circuit(corner, 0.0, presets | kick, top) + static_codes(corner, coarse, fine, core_codes(corner))
         table, usage, seconds = ngspice(corner, f"tank_{coarse}_{fine}", lines, stop, saves, step(target))
-        runs.append((f"tank_{coarse}_{fine}", seconds, usage, stop, target))
         frequency, amplitude = dco_frequency(table, stop - 4e-9)
         print(f"characterise: coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V, {seconds:.0f} s",
               file=sys.stderr)
-        return frequency, amplitude, table
+        return frequency, amplitude, table, (f"tank_{coarse}_{fine}", seconds, usage, stop, target)
 
     def fine_code(coarse):
-        frequency_16 = measure(coarse, 16)[0]
-        frequency_48 = measure(coarse, 48)[0]
+        low, high = pool.submit(measure, coarse, 16), pool.submit(measure, coarse, 48)
+        frequency_16, *_, run_16 = low.result()
+        frequency_48, *_, run_48 = high.result()
+        runs.extend([run_16, run_48])
         unit = lock.fine_unit(frequency_16, frequency_48)
         return lock.channel_code(target, frequency_16, unit), frequency_16, unit
 
@@ -145,7 +148,8 @@ def characterise(corner, channel_n, guess, runs):
             coarse, (fine, frequency_16, unit) = neighbour, other
 
     # the band above at the channel's code gives the band step and the settled core
-    above, amplitude, table = measure(coarse + 1, round(fine), stop=10e-9)
+    above, amplitude, table, run = measure(coarse + 1, round(fine), stop=10e-9)
+    runs.append(run)
     t = waves.column(table, "time")
     settled = {node: float(waves.column(table, f"v({node})")[t > 8e-9].mean()) for node in settled_names}
     band_step = above - (frequency_16 - unit * (round(fine) - 16))
@@ -252,7 +256,7 @@ def closed_loop(corner, name, top, behavioural, presets, writes, lead, cycles, f
     runs.append((f"{name}_entry", seconds, usage, stop, frequency))
     t = waves.column(table, "time")
     try:
-        divider = lock.divider_rising(t, waves.column(table, "v(xtop.div_p)"), corner.vdd)
+        divider = lock.divider_pulses(t, waves.column(table, "v(xtop.div_p)"), corner.vdd, REFERENCE_PERIOD / 4)
     except ValueError as error:
         raise SystemExit(f"loop: the divider gave no edge in the pre-run {name}_entry: {error}")
     divider = divider[divider > RESTART_RELEASE + 0.3e-9]
@@ -262,6 +266,9 @@ def closed_loop(corner, name, top, behavioural, presets, writes, lead, cycles, f
         raise SystemExit(f"loop: the pre-run {name}_entry gave fewer than two divider edges after the restart")
     entry = divider[1] - lead
     restart_interval = int(loop.cycle_counts(divider[:2], dco_edges(table))[0])
+    if entry - REFERENCE_PERIOD / 2 < RESTART_RELEASE:
+        raise SystemExit(f"loop: the pre-run {name}_entry puts the entry at {entry * 1e9:.3f} ns, "
+                         "before the logic could take the reference")
 
     compile_logic(corner.folder, writes, RESTART_RELEASE, entry - REFERENCE_PERIOD / 2, done_cycles, turn_cycles)
     stop = entry + (cycles + 0.5) * REFERENCE_PERIOD
@@ -300,7 +307,7 @@ def transistor_run(corner, channel, reference, runs, gains):
                                           dco, corner.vdd, entry - 0.5e-9), "restart_interval": restart_interval}
     try:
         times, errors, divider = phase_record(corner, table, harness)
-        cycle_table(corner.folder / "transistors_cycles.txt", errors, harness)
+        cycle_table(corner.results / "transistors_cycles.txt", errors, harness)
         check_states(harness)
         if abs(errors[0] - TRANSISTOR_LEAD) > ENTRY_TOLERANCE:
             raise SystemExit(f"loop: the transistor run entered at {errors[0] * 1e12:.1f} ps, "
@@ -351,7 +358,7 @@ def settling_run(corner, channel, divider, channel_n, reference, runs, gains, na
     runs += own
     try:
         times, errors, divider_edges = phase_record(corner, table, harness)
-        cycle_table(corner.folder / f"{name}_cycles.txt", errors, harness)
+        cycle_table(corner.results / f"{name}_cycles.txt", errors, harness)
         check_states(harness)
     except SystemExit as refusal:
         raise Refused(str(refusal)) from None
@@ -372,7 +379,7 @@ def all_transistor_run(corner, channel, reference, runs, gains):
         SETTLING_CYCLES, channel["target"], reference, TRANSISTOR_OPTIONS, done_cycles=HOLD_CYCLES + 4)
     runs += own
     times, errors, divider = phase_record(corner, table, harness)
-    cycle_table(corner.folder / "all_transistors_cycles.txt", errors, harness)
+    cycle_table(corner.results / "all_transistors_cycles.txt", errors, harness)
     check_states(harness)
     try:
         figures = lock.settling_figures(errors, [record["state"] for record in harness], [record["lock"] for record in harness],
@@ -385,11 +392,14 @@ def all_transistor_run(corner, channel, reference, runs, gains):
 
 
 def logic_power(corner):
-    done = subprocess.run(["bash", str(ROOT / "scripts" / "logic_power.sh"), corner.name, str(corner.folder / "logic_power")],
-                          cwd=ROOT, capture_output=True, text=True)
-    found = re.search(r"(?m)^logic_power_mw\s*=\s*(\S+)", done.stdout)
-    if done.returncode or not found:
-        raise SystemExit(f"loop: the logic's power estimate failed: {(done.stderr or done.stdout)[-400:]}")
+    log = corner.results / "logic_power.log"
+    with open(log, "w") as output:
+        code, _ = child(["bash", str(ROOT / "scripts" / "logic_power.sh"), corner.name, str(corner.results / "logic_power")],
+                        ROOT, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = re.search(r"(?m)^logic_power_mw\s*=\s*(\S+)", text)
+    if code or not found:
+        raise SystemExit(f"loop: the logic's power estimate failed: {text[-400:]}")
     return float(found[1])
 
 
@@ -414,34 +424,73 @@ def main():
     arguments = parser.parse_args()
     corner = Corner()
     gains = GAINS
-    runs = []
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        try:
+            if arguments.all_transistors:
+                all_transistors(corner, gains, pool)
+            else:
+                whole_bench(corner, gains, pool)
+        except BaseException:
+            stop_children()
+            raise
 
-    if arguments.all_transistors:
-        channel = settle(corner, characterise(corner, 32, COARSE_GUESS[32], runs), runs)
-        result = all_transistor_run(corner, channel, reference_state(corner, runs), runs, gains)
-        print("run all_transistors: every analog block on transistors and the logic in d_cosim, N = 32")
-        print_runs(runs)
-        figures_out({"hold_pp_ps": result["hold_pp"] * 1e12, "start_error_ps": result["start_error"] * 1e12,
-                     "mean_error_ps": result["mean_error"] * 1e12, "cycles_to_lock": result["cycles_to_lock"],
-                     "sign_errors": result["sign_errors"], "count_errors": result["count_errors"],
-                     "cycles": result["cycles"], "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime})
-        return
 
-    channels = {31: characterise(corner, 31, COARSE_GUESS[31], runs)}
+def all_transistors(corner, gains, pool):
+    runs, reference_runs = [], []
+    reference = pool.submit(reference_state, corner.within("reference"), reference_runs)
+    channel = characterise(corner.within("characterise_32"), 32, COARSE_GUESS[32], runs, pool)
+    channel = settle(corner.within("settle"), channel, runs)
+    runs += reference_runs
+    result = all_transistor_run(corner.within("all_transistors"), channel, reference.result(), runs, gains)
+    print("run all_transistors: every analog block on transistors and the logic in d_cosim, N = 32")
+    print_runs(runs)
+    figures_out({"hold_pp_ps": result["hold_pp"] * 1e12, "start_error_ps": result["start_error"] * 1e12,
+                 "mean_error_ps": result["mean_error"] * 1e12, "cycles_to_lock": result["cycles_to_lock"],
+                 "sign_errors": result["sign_errors"], "count_errors": result["count_errors"],
+                 "cycles": result["cycles"], "cpu_s": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime})
+
+
+def stop_on_failure(job):
+    """A run that failed ends the others at once rather than after they finish; a refusal is not a failure."""
+    error = job.exception()
+    if error is not None and not isinstance(error, Refused):
+        print(f"loop: stopping every run: {error}", file=sys.stderr)
+        stop_children()
+
+
+def channel_and_power(corner, guess, runs, pool):
+    channel = characterise(corner.within("characterise_32"), 32, guess, runs, pool)
+    return channel, logic_power(corner)
+
+
+def whole_bench(corner, gains, pool):
+    """Runs go at the same time where one does not need another's result, and their records join in a fixed order."""
+    runs = {name: [] for name in ("characterise_31", "characterise_32", "reference", "transistors", 32, 31)}
+
+    reference = pool.submit(reference_state, corner.within("reference"), runs["reference"])
+    channels = {31: characterise(corner.within("characterise_31"), 31, COARSE_GUESS[31], runs["characterise_31"], pool)}
     step_guess = round((CHANNELS[32] - CHANNELS[31]) / channels[31]["band_step"])
-    channels[32] = characterise(corner, 32, channels[31]["coarse"] + step_guess, runs)
-    reference = reference_state(corner, runs)
-    settled = settle(corner, channels[31], runs)
-    transistors = transistor_run(corner, settled, reference, runs, gains)
-    (corner.folder / "loop_fit.json").write_text(json.dumps({"channels": channels, "divider": transistors["divider"]}, indent=1))
+    settled = settle(corner.within("settle"), channels[31], runs["transistors"])
+    # Channel 32 and the logic's power wait on nothing the transistor run needs, so they go beside it.
+    beside = pool.submit(channel_and_power, corner, channels[31]["coarse"] + step_guess, runs["characterise_32"], pool)
+    beside.add_done_callback(stop_on_failure)
+    transistors = transistor_run(corner.within("transistors"), settled, reference.result(), runs["transistors"], gains)
+    channels[32], logic_mw = beside.result()
+    (corner.results / "loop_fit.json").write_text(json.dumps({"channels": channels, "divider": transistors["divider"]},
+                                                             indent=1))
+
+    settling_jobs = {n: pool.submit(settling_run, corner.within(f"settling_{n}"), channels[n], transistors["divider"], n,
+                                    reference.result(), runs[n], gains) for n in (32, 31)}
+    for job in settling_jobs.values():
+        job.add_done_callback(stop_on_failure)
     refusals = [transistors["refused"]] if transistors["refused"] else []
     settling = {}
-    for n in (32, 31):
+    for n, job in settling_jobs.items():
         try:
-            settling[n] = settling_run(corner, channels[n], transistors["divider"], n, reference, runs, gains)
+            settling[n] = job.result()
         except Refused as refusal:
             refusals.append(str(refusal))
-    logic_mw = logic_power(corner)
+    runs = [run for name in ("characterise_31", "characterise_32", "reference", "transistors", 32, 31) for run in runs[name]]
 
     print("run transistors: every analog block on transistors, the logic in d_cosim, N = 31, entered in lock")
     print("run settling_32, settling_31: behavioural tank and dividers fitted at this corner, reference buffer and "

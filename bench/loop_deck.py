@@ -1,9 +1,10 @@
 """Decks, the logic's preload and the ngspice runs of the loop bench."""
 
+import copy
 import os
 import re
-import resource
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -41,6 +42,47 @@ class Corner:
         if not self.header or not self.netlist:
             raise SystemExit("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.results = self.folder
+
+    def within(self, name):
+        """The same corner working in a subfolder of its own, so that runs at the same time keep their files apart."""
+        corner = copy.copy(self)
+        corner.folder = self.results / name
+        corner.folder.mkdir(parents=True, exist_ok=True)
+        return corner
+
+
+# Runs at the same time take at most three cores, fewer where the machine has fewer. Each child is
+# reaped by its own wait4, so its CPU time is its own even while others run.
+SLOTS = threading.BoundedSemaphore(max(1, min(3, len(os.sched_getaffinity(0)))))
+_running = set()
+_running_lock = threading.Lock()
+_stopping = threading.Event()
+
+
+def child(arguments, folder, **streams):
+    """One child process in a free slot: its exit code and CPU seconds."""
+    with SLOTS:
+        with _running_lock:
+            if _stopping.is_set():
+                raise SystemExit("loop: stopped after another run failed")
+            process = subprocess.Popen(arguments, cwd=folder, **streams)
+            _running.add(process)
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            with _running_lock:
+                _running.discard(process)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def stop_children():
+    """Ends the runs still going, and any not yet started, once one run has failed."""
+    with _running_lock:
+        _stopping.set()
+        for process in _running:
+            process.kill()
 
 
 def bits(value, width):
@@ -216,15 +258,12 @@ def ngspice(corner, name, lines, stop, saves, step, options="", stop_when=None):
     log = corner.folder / f"{name}.log"
     if data.exists():
         data.unlink()
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+        code, seconds = child(["ngspice", "-b", deck.name], corner.folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|aborted", line)]
-    if done.returncode or bad or not data.exists():
-        raise SystemExit(f"loop: ngspice run {name} failed: {(bad or ['exit ' + str(done.returncode)])[0]} (see {log})")
+    if code or bad or not data.exists():
+        raise SystemExit(f"loop: ngspice run {name} failed: {(bad or ['exit ' + str(code)])[0]} (see {log})")
     usage = {key: float(value) for key, value in
              re.findall(r"(?m)^(Transient timepoints|Transient iterations|Total analysis time)[^=]*=\s*(\S+)", text)}
-    seconds = finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
     return waves.read_wrdata(data), usage, seconds

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from analysis.lock import (channel_code, count_errors_between, divider_fit, divider_rising, entry_response,
+from analysis.lock import (channel_code, count_errors_between, divider_fit, divider_pulses, divider_rising, entry_response,
                            fine_unit, first_crossing, hold_window, reference_shift, settling_figures, sign_errors,
                            supply_power_mw, worst_channel)
 
@@ -58,6 +58,21 @@ def test_divider_rising_takes_the_rising_edge_of_a_57_percent_duty():
     div_p = square(t, REFERENCE, 0.57, 1e-9)
     rising = divider_rising(t, div_p, 1.2)
     np.testing.assert_allclose(rising, 1e-9 + 10 * PS + np.arange(4) * REFERENCE, atol=0.5 * PS)
+
+
+def test_divider_pulses_drop_the_restart_runt():
+    # a 250 ps runt at 0.9 ns, then full pulses at 2.8 ns and one period later, the last still high at the end
+    t = np.arange(0, 3 * REFERENCE - 2e-9, 2 * PS)
+    runt = square(t, 1.0, 250 * PS / 1.0, 0.9e-9)
+    div_p = runt + square(t, REFERENCE, 0.57, 2.8e-9) * (t > 2e-9)
+    assert divider_rising(t, div_p, 1.2).size == 4
+    pulses = divider_pulses(t, div_p, 1.2, REFERENCE / 4)
+    np.testing.assert_allclose(pulses, 2.8e-9 + 10 * PS + np.arange(3) * REFERENCE, atol=0.5 * PS)
+    assert divider_pulses(t, div_p, 1.2, 100 * PS).size == 4
+    with pytest.raises(ValueError):
+        divider_pulses(t, div_p, 1.2, -1e-9)
+    with pytest.raises(ValueError):
+        divider_pulses(t, div_p, 0.0, REFERENCE / 4)
 
 
 def test_divider_fit():
