@@ -5,13 +5,15 @@ vdd_ref vdd_ref 0 {vdd}
 vdd_div vdd_div 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-.param pre_period=416.667p
-* start of the reference sine, moved by the search
-.param ref_delay=0.3n
-* restart release, moved by whole pre_clk periods to bring the first divider edge near clk
-.param restart_at=1.05n
-* start of the fine-step window
-.param fine=3.2n
+* first run at each corner, told apart by its supply
+* The sine start and the restart release put the counter's first edge near the first clean clk
+* edge, so the first run already counts in the search. Mismatch moves
+* the first run's skew with a sigma of about 10 ps at slow. A run that lands far off realigns
+* both.
+.param ref_delay={vdd < 1.17 ? 0.2927n : vdd < 1.23 ? 0.2881n : 0.3152n}
+.param restart_at=1.4667n
+.param clk_lag={vdd < 1.17 ? 3.607n : vdd < 1.23 ? 3.482n : 3.367n}
+.param fine={ref_delay + clk_lag - 100p}
 
 * 150 MHz reference behind 50 ohm
 * The sine starts at zero going negative, so the coupling capacitor holds its steady charge
@@ -22,12 +24,22 @@ xref ref_in clk vdd_ref 0 ref_buffer
 * peak detector, logic and wire on ref_clk
 cclk clk 0 25f
 
-* 2.4 GHz pre_clk through a kit inverter pair
-vpre pre_src 0 pulse(0 {vdd} 0 30p 30p {pre_period/2-30p} {pre_period})
-xpre1_n pre_mid pre_src 0 0 sg13_lv_nmos w=1u l=0.13u
-xpre1_p pre_mid pre_src vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xpre2_n pre_clk pre_mid 0 0 sg13_lv_nmos w=2u l=0.13u
-xpre2_p pre_clk pre_mid vdrv vdrv sg13_lv_pmos w=4u l=0.13u
+* pre_clk from the prescaler's output inverter, 2.4 GHz
+* Its input copies the prescaler's CML-to-CMOS node at 4.8 GHz (levels, edges and duty, hand-run
+* prescaler at each corner, schematic, the loop's 0.41 V tank at slow). At slow that node tops
+* out at 1.0 V and pre_clk is high for 225 ps of 417 ps at half supply, against 201 ps at tt and
+* 190 ps at fast. Keep the duty, since the counter's window at slow is narrow.
+.param pre_period=416.667p
+.param converter_low={vdd < 1.17 ? 0.123 : vdd < 1.23 ? 0.122 : 0.153}
+.param converter_high={vdd < 1.17 ? 1.004 : vdd < 1.23 ? 1.163 : 1.256}
+.param converter_width={vdd < 1.17 ? 194p : vdd < 1.23 ? 207p : 213p}
+vconvert convert 0 pulse({converter_high} {converter_low} 0 128p 156p
++ {pre_period - converter_width - 142p} {pre_period})
+xdrive_n pre_clk convert 0 0 sg13_lv_nmos w=4u l=0.13u
+xdrive_p pre_clk convert vdrv vdrv sg13_lv_pmos w=8u l=0.13u
+* band counter clock input and wire
+xband_n band_clock pre_clk 0 0 sg13_lv_nmos w=2u l=0.13u
+xband_p band_clock pre_clk vdrv vdrv sg13_lv_pmos w=4u l=0.13u
 cpre pre_clk 0 8f
 
 vrestart restart 0 pwl(0 {vdd} {restart_at} {vdd} {restart_at+50p} 0)
@@ -42,8 +54,8 @@ vs2 s2 0 0
 vs1 s1 0 0
 vs0 s0 0 0
 xcounter pre_clk p4 p3 p2 p1 p0 s2 s1 s0 restart mc d_p d_n vdd_div 0 swallow_counter
-* prescaler modulus input
-cmc mc 0 5f
+* prescaler modulus input and wire
+cmc mc 0 2f
 * wire to the detector
 cdp d_p 0 5f
 cdn d_n 0 5f
@@ -51,22 +63,17 @@ cdn d_n 0 5f
 xdut clk d_p d_n early vdd 0 bbpd
 cearly early 0 5f
 
-* time steps of 4 ps from 100 ps before the clk edge to 200 ps after it
+* time steps of 8 ps from 100 ps before the clk edge to 200 ps after it
 * Every corner of this source is a breakpoint, which pins the edges and the decision while
-* the counter runs on steps of up to 40 ps (checked against a 1 ps run).
-vfine fine_steps 0 pwl(0 0 {fine+0p} 0 {fine+4p} 1 {fine+8p} 0 {fine+12p} 1 {fine+16p} 0
-+ {fine+20p} 1 {fine+24p} 0 {fine+28p} 1 {fine+32p} 0 {fine+36p} 1 {fine+40p} 0 {fine+44p} 1
-+ {fine+48p} 0 {fine+52p} 1 {fine+56p} 0 {fine+60p} 1 {fine+64p} 0 {fine+68p} 1 {fine+72p} 0
-+ {fine+76p} 1 {fine+80p} 0 {fine+84p} 1 {fine+88p} 0 {fine+92p} 1 {fine+96p} 0 {fine+100p} 1
-+ {fine+104p} 0 {fine+108p} 1 {fine+112p} 0 {fine+116p} 1 {fine+120p} 0 {fine+124p} 1
-+ {fine+128p} 0 {fine+132p} 1 {fine+136p} 0 {fine+140p} 1 {fine+144p} 0 {fine+148p} 1
-+ {fine+152p} 0 {fine+156p} 1 {fine+160p} 0 {fine+164p} 1 {fine+168p} 0 {fine+172p} 1
-+ {fine+176p} 0 {fine+180p} 1 {fine+184p} 0 {fine+188p} 1 {fine+192p} 0 {fine+196p} 1
-+ {fine+200p} 0 {fine+204p} 1 {fine+208p} 0 {fine+212p} 1 {fine+216p} 0 {fine+220p} 1
-+ {fine+224p} 0 {fine+228p} 1 {fine+232p} 0 {fine+236p} 1 {fine+240p} 0 {fine+244p} 1
-+ {fine+248p} 0 {fine+252p} 1 {fine+256p} 0 {fine+260p} 1 {fine+264p} 0 {fine+268p} 1
-+ {fine+272p} 0 {fine+276p} 1 {fine+280p} 0 {fine+284p} 1 {fine+288p} 0 {fine+292p} 1
-+ {fine+296p} 0 {fine+300p} 1)
+* the counter runs on steps of up to 40 ps. A 4 ps grid moved the slow offset by less than the
+* last bracket and cost a third more.
+vfine fine_steps 0 pwl(0 0 {fine+0p} 0 {fine+8p} 1 {fine+16p} 0 {fine+24p} 1 {fine+32p} 0
++ {fine+40p} 1 {fine+48p} 0 {fine+56p} 1 {fine+64p} 0 {fine+72p} 1 {fine+80p} 0 {fine+88p} 1
++ {fine+96p} 0 {fine+104p} 1 {fine+112p} 0 {fine+120p} 1 {fine+128p} 0 {fine+136p} 1
++ {fine+144p} 0 {fine+152p} 1 {fine+160p} 0 {fine+168p} 1 {fine+176p} 0 {fine+184p} 1
++ {fine+192p} 0 {fine+200p} 1 {fine+208p} 0 {fine+216p} 1 {fine+224p} 0 {fine+232p} 1
++ {fine+240p} 0 {fine+248p} 1 {fine+256p} 0 {fine+264p} 1 {fine+272p} 0 {fine+280p} 1
++ {fine+288p} 0 {fine+296p} 1)
 rfine fine_steps 0 1k
 
 * Source stepping finds the operating point in about 200 iterations, gmin stepping in 1500.
@@ -76,25 +83,33 @@ rfine fine_steps 0 1k
 set num_threads=1
 
 * search on the pin skew, clk minus the d_p and d_n crossing, positive when the divider leads
-* The first run finds the alignment, then four runs halve a 12 ps bracket around zero. A
-* sample outside +-6 ps fails the search, and the row with it.
-* Each decision is the StrongARM's, read from set_b and reset_b 400 ps after the clk edge.
-set lower = -6
-set upper = 6
+* Runs halve a 20 ps bracket until it is 1 ps wide, six runs at most. Each decision is the
+* StrongARM's, read from set_b and reset_b 400 ps after the clk edge. Any lost measure ends the
+* bench at once.
+set lower = -10
+set upper = 10
 set lower_found = 0
 set upper_found = 0
-set broken = 0
-set delay = 0.3e-9
-set restart_at = 1.05e-9
-set stop = 5.2e-9
-set fine = 3.2e-9
+set narrow = 0
 set pass = 0
-repeat 5
-  alterparam ref_delay = $delay
-  alterparam restart_at = $restart_at
-  alterparam fine = $fine
-  reset
-  tran 10p $stop 0 40p
+set last_delay = 0
+set last_skew = 0
+set have_last = 0
+while ($narrow eq 0) and ($pass lt 6)
+
+  * present start, release and window
+  let sine = @vosc[sin]
+  let delay = sine[3]
+  let release = @vrestart[pwl]
+  let restart_at = release[2]
+  let steps = @vfine[pwl]
+  let window = steps[2]
+  let stop = window + 600p
+  if $pass eq 0
+    * one more pre_clk period, in case the counter's first edge has moved
+    let stop = stop + 416.667p
+  end
+  tran 10p $&stop 0 40p
   rusage time
 
   * sentinels, since a failed measure keeps no value here
@@ -104,66 +119,112 @@ repeat 5
   let dp_edge = -1e9
   let dn_edge = -1e9
   let div_edge = -1e9
-  let set_v = -1e9
-  let reset_v = -1e9
   meas tran supply find v(vdd) at=100p
   let half = supply/2
-  meas tran clk_edge when v(clk)=$&half rise=1 from=2.5n
-  meas tran clk_fall when v(clk)=$&half fall=1 from=$delay
-  meas tran dp_edge when v(d_p)=$&half rise=1 from=$restart_at
-  meas tran dn_edge when v(d_n)=$&half fall=1 from=$restart_at
+  let search = delay + 2.5n
+  meas tran clk_edge when v(clk)=$&half rise=1 from=$&search
+  meas tran clk_fall when v(clk)=$&half fall=1 from=$&delay
+  * the last edges, since the counter can glitch once after restart at slow
+  meas tran dp_edge when v(d_p)=$&half rise=last from=$&restart_at
+  meas tran dn_edge when v(d_n)=$&half fall=last from=$&restart_at
+  if (supply lt 0) or (clk_edge lt 0) or (clk_fall lt 0) or (dp_edge lt 0) or (dn_edge lt 0)
+    echo "bbpd: run $pass lost the clk or divider edges (restart at $&restart_at s, stop $&stop s)"
+    quit 1
+  end
   let search = dp_edge - 100p
   meas tran div_edge when v(d_p)=v(d_n) cross=1 from=$&search
-  let read = clk_edge + 400p
-  meas tran set_v find v(xdut.set_b) at=$&read
-  meas tran reset_v find v(xdut.reset_b) at=$&read
-  if (supply lt -1e8) or (clk_edge lt -1e8) or (clk_fall lt -1e8) or (dp_edge lt -1e8) or (dn_edge lt -1e8) or (div_edge lt -1e8) or (set_v lt -1e8) or (reset_v lt -1e8)
-    set broken = 1
+  if div_edge lt 0
+    echo "bbpd: run $pass found no d_p and d_n crossing"
+    quit 1
   end
-
   let skew = (clk_edge - div_edge)*1e12
-  let early = reset_v gt set_v
-  echo "run $pass: skew $&skew ps, early $&early"
+  let lag = clk_edge - delay
+  let read = clk_edge + 400p
 
-  if $pass eq 0
-    * restart moved by whole periods, so the divider edge lands just after the first clean clk edge
-    let lag = clk_edge - $delay
-    let shift = floor((lag + 350p - div_edge)/416.667p + 0.5)
-    let shift = shift*(shift gt 0)
-    let next_restart = $restart_at + shift*416.667p
+  if abs(skew) gt 30
+    * realign: restart by whole periods, then the sine start by the rest
+    let shift = floor((clk_edge + 50p - div_edge)/416.667p + 0.5)
+    let next_restart = restart_at + shift*416.667p
+    if next_restart lt 0.6n
+      let shift = shift + ceil((0.6n - next_restart)/416.667p)
+      let next_restart = restart_at + shift*416.667p
+    end
     let first_div = div_edge + shift*416.667p
-    set lag = "$&lag"
-    set first_div = "$&first_div"
-    set restart_at = "$&next_restart"
     let next_delay = first_div + ($lower + $upper)/2*1e-12 - lag
+    if next_delay lt 50p
+      let next_restart = next_restart + 416.667p
+      let next_delay = next_delay + 416.667p
+    end
+    echo "run $pass: skew $&skew ps, realigned (clk lag $&lag s, divider edge $&div_edge s)"
+    set have_last = 0
   else
+    let set_v = -1e9
+    let reset_v = -1e9
+    meas tran set_v find v(xdut.set_b) at=$&read
+    meas tran reset_v find v(xdut.reset_b) at=$&read
+    if (set_v lt -1e8) or (reset_v lt -1e8)
+      echo "bbpd: run $pass lost the decision"
+      quit 1
+    end
+    let early = reset_v gt set_v
+    echo "run $pass: skew $&skew ps, early $&early, clk lag $&lag s"
+
+    * a decision against the bracket by more than the landing error means the detector is not
+    * monotonic here
     if early
-      if skew le $lower
-        set broken = 1
-      end
-      if skew lt $upper
-        set upper = "$&skew"
-        set upper_found = 1
+      if ($lower_found eq 1) and (skew lt $lower - 0.5)
+        echo "bbpd: early at $&skew ps, below a late run at $lower ps"
+        quit 1
       end
     else
-      if skew ge $upper
-        set broken = 1
+      if ($upper_found eq 1) and (skew gt $upper + 0.5)
+        echo "bbpd: late at $&skew ps, above an early run at $upper ps"
+        quit 1
       end
-      if skew gt $lower
+    end
+    if (skew gt $lower) and (skew lt $upper)
+      if early
+        set upper = "$&skew"
+        set upper_found = 1
+      else
         set lower = "$&skew"
         set lower_found = 1
       end
     end
-    * the skew follows the reference start one to one
-    let next_delay = $delay + (($lower + $upper)/2 - skew)*1e-12
+
+    * the skew follows the sine start nearly one to one; take the slope through the last two runs
+    let slope = 1
+    if $have_last eq 1
+      let moved = (delay - $last_delay)*1e12
+      if abs(moved) gt 0.5
+        let slope = (skew - $last_skew)/moved
+      end
+      if (slope lt 0.5) or (slope gt 2)
+        let slope = 1
+      end
+    end
+    let next_delay = delay + (($lower + $upper)/2 - skew)/slope*1e-12
+    let next_restart = restart_at
+    set last_delay = "$&delay"
+    set last_skew = "$&skew"
+    set have_last = 1
+    if ($lower_found eq 1) and ($upper_found eq 1) and ($upper - $lower le 1)
+      set narrow = 1
+    end
   end
-  let next_stop = next_delay + $lag + 450p
-  set delay = "$&next_delay"
-  set stop = "$&next_stop"
-  let next_fine = next_delay + $lag - 100p
-  set fine = "$&next_fine"
+
+  let next_fine = next_delay + lag - 100p
+  alterparam ref_delay = $&next_delay
+  alterparam restart_at = $&next_restart
+  alterparam fine = $&next_fine
+  reset
   let pass_count = $pass + 1
   set pass = "$&pass_count"
+end
+
+if ($lower_found eq 0) or ($upper_found eq 0)
+  echo "bbpd: offset search failed, no flip inside +-10 ps (last bracket $lower to $upper ps)"
+  quit 1
 end
 
 * supply current, last run
@@ -196,19 +257,13 @@ let inner_peak_v = vecmax(inner*after)
 * figures
 let div_skew_ps = (dn_edge - dp_edge)*1e12
 let offset_ps = ($lower + $upper)/2
-if $broken eq 0
-  echo "div_skew_ps = $&div_skew_ps"
-  echo "idd_ma = $&idd_ma"
-  echo "stress_v = $&stress_v"
-  echo "inner_peak_v = $&inner_peak_v"
-  if ($lower_found eq 1) and ($upper_found eq 1)
-    echo "offset_ps = $&offset_ps"
-  else
-    echo "offset search failed: no flip inside +-6 ps"
-  end
-else
-  echo "offset search failed: a run lost its measures"
-end
+let bracket_ps = $upper - $lower
+echo "div_skew_ps = $&div_skew_ps"
+echo "idd_ma = $&idd_ma"
+echo "stress_v = $&stress_v"
+echo "inner_peak_v = $&inner_peak_v"
+echo "bracket_ps = $&bracket_ps"
+echo "offset_ps = $&offset_ps"
 .endc
 
 .end

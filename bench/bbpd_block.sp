@@ -5,13 +5,15 @@ vdd_ref vdd_ref 0 {vdd}
 vdd_div vdd_div 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-.param pre_period=416.667p
-* start of the reference sine, moved by the search
-.param ref_delay=0.3n
-* restart release, moved by whole pre_clk periods to bring the first divider edge near clk
-.param restart_at=1.05n
-* start of the fine-step window
-.param fine=3.2n
+* first run at each corner, told apart by its supply
+* The sine start and the restart release put the counter's first edge near the first clean clk
+* edge, so the first run needs at most a small correction. Mismatch moves
+* the first run's skew with a sigma of about 10 ps at slow. A run that lands far off realigns
+* both.
+.param ref_delay={vdd < 1.17 ? 0.2927n : vdd < 1.23 ? 0.2881n : 0.3152n}
+.param restart_at=1.4667n
+.param clk_lag={vdd < 1.17 ? 3.607n : vdd < 1.23 ? 3.482n : 3.367n}
+.param fine={ref_delay + clk_lag - 100p}
 
 * 150 MHz reference behind 50 ohm
 * The sine starts at zero going negative, so the coupling capacitor holds its steady charge
@@ -22,12 +24,22 @@ xref ref_in clk vdd_ref 0 ref_buffer
 * peak detector, logic and wire on ref_clk
 cclk clk 0 25f
 
-* 2.4 GHz pre_clk through a kit inverter pair
-vpre pre_src 0 pulse(0 {vdd} 0 30p 30p {pre_period/2-30p} {pre_period})
-xpre1_n pre_mid pre_src 0 0 sg13_lv_nmos w=1u l=0.13u
-xpre1_p pre_mid pre_src vdrv vdrv sg13_lv_pmos w=2u l=0.13u
-xpre2_n pre_clk pre_mid 0 0 sg13_lv_nmos w=2u l=0.13u
-xpre2_p pre_clk pre_mid vdrv vdrv sg13_lv_pmos w=4u l=0.13u
+* pre_clk from the prescaler's output inverter, 2.4 GHz
+* Its input copies the prescaler's CML-to-CMOS node at 4.8 GHz (levels, edges and duty, hand-run
+* prescaler at each corner, schematic, the loop's 0.41 V tank at slow). At slow that node tops
+* out at 1.0 V and pre_clk is high for 225 ps of 417 ps at half supply, against 201 ps at tt and
+* 190 ps at fast. Keep the duty, since the counter's window at slow is narrow.
+.param pre_period=416.667p
+.param converter_low={vdd < 1.17 ? 0.123 : vdd < 1.23 ? 0.122 : 0.153}
+.param converter_high={vdd < 1.17 ? 1.004 : vdd < 1.23 ? 1.163 : 1.256}
+.param converter_width={vdd < 1.17 ? 194p : vdd < 1.23 ? 207p : 213p}
+vconvert convert 0 pulse({converter_high} {converter_low} 0 128p 156p
++ {pre_period - converter_width - 142p} {pre_period})
+xdrive_n pre_clk convert 0 0 sg13_lv_nmos w=4u l=0.13u
+xdrive_p pre_clk convert vdrv vdrv sg13_lv_pmos w=8u l=0.13u
+* band counter clock input and wire
+xband_n band_clock pre_clk 0 0 sg13_lv_nmos w=2u l=0.13u
+xband_p band_clock pre_clk vdrv vdrv sg13_lv_pmos w=4u l=0.13u
 cpre pre_clk 0 8f
 
 vrestart restart 0 pwl(0 {vdd} {restart_at} {vdd} {restart_at+50p} 0)
@@ -42,8 +54,8 @@ vs2 s2 0 0
 vs1 s1 0 0
 vs0 s0 0 0
 xcounter pre_clk p4 p3 p2 p1 p0 s2 s1 s0 restart mc d_p d_n vdd_div 0 swallow_counter
-* prescaler modulus input
-cmc mc 0 5f
+* prescaler modulus input and wire
+cmc mc 0 2f
 * wire to the detector
 cdp d_p 0 5f
 cdn d_n 0 5f
@@ -51,22 +63,17 @@ cdn d_n 0 5f
 xdut clk d_p d_n early vdd 0 bbpd
 cearly early 0 5f
 
-* time steps of 4 ps from 100 ps before the clk edge to 200 ps after it
+* time steps of 8 ps from 100 ps before the clk edge to 200 ps after it
 * Every corner of this source is a breakpoint, which pins the edges and the decision while
-* the counter runs on steps of up to 40 ps (checked against a 1 ps run).
-vfine fine_steps 0 pwl(0 0 {fine+0p} 0 {fine+4p} 1 {fine+8p} 0 {fine+12p} 1 {fine+16p} 0
-+ {fine+20p} 1 {fine+24p} 0 {fine+28p} 1 {fine+32p} 0 {fine+36p} 1 {fine+40p} 0 {fine+44p} 1
-+ {fine+48p} 0 {fine+52p} 1 {fine+56p} 0 {fine+60p} 1 {fine+64p} 0 {fine+68p} 1 {fine+72p} 0
-+ {fine+76p} 1 {fine+80p} 0 {fine+84p} 1 {fine+88p} 0 {fine+92p} 1 {fine+96p} 0 {fine+100p} 1
-+ {fine+104p} 0 {fine+108p} 1 {fine+112p} 0 {fine+116p} 1 {fine+120p} 0 {fine+124p} 1
-+ {fine+128p} 0 {fine+132p} 1 {fine+136p} 0 {fine+140p} 1 {fine+144p} 0 {fine+148p} 1
-+ {fine+152p} 0 {fine+156p} 1 {fine+160p} 0 {fine+164p} 1 {fine+168p} 0 {fine+172p} 1
-+ {fine+176p} 0 {fine+180p} 1 {fine+184p} 0 {fine+188p} 1 {fine+192p} 0 {fine+196p} 1
-+ {fine+200p} 0 {fine+204p} 1 {fine+208p} 0 {fine+212p} 1 {fine+216p} 0 {fine+220p} 1
-+ {fine+224p} 0 {fine+228p} 1 {fine+232p} 0 {fine+236p} 1 {fine+240p} 0 {fine+244p} 1
-+ {fine+248p} 0 {fine+252p} 1 {fine+256p} 0 {fine+260p} 1 {fine+264p} 0 {fine+268p} 1
-+ {fine+272p} 0 {fine+276p} 1 {fine+280p} 0 {fine+284p} 1 {fine+288p} 0 {fine+292p} 1
-+ {fine+296p} 0 {fine+300p} 1)
+* the counter runs on steps of up to 40 ps. A 4 ps grid moved the slow offset by less than the
+* last bracket and cost a third more.
+vfine fine_steps 0 pwl(0 0 {fine+0p} 0 {fine+8p} 1 {fine+16p} 0 {fine+24p} 1 {fine+32p} 0
++ {fine+40p} 1 {fine+48p} 0 {fine+56p} 1 {fine+64p} 0 {fine+72p} 1 {fine+80p} 0 {fine+88p} 1
++ {fine+96p} 0 {fine+104p} 1 {fine+112p} 0 {fine+120p} 1 {fine+128p} 0 {fine+136p} 1
++ {fine+144p} 0 {fine+152p} 1 {fine+160p} 0 {fine+168p} 1 {fine+176p} 0 {fine+184p} 1
++ {fine+192p} 0 {fine+200p} 1 {fine+208p} 0 {fine+216p} 1 {fine+224p} 0 {fine+232p} 1
++ {fine+240p} 0 {fine+248p} 1 {fine+256p} 0 {fine+264p} 1 {fine+272p} 0 {fine+280p} 1
++ {fine+288p} 0 {fine+296p} 1)
 rfine fine_steps 0 1k
 
 * Source stepping finds the operating point in about 200 iterations, gmin stepping in 1500.
@@ -75,115 +82,129 @@ rfine fine_steps 0 1k
 .control
 set num_threads=1
 
-* runs: alignment, two runs to reach +3 ps, then the divider 3 ps behind and 3 ps ahead
-* The skew follows the sine start nearly one to one, so each run corrects the start by the
-* slope through the last two runs. The decisions are read from early, 300 ps after the clk fall
-* that retimes them, and must have settled within 10 % of a rail by then.
-set delay = 0.3e-9
-set restart_at = 1.05e-9
-set stop = 6e-9
-set fine = 3.2e-9
+* runs with the divider 3 ps behind, then 3 ps ahead, each kept when it lands within 0.5 ps
+* The decisions are read from early, 300 ps after the clk fall that retimes them, and must have
+* settled within 10 % of a rail by then. Any lost measure ends the bench at once.
+set aim = -3
+set done = 0
 set pass = 0
-set broken = 0
 set last_delay = 0
 set last_skew = 0
-repeat 5
-  alterparam ref_delay = $delay
-  alterparam restart_at = $restart_at
-  alterparam fine = $fine
-  reset
-  tran 10p $stop 0 40p
+set have_last = 0
+while ($done eq 0) and ($pass lt 6)
+
+  * present start, release and window; the run goes on past the next clk fall
+  let sine = @vosc[sin]
+  let delay = sine[3]
+  let release = @vrestart[pwl]
+  let restart_at = release[2]
+  let steps = @vfine[pwl]
+  let window = steps[2]
+  let stop = window + 100p + 3.9n
+  tran 10p $&stop 0 40p
   rusage time
 
   * sentinels, since a failed measure keeps no value here
   let supply = -1e9
   let clk_edge = -1e9
   let clk_fall = -1e9
+  let retime = -1e9
   let dp_edge = -1e9
   let dn_edge = -1e9
   let div_edge = -1e9
+  let early_v = -1e9
   meas tran supply find v(vdd) at=100p
   let half = supply/2
-  meas tran clk_edge when v(clk)=$&half rise=1 from=2.5n
-  meas tran clk_fall when v(clk)=$&half fall=1 from=$delay
-  meas tran dp_edge when v(d_p)=$&half rise=1 from=$restart_at
-  meas tran dn_edge when v(d_n)=$&half fall=1 from=$restart_at
+  let search = delay + 2.5n
+  meas tran clk_edge when v(clk)=$&half rise=1 from=$&search
+  meas tran clk_fall when v(clk)=$&half fall=1 from=$&delay
+  * the last edges before the clk edge, since the counter can glitch once after restart at slow
+  meas tran dp_edge when v(d_p)=$&half rise=last from=$&restart_at to=$&stop
+  meas tran dn_edge when v(d_n)=$&half fall=last from=$&restart_at to=$&stop
+  if (supply lt 0) or (clk_edge lt 0) or (clk_fall lt 0) or (dp_edge lt 0) or (dn_edge lt 0)
+    echo "bbpd_block: run $pass lost the clk or divider edges (restart at $&restart_at s, stop $&stop s)"
+    quit 1
+  end
   let search = dp_edge - 100p
   meas tran div_edge when v(d_p)=v(d_n) cross=1 from=$&search
-  if (supply lt -1e8) or (clk_edge lt -1e8) or (clk_fall lt -1e8) or (dp_edge lt -1e8) or (dn_edge lt -1e8) or (div_edge lt -1e8)
-    set broken = 1
+  meas tran retime when v(clk)=$&half fall=1 from=$&clk_edge
+  if (div_edge lt 0) or (retime lt 0)
+    echo "bbpd_block: run $pass found no d_p and d_n crossing or no clk fall after the edge"
+    quit 1
+  end
+  let read = retime + 300p
+  meas tran early_v find v(early) at=$&read
+  if early_v lt -1e8
+    echo "bbpd_block: run $pass lost the decision"
+    quit 1
   end
   let skew = (clk_edge - div_edge)*1e12
+  let lag = clk_edge - delay
+  let early = early_v gt half
+  echo "run $pass: skew $&skew ps, early $&early, aim $aim ps, clk lag $&lag s"
 
-  * decisions on the last two runs
-  if $pass ge 3
-    let clk_fall2 = -1e9
-    let early_v = -1e9
-    meas tran clk_fall2 when v(clk)=$&half fall=1 from=$&clk_edge
-    let read = clk_fall2 + 300p
-    meas tran early_v find v(early) at=$&read
-    if (clk_fall2 lt -1e8) or (early_v lt -1e8)
-      set broken = 1
+  if abs(skew) gt 30
+    * realign: restart by whole periods, then the sine start by the rest
+    let shift = floor((clk_edge + 50p - div_edge)/416.667p + 0.5)
+    let next_restart = restart_at + shift*416.667p
+    if next_restart lt 0.6n
+      let shift = shift + ceil((0.6n - next_restart)/416.667p)
+      let next_restart = restart_at + shift*416.667p
     end
-    let early = early_v gt half
-    if (early_v gt 0.1*supply) and (early_v lt 0.9*supply)
-      set broken = 1
-    end
-  end
-  if $pass eq 3
-    let skew_m3_ps = skew
-    let early_m3 = early
-    set skew_m3_ps = "$&skew_m3_ps"
-    set early_m3 = "$&early_m3"
-  end
-  if $pass eq 4
-    let skew_p3_ps = skew
-    let early_p3 = early
-    set skew_p3_ps = "$&skew_p3_ps"
-    set early_p3 = "$&early_p3"
-  end
-
-  * next start
-  if $pass eq 0
-    * restart moved by whole periods, so the divider edge lands just after the first clean clk edge
-    let lag = clk_edge - $delay
-    let shift = floor((lag + 350p - div_edge)/416.667p + 0.5)
-    let shift = shift*(shift gt 0)
-    let next_restart = $restart_at + shift*416.667p
     let first_div = div_edge + shift*416.667p
-    set lag = "$&lag"
-    set restart_at = "$&next_restart"
-    let next_delay = first_div + 3p - lag
+    let next_delay = first_div + $aim*1e-12 - lag
+    if next_delay lt 50p
+      let next_restart = next_restart + 416.667p
+      let next_delay = next_delay + 416.667p
+    end
+    set have_last = 0
   else
+    let next_restart = restart_at
+    if abs(skew - $aim) le 0.5
+      if (early_v gt 0.1*supply) and (early_v lt 0.9*supply)
+        echo "bbpd_block: early at $&early_v V, not settled 300 ps after the clk fall"
+        quit 1
+      end
+      if $aim lt 0
+        set skew_m3_ps = "$&skew"
+        set early_m3 = "$&early"
+        set aim = 3
+      else
+        set skew_p3_ps = "$&skew"
+        set early_p3 = "$&early"
+        set done = 1
+      end
+    end
+
+    * the skew follows the sine start nearly one to one; take the slope through the last two runs
     let slope = 1
-    if $pass ge 2
-      let moved = (($delay) - ($last_delay))*1e12
+    if $have_last eq 1
+      let moved = (delay - $last_delay)*1e12
       if abs(moved) gt 0.5
-        let slope = (skew - ($last_skew))/moved
+        let slope = (skew - $last_skew)/moved
       end
       if (slope lt 0.5) or (slope gt 2)
         let slope = 1
       end
     end
-    let aim = 3
-    if $pass eq 2
-      let aim = -3
-    end
-    let next_delay = $delay + (aim - skew)/slope*1e-12
+    let next_delay = delay + ($aim - skew)/slope*1e-12
+    set last_delay = "$&delay"
+    set last_skew = "$&skew"
+    set have_last = 1
   end
-  let next_stop = next_delay + $lag + 450p
-  if $pass ge 2
-    let next_stop = next_delay + $lag + 6.6667n/2 + 500p
-  end
-  echo "run $pass: skew $&skew ps"
-  set last_delay = "$delay"
-  set last_skew = "$&skew"
-  set delay = "$&next_delay"
-  set stop = "$&next_stop"
-  let next_fine = next_delay + $lag - 100p
-  set fine = "$&next_fine"
+
+  let next_fine = next_delay + lag - 100p
+  alterparam ref_delay = $&next_delay
+  alterparam restart_at = $&next_restart
+  alterparam fine = $&next_fine
+  reset
   let pass_count = $pass + 1
   set pass = "$&pass_count"
+end
+
+if $done eq 0
+  echo "bbpd_block: no run within 0.5 ps of each aim after 6 runs"
+  quit 1
 end
 
 * supply current over one reference period from the first clk fall
@@ -214,18 +235,14 @@ let inner_peak_v = vecmax(inner*after)
 
 * figures
 let div_skew_ps = (dn_edge - dp_edge)*1e12
-if $broken eq 0
-  echo "skew_p3_ps = $skew_p3_ps"
-  echo "skew_m3_ps = $skew_m3_ps"
-  echo "early_p3 = $early_p3"
-  echo "early_m3 = $early_m3"
-  echo "div_skew_ps = $&div_skew_ps"
-  echo "idd_ma = $&idd_ma"
-  echo "stress_v = $&stress_v"
-  echo "inner_peak_v = $&inner_peak_v"
-else
-  echo "a run lost its measures"
-end
+echo "skew_p3_ps = $skew_p3_ps"
+echo "skew_m3_ps = $skew_m3_ps"
+echo "early_p3 = $early_p3"
+echo "early_m3 = $early_m3"
+echo "div_skew_ps = $&div_skew_ps"
+echo "idd_ma = $&idd_ma"
+echo "stress_v = $&stress_v"
+echo "inner_peak_v = $&inner_peak_v"
 .endc
 
 .end

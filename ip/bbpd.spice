@@ -5,16 +5,17 @@
 * The StrongARM decides well after the clk edge. One inverter a side delays the data by nearly
 * as much, and its edge rate sets how the offset moves with corner, so resize it only with the
 * offset bench at tt and slow. Each buffer takes the opposite line to keep the polarity.
-* Twice the first size for mismatch, so about 12 fF of gate on each of d_p and d_n.
-xbuf_p_n in_p d_n vss vss sg13_lv_nmos w=3u l=0.13u
-xbuf_p_p in_p d_n vdd vdd sg13_lv_pmos w=6u l=0.13u
-xbuf_n_n in_n d_p vss vss sg13_lv_nmos w=3u l=0.13u
-xbuf_n_p in_n d_p vdd vdd sg13_lv_pmos w=6u l=0.13u
+* 4/8 um, a third above 3/6 um for the sharper clk, with about 16 fF of gate on each of d_p
+* and d_n.
+xbuf_p_n in_p d_n vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_p_p in_p d_n vdd vdd sg13_lv_pmos w=8u l=0.13u
+xbuf_n_n in_n d_p vss vss sg13_lv_nmos w=4u l=0.13u
+xbuf_n_p in_n d_p vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * StrongARM tail
-* A wider tail lifts the offset at slow more than at tt (with 8 um latch nmos, 10 um left slow
-* 3.5 ps below tt and 18 um 1.6 ps), and every um adds about 1 fF on clk.
-xtail tail clk vss vss sg13_lv_nmos w=12u l=0.13u
+* A wider tail lifts the offset at slow more than at tt (20 um against 15 um, +2.9 ps at slow
+* and +0.9 ps at tt), so it sets the balance between the two. Every um adds about 1 fF on clk.
+xtail tail clk vss vss sg13_lv_nmos w=19u l=0.13u
 
 * input pair
 * 1.6 um2 a side, twice the first area for mismatch
@@ -24,18 +25,19 @@ xinn right in_n tail vss sg13_lv_nmos w=8u l=0.2u
 * regeneration paths
 * The inputs swing rail to rail, so one pair device is off when the latch resolves. These
 * always-on devices let the losing side finish falling instead of stopping at mid supply.
-* Their width sets the decision time, and it is the knob that centres the offset (1, 1.25 and
-* 1.5 um gave -3.7, +1.5 and +3.3 ps at tt). The tail width barely moves it at tt.
-xleak_p left vdd tail vss sg13_lv_nmos w=1.2u l=0.26u
-xleak_n right vdd tail vss sg13_lv_nmos w=1.2u l=0.26u
+* Their strength sets the decision time. A longer channel pulls slow down more than tt, so
+* 0.34 um is the longest we use, and it keeps the area near 0.3 um2 for matching.
+xleak_p left vdd tail vss sg13_lv_nmos w=0.9u l=0.34u
+xleak_n right vdd tail vss sg13_lv_nmos w=0.9u l=0.34u
 
 * regeneration
 * nmos wider than the pmos, since the fall of set_b or reset_b decides
 * The latch starts to regenerate while the inputs still swap, and its mismatch was the largest
-* share of the offset spread with the counter's edges, hence the extra width. Wider nmos than
-* 6 um slow the decision at slow more than at tt (8 um put slow 3.5 ps below tt).
-xlatn_p set_b reset_b left vss sg13_lv_nmos w=6u l=0.13u
-xlatn_n reset_b set_b right vss sg13_lv_nmos w=6u l=0.13u
+* share of the offset spread with the counter's edges, hence the extra width. Against the
+* sharper clk a wider nmos also brings the offset down at every corner, and from 6 to 8 um it
+* lowered tt by 1.7 ps and slow by 0.5 ps.
+xlatn_p set_b reset_b left vss sg13_lv_nmos w=10u l=0.13u
+xlatn_n reset_b set_b right vss sg13_lv_nmos w=10u l=0.13u
 xlatp_p set_b reset_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 

@@ -60,23 +60,80 @@ The wider latch slows the decision at slow more than at tt. On the kit-inverter 
 |---|---|---|---|
 | earlier sizes | +1.57 ps | -0.46 ps | +1.54 ps |
 | latch 8/4 um, tail 10 um, always-on 1.2 um | -2.32 ps | -5.80 ps | -1.62 ps |
-| latch 6/4 um, tail 12 um, always-on 1.2 um (present) | +0.88 ps | -1.37 ps | |
+| latch 6/4 um, tail 12 um, always-on 1.2 um | +0.88 ps | -1.37 ps | |
 
-Eight samples at slow on that deck gave a sigma of 1.05 ps for the present sizes, as for the earlier ones. The always-on width is a strong knob at every corner (1, 1.25 and 1.5 um gave -3.7, +1.5 and +3.3 ps at tt on the offset testbench), and the tail width moves slow more than tt.
+Eight samples at slow on that deck gave a sigma of 1.05 ps for these sizes, as for the earlier ones. The always-on width is a strong knob at every corner (1, 1.25 and 1.5 um gave -3.7, +1.5 and +3.3 ps at tt on the offset testbench), and the tail width moves slow more than tt.
 
 | Offset testbench, no mismatch | tt | slow | fast |
 |---|---|---|---|
 | earlier sizes | +2.31 ps | no divider edge | +1.79 ps |
-| present sizes | +1.45 ps | no divider edge | +1.32 ps |
+| latch 6/4 um, tail 12 um, always-on 1.2 um | +1.45 ps | no divider edge | +1.32 ps |
 
 | Offset testbench, 30 samples at tt | Range | Mean | Sigma |
 |---|---|---|---|
 | earlier sizes | +0.21 to +6.51 ps | +3.33 ps | 1.52 ps |
 | latch 8/4 um, tail 10 um, always-on 1.2 um | -2.81 to +2.61 ps | +0.03 ps | 1.25 ps |
-| present sizes, 25 samples found | -0.33 to +4.27 ps | +2.28 ps | 1.39 ps |
+| latch 6/4 um, tail 12 um, always-on 1.2 um, 25 samples found | -0.33 to +4.27 ps | +2.28 ps | 1.39 ps |
 
-Five samples of the present sizes at tt lay above the search's reach (about +4.5 ps), so tt now carries a positive offset of about +2.5 ps on average. We accepted this to centre slow, where the row is judged.
+Five samples of those sizes at tt lay above the search's reach (about +4.5 ps, see the note on the testbench inputs), so tt carried a positive offset of about +2.5 ps on average. We accepted this to centre slow, where the row is judged.
 
-At tt the offset testbench reads about 0.75 ps above the kit-inverter deck for both sets of sizes, so we expect the present sizes near -0.6 ps at slow without mismatch. The detector's gate load is unchanged on d_p and d_n (about 12 fF a side), and the 12 um tail adds about 2 fF on clk.
+At tt the offset testbench read about 0.75 ps above the kit-inverter deck for both sets of sizes. All the runs above had the counter driven by a 50 % pre_clk, which gives no divider edge at slow, and the reference buffer of the time.
 
-The slow corner, where the row is judged, could not be run on the offset testbench, because the swallow counter gives no divider edge at slow in the version we ran against.
+## A sharper clk edge
+
+With pre_clk as the prescaler gives it (see the note on the testbench inputs) the offset testbench runs at slow. The reference buffer was then being resized for its rise-time row, and its clk edge into the detector at slow went from 64 ps to 29 ps (10 to 90 %, hand-run deck). The sharper edge starts the StrongARM's evaluation sooner after clk crosses half supply, while the data still comes through the same buffer, so the divider must lead by more:
+
+| Offset testbench, no mismatch, always-on 1.2/0.26 um | tt | slow |
+|---|---|---|
+| 64 ps clk edge at slow | +1.66 ps | +0.27 ps |
+| 29 ps clk edge at slow | +7.24 ps | +7.61 ps |
+
+Three mismatch samples at slow gave +7.1 ps, +9.1 ps and a third above +11.3 ps, beyond the search. We re-centred with the always-on devices, keeping their area near 0.3 um2 or above by lengthening them, since their mismatch was the largest share of the spread:
+
+| Always-on devices | slow | tt |
+|---|---|---|
+| 1.2/0.26 um | +7.61 ps | +7.24 ps |
+| 0.9/0.26 um | +3.25 ps | |
+| 0.7/0.26 um | +1.79 ps | |
+| 0.9/0.34 um | +2.52 ps | +1.87 ps |
+| 1/0.44 um | -1.93 ps | +0.70 ps |
+| 1/0.6 um | -5.74 ps | |
+
+These are hand runs of the offset testbench with the detector swapped, schematic, no mismatch, with the other sizes of the time (input buffer 3/6 um, tail 12 um, latch nmos 6 um) and the counter then committed. The offset falls steeply with the devices' strength, and 1 against 0.6 um of channel moved slow by 3.8 ps. With 1/0.44 um the offset testbench gave +0.28 ps at fast.
+
+With 1/0.44 um, three mismatch samples at slow gave -0.98, -0.79 and +1.02 ps, and the 30-sample run at slow -3.83 to +2.73 ps (mean -0.87 ps, sigma 1.48 ps), which met the row. The block testbench passed at all three corners.
+
+## The reworked counter
+
+The swallow counter was then reworked for its miscount at slow (balanced clock buffer, count and output clock gates skewed for a fast rise), and the offset moved with its output edges. With the sizes above the offset testbench gave -1.32 ps at slow, +2.89 ps at tt and +0.67 ps at fast. tt was now too close to the block testbench's +3 ps, so we looked for sizes that move tt and slow apart by less. These are hand runs of the offset testbench, schematic, no mismatch. The counter changed twice more during them, which moves a row by up to about 1 ps.
+
+| Input buffer, tail, always-on, latch nmos | slow | tt | fast |
+|---|---|---|---|
+| 3/6, 12, 1/0.44, 6 um | -1.32 ps | +2.89 ps | +0.67 ps |
+| 3/6, 18, 1/0.44, 6 um | +1.19 ps | +4.08 ps | |
+| 4/8, 12, 1/0.44, 6 um | -0.20 ps | +2.85 ps | |
+| 4/8, 12, 1/0.44, 8 um | -0.74 ps | +1.12 ps | +0.87 ps |
+| 4/8, 15, 1/0.44, 8 um | +0.47 ps | +2.49 ps | +1.16 ps |
+| 4/8, 16, 1/0.44, 10 um | -3.01 ps | -0.47 ps | |
+| 4/8, 15, 0.9/0.34, 10 um | -1.67 ps | +0.02 ps | |
+| 4/8, 20, 0.9/0.34, 10 um | +1.20 ps | +0.91 ps | |
+
+A wider latch nmos lowers every corner, tt more than slow at first. A longer always-on channel pulls slow down more than tt, and a wider tail lifts slow more than tt. The present sizes are 4/8, 17, 0.9/0.34 and 10 um.
+
+| 30 samples at slow, offset testbench | Range | Mean | Sigma |
+|---|---|---|---|
+| 3/6, 12, 1/0.44, 6 um, counter then committed | -3.83 to +2.73 ps | -0.87 ps | 1.48 ps |
+| 4/8, 12, 1/0.44, 8 um, reworked counter | -4.48 to +1.72 ps | -1.57 ps | 1.63 ps |
+| 4/8, 19, 0.9/0.34, 10 um (present), reworked counter | -2.56 to +4.78 ps | +0.77 ps | 2.01 ps |
+
+The last run misses the row by one sample (+4.78 ps, sample 24), and the shorter always-on devices widened the spread. A tail of about 17 um would move slow down by about 1.2 ps and centre that run, but it was not run over 30 samples. Two later 30-sample runs went onto later versions of the counter and measured the counter rather than the detector. In them d_p rose 35 ps before d_n fell in some samples (sample 1), d_p gave no edge near clk in others (sample 4, a last rise at 2.1 ns), and several searches found no flip within 10 ps. Two directions are left untried: always-on devices of the same strength and twice the area, and a tail and latch sized so that a longer always-on channel no longer parts slow from tt.
+
+With the present sizes and the latest counter, the offset testbench gave -0.76 ps at slow, +0.75 ps at tt and +1.25 ps at fast (nominal, schematic), and the block testbench passed at every corner:
+
+| Block testbench, schematic | slow | tt | fast |
+|---|---|---|---|
+| skew_m3_ps, early_m3 | -3.00 ps, 0 | -3.00 ps, 0 | -3.17 ps, 0 |
+| skew_p3_ps, early_p3 | +3.13 ps, 1 | +3.48 ps, 1 | +2.53 ps, 1 |
+| idd_ma | 0.0370 mA | 0.0282 mA | 0.0378 mA |
+
+The larger latch, input buffer and tail cost supply current. On the offset testbench at slow, idd_ma rose from 0.0234 mA with the sizes before this rework (sharper clk, counter then committed) to 0.0331 mA with the present ones (latest counter), so the detector now draws about 10 uA more. This must be won back, for example with a narrower latch pmos, before the sizes are final.

@@ -16,3 +16,5 @@ Since the testbenches take the swallow counter's outputs, a 1 ps step over the w
 The error comes both from the decision itself and from the interpolated edge times. A pulse source with a 2 ps period did not add time points, but a PWL source does, since every corner of a PWL is a breakpoint. The testbenches now place a PWL with a corner every 4 ps from 100 ps before the clk edge to 200 ps after it, on a 1 kohm load, and run with a 40 ps maximum step elsewhere. With it the same deck gave +1.112 ps at a 10, 20 and 40 ps maximum step.
 
 With the counter, a 10 ps maximum step without the window gave an offset 0.8 ps above the 5 ps one at tt, so the window is needed there too.
+
+The window's breakpoints cost about four time points each, and with the 4 ps grid the window held more than half of a run's points (634 against 303 without it, tt, hand-run deck). The testbenches now place a corner every 8 ps over the same span. On the offset testbench at slow without mismatch, the 4 ps grid gave a last bracket of -0.16 to +0.36 ps and the 8 ps grid -0.15 to +0.69 ps, with no decision that disagreed, while the 8 ps grid cost about a quarter less a run. Outside the window the counter's edges are not pinned, so its edge times move by a few ps with the window's position. That moves where a run lands, but not the skew that the run measures, since both edges fall inside the window.
