@@ -46,3 +46,31 @@ The swallow_counter testbench (N = 32 and 31, from the prescaler at 5.5 and 4.8 
 Above about 4.8 GHz at the slow corner the counter stops. The clock buffer's rising edge comes 170 to 180 ps after pre_clk's, against a high phase of pre_clk of about one input period (204 ps at 4.9 GHz), so clock only reaches 0.8 V and the x flop does not switch. mc then stays high, the prescaler divides by 3 for good, and the high phase of pre_clk is still one input period, so the chain does not recover. A balanced buffer (5u/7u, then 12u/34u) gave clock high 253 ps and low 177 ps at 4.65 GHz and broke the count there, so the buffer alone cannot close this. What remains is a lighter clock net (fewer flops on the full-rate clock) or a three-stage buffer, together with the prescaler's modulus delay (see the note on the prescaler at the slow corner).
 
 The swallow_counter testbench now takes pre_clk from the prescaler itself, driven at the tank's amplitude of each corner, so it sees this duty.
+
+### Devices drawn in fingers
+
+In this kit's model a device drawn as one finger has a drain area of 0.34 um per um of width, against 0.19 um at an even finger count, and a split device is also weaker per micron. We redrew the full-rate devices in fingers (ng=2 to 8) and re-sized in repro runs at slow (schematic, 24 ns at a 4 ps step, 50 to 60 CPU s each). The fingered clock buffer alone brought clock to the rail at 4.9 GHz, with its rising edge 120 ps after pre_clk instead of 170 to 180 ps, but two more paths then failed, and each took a change:
+
+| Change, cumulative | Result at slow |
+|---|---|
+| clock buffer (3.5u/7u ng=2, 14u/32u ng=8), count and out clock gates and the x flop's output stage in fingers | 4.9 GHz fails: the x flop's second node only precharges to 0.94 V and x pulls it down to 0.6 V through the output stage's gate overlap, so x stops at 0.3 V |
+| x flop precharge 4u ng=2 (was 2u) | x falls to 0 V, but enable_b rises only to 0.67 V in a 150 ps low phase, so count_clock stays high |
+| enable latch pull-up 4u/5u ng=2 (was 2u/2.5u) | N = 31 exact at 4.1, 4.65, 4.8 and 4.9 GHz, 5.2 GHz fails with clock low for about 100 ps (rising lag 97 ps, falling lag 166 ps) |
+| first buffer stage 3u/9u ng=2 | lags 137 and 138 ps, N = 31 exact from 4.1 to 5.2 GHz (second and third periods 31.00), 5.5 GHz fails with clock at 0.9 V |
+| mc flop 8u ng=2 pull-up, 3u ng=2 pull-down, 5u ng=2 second stage, prescaler in fingers | mc settles 142 to 147 ps up and 144 ps down at 4.8 GHz |
+
+A wider first stage (3.5u/10u) or a wider second stage NMOS (20u) stopped clock at 5.2 GHz, and a 6u ng=2 driver NMOS in the prescaler or an 11u driver PMOS broke the count at 4.8 GHz through the pre_clk duty.
+
+With all of these in place the benches gave (schematic):
+
+| Row | slow | fast |
+|---|---|---|
+| swallow_counter_period, _31 (5.5 GHz) | 16, 16 (15 needed) | 16, 15 |
+| swallow_counter_period_low, _31_low (4.8 GHz) | 16, 15 | 16, 15 |
+| swallow_counter_mc_margin, _low | -91.0, +6.8 ps | +66.8, +66.0 ps |
+| swallow_counter_stress | 1.203 V | 1.347 V (mc), x 1.339 V |
+| prescaler_divide_by_3 | 2.9876 | 2.98564 |
+
+The slow run took 150 and 155 CPU s for the two halves of the counter testbench and 121 CPU s for the prescaler testbench; the fast run 149 and 137 CPU s and 111 CPU s. The tt run was not made. Two rows that pass today failed at fast, so the circuits were left as they were. Hand runs of the fast testbenches located both faults. With the prescaler as it was and the new counter, prescaler_divide_by_3 gave 2.99163 and the _high row 3.00126, so the fingered prescaler moves the pre_clk edge after the stretched period by about 3 ps. With the old mc flop and the old x precharge the counter's stress fell to 1.3198 V (mc 1.318 V, x 1.310 V), and with a 3u ng=2 x precharge x reached 1.326 V. A faster precharge turns the output PMOS off harder and lifts the floating output further. That mixed version divided at 4.9 GHz at slow but not at 5.2 GHz.
+
+What remains is to keep the x and mc lifts under 1.32 V at fast with the faster second stages (a stronger keeper during the low phase, or a smaller output PMOS with more fingers) and to find the prescaler change that moves the pre_clk edge.
