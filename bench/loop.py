@@ -40,7 +40,9 @@ REFERENCE_SETTLE = 30
 GAINS = {"acquire": (8, 1), "track": (2, 1)}
 
 CHANNELS = {32: 4.80e9, 31: 4.65e9}
-COARSE_GUESS = {32: 31, 31: 18}
+# Channel 31's band where the search ended at each corner; a wrong guess only costs runs.
+COARSE_GUESS = {"tt": 20, "slow": 27, "fast": 12}
+COARSE_GUESS_OTHER = 18
 BAND_STEP_GUESS = 11e6
 LOCK_WINDOW = (4, 59)
 LOOP_STATES = (5, 6)
@@ -250,21 +252,26 @@ def closed_loop(corner, name, top, behavioural, presets, writes, lead, cycles, f
 
     compile_logic(corner.folder, writes, RESTART_RELEASE, 1e-3)
     stop = RESTART_RELEASE + (0.5e-9 + 66 / frequency if behavioural else RESTART_LATENCY + 33 / frequency)
-    phase, reference_presets = reference_at(reference, 0.0)
-    table, usage, seconds = ngspice(corner, f"{name}_entry", circuit(corner, phase, presets | reference_presets, top,
-                                                                    behavioural) + lines, stop, saves, step(frequency), options)
-    runs.append((f"{name}_entry", seconds, usage, stop, frequency))
-    t = waves.column(table, "time")
-    try:
-        divider = lock.divider_pulses(t, waves.column(table, "v(xtop.div_p)"), corner.vdd, REFERENCE_PERIOD / 4)
-    except ValueError as error:
-        raise SystemExit(f"loop: the divider gave no edge in the pre-run {name}_entry: {error}")
-    divider = divider[divider > RESTART_RELEASE + 0.3e-9]
 
-    # The counter's first period after a restart is one DCO cycle off, so the entry is its second edge.
-    if divider.size < 2:
-        raise SystemExit(f"loop: the pre-run {name}_entry gave fewer than two divider edges after the restart")
-    entry = divider[1] - lead
+    # On transistors the detector's kickback moves the divider edge by about 5 ps once the reference
+    # edge comes close to it, so a second pre-run with the reference at the first estimate refines it.
+    entry = 0.0
+    for pre_run in [f"{name}_entry"] + ([] if behavioural else [f"{name}_entry_refined"]):
+        phase, reference_presets = reference_at(reference, entry)
+        table, usage, seconds = ngspice(corner, pre_run, circuit(corner, phase, presets | reference_presets, top,
+                                                                 behavioural) + lines, stop, saves, step(frequency), options)
+        runs.append((pre_run, seconds, usage, stop, frequency))
+        t = waves.column(table, "time")
+        try:
+            divider = lock.divider_pulses(t, waves.column(table, "v(xtop.div_p)"), corner.vdd, REFERENCE_PERIOD / 4)
+        except ValueError as error:
+            raise SystemExit(f"loop: the divider gave no edge in the pre-run {pre_run}: {error}")
+        divider = divider[divider > RESTART_RELEASE + 0.3e-9]
+
+        # The counter's first period after a restart is one DCO cycle off, so the entry is its second edge.
+        if divider.size < 2:
+            raise SystemExit(f"loop: the pre-run {pre_run} gave fewer than two divider edges after the restart")
+        entry = divider[1] - lead
     restart_interval = int(loop.cycle_counts(divider[:2], dco_edges(table))[0])
     if entry - REFERENCE_PERIOD / 2 < RESTART_RELEASE:
         raise SystemExit(f"loop: the pre-run {name}_entry puts the entry at {entry * 1e9:.3f} ns, "
@@ -438,7 +445,7 @@ def main():
 def all_transistors(corner, gains, pool):
     runs, reference_runs = [], []
     reference = pool.submit(reference_state, corner.within("reference"), reference_runs)
-    channel = characterise(corner.within("characterise_32"), 32, COARSE_GUESS[32], runs, pool)
+    channel = characterise(corner.within("characterise_32"), 32, COARSE_GUESS.get(corner.name, COARSE_GUESS_OTHER) + 13, runs, pool)
     channel = settle(corner.within("settle"), channel, runs)
     runs += reference_runs
     result = all_transistor_run(corner.within("all_transistors"), channel, reference.result(), runs, gains)
@@ -468,7 +475,8 @@ def whole_bench(corner, gains, pool):
     runs = {name: [] for name in ("characterise_31", "characterise_32", "reference", "transistors", 32, 31)}
 
     reference = pool.submit(reference_state, corner.within("reference"), runs["reference"])
-    channels = {31: characterise(corner.within("characterise_31"), 31, COARSE_GUESS[31], runs["characterise_31"], pool)}
+    channels = {31: characterise(corner.within("characterise_31"), 31, COARSE_GUESS.get(corner.name, COARSE_GUESS_OTHER),
+                                 runs["characterise_31"], pool)}
     step_guess = round((CHANNELS[32] - CHANNELS[31]) / channels[31]["band_step"])
     settled = settle(corner.within("settle"), channels[31], runs["transistors"])
     # Channel 32 and the logic's power wait on nothing the transistor run needs, so they go beside it.

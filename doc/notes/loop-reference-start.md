@@ -7,3 +7,5 @@ The first version shifted the phase of the reference sine, and at tt the first l
 The bench now runs the reference buffer alone, with the detector and a wire load on ref_clk, for 30 periods (about 17 CPU s). At the end its period error is under 0.01 ps. The closed-loop runs take the sine phase and the buffer's input node voltages (ref_in and the buffer's gate node) from that run at the matching point of its last period, so each run starts with the buffer in its periodic steady state. Its edges then fall at fixed times from t = 0, and the harness ignores the edges before the entry.
 
 The entry error of the transistor run sits close to the bench's tolerance of 5 ps. Three runs of the loop bench at tt (schematic) on the same day entered at 29.84, 29.38 and 30.13 ps against the wanted 25 ps, while the counter and detector netlists were being reworked between them. The last was refused ("the transistor run entered at 30.1 ps, not 25 ps"), so it printed no count, sign or power figure. The pre-run's reference edges fall far from the divider's, and in the run itself the reference edge comes 25 ps ahead of the divider edge, so the detector's load on div_p changes just as the divider switches. Cause not confirmed beyond that. Placing the pre-run's reference near the predicted divider edge, or a second short pre-run, would take the shift into the prediction.
+
+The transistor forms now make a second pre-run with the reference placed at the first estimate of the entry, and take the entry from its divider edge. At slow the loop bench's transistor run then entered at 25.6 ps against the wanted 25 ps, where the run before the change had entered at 32.5 ps and was refused (loop bench at slow, schematic, same day; the second pre-run cost 157 CPU s). The settling runs keep one pre-run, since their entry has no tolerance gate.
