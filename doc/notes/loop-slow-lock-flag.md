@@ -1,0 +1,7 @@
+# Loop: no lock flag at slow in the track gear
+
+At the slow corner the settling run at N = 32 tracks the reference but never asserts lock. After the gear shift its phase error stays within about 8 ps of zero from cycle 40 to the end of the run at cycle 401, with no count or sign error, yet the lock detector never counts its 128 good cycles, so the bench refuses the run. The settling run at N = 31 at the same corner locked at cycle 249 (hold 11.2 ps peak to peak, mean 0.8 ps). Both come from the whole CI run of commit 3ed4a31 (schematic, loop bench at slow, 2,292 CPU s).
+
+The lock detector asks for a detector sign change within every 8 cycles. In the track gear (kp 2 units, ki 1/16 unit) at the slow corner's fine unit (0.45 MHz), the proportional step moves the phase by only about 1.25 ps a reference cycle, and the integrator ramps nine sixteenths up and down around a code of 18.5. The limit cycle then holds one sign for 9 to 17 cycles at a time (longest runs in the record: 17, 17, 10, 10), so good_count is cleared every few dozen cycles.
+
+The fix is not yet made. Either the track gear's proportional step grows at the corners where the fine unit is small, which shortens the limit cycle at some cost in hold jitter, or the lock detector's sign window grows to 16 cycles, which the logic's lock tests would have to follow. Both need the loop bench at every corner.
