@@ -176,16 +176,17 @@ doc/notes/tank-classc-direction.md.
      - No divided clock at slow
      - Two-high CML latches with 600 ohm loads, clocked straight from the tank.
      - bench prescaler at every corner from 4.1 to 5.5 GHz with the swallow counter driving mc. At slow it
-       divides with the counter only up to about 4.9 GHz, which stays open in signoff/pending.
+       divides with the counter only up to about 4.8 GHz, which stays open in signoff/pending.
    * - LR-7
      - The swallow counter failed at 2.7 GHz at tt and at 2.4 GHz at slow, and N = 31 was never run in
        the loop.
      - No lock at slow
      - A divide-by-2/3 stage every pre_clk cycle with a gated count clock, and mc decided two cycles
        ahead.
-     - bench swallow_counter at every corner (N = 31 and 32 at 2.75 and 2.4 GHz, mc margin); the loop
-       bench's transistor run at N = 31. At slow the counter divides at 2.4 GHz but not at 2.75 GHz,
-       which stays open in signoff/pending.
+     - bench swallow_counter at every corner (N = 31 and 32 behind the real prescaler at 5.5 and 4.8 GHz,
+       mc margin); the loop bench's transistor run at N = 31, which counts right at every corner. At slow
+       the counter does not divide at 5.5 GHz, which voids the bench there and stays open in
+       signoff/pending.
    * - LR-8
      - div_n was div_p through one more inverter, 56 ps of skew.
      - Detector gain undefined at lock
@@ -244,4 +245,6 @@ doc/notes/tank-classc-direction.md.
        the tracking gear's kp raised to 2 so that the detector's decisions change sign within the lock
        detector's 8 cycles. The bench writes both gears; the logic's reset values still hold the old
        ones.
-     - The loop bench's settling run at every corner; doc/notes/loop-gears.md.
+     - The loop bench's settling run at every corner; doc/notes/loop-gears.md. At slow the N = 32
+       settling run still holds one sign for up to 17 cycles in the tracking gear and never asserts
+       lock, which stays open in signoff/pending.

@@ -44,11 +44,12 @@ exceeds 10 % of its peak, times 360.
 | ct, vb in Class-C | 0.634 / 0.298 V | 0.648 / 0.340 V | 0.585 / 0.253 V |
 | Largest thin-oxide voltage after start-up | 1.29 V | 1.25 V | 1.28 V |
 
-## Bands (bench dco_bands, schematic)
+## Bands (bench dco_bands, schematic, whole CI run of commit 3ed4a31)
 
 | Figure | tt C | tt B | slow C | slow B | fast C | fast B | Limit |
 |---|---|---|---|---|---|---|---|
-| Least overlap of adjacent bands | 54.7 % | 56.9 % | 44.9 % | 45.8 % | 63.0 % | 67.5 % | at least 20 % |
+| Least overlap of adjacent bands | 54.7 % | 56.8 % | 44.9 % | 45.3 % | 63.0 % | 67.5 % | at least 20 % |
+| Carry check, map against a direct run | 0.83 | 0.34 | 2.14 | 1.35 | 0.67 | 0.10 MHz | at most 3 MHz |
 | Lowest frequency | 4.447 | 4.353 | 4.306 | 4.256 | 4.543 | 4.369 GHz | at most 4.62 GHz |
 | Highest frequency | 5.220 | 5.012 | 5.186 | 5.037 | 5.177 | 4.926 GHz | at least 4.83 GHz |
 
@@ -57,20 +58,23 @@ loop bench's characterisation).
 
 ## Other blocks (schematic)
 
+Figures are from the whole CI run of commit 3ed4a31 unless a row names another run.
+
 | Block | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| prescaler | divides by 2 and by 3 with the counter, 4.1 to 5.5 GHz | yes | to about 4.9 GHz | yes | prescaler |
-| | current | 5.17 mA | 4.54 mA | 5.60 mA | prescaler |
-| swallow_counter | N = 31 and 32 at 2.75 GHz / 2.4 GHz | yes / yes | no / yes | yes / yes | swallow_counter |
-| | div_p against div_n skew | 1.1 ps | 2.4 ps | 0.8 ps | swallow_counter |
-| band_counter | 300-cycle count at 2.75 GHz | exact | exact | exact | band_counter |
-| lo_buffer | swing at the mixer port from 0.30 V a side | 1.048 V pp | 0.877 V pp | 1.085 V pp | lo_buffer |
-| | current | 9.96 mA | 8.71 mA | 10.88 mA | lo_buffer |
+| prescaler | divides N = 31 and 32 with the counter at 4.1 GHz / 5.5 GHz | yes / yes | yes / no (about 4.8 GHz at most) | yes / yes | prescaler |
+| | current (runs by hand of the same netlist) | 5.30 mA | 4.77 mA | 5.91 mA | prescaler |
+| swallow_counter | N = 31 and 32 behind the real prescaler at 5.5 GHz / 4.8 GHz | yes / yes | no / yes (run by hand) | yes / yes | swallow_counter |
+| | div_p against div_n skew | -0.76 ps | void | -0.75 ps | swallow_counter |
+| band_counter | 300-cycle count at 2.75 GHz / largest node voltage | exact / 1.51 V | exact / 1.40 V | exact / 1.54 V | band_counter |
+| lo_buffer | swing at the mixer port from 0.30 V a side | 1.132 V pp | 0.945 V pp | 1.188 V pp | lo_buffer |
+| | current | 5.80 mA | 4.98 mA | 6.40 mA | lo_buffer |
 | peak_detector | amp_high / amp_alive thresholds at target 5 | 0.754 / 0.314 V | 0.748 / 0.288 V | 0.767 / 0.334 V | peak_detector |
-| ref_buffer | ref_clk rise into its load | 35.4 ps | 50.3 ps | 25.5 ps | ref_buffer |
-| bbpd | offset without mismatch, inputs from the counter | +1.45 ps | not measured | +1.32 ps | bbpd |
+| ref_buffer | ref_clk rise into 70 fF | 21.6 ps | 29.8 ps | 15.7 ps | ref_buffer |
+| bbpd | offset without mismatch, inputs from the counter (runs by hand) | +0.75 ps | -0.76 ps | +1.25 ps | bbpd |
+| | offset over 30 mismatch samples | | -2.82 to +4.37 ps | | bbpd |
 | bias | top current at codes 0 and 31 | 2.04 / 6.47 mA | 2.31 / 7.31 mA | 2.12 / 6.67 mA | bias |
-| spur | reference spur at 150 MHz | -103.8 dBc (whole CI run) | | | spur |
+| spur | reference spur at 150 MHz | -110.1 dBc | | | spur |
 
 ## Closed loop (bench loop, schematic)
 
@@ -85,37 +89,33 @@ and ki 1/16.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| channel 31 / 32 coarse code | 20 / 33 | 27 / 38 | 12 / 27 | characterisation, whole CI run |
+| channel 31 / 32 coarse code | 20 / 33 | 27 / 38 | 12 / 27 | characterisation |
 | fine unit / band step at 4.80 GHz | 0.49 / 12.6 MHz | 0.45 / 15.1 MHz | 0.52 / 10.2 MHz | characterisation |
-| phase error at the entry, smaller channel | 80.2 ps | no lock | 81.7 ps | settling runs |
-| cycles to lock, slower channel | 162 | no lock | 165 | settling runs |
-| phase error peak to peak over the hold, worse channel | 10.2 ps | no lock | 11.7 ps | settling runs |
-| mean phase error over the hold, worse channel | -5.1 ps | no lock | -3.2 ps | settling runs |
-| cycles whose DCO count is not 31 | 0 | refused | 0 | transistor run |
-| wrong-way moves with more than 5 ps of error | 0 | refused | 0 | transistor run |
-| overshoot after the first crossing | 26.9 ps | refused | 20.4 ps | transistor run |
-| power, analog supplies | 25.5 mW | | 26.6 mW | transistor run |
-| power, logic (synthesised, OpenSTA at the corner's Liberty, estimate) | 7.1 mW | | 9.0 mW | scripts/logic_power.sh |
-| power, total | 32.7 mW | | 35.6 mW | transistor run and estimate |
-| CPU seconds of the bench | 1,585 (by hand) | 2,063 | 1,434 | whole CI run at slow and fast |
+| phase error at the entry, smaller channel | 83.2 ps | N = 31: 82.5 ps | 78.0 ps | settling runs |
+| cycles to lock, slower channel | 166 | N = 31: 249; N = 32: no lock flag | 173 | settling runs |
+| phase error peak to peak over the hold, worse channel | 10.9 ps | N = 31: 11.2 ps | 6.4 ps | settling runs |
+| mean phase error over the hold, worse channel | -2.7 ps | N = 31: 0.8 ps | -2.1 ps | settling runs |
+| phase error at the transistor entry | 26.3 ps | 26.0 ps | 26.1 ps | transistor run |
+| cycles whose DCO count is not 31 | 0 | 0 | 0 | transistor run |
+| wrong-way moves with more than 5 ps of error | 0 | 0 | 0 | transistor run |
+| overshoot after the first crossing | 21.7 ps | 30.6 ps | 24.0 ps | transistor run |
+| power, analog supplies | 20.9 mW | 20.2 mW | 21.8 mW | transistor run |
+| power, logic (synthesised, OpenSTA at the corner's Liberty, estimate) | 7.1 mW | 5.7 mW | 9.0 mW | scripts/logic_power.sh |
+| power, total | 28.0 mW | 25.8 mW | 30.8 mW | transistor run and estimate |
+| CPU seconds of the bench | 1,916 | 2,292 | 2,100 | |
 
-The tt column comes from the loop bench of the landed code run by hand at tt (`signoff sim`), because
-in the whole CI run of commit 2cee5d8 the tt transistor run stopped four cycles after the detector
-turned, before the phase error had turned, and was refused (it now runs eight). The slow and fast columns
-come from that CI run. At slow the transistor run
-entered at 33.4 ps and its divider did not hold N = 31, and the settling runs fitted to it never crossed
-zero.
-
-The whole CI run of commit f3f5465 gave the same design these figures: at tt a hold of 10.2 ps, a mean
-of -5.1 ps, no count or sign errors and 32.7 mW (1,633 CPU s), and at fast a hold of 14.9 ps, a mean of
--3.4 ps, no count or sign errors and 35.6 mW (1,765 CPU s). At slow it was refused as before (2,256 CPU s).
+Every figure in this table comes from the whole CI run of commit 3ed4a31. At slow the settling run at
+N = 32 held its phase error within about 8 ps of zero from cycle 40 to 401, but the lock flag never
+asserted, so the bench refused it and printed no lock, start or mean figure at slow (note "Loop: no lock
+flag at slow in the track gear").
 
 The whole loop on transistors at tt (`make loop-transistors`, commit f3f5465, schematic, N = 32) entered
 at 80.1 ps, declared lock at cycle 178 and held 8.39 ps peak to peak with a mean of -3.33 ps over its
-32-cycle hold, with no count or sign errors in 214 cycles (11,756 CPU s).
+32-cycle hold, with no count or sign errors in 214 cycles (11,756 CPU s). The blocks have changed since, and it has
+not been run again.
 
 The plot below is made by scripts/plot_lock.py from the per-cycle records of an earlier run by hand of
-the bench at tt, with the same blocks and gears and a transistor run four cycles shorter. The shaded bands
+the bench at tt, with the same gears, an earlier version of the blocks and a transistor run four cycles shorter. The shaded bands
 are the hold windows.
 
 ![Lock transient at tt](lock_transient.png)
@@ -124,12 +124,11 @@ are the hold windows.
 
 | Item | State | Run |
 |---|---|---|
-| Lock at slow | the divider does not hold N = 31 in the transistor run, so no lock row is met at slow | loop, whole CI run |
-| Swallow counter at slow | divides N = 31 and 32 at 2.4 GHz but gives no div_p edge at 2.75 GHz | swallow_counter |
-| Prescaler at slow | divides with the counter only up to about 4.9 GHz | prescaler |
-| Detector offset | not measured at slow (no divider edge in its bench); at tt 30 samples gave -0.33 to +4.27 ps with 5 beyond the search | bbpd |
-| Counter stress | mc at 1.36 V at fast; the band counter's clock gate at 1.35 V at tt and 1.52 V at fast | swallow_counter, band_counter |
-| Reference buffer | 50.3 ps rise at slow against the 40 ps row | ref_buffer |
+| Lock flag at slow | at N = 32 the track gear's limit cycle keeps one detector sign for 9 to 17 cycles, longer than the lock detector's 8-cycle window | loop, whole CI run |
+| Dividers at slow | the prescaler and counter divide N = 31 and 32 up to about 4.8 GHz, short of the 5.2 GHz that the band search reaches and the 5.5 GHz of the rows; mc margin -44.6 ps at 4.8 GHz | prescaler, swallow_counter |
+| Detector offset | 30 samples at slow gave -2.82 to +4.37 ps, one outside 4 ps | bbpd |
+| Band counter stress | internal nodes of its two TSPC cells reach 1.40 to 1.54 V | band_counter |
+| Reference buffer stress | 1.336 V at fast, no row holds it | ref_buffer |
 | Range margin | 96 MHz at the top (Class-B, fast) and 77 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
-| Power budget | LO buffer about 10 mA and prescaler 5.2 mA, over their budget lines; total inside the 50 mW row | lo_buffer, prescaler, loop |
+| Power budget | the prescaler draws about 5.3 mA against its 2.5 mA line; the total is inside the 50 mW row | prescaler, loop |
 | Model, noise, jitter, lock time, layout, flow, crossings | not built or not run | |
