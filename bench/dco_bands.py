@@ -2,16 +2,14 @@
 """Coarse band map, overlap and range of the DCO at one corner, in Class-C and Class-B."""
 
 import json
-import os
-import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
+import runner  # noqa: E402
 from analysis import bands, waves  # noqa: E402
 
 # bias codes: 102.4 x 1.5625 uA x (13 + 12) = 4.0 mA of top current, offset code 4 (one above the
@@ -39,16 +37,9 @@ TANK_LOADS = [
 ]
 
 
-class Corner:
+class Corner(runner.Corner):
     def __init__(self):
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        self.header = os.environ.get("SIGNOFF_HEADER")
-        self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not self.header or not self.netlist:
-            raise SystemExit("dco_bands: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dco_bands" / self.name))
-        self.folder.mkdir(parents=True, exist_ok=True)
+        super().__init__("dco_bands")
         self.seconds = 0.0
 
 
@@ -90,22 +81,9 @@ def kick_lines():
 
 def simulate(corner, name, lines, stop, saves, step=STEP):
     """One ngspice transient in the corner's folder; returns its saved vectors."""
-    data = f"{name}.txt"
-    deck = [name.replace("_", " "), f'.include "{corner.header}"', f'.include "{corner.netlist}"', ".option klu", *lines,
-            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
-            f"tran {step:g} {stop:g} 0 {step:g}", f"wrdata {data} " + " ".join(saves), "quit", ".endc", ".end"]
-    (corner.folder / f"{name}.cir").write_text("\n".join(deck) + "\n")
-    log = corner.folder / f"{name}.log"
-    started = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
-    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.seconds += finished.ru_utime + finished.ru_stime - started.ru_utime - started.ru_stime
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)|[Tt]imestep too small|aborted", line)]
-    if done.returncode or bad or not (corner.folder / data).exists():
-        raise SystemExit(f"{name}: ngspice failed: {(bad or ['exit ' + str(done.returncode)])[0]} (see {log})")
-    return waves.read_wrdata(corner.folder / data)
+    table, _, seconds = runner.ngspice(corner, name, lines, stop, saves, step)
+    corner.seconds += seconds
+    return table
 
 
 def tank_run(corner, coarse, fine, mode_b):

@@ -1,10 +1,8 @@
 """Decks, the logic's preload and the ngspice runs of the loop bench."""
 
-import copy
-import os
+import functools
 import re
 import subprocess
-import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -12,8 +10,10 @@ ROOT = Path(__file__).resolve().parents[1]
 import sys  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
-from analysis import waves  # noqa: E402
+import runner  # noqa: E402
+from runner import child, stop_children  # noqa: E402,F401
 
 REFERENCE_HZ = 150e6
 REFERENCE_PERIOD = 1 / REFERENCE_HZ
@@ -32,57 +32,7 @@ TOP_PORTS = ["ref_in", "lo_p", "lo_n", "ref_clk", "early", "amp_high", "amp_aliv
              *bus("s", 3), "restart", "count_enable", "count_clear", *SUPPLIES, "vss"]
 
 
-class Corner:
-    def __init__(self):
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-        self.folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop" / self.name))
-        self.header = os.environ.get("SIGNOFF_HEADER")
-        self.netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not self.header or not self.netlist:
-            raise SystemExit("loop: SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's models and cells")
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.results = self.folder
-
-    def within(self, name):
-        """The same corner working in a subfolder of its own, so that runs at the same time keep their files apart."""
-        corner = copy.copy(self)
-        corner.folder = self.results / name
-        corner.folder.mkdir(parents=True, exist_ok=True)
-        return corner
-
-
-# Runs at the same time take at most three cores, fewer where the machine has fewer. Each child is
-# reaped by its own wait4, so its CPU time is its own even while others run.
-SLOTS = threading.BoundedSemaphore(max(1, min(3, len(os.sched_getaffinity(0)))))
-_running = set()
-_running_lock = threading.Lock()
-_stopping = threading.Event()
-
-
-def child(arguments, folder, **streams):
-    """One child process in a free slot: its exit code and CPU seconds."""
-    with SLOTS:
-        with _running_lock:
-            if _stopping.is_set():
-                raise SystemExit("loop: stopped after another run failed")
-            process = subprocess.Popen(arguments, cwd=folder, **streams)
-            _running.add(process)
-        try:
-            _, status, usage = os.wait4(process.pid, 0)
-        finally:
-            with _running_lock:
-                _running.discard(process)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    return process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def stop_children():
-    """Ends the runs still going, and any not yet started, once one run has failed."""
-    with _running_lock:
-        _stopping.set()
-        for process in _running:
-            process.kill()
+Corner = functools.partial(runner.Corner, "loop")
 
 
 def bits(value, width):
@@ -243,27 +193,7 @@ def logic_lines(corner, bridge_edge):
 
 
 def ngspice(corner, name, lines, stop, saves, step, options="", stop_when=None):
-    """One transient; returns the waves, the log's usage figures and the CPU seconds."""
-    deck = corner.folder / f"{name}.cir"
-    data = corner.folder / f"{name}.txt"
-    control = [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames",
-               "save " + " ".join(saves)]
-    if stop_when:
-        control.append(f"stop when {stop_when}")
-    control += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "rusage totiter traniter tranpoints trantime",
-                f"wrdata {data.name} " + " ".join(saves), "quit", ".endc", ".end"]
+    """One transient of the loop bench."""
     # KLU halves the run time of these transients; it is never used for .noise. The operating
     # point of the whole top converges only with a shunt on every node: 1 Gohm adds at most 1.3 nA.
-    deck.write_text(f"livlo {name}\n" + "\n".join(lines + [f".option klu rshunt=1e9 {options}".rstrip()] + control) + "\n")
-    log = corner.folder / f"{name}.log"
-    if data.exists():
-        data.unlink()
-    with open(log, "w") as output:
-        code, seconds = child(["ngspice", "-b", deck.name], corner.folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if re.search(r"^\s*(Error|ERROR|Fatal)|Timestep too small|aborted", line)]
-    if code or bad or not data.exists():
-        raise SystemExit(f"loop: ngspice run {name} failed: {(bad or ['exit ' + str(code)])[0]} (see {log})")
-    usage = {key: float(value) for key, value in
-             re.findall(r"(?m)^(Transient timepoints|Transient iterations|Total analysis time)[^=]*=\s*(\S+)", text)}
-    return waves.read_wrdata(data), usage, seconds
+    return runner.ngspice(corner, name, lines, stop, saves, step, f"klu rshunt=1e9 {options}".rstrip(), stop_when)

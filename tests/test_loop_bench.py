@@ -64,33 +64,6 @@ def test_preload_enters_last_with_the_channel_and_gears_first():
         bench.gain_word(2, 64, 0)
 
 
-# runs at the same time
-
-def burn(seconds):
-    return [sys.executable, "-c", f"import time\nend = time.process_time() + {seconds}\nwhile time.process_time() < end: pass"]
-
-
-def test_each_child_keeps_its_own_cpu_time(tmp_path):
-    import resource
-    from concurrent.futures import ThreadPoolExecutor
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        short = pool.submit(bench.child, burn(0.2), tmp_path)
-        long = pool.submit(bench.child, burn(0.6), tmp_path)
-        (short_code, short_seconds), (long_code, long_seconds) = short.result(), long.result()
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    total = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    assert short_code == long_code == 0
-    assert short_seconds == pytest.approx(0.2, abs=0.08)
-    assert long_seconds == pytest.approx(0.6, abs=0.08)
-    assert short_seconds + long_seconds == pytest.approx(total, abs=0.02)
-
-
-def test_child_gives_a_failing_exit_code(tmp_path):
-    assert bench.child([sys.executable, "-c", "raise SystemExit(3)"], tmp_path)[0] == 3
-
-
 def test_within_keeps_the_runs_apart(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
