@@ -153,6 +153,34 @@ def entry_response(errors):
     raise ValueError(f"the error crossed zero at cycle {crossing} and had not turned by cycle {errors.size - 1}")
 
 
+def entry_frequency_error(dco_edges, start, stop, target_hz, unit_hz):
+    """Mean DCO frequency less target over the edges in [start, stop], in fine units, positive when fast."""
+    dco = _edges("DCO edges", dco_edges, minimum=2)
+    if not (np.isfinite(start) and np.isfinite(stop) and start < stop):
+        raise ValueError(f"window [{start:g}, {stop:g}] s is not a finite interval")
+    if not (np.isfinite(target_hz) and target_hz > 0):
+        raise ValueError(f"target {target_hz} Hz must be positive")
+    if not (np.isfinite(unit_hz) and unit_hz > 0):
+        raise ValueError(f"fine unit {unit_hz} Hz must be positive")
+    inside = dco[(dco >= start) & (dco <= stop)]
+    if inside.size < 8:
+        raise ValueError(f"need 8 DCO edges in [{start:g}, {stop:g}] s, got {inside.size}")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    return float((frequency - target_hz) / unit_hz)
+
+
+def run_lengths(early_bits):
+    """Lengths of the runs of equal detector decisions, in order."""
+    bits = np.asarray(early_bits)
+    if bits.dtype == bool:
+        bits = bits.astype(np.int64)
+    bits = _integers("early bits", bits)
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("early bits must be 0 or 1")
+    bounds = np.concatenate([[0], np.flatnonzero(np.diff(bits)) + 1, [bits.size]])
+    return [int(length) for length in np.diff(bounds)]
+
+
 def hold_window(errors, states, locks, length=32):
     """Start of the first window of length cycles in TRACK with lock asserted after the first crossing."""
     errors = _finite("errors", errors, 2)
@@ -179,9 +207,13 @@ def settling_figures(errors, states, locks, integrators, threshold, length=32):
     errors = _finite("errors", errors, 2)
     start = hold_window(errors, states, locks, length)
     window = errors[start:start + length]
-    locks = _integers("locks", locks)
+
+    # Cycles to lock run to the rise of the flag that lasts into the hold, because a flag that
+    # chatters before it has not locked yet.
+    released = np.flatnonzero(_integers("locks", locks)[:start] != 1)
+    locked = int(released[-1] + 1) if released.size else 0
     return {"hold_pp": float(window.max() - window.min()), "mean_error": float(window.mean()),
-            "start_error": float(abs(errors[0])), "cycles_to_lock": int(np.flatnonzero(locks == 1)[0]),
+            "start_error": float(abs(errors[0])), "cycles_to_lock": locked,
             "hold_start": start, "sign_errors": sign_errors(errors, integrators, threshold)}
 
 
@@ -201,7 +233,8 @@ def worst_channel(figures, key, largest=True, magnitude=False):
 def divider_fit(t, div_p, div_n, dco_edges, vdd, start):
     """Delay past the last DCO edge, duty, levels, edge time and div_n skew of a divider after start.
 
-    The delay is taken modulo the DCO period, since whole periods only move the count.
+    The skew is div_n's nearest falling edge less div_p's rising edge, signed. A skew beyond a quarter
+    of a DCO period, or a DCO interval around the divider edge far from the median period, raises.
     """
     t = _finite("time", t, 2)
     div_p = _finite("div_p", div_p, 2)
@@ -211,6 +244,8 @@ def divider_fit(t, div_p, div_n, dco_edges, vdd, start):
         raise ValueError("time, div_p and div_n differ in length")
     late = t >= start
     t, div_p, div_n = t[late], div_p[late], div_n[late]
+
+    # period and duty
     rising = divider_rising(t, div_p, vdd)
     falling = crossings(t, div_p, vdd / 2, "fall", hysteresis=0.2 * vdd)
     if rising.size < 2:
@@ -220,11 +255,20 @@ def divider_fit(t, div_p, div_n, dco_edges, vdd, start):
     if after.size == 0:
         raise ValueError("div_p never falls after its first rising edge")
     duty = float((after[0] - rising[0]) / period)
+
+    # delay past the DCO edge
     before = dco[dco < rising[0]]
-    if before.size == 0:
-        raise ValueError("no DCO edge before the divider edge")
+    later = dco[dco >= rising[0]]
+    if before.size == 0 or later.size == 0:
+        raise ValueError(f"need DCO edges on both sides of the divider edge at {rising[0]:g} s")
     dco_period = float(np.median(np.diff(dco)))
-    delay = float((rising[0] - before[-1]) % dco_period)
+    interval = later[0] - before[-1]
+    if not 0.75 * dco_period < interval < 1.25 * dco_period:
+        raise ValueError(f"the DCO interval around the divider edge at {rising[0]:g} s is {interval:g} s, "
+                         f"against a median period of {dco_period:g} s")
+    delay = float(rising[0] - before[-1])
+
+    # levels and edge time
     high = float(np.percentile(div_p, 95))
     low = float(np.percentile(div_p, 5))
     if high - low < 0.5 * vdd:
@@ -232,13 +276,25 @@ def divider_fit(t, div_p, div_n, dco_edges, vdd, start):
     lower = crossings(t, div_p, low + 0.2 * (high - low), "rise")
     upper = crossings(t, div_p, low + 0.8 * (high - low), "rise")
     edge = float(np.median([upper[upper > time][0] - time for time in lower if np.any(upper > time)]))
+
+    # div_n skew
+    # Edges within a quarter DCO period of either end are skipped, since their div_n edge may lie outside the record.
     negative_fall = crossings(t, div_n, vdd / 2, "fall", hysteresis=0.2 * vdd)
-    skew = float(np.median([negative_fall[negative_fall >= time][0] - time
-                            for time in rising if np.any(negative_fall >= time)]))
+    bound = dco_period / 4
+    judged = rising[(rising > t[0] + bound) & (rising < t[-1] - bound)]
+    if judged.size == 0:
+        raise ValueError("no div_p edge away from the ends of the record to pair with div_n")
+    skews = np.array([negative_fall[np.argmin(np.abs(negative_fall - time))] - time for time in judged])
+    worst = int(np.argmax(np.abs(skews)))
+    if abs(skews[worst]) > bound:
+        raise ValueError(f"div_n falls {skews[worst]:g} s from the div_p edge at {judged[worst]:g} s, "
+                         f"beyond a quarter DCO period ({bound:g} s)")
+    skew = float(np.median(skews))
+
     return {"delay": delay, "duty": duty, "high": high, "low": low, "edge": edge, "skew": skew,
             "period": period}
 
 
 __all__ = ["fine_unit", "channel_code", "reference_shift", "divider_rising", "divider_pulses", "count_errors_between",
-           "supply_power_mw", "sign_errors", "first_crossing", "entry_response", "hold_window",
-           "settling_figures", "worst_channel", "divider_fit", "phase_errors"]
+           "supply_power_mw", "sign_errors", "first_crossing", "entry_response", "entry_frequency_error", "run_lengths",
+           "hold_window", "settling_figures", "worst_channel", "divider_fit", "phase_errors"]

@@ -2,8 +2,7 @@ import numpy as np
 import pytest
 
 from analysis.edges import crossings
-from analysis.loop import (count_errors, cycle_counts, digitise, hold_window, peak_to_peak,
-                           phase_errors, sign_errors, thermometer_codes)
+from analysis.loop import count_errors, cycle_counts, digitise, peak_to_peak, phase_errors, thermometer_codes
 
 REFERENCE = 1 / 150e6
 PS = 1e-12
@@ -122,44 +121,3 @@ def test_digitise():
 def test_digitise_between_levels(voltage):
     with pytest.raises(ValueError, match="between 0.3 and 0.7 of vdd"):
         digitise([[0.0, voltage]], 1.2)
-
-
-# sign errors
-
-def test_sign_errors_latency():
-    # each decision moves the code the right way one edge later
-    errors = np.array([10, -10, 10, -10, 10, -10]) * PS
-    codes = [20, 20, 19, 20, 19, 20]
-    assert sign_errors(errors, codes, 5 * PS, latency=1) == 0
-    assert sign_errors(-errors, codes, 5 * PS, latency=1) == 4
-    assert sign_errors(errors, codes, 5 * PS, latency=0) == 4
-
-
-def test_sign_errors_threshold():
-    errors = np.array([3, -3, 3, -3, 3, -3]) * PS
-    codes = [20, 20, 21, 20, 21, 20]
-    assert sign_errors(errors, codes, 5 * PS) == 0
-    assert sign_errors(errors, codes, 2 * PS) == 4
-    assert sign_errors(np.full(6, 10 * PS), [20] * 6, 5 * PS) == 0
-
-
-def test_sign_errors_inputs():
-    with pytest.raises(ValueError, match="must match"):
-        sign_errors([1.0, 2.0, 3.0], [1, 2], 0.0)
-    with pytest.raises(ValueError, match="no decision to judge"):
-        sign_errors([1.0, 2.0], [1, 2], 0.0, latency=1)
-    with pytest.raises(ValueError, match="whole numbers"):
-        sign_errors([1.0, 2.0, 3.0], [1, 2.5, 3], 0.0)
-    with pytest.raises(ValueError, match="latency must be at least 0"):
-        sign_errors([1.0, 2.0, 3.0], [1, 2, 3], 0.0, latency=-1)
-
-
-# hold window
-
-def test_hold_window():
-    np.testing.assert_array_equal(hold_window(np.arange(80), 32, 80), np.arange(48, 80))
-    np.testing.assert_array_equal(hold_window(np.arange(100), 32, 80), np.arange(48, 80))
-    with pytest.raises(ValueError, match="need 80 values, got 79"):
-        hold_window(np.arange(79), 32, 80)
-    with pytest.raises(ValueError, match="longer than"):
-        hold_window(np.arange(80), 81, 80)
