@@ -6,6 +6,8 @@
 // amp_high, each decision taken after a settling wait, and a binary search of the coarse code by
 // counting finds the band. The PI filter then acquires and tracks in two gears, and a failed trim
 // or a lost oscillation at any point after start-up falls back to Class-B with its own band search.
+// A channel that the loop gives up on at an end of the coarse range three times in a row stops the
+// search with range_fail set in STATUS.
 module livlo_logic (
   input  logic        clk, rst_n,
   input  logic        early,
@@ -35,7 +37,8 @@ module livlo_logic (
     BAND      = 4'd4,
     ACQUIRE   = 4'd5,
     TRACK     = 4'd6,
-    FALLBACK  = 4'd7
+    FALLBACK  = 4'd7,
+    STOPPED   = 4'd8
   } state_t;
 
   typedef enum logic [1:0] {
@@ -53,12 +56,18 @@ module livlo_logic (
   localparam int         CountCycles  = 128;
   localparam int         ReadDelay    = 2;
   localparam int         Watchdog     = 4095;
+  localparam int         RangeRetries = 2;
 
   // Trim register defaults from the dco_core bench: start code 8 starts Class-B at slow and cold, and
   // 40 cycles cover the 55 ns level-shift time constant after the switch to Class-C
   localparam logic [4:0] StartCode    = 5'd8;
   localparam logic [4:0] CeilingCode  = 5'd28;
   localparam logic [9:0] TrimSettle   = 10'd40;
+
+  // BAND_UNITS halfway between the measured band steps of 20 (fast) and 34 units (slow)
+  // An integrator that leaves the window at the channel's code then lands at most 7 units off after
+  // a hop, inside the acquisition kp of 8, so the proportional path holds the phase meanwhile.
+  localparam logic [5:0] BandUnits    = 6'd27;
 
   // Reset release
   logic [1:0] reset_sync;
@@ -110,7 +119,8 @@ module livlo_logic (
   logic [9:0]  gear_count;
   logic [11:0] watchdog_count;
   logic        tracking;
-  logic        fallback, trim_fail, osc_fail;
+  logic        fallback, trim_fail, osc_fail, range_fail;
+  logic [1:0]  range_retries;
   logic        trim_first, trim_down;
   logic [1:0]  resumptions;
 
@@ -118,21 +128,22 @@ module livlo_logic (
   logic [5:0]  fine_code;
   logic [9:0]  integrator;
   logic        sign_change;
-  logic        hop, hop_high, lock_detected;
+  logic        hop, hop_high, lock_detected, integrator_in_window;
   logic        gear_due, shift_enable, shifted;
   logic        pi_run, pi_load;
   logic [9:0]  pi_load_value;
-  logic        loop_active;
+  logic        loop_active, range_end;
 
   // Write decode
   logic ctrl_write, test_write, test_enter;
-  logic restart_request, channel_change;
+  logic restart_request, channel_change, mode_change;
 
   assign ctrl_write      = reg_write && (reg_address == 4'd0);
   assign test_write      = reg_write && (reg_address == 4'd8);
   assign test_enter      = test_write && (reg_wdata[15:14] == 2'd2);
   assign restart_request = ctrl_write && reg_wdata[3];
   assign channel_change  = ctrl_write && (reg_wdata[2] != channel_31);
+  assign mode_change     = ctrl_write && (reg_wdata[1] != force_classb) && (state != RESET);
 
   // Channel division and band-search target
   logic [4:0]  channel_p;
@@ -178,8 +189,8 @@ module livlo_logic (
       manual_s         <= 3'd0;
       divider_override <= 1'b0;
       kp_acquire       <= 6'd8;
-      ki_acquire       <= 6'd16;
-      kp_track         <= 6'd1;
+      ki_acquire       <= 6'd1;
+      kp_track         <= 6'd2;
       ki_track         <= 6'd1;
       target           <= 3'd5;
       offset_code      <= 3'd3;
@@ -187,7 +198,7 @@ module livlo_logic (
       ceiling_code     <= CeilingCode;
       trim_settle      <= TrimSettle;
       gear_cycles      <= 10'd24;
-      band_units       <= 6'd40;
+      band_units       <= BandUnits;
       manual_coarse    <= 6'd32;
       manual_coarse_on <= 1'b0;
       manual_fine      <= 6'd32;
@@ -230,7 +241,7 @@ module livlo_logic (
       4'd6:  reg_rdata = {manual_coarse_on, 9'd0, manual_coarse};
       4'd7:  reg_rdata = {manual_fine_on, 9'd0, manual_fine};
       4'd9:  reg_rdata = {6'd0, trim_settle};
-      4'd12: reg_rdata = {2'd0, resumptions, state, 1'b0, tracking, hops, osc_fail, trim_fail, fallback, lock};
+      4'd12: reg_rdata = {2'd0, resumptions, state, range_fail, tracking, hops, osc_fail, trim_fail, fallback, lock};
       4'd13: reg_rdata = {10'd0, coarse};
       4'd14: reg_rdata = {7'd0, mode_b, 3'd0, current_code};
       4'd15: reg_rdata = {integrator, fine_code};
@@ -240,6 +251,7 @@ module livlo_logic (
 
   // Sequencer
   assign loop_active = (state == ACQUIRE) || (state == TRACK);
+  assign range_end   = (coarse_code == 6'd0) || (coarse_code == 6'd63);
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -262,6 +274,8 @@ module livlo_logic (
       fallback       <= 1'b0;
       trim_fail      <= 1'b0;
       osc_fail       <= 1'b0;
+      range_fail     <= 1'b0;
+      range_retries  <= '0;
       restart        <= 1'b0;
       count_enable   <= 1'b0;
       count_clear    <= 1'b0;
@@ -283,6 +297,7 @@ module livlo_logic (
         gear_count     <= '0;
         watchdog_count <= '0;
         hops           <= '0;
+        range_retries  <= '0;
         count_enable   <= 1'b0;
         count_clear    <= 1'b0;
       end else if (ctrl_write && !reg_wdata[0]) begin
@@ -293,27 +308,31 @@ module livlo_logic (
         current_code <= entry_code;
         count_enable <= 1'b0;
         count_clear  <= 1'b0;
-      end else if (restart_request || (ctrl_write && state == TRACK && !channel_change)) begin
-        state        <= START_B;
-        timer        <= '0;
-        tracking     <= 1'b0;
-        mode_b       <= 1'b1;
-        current_code <= entry_code;
-        fallback     <= 1'b0;
-        trim_fail    <= 1'b0;
-        osc_fail     <= 1'b0;
-        count_enable <= 1'b0;
-        count_clear  <= 1'b0;
-      end else if (channel_change && (state == BAND || loop_active)) begin
-        state        <= BAND;
-        band_phase   <= SETTLE;
-        band_step    <= '0;
-        timer        <= '0;
-        coarse_code  <= 6'd32;
-        hops         <= '0;
-        tracking     <= 1'b0;
-        count_enable <= 1'b0;
-        count_clear  <= 1'b1;
+      end else if (restart_request || mode_change || (ctrl_write && state == TRACK && !channel_change)) begin
+        state         <= START_B;
+        timer         <= '0;
+        tracking      <= 1'b0;
+        mode_b        <= 1'b1;
+        current_code  <= entry_code;
+        fallback      <= 1'b0;
+        trim_fail     <= 1'b0;
+        osc_fail      <= 1'b0;
+        range_fail    <= 1'b0;
+        range_retries <= '0;
+        count_enable  <= 1'b0;
+        count_clear   <= 1'b0;
+      end else if (channel_change && (state == BAND || state == STOPPED || loop_active)) begin
+        state         <= BAND;
+        band_phase    <= SETTLE;
+        band_step     <= '0;
+        timer         <= '0;
+        coarse_code   <= 6'd32;
+        hops          <= '0;
+        range_fail    <= 1'b0;
+        range_retries <= '0;
+        tracking      <= 1'b0;
+        count_enable  <= 1'b0;
+        count_clear   <= 1'b1;
       end else begin
         case (state)
           RESET: begin
@@ -490,14 +509,21 @@ module livlo_logic (
               fallback     <= 1'b1;
             end else if ((hop && (hops == 2'd2 || (hop_high ? coarse_code == 6'd0 : coarse_code == 6'd63)))
                          || watchdog_count == 12'(Watchdog)) begin
-              state        <= BAND;
-              timer        <= '0;
-              tracking     <= 1'b0;
-              band_phase   <= SETTLE;
-              band_step    <= '0;
-              coarse_code  <= 6'd32;
-              hops         <= '0;
-              count_clear  <= 1'b1;
+              // A loop given up at either end of the coarse range counts towards the range limit
+              tracking <= 1'b0;
+              if (range_end && range_retries == 2'(RangeRetries)) begin
+                state      <= STOPPED;
+                range_fail <= 1'b1;
+              end else begin
+                state         <= BAND;
+                timer         <= '0;
+                band_phase    <= SETTLE;
+                band_step     <= '0;
+                coarse_code   <= 6'd32;
+                hops          <= '0;
+                count_clear   <= 1'b1;
+                range_retries <= range_end ? range_retries + 2'd1 : '0;
+              end
             end else if (hop) begin
               // A high integrator means the DCO is fast with much fine capacitance, so coarse
               // steps down one band and the integrator moves down by BAND_UNITS (the mirror
@@ -511,7 +537,15 @@ module livlo_logic (
               gear_count     <= '0;
               watchdog_count <= '0;
             end else begin
-              watchdog_count <= lock_detected ? 12'd0 : watchdog_count + 12'd1;
+              if (lock_detected)
+                range_retries <= '0;
+
+              // TRACK clears the watchdog while the integrator is inside the window, because a
+              // hop already catches an integrator that leaves it
+              if (lock_detected || (state == TRACK && integrator_in_window))
+                watchdog_count <= '0;
+              else
+                watchdog_count <= watchdog_count + 12'd1;
               if (state == ACQUIRE) begin
                 if (gear_count != 10'h3ff)
                   gear_count <= gear_count + 10'd1;
@@ -522,6 +556,9 @@ module livlo_logic (
               end
             end
           end
+
+          // Held until a CTRL write restarts the search
+          STOPPED: ;
 
           FALLBACK: begin
             mode_b  <= 1'b1;
@@ -572,14 +609,16 @@ module livlo_logic (
   );
 
   livlo_lock_detector lock_detector (
-    .clk         (clk),
-    .reset_n     (reset_n),
-    .active      (pi_run),
-    .sign_change (sign_change),
-    .integer_code(integrator[9:4]),
-    .lock        (lock_detected),
-    .hop         (hop),
-    .high        (hop_high)
+    .clk          (clk),
+    .reset_n      (reset_n),
+    .active       (pi_run),
+    .early        (early),
+    .sign_change  (sign_change),
+    .integer_code (integrator[9:4]),
+    .lock         (lock_detected),
+    .in_window    (integrator_in_window),
+    .hop          (hop),
+    .high         (hop_high)
   );
 
   // Output selection

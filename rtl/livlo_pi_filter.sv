@@ -5,6 +5,9 @@
 // direction of early, and the code is the rounded integrator plus kp in the same direction.
 // The 64 thermometer flops that drive the fine bank are loaded from that step at the edge that
 // samples early, so a detector decision reaches the bank one reference cycle later.
+// Timing exception: early is sampled on the rising edge of clk, while the detector's retiming flop
+// launches it on the falling edge of ref_clk. The path from early to these flops therefore has half
+// a reference period (3.3 ns), and the flow must constrain it so.
 module livlo_pi_filter (
   input  logic        clk,
   input  logic        reset_n,
@@ -68,10 +71,10 @@ module livlo_pi_filter (
 
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      acquire_up   <= 13'sd152;
-      acquire_down <= -13'sd136;
-      track_up     <= 13'sd25;
-      track_down   <= -13'sd9;
+      acquire_up   <= 13'sd137;
+      acquire_down <= -13'sd121;
+      track_up     <= 13'sd41;
+      track_down   <= -13'sd25;
     end else begin
       acquire_up   <= 13'sd8 + widen(12'(ki_acquire)) + widen({2'd0, kp_acquire, 4'd0});
       acquire_down <= 13'sd8 - widen(12'(ki_acquire)) - widen({2'd0, kp_acquire, 4'd0});

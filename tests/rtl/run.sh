@@ -6,7 +6,8 @@ root=$(cd "$here/../.." && pwd)
 work=${LOGIC_TEST_DIR:-$root/build/logic/tests}
 mkdir -p "$work"
 
-benches=(tb_latency tb_pi_step tb_gear_shift tb_test_entry tb_registers tb_lock tb_sequencer tb_fallback tb_trim)
+benches=(tb_latency tb_pi_step tb_gear_shift tb_test_entry tb_registers tb_lock tb_lock_cases tb_band_hop tb_sequencer
+         tb_ctrl tb_fallback tb_trim)
 total_passed=0
 total_failed=0
 cases=0
@@ -48,9 +49,10 @@ for name in "${benches[@]}"; do
   done < <(failing_cases "$log")
 done
 
-# Planted faults, each applied to a copy of rtl/, must fail the named case of their bench
+# Planted faults, each applied to a copy of rtl/, must fail every named case of their bench
 planted() {
-  local fault=$1 bench=$2 case_name=$3 label copy log status
+  local fault=$1 bench=$2 label copy log status case_name caught=1
+  shift 2
   label=$(basename "$fault" .patch)
   copy="$work/$label"
   rm -rf "$copy"
@@ -65,18 +67,25 @@ planted() {
   log="$work/$label.log"
   run_bench "$bench" "$copy/rtl" "$log"
   status=$?
-  if [ $status -eq 0 ] && failing_cases "$log" | grep -qxF "$case_name"; then
-    echo "PASS $label.patch is caught by $bench ($case_name)"
-    total_passed=$((total_passed + 1))
-  else
-    echo "FAIL $label.patch is not caught by $bench ($case_name)"
-    total_failed=$((total_failed + 1))
-    misses+=("$label.patch: not caught by $bench")
-  fi
+  for case_name in "$@"; do
+    if [ $status -eq 0 ] && failing_cases "$log" | grep -qxF "$case_name"; then
+      echo "PASS $label.patch is caught by $bench ($case_name)"
+      total_passed=$((total_passed + 1))
+    else
+      echo "FAIL $label.patch is not caught by $bench ($case_name)"
+      total_failed=$((total_failed + 1))
+      caught=0
+    fi
+  done
+  [ $caught -eq 1 ] || misses+=("$label.patch: not caught by $bench")
 }
 
 planted "$root/tests/faults/latency_two.patch" tb_latency "one cycle from decision to fine lines"
 planted "$root/tests/faults/trim_early_decision.patch" tb_trim "Class-C tops out at 0.50 V at fast, Class-B start above target"
+planted "$root/tests/faults/lock_sign_window.patch" tb_lock_cases "recorded slow runs lock"
+planted "$root/tests/faults/lock_window_only.patch" tb_lock_cases "frozen loop never locks" "drifting loop never locks"
+planted "$root/tests/faults/watchdog_track.patch" tb_lock "watchdog keeps a tracking loop"
+planted "$root/tests/faults/band_units_forty.patch" tb_band_hop "band hop at each corner's step"
 
 # Reset test
 if "$here/reset_test.sh" "$work/reset"; then

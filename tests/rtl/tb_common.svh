@@ -91,22 +91,54 @@
   endfunction
 
   // Behavioural loop around the logic
-  // The DCO is 4350 MHz at coarse 0 and fine code 32, 12 MHz a band and 0.3 MHz a fine unit.
-  // The detector samples the phase at each rising edge and its decision is set up on the
-  // falling edge, like the retimed StrongARM.
+  // The DCO is model_base at coarse 0 and fine code 32, with the corner's band step and fine unit.
+  // The detector takes the divider's lead over ref_clk at each rising edge and its decision is set
+  // up on the falling edge, like the retimed StrongARM.
+  localparam int Tt = 0, Slow = 1, Fast = 2;
+  localparam real ReferenceMhz = 150.0;
+  localparam real DividerDuty  = 0.55;
+
+  // Class-C fine unit and band step near the channel in MHz, rows tt, slow and fast
+  // From the whole CI run of the corners (schematic).
+  real corner_unit [3] = '{0.49, 0.45, 0.52};
+  real corner_step [3] = '{12.6, 15.1, 10.2};
+
+  // Offset and its ramp in MHz, the detector's memory and the divider's lead in ps
   bit  model_on      = 1'b0;
   bit  model_dead    = 1'b0;
   real model_base    = 4350.0;
-  real model_phase   = 0.0;
+  real model_unit    = 0.49;
+  real model_step    = 12.6;
+  real model_offset  = 0.0;
+  real model_ramp    = 0.0;
+  real model_memory  = 0.0;
+  real model_lead    = 0.0;
   int  model_n       = 32;
 
   function automatic real model_mhz();
-    return model_base + 12.0 * coarse - 0.3 * (fine_lines() - 32);
+    return model_base + model_offset + model_step * coarse - model_unit * (fine_lines() - 32);
+  endfunction
+
+  // Frequency at a coarse code and fine code 32, and the fine code that holds a frequency
+  function automatic real band_mhz(input int band);
+    return model_base + model_offset + model_step * band;
+  endfunction
+
+  function automatic real code_for(input int band, input real mhz);
+    return 32.0 + (band_mhz(band) - mhz) / model_unit;
+  endfunction
+
+  // Band whose fine code 32 lies nearest a frequency
+  function automatic int nearest_band(input real mhz);
+    int best = 0;
+    for (int band = 1; band < 64; band++)
+      if ((band_mhz(band) - mhz) ** 2 < (band_mhz(best) - mhz) ** 2)
+        best = band;
+    return best;
   endfunction
 
   // Class-C differential peak in volts against current_code, rows tt, slow and fast
   // Piecewise linear through the dco_core bench's Class-C probes at offset code 3 (schematic).
-  localparam int Tt = 0, Slow = 1, Fast = 2;
   localparam real AmpHigh    = 0.75;
   localparam real AmpAlive   = 0.30;
   localparam real ClassBGain = 0.89;
@@ -184,17 +216,38 @@
     foreach (amplitude_history[index]) amplitude_history[index] = 0.0;
   end
 
+  // Corner of the amplitude curve, the fine unit and the band step
+  task automatic use_corner(input int corner);
+    model_corner = corner;
+    model_unit   = corner_unit[corner];
+    model_step   = corner_step[corner];
+  endtask
+
   // A divider restart realigns the divided clock to within a tenth of a DCO cycle
   always @(posedge clk)
     if (model_on && restart)
-      model_phase = 0.1;
+      model_lead = 20.0;
+
+  // Lead of the divider in ps, wrapped where the divided clock falls (duty 0.55)
+  // The detector flips only once the lead has passed model_memory beyond zero, which stands for the
+  // memory that a two-edge run measures.
+  function automatic bit decision(input real lead, input bit previous);
+    return previous ? lead > -model_memory : lead > model_memory;
+  endfunction
 
   always @(negedge clk) begin
+    real period;
     if (model_on) begin
       amp_alive = model_amplitude >= AmpAlive;
       amp_high  = model_amplitude >= AmpHigh;
-      early = model_phase > 0.0;
-      model_phase = model_phase + model_mhz() / 150.0 - model_n;
+      period = 1.0e6 / ReferenceMhz;
+      early = decision(model_lead, early);
+      model_lead = model_lead + period - model_n * 1.0e6 / model_mhz();
+      if (model_lead >= DividerDuty * period)
+        model_lead = model_lead - period;
+      else if (model_lead < (DividerDuty - 1.0) * period)
+        model_lead = model_lead + period;
+      model_offset = model_offset + model_ramp;
     end
   end
 

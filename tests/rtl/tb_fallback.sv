@@ -79,7 +79,7 @@ module tb_fallback;
     check(lock_edge > 0 && lock_edge < 3750, $sformatf("locks within 25 us after the failed trim (%0d cycles)", lock_edge));
     check(states_seen[7] && status[1] && status[2], "trim runs out, FALLBACK sets fallback and trim_fail");
     check(mode_b && current_code == 5'd8, "locked in Class-B at the start code");
-    check(coarse == 6'd38 && trims_after_fallback == 0, "Class-B band search without a second trim");
+    check(coarse == 6'(nearest_band(4800.0)) && trims_after_fallback == 0, "Class-B band search without a second trim");
 
     lose_oscillation(4'd2, 3);
     lose_oscillation(4'd3, 3);

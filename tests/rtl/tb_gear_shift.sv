@@ -13,7 +13,9 @@ module tb_gear_shift;
     amp_alive = 1'b1;
 
     $display("CASE gear shift at the set count and a sign change");
-    write_register(4'd5, {6'd40, 10'd18});
+    // ki of a whole unit in acquisition keeps the turning values whole
+    write_register(4'd2, 16'h1008);
+    write_register(4'd5, {6'd27, 10'd18});
     enter_test(6'd20, 5'd10, 1'b0, 10'd512, 4'd5);
 
     // Three early and four late decisions, so sign changes fall at edges 4, 8, 11, 15, 18, 22
@@ -42,11 +44,11 @@ module tb_gear_shift;
           $sformatf("integrator set to the mean of the last two turning values (%0d, expect %0d)",
                     integrator_now(), expected));
     check(integrator_now() == 10'd503, "mean of turning values 30.0 and 33.0 is 31.5, less 1/16");
-    check(fine_lines() == int'((11'(integrator_now()) + 11'd8) >> 4) + (early ? 1 : -1),
-          "shift edge steps with kp = 1");
+    check(fine_lines() == int'((11'(integrator_now()) + 11'd8) >> 4) + (early ? 2 : -2),
+          "shift edge steps with kp = 2");
 
     $display("CASE no shift while the loop still slews");
-    write_register(4'd5, {6'd40, 10'd18});
+    write_register(4'd5, {6'd27, 10'd18});
     enter_test(6'd20, 5'd10, 1'b0, 10'd512, 4'd5);
     shift_edge = 0;
     for (edge_number = 1; edge_number <= 80 && shift_edge == 0; edge_number++) begin
@@ -61,7 +63,7 @@ module tb_gear_shift;
     check(shift_edge == 70, $sformatf("shift waits for two short runs, to edge 70 (edge %0d)", shift_edge));
 
     $display("CASE no shift before the set count");
-    write_register(4'd5, {6'd40, 10'd200});
+    write_register(4'd5, {6'd27, 10'd200});
     enter_test(6'd20, 5'd10, 1'b0, 10'd512, 4'd5);
     for (edge_number = 1; edge_number <= 100; edge_number++) begin
       @(negedge clk);

@@ -11,7 +11,7 @@ module tb_latency;
   initial begin
     start();
     amp_alive = 1'b1;
-    write_register(4'd5, {6'd40, 10'd1023});
+    write_register(4'd5, {6'd27, 10'd1023});
 
     $display("CASE one cycle from decision to fine lines");
     enter_test(6'd20, 5'd10, 1'b0, 10'd512, 4'd5);
@@ -34,9 +34,9 @@ module tb_latency;
     @(negedge clk);
     early = 1'b0;
 
-    check(code_before == 21, $sformatf("code after three low decisions is 21 (%0d)", code_before));
+    check(code_before == 24, $sformatf("code after three low decisions is 24 (%0d)", code_before));
     check(code_steady == code_before, "fine lines hold until the next rising edge");
-    check(code_after == 38, $sformatf("decision at edge n moves fine at edge n+1 (%0d, expect 38)", code_after));
+    check(code_after == 40, $sformatf("decision at edge n moves fine at edge n+1 (%0d, expect 40)", code_after));
     check(!restart_seen, "no divider restart on TEST entry");
     finish();
   end

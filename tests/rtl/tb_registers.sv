@@ -10,11 +10,14 @@ module tb_registers;
     case (address)
       0: return 16'h0001;
       1: return 16'h0010;
-      2: return 16'h1008;
-      3: return 16'h0101;
+      2: return 16'h0108;
+      3: return 16'h0102;
       4: return 16'hE21D;
-      5: return 16'hA018;
+      5: return 16'h6C18;
       9: return 16'h0028;
+      12: return 16'h0000;
+      14: return 16'h0108;
+      15: return 16'h8020;
       default: return 16'h0020;
     endcase
   endfunction
@@ -55,6 +58,14 @@ module tb_registers;
       check(value == reset_value(address),
             $sformatf("register %0d resets to %h (%h)", address, reset_value(address), value));
     end
+    for (int address = 12; address < 16; address++) begin
+      read_register(4'(address), value);
+      check(value == reset_value(address),
+            $sformatf("register %0d reads %h after reset (%h)", address, reset_value(address), value));
+    end
+    check(dut.kp_acquire == 6'd8 && dut.ki_acquire == 6'd1 && dut.kp_track == 6'd2 && dut.ki_track == 6'd1,
+          "gears reset to acquisition kp 8, ki 1/16 and tracking kp 2, ki 1/16");
+    check(dut.band_units == 6'd27 && dut.gear_cycles == 10'd24, "BAND_UNITS 27 and GEAR 24 after reset");
     check(target == 3'd5 && offset_code == 3'd3, "target 5 and offset code 3 after reset");
     check(p == 5'd16 && s == 3'd0, "P = 16, S = 0 after reset");
 

@@ -4,6 +4,9 @@ module tb_sequencer;
   `include "tb_common.svh"
 
   int edge_count, lock_edge, restarts, windows, window_cycles, bad_windows, s_during_band;
+  int band_entries, lock_drops, slowest;
+  logic [3:0] state_last;
+  bit lock_last;
   bit states_seen [8];
   logic [15:0] status;
 
@@ -15,6 +18,10 @@ module tb_sequencer;
     if (lock && lock_edge < 0 && edge_count > 3) lock_edge = edge_count;
     if (restart) restarts++;
     if (dut.state == 4'd4 && s != 3'd0) s_during_band++;
+    if (dut.state == 4'd4 && state_last != 4'd4) band_entries++;
+    if (lock_last && !lock && lock_edge > 0) lock_drops++;
+    state_last = dut.state;
+    lock_last = lock;
     if (count_enable)
       window_cycles++;
     else if (window_cycles > 0) begin
@@ -24,6 +31,9 @@ module tb_sequencer;
     end
   end
 
+  int corners [3] = '{Tt, Slow, Fast};
+  string corner_names [3] = '{"tt", "slow", "fast"};
+
   task automatic clear_monitor();
     edge_count = 0;
     lock_edge = -1;
@@ -32,6 +42,8 @@ module tb_sequencer;
     window_cycles = 0;
     bad_windows = 0;
     s_during_band = 0;
+    band_entries = 0;
+    lock_drops = 0;
     foreach (states_seen[index]) states_seen[index] = 1'b0;
   endtask
 
@@ -56,7 +68,7 @@ module tb_sequencer;
     check(!states_seen[7] && !status[1] && !status[2] && !status[3], "no fallback, trim_fail or osc_fail");
     check(current_code == lowest_holding_code(31) && !mode_b,
           $sformatf("trim stops at the lowest code holding amp_high (%0d)", current_code));
-    check(coarse == 6'd38, $sformatf("band search keeps the nearer band 38 (%0d)", coarse));
+    check(coarse == 6'(nearest_band(4800.0)), $sformatf("band search keeps the nearer band %0d (%0d)", nearest_band(4800.0), coarse));
     check(windows == 7 && bad_windows == 0, $sformatf("seven counts of 128 cycles (%0d)", windows));
     check(s_during_band == 0, "prescaler held at divide by 2 during BAND");
     check(restarts == 1, $sformatf("one divider restart (%0d)", restarts));
@@ -70,7 +82,7 @@ module tb_sequencer;
     $display("lock_cycles_channel = %0d", lock_edge);
     check(lock_edge > 0, "locks on N = 31");
     check(!states_seen[1] && !states_seen[2] && states_seen[4], "restarts at BAND without START_B or TRIM");
-    check(coarse == 6'd25, $sformatf("band 25 holds 4650 MHz (%0d)", coarse));
+    check(coarse == 6'(nearest_band(4650.0)), $sformatf("band %0d holds 4650 MHz (%0d)", nearest_band(4650.0), coarse));
     check(p == 5'd15 && s == 3'd1, "P = 15, S = 1 for N = 31");
 
     $display("CASE force_classb restarts through START_B in Class-B");
@@ -83,19 +95,34 @@ module tb_sequencer;
     check(mode_b && !status[2] && !status[1], "mode_b set, trim_fail and fallback clear");
     check(current_code == 5'd8, $sformatf("Class-B at the start code (%0d)", current_code));
 
-    $display("CASE channel at eight positions across a band, both channels");
-    for (int channel = 0; channel < 2; channel++)
-      for (int position = 0; position < 8; position++) begin
-        model_base = 4350.0 + 1.5 * position;
-        model_n = 32 - channel;
-        model_phase = 0.0;
-        clear_monitor();
-        start();
-        write_register(4'd0, {13'd0, 1'(channel), 2'b01});
-        wait_lock(4000);
-        check(lock_edge > 0 && lock_edge < 3750,
-              $sformatf("N = %0d, bands offset by %.1f MHz, locks in %0d cycles", model_n, 1.5 * position, lock_edge));
-      end
+    $display("CASE cold start at each corner, across a band, both channels");
+    // Without detector memory, and with the 6 ps that the runs recorded at slow point to
+    foreach (corners[corner]) begin
+      use_corner(corners[corner]);
+      slowest = 0;
+      for (int memory = 0; memory < 2; memory++)
+        for (int channel = 0; channel < 2; channel++)
+          for (int position = 0; position < 8; position += 2) begin
+            model_memory = 6.0 * memory;
+            model_base = 4350.0 + model_step / 8.0 * position;
+            model_n = 32 - channel;
+            model_lead = 0.0;
+            clear_monitor();
+            start();
+            write_register(4'd0, {13'd0, 1'(channel), 2'b01});
+            wait_lock(4000);
+            if (lock_edge > slowest) slowest = lock_edge;
+            check(lock_edge > 0 && lock_edge < 3750,
+                  $sformatf("%s, %.0f ps memory, N = %0d, bands offset by %.1f MHz, locks in %0d cycles",
+                            corner_names[corner], model_memory, model_n, model_step / 8.0 * position, lock_edge));
+            cycles(300);
+            check(lock && lock_drops == 0 && dut.state == 4'd6 && band_entries == 1,
+                  $sformatf("%s, %.0f ps memory, N = %0d, holds lock in TRACK after one band search (%0d searches, %0d drops)",
+                            corner_names[corner], model_memory, model_n, band_entries, lock_drops));
+          end
+      $display("cold_start_%s_slowest_lock_cycles = %0d", corner_names[corner], slowest);
+    end
+    model_memory = 0.0;
     finish();
   end
 endmodule

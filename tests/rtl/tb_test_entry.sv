@@ -34,7 +34,7 @@ module tb_test_entry;
     early = 1'b1;
     @(posedge clk);
     #1;
-    check(fine_lines() == 52, $sformatf("loop runs from the preset (43.5 + 8 = 52, got %0d)", fine_lines()));
+    check(fine_lines() == 51, $sformatf("loop runs from the preset (42.5 + 1/16 rounds to 43, + 8 = 51, got %0d)", fine_lines()));
     cycles(20);
     check(!restart_seen, "restart never asserted");
     check(!count_seen, "band counter never enabled");

@@ -39,12 +39,12 @@ module tb_trim;
   end
 
   task automatic restart_from_reset(input int corner);
-    model_corner = corner;
+    use_corner(corner);
     model_dead   = 1'b0;
     model_limit  = 0.90;
     model_drop   = 0.0;
     model_delay  = 0;
-    model_phase  = 0.0;
+    model_lead   = 0.0;
     model_amplitude = 0.0;
     foreach (amplitude_history[index]) amplitude_history[index] = 0.0;
     edge_count = 0;
