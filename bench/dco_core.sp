@@ -1,5 +1,5 @@
-DCO core testbench, Class-C and Class-B at the trimmed current code
-.param ccode=32 fcode=32 modeb=0 code=24
+DCO core testbench
+.param ccode=32 fcode=32 modeb=0 code=12
 .option klu
 
 vdd vdd 0 {vdd}
@@ -52,18 +52,44 @@ vtarget1 target1 0 0
 vtarget0 target0 0 {vdd}
 
 * current code, mode and coarse lines
-vcurrent4 current_code4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-vcurrent3 current_code3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
-vcurrent2 current_code2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
-vcurrent1 current_code1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
-vcurrent0 current_code0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
-vmode mode_b 0 {modeb*vdd}
-vcoarse5 coarse5 0 {vdd*(floor(ccode/32) - 2*floor(ccode/64))}
-vcoarse4 coarse4 0 {vdd*(floor(ccode/16) - 2*floor(ccode/32))}
-vcoarse3 coarse3 0 {vdd*(floor(ccode/8) - 2*floor(ccode/16))}
-vcoarse2 coarse2 0 {vdd*(floor(ccode/4) - 2*floor(ccode/8))}
-vcoarse1 coarse1 0 {vdd*(floor(ccode/2) - 2*floor(ccode/4))}
-vcoarse0 coarse0 0 {vdd*(floor(ccode/1) - 2*floor(ccode/2))}
+* The control section steps these sources while the tank runs, so each line reaches the bias
+* block and the core through the logic's output resistance and wire, with a 20 ps edge.
+vcurrent4 current_set4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
+vcurrent3 current_set3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
+vcurrent2 current_set2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+vcurrent1 current_set1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+vcurrent0 current_set0 0 {vdd*(floor(code/1) - 2*floor(code/2))}
+vmode mode_set 0 {modeb*vdd}
+vcoarse5 coarse_set5 0 {vdd*(floor(ccode/32) - 2*floor(ccode/64))}
+vcoarse4 coarse_set4 0 {vdd*(floor(ccode/16) - 2*floor(ccode/32))}
+vcoarse3 coarse_set3 0 {vdd*(floor(ccode/8) - 2*floor(ccode/16))}
+vcoarse2 coarse_set2 0 {vdd*(floor(ccode/4) - 2*floor(ccode/8))}
+vcoarse1 coarse_set1 0 {vdd*(floor(ccode/2) - 2*floor(ccode/4))}
+vcoarse0 coarse_set0 0 {vdd*(floor(ccode/1) - 2*floor(ccode/2))}
+rcurrent4 current_set4 current_code4 2k
+rcurrent3 current_set3 current_code3 2k
+rcurrent2 current_set2 current_code2 2k
+rcurrent1 current_set1 current_code1 2k
+rcurrent0 current_set0 current_code0 2k
+rmode mode_set mode_b 2k
+rcoarse5 coarse_set5 coarse5 2k
+rcoarse4 coarse_set4 coarse4 2k
+rcoarse3 coarse_set3 coarse3 2k
+rcoarse2 coarse_set2 coarse2 2k
+rcoarse1 coarse_set1 coarse1 2k
+rcoarse0 coarse_set0 coarse0 2k
+ccurrent4 current_code4 0 10f
+ccurrent3 current_code3 0 10f
+ccurrent2 current_code2 0 10f
+ccurrent1 current_code1 0 10f
+ccurrent0 current_code0 0 10f
+cmode mode_b 0 10f
+ccoarse5 coarse5 0 10f
+ccoarse4 coarse4 0 10f
+ccoarse3 coarse3 0 10f
+ccoarse2 coarse2 0 10f
+ccoarse1 coarse1 0 10f
+ccoarse0 coarse0 0 10f
 
 * fine lines
 vfine63 fine63 0 {fcode > 63 ? vdd : 0}
@@ -136,280 +162,345 @@ vfine0 fine0 0 {fcode > 0 ? vdd : 0}
 ikick tank_p tank_n pulse(0 20u 1n 20p 20p 200p 1)
 
 .control
-
-* low
-let code_now = 4
-alterparam code=$&code_now
-alterparam modeb=0
-alterparam ccode=32
-reset
+set num_threads=1
+let supply = @vdd[dc]
 save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-tran 4p 22n
-let diff = v(tank_p) - v(tank_n)
-meas tran high_low max diff from=18n to=22n
-meas tran low_low min diff from=18n to=22n
-meas tran idd_low avg i(vdd) from=18n to=22n
-let amplitude_low = (high_low - low_low)/2
-let current_low = -idd_low
-set amplitude_low = "$&amplitude_low"
-set current_low = "$&current_low"
 
-* high
-let code_now = 20
-alterparam code=$&code_now
-alterparam modeb=0
-alterparam ccode=32
-reset
-save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-tran 4p 22n
-let diff = v(tank_p) - v(tank_n)
-meas tran high_high max diff from=18n to=22n
-meas tran low_high min diff from=18n to=22n
-meas tran idd_high avg i(vdd) from=18n to=22n
-let amplitude_high = (high_high - low_high)/2
-let current_high = -idd_high
-set amplitude_high = "$&amplitude_high"
-set current_high = "$&current_high"
-
-* trim code
-* The trim ends at the lowest code that holds amp_high (0.75 V at target 5). We find it on the line
-* through two probe codes, with half a code to spare because the curve sags below that line at slow.
-* Below the low probe the curve falls away from the line (fast), so the code stays at 4 or above.
+* Class-C trim search
+* The trim ends at the lowest current code that holds amp_high (0.75 V at target 5), as the logic's
+* own trim does. The tank keeps running while the code steps, and the amplitude follows a step
+* with a time constant of about 3.5 ns, so each step waits 4 ns plus 1 ns a code moved. A search
+* window read early is still low after a step up and high after a step down. The first move
+* takes 0.2 mA a code, which allows for the high current of the first window, and every later
+* move is one code.
 let target = 0.75
-let slope = ($amplitude_high - $amplitude_low)/16
-if slope < 1e-3
-  let slope = 1e-3
-end
-let code_trim = ceil(4.5 + (target - $amplitude_low)/slope)
-if code_trim > 31
-  let code_trim = 31
-end
-if code_trim < 4
-  let code_trim = 4
-end
-let code_top = code_trim + 1
-if code_top > 31
-  let code_top = 31
-end
-set code_trim = "$&code_trim"
-set code_top = "$&code_top"
+let current_step = 0.2e-3
+let code_now = 12
+let code_before = 0
+let lowest_pass = 99
+let highest_fail = -1
+let final_code = -1
+let final_step = -1
+let top_step = -1
+let classb_first = -1
+let classb_count = 0
+let classb_last = 0
+let classb_entry = 0
+let phase = 0
+let fresh = 0
+let valid = 1
 
-* classc
-let code_now = $code_trim
-alterparam code=$&code_now
-alterparam modeb=0
-alterparam ccode=32
-reset
-save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-tran 4p 28n
-let diff = v(tank_p) - v(tank_n)
-meas tran high_classc max diff from=23n to=28n
-meas tran low_classc min diff from=23n to=28n
-meas tran idd_classc avg i(vdd) from=23n to=28n
-let amplitude_classc = (high_classc - low_classc)/2
-let current_classc = -idd_classc
-set amplitude_classc = "$&amplitude_classc"
-set current_classc = "$&current_classc"
-meas tran t0_classc when diff=0 rise=1 td=23n
-meas tran t16_classc when diff=0 rise=17 td=23n
-let f_classc = 16/(t16_classc - t0_classc)
-meas tran ct_classc avg v(ct) from=23n to=28n
-meas tran vb_classc avg v(xcore.vb) from=23n to=28n
-meas tran gate_classc avg v(xcore.gate_p) from=23n to=28n
-meas tran trough_classc min v(tank_p) from=23n to=28n
-let drain_current = @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-meas tran peak_current_classc max drain_current from=23n to=28n
-let over = drain_current - 0.1*peak_current_classc
-let conducting = (abs(over) + over)/(2*abs(over) + 1e-15)
-meas tran share_classc avg conducting from=t0_classc to=t16_classc
-let pair_dg = abs(v(tank_p) - v(xcore.gate_p))
-meas tran s0_classc max pair_dg from=23n to=28n
-let pair_ds = abs(v(tank_p))
-meas tran s1_classc max pair_ds from=23n to=28n
-let pair_gs = abs(v(xcore.gate_p))
-meas tran s2_classc max pair_gs from=23n to=28n
-let top_sd = abs(v(vdd) - v(ct))
-meas tran s3_classc max top_sd from=23n to=28n
-let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
-meas tran s4_classc max switch_gate from=23n to=28n
-let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
-meas tran s5_classc max switch_across from=23n to=28n
-let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
-meas tran s6_classc max switch_bulk from=23n to=28n
-let varactor_on = abs(v(xfine.varactor_p) - v(xfine.xunit0.channel))
-meas tran s7_classc max varactor_on from=23n to=28n
-let varactor_off = abs(v(xfine.varactor_p) - v(xfine.xunit62.channel))
-meas tran s8_classc max varactor_off from=23n to=28n
-let varactor_bulk = abs(v(xfine.varactor_p))
-meas tran s9_classc max varactor_bulk from=23n to=28n
-let stress_classc = max(max(max(max(max(max(max(max(max(s0_classc, s1_classc), s2_classc), s3_classc), s4_classc), s5_classc), s6_classc), s7_classc), s8_classc), s9_classc)
-set f_classc = "$&f_classc"
-set ct_classc = "$&ct_classc"
-set vb_classc = "$&vb_classc"
-set gate_classc = "$&gate_classc"
-set trough_classc = "$&trough_classc"
-set share_classc = "$&share_classc"
-set stress_classc = "$&stress_classc"
-set s0_classc = "$&s0_classc"
+let code_list = vector(20)
+let amplitude_list = vector(20)
+let current_list = vector(20)
+let share_list = vector(20)
+let frequency_list = vector(20)
+let ct_list = vector(20)
+let vb_list = vector(20)
+let gate_list = vector(20)
+let trough_list = vector(20)
+let vdg_list = vector(20)
+let stress_list = vector(20)
 
-* classb
-let code_now = $code_trim
-alterparam code=$&code_now
-alterparam modeb=1
-alterparam ccode=32
-reset
-save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-tran 4p 18n
-let diff = v(tank_p) - v(tank_n)
-meas tran high_classb max diff from=14n to=18n
-meas tran low_classb min diff from=14n to=18n
-meas tran idd_classb avg i(vdd) from=14n to=18n
-let amplitude_classb = (high_classb - low_classb)/2
-let current_classb = -idd_classb
-set amplitude_classb = "$&amplitude_classb"
-set current_classb = "$&current_classb"
-meas tran t0_classb when diff=0 rise=1 td=14n
-meas tran t16_classb when diff=0 rise=17 td=14n
-let f_classb = 16/(t16_classb - t0_classb)
-meas tran ct_classb avg v(ct) from=14n to=18n
-meas tran vb_classb avg v(xcore.vb) from=14n to=18n
-meas tran gate_classb avg v(xcore.gate_p) from=14n to=18n
-meas tran trough_classb min v(tank_p) from=14n to=18n
-let drain_current = @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-meas tran peak_current_classb max drain_current from=14n to=18n
-let over = drain_current - 0.1*peak_current_classb
-let conducting = (abs(over) + over)/(2*abs(over) + 1e-15)
-meas tran share_classb avg conducting from=t0_classb to=t16_classb
-let pair_dg = abs(v(tank_p) - v(xcore.gate_p))
-meas tran s0_classb max pair_dg from=14n to=18n
-let pair_ds = abs(v(tank_p))
-meas tran s1_classb max pair_ds from=14n to=18n
-let pair_gs = abs(v(xcore.gate_p))
-meas tran s2_classb max pair_gs from=14n to=18n
-let top_sd = abs(v(vdd) - v(ct))
-meas tran s3_classb max top_sd from=14n to=18n
-let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
-meas tran s4_classb max switch_gate from=14n to=18n
-let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
-meas tran s5_classb max switch_across from=14n to=18n
-let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
-meas tran s6_classb max switch_bulk from=14n to=18n
-let varactor_on = abs(v(xfine.varactor_p) - v(xfine.xunit0.channel))
-meas tran s7_classb max varactor_on from=14n to=18n
-let varactor_off = abs(v(xfine.varactor_p) - v(xfine.xunit62.channel))
-meas tran s8_classb max varactor_off from=14n to=18n
-let varactor_bulk = abs(v(xfine.varactor_p))
-meas tran s9_classb max varactor_bulk from=14n to=18n
-let stress_classb = max(max(max(max(max(max(max(max(max(s0_classb, s1_classb), s2_classb), s3_classb), s4_classb), s5_classb), s6_classb), s7_classb), s8_classb), s9_classb)
-set f_classb = "$&f_classb"
-set ct_classb = "$&ct_classb"
-set vb_classb = "$&vb_classb"
-set gate_classb = "$&gate_classb"
-set trough_classb = "$&trough_classb"
-set share_classb = "$&share_classb"
-set stress_classb = "$&stress_classb"
-set s0_classb = "$&s0_classb"
+* A search window of 1.9 ns reads amplitude and current only. The code that ends the search is
+* held 4 ns longer and read again over 3.8 ns, which holds 16 periods down to 4.5 GHz, as are
+* the windows at the top of the range and in Class-B.
+let step = 0
+let full = 0
+let w0 = 14e-9
+let w1 = w0 + 1.9e-9
+stop when time > $&w1
+tran 4p 200n
 
-* the top of the coarse range, one code above the trim, which the search can visit
+while phase < 3
 
-* top
-let code_now = $code_top
-alterparam code=$&code_now
-alterparam modeb=0
-alterparam ccode=63
-reset
-save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-tran 4p 24n
-let diff = v(tank_p) - v(tank_n)
-meas tran high_top max diff from=20n to=24n
-meas tran low_top min diff from=20n to=24n
-meas tran idd_top avg i(vdd) from=20n to=24n
-let amplitude_top = (high_top - low_top)/2
-let current_top = -idd_top
-set amplitude_top = "$&amplitude_top"
-set current_top = "$&current_top"
-meas tran t0_top when diff=0 rise=1 td=20n
-meas tran t16_top when diff=0 rise=17 td=20n
-let f_top = 16/(t16_top - t0_top)
-meas tran ct_top avg v(ct) from=20n to=24n
-meas tran vb_top avg v(xcore.vb) from=20n to=24n
-meas tran gate_top avg v(xcore.gate_p) from=20n to=24n
-meas tran trough_top min v(tank_p) from=20n to=24n
-let drain_current = @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-meas tran peak_current_top max drain_current from=20n to=24n
-let over = drain_current - 0.1*peak_current_top
-let conducting = (abs(over) + over)/(2*abs(over) + 1e-15)
-meas tran share_top avg conducting from=t0_top to=t16_top
-let pair_dg = abs(v(tank_p) - v(xcore.gate_p))
-meas tran s0_top max pair_dg from=20n to=24n
-let pair_ds = abs(v(tank_p))
-meas tran s1_top max pair_ds from=20n to=24n
-let pair_gs = abs(v(xcore.gate_p))
-meas tran s2_top max pair_gs from=20n to=24n
-let top_sd = abs(v(vdd) - v(ct))
-meas tran s3_top max top_sd from=20n to=24n
-let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
-meas tran s4_top max switch_gate from=20n to=24n
-let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
-meas tran s5_top max switch_across from=20n to=24n
-let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
-meas tran s6_top max switch_bulk from=20n to=24n
-let varactor_on = abs(v(xfine.varactor_p) - v(xfine.xunit0.channel))
-meas tran s7_top max varactor_on from=20n to=24n
-let varactor_off = abs(v(xfine.varactor_p) - v(xfine.xunit62.channel))
-meas tran s8_top max varactor_off from=20n to=24n
-let varactor_bulk = abs(v(xfine.varactor_p))
-meas tran s9_top max varactor_bulk from=20n to=24n
-let stress_top = max(max(max(max(max(max(max(max(max(s0_top, s1_top), s2_top), s3_top), s4_top), s5_top), s6_top), s7_top), s8_top), s9_top)
-set f_top = "$&f_top"
-set ct_top = "$&ct_top"
-set vb_top = "$&vb_top"
-set gate_top = "$&gate_top"
-set trough_top = "$&trough_top"
-set share_top = "$&share_top"
-set stress_top = "$&stress_top"
-set s0_top = "$&s0_top"
+  * window figures
+  * The conduction angle is the share of the period in which one pair device's channel current
+  * exceeds 10 % of its peak in the window, times 360, taken over 16 periods.
+  let diff = v(tank_p) - v(tank_n)
+  meas tran diff_high max diff from=$&w0 to=$&w1
+  meas tran diff_low min diff from=$&w0 to=$&w1
+  meas tran supply_avg avg i(vdd) from=$&w0 to=$&w1
+  if full
+    meas tran t_first when diff=0 rise=1 td=$&w0
+    meas tran t_last when diff=0 rise=17 td=$&w0
+    meas tran ct_avg avg v(ct) from=$&w0 to=$&w1
+    meas tran vb_avg avg v(xcore.vb) from=$&w0 to=$&w1
+    meas tran gate_avg avg v(xcore.gate_p) from=$&w0 to=$&w1
+    meas tran drain_low min v(tank_p) from=$&w0 to=$&w1
+    let drain_current = @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+    meas tran current_peak max drain_current from=$&w0 to=$&w1
+    if current_peak le 0
+      let valid = 0
+    end
+    let over = drain_current - 0.1*current_peak
+    let conducting = (abs(over) + over)/(2*abs(over) + 1e-15)
+    meas tran share avg conducting from=t_first to=t_last
+
+    * thin-oxide stress
+    let pair_dg = abs(v(tank_p) - v(xcore.gate_p))
+    meas tran s0 max pair_dg from=$&w0 to=$&w1
+    let pair_ds = abs(v(tank_p))
+    meas tran s1 max pair_ds from=$&w0 to=$&w1
+    let pair_gs = abs(v(xcore.gate_p))
+    meas tran s2 max pair_gs from=$&w0 to=$&w1
+    let top_sd = abs(v(vdd) - v(ct))
+    meas tran s3 max top_sd from=$&w0 to=$&w1
+    let switch_gate = abs(v(xcore.xbit5_0.switch_p) - v(xcore.switch_gate5))
+    meas tran s4 max switch_gate from=$&w0 to=$&w1
+    let switch_across = abs(v(xcore.xbit5_0.switch_p) - v(xcore.xbit5_0.switch_n))
+    meas tran s5 max switch_across from=$&w0 to=$&w1
+    let switch_bulk = abs(v(xcore.xbit5_0.switch_p))
+    meas tran s6 max switch_bulk from=$&w0 to=$&w1
+    let varactor_on = abs(v(xfine.varactor_p) - v(xfine.xunit0.channel))
+    meas tran s7 max varactor_on from=$&w0 to=$&w1
+    let varactor_off = abs(v(xfine.varactor_p) - v(xfine.xunit62.channel))
+    meas tran s8 max varactor_off from=$&w0 to=$&w1
+    let varactor_bulk = abs(v(xfine.varactor_p))
+    meas tran s9 max varactor_bulk from=$&w0 to=$&w1
+  end
+
+  let amplitude = (diff_high - diff_low)/2
+  let code_list[$&step] = code_now
+  let amplitude_list[$&step] = amplitude
+  let current_list[$&step] = -supply_avg
+  if full
+    let share_list[$&step] = share
+    let frequency_list[$&step] = 16/(t_last - t_first)
+    let ct_list[$&step] = ct_avg
+    let vb_list[$&step] = vb_avg
+    let gate_list[$&step] = gate_avg
+    let trough_list[$&step] = drain_low
+    let vdg_list[$&step] = s0
+    let stress_list[$&step] = max(max(max(max(max(max(max(max(max(s0, s1), s2), s3), s4), s5), s6), s7), s8), s9)
+  end
+  echo step $&step phase $&phase code $&code_now amplitude $&amplitude current $&supply_avg
+  let settle = 4e-9
+  let fresh = 0
+  let extend = 0
+  let code_next = code_now
+
+  if phase eq 0
+    * a pass clears any fail at or above it, a fail any pass at or below it
+    let passed = amplitude ge target
+    if passed
+      if code_now < lowest_pass
+        let lowest_pass = code_now
+      end
+      if highest_fail ge code_now
+        let highest_fail = -1
+      end
+    else
+      if code_now > highest_fail
+        let highest_fail = code_now
+      end
+      if lowest_pass le code_now
+        let lowest_pass = 99
+      end
+    end
+    * a pass at code 0 or a fail at code 31 ends the search only when reached by one code or held
+    let near = abs(code_now - code_before) le 1
+    let found = (lowest_pass eq highest_fail + 1) or ((lowest_pass eq 0) and near) or ((highest_fail eq 31) and near)
+    if step ge 9
+      let found = 1
+      let lowest_pass = code_now
+    end
+    if found
+      let final_code = lowest_pass
+      if highest_fail eq 31
+        let final_code = 31
+      end
+      if (final_code eq code_now) and (full eq 0)
+        let extend = 1
+        let settle = 4e-9
+      end
+      if (final_code eq code_now) and full
+        let final_step = step
+        let phase = 1
+        let code_next = min(final_code + 1, 31)
+        let settle = 6e-9
+        let bit = 0
+        while bit < 6
+          alter vcoarse$&bit dc=$&supply
+          let bit = bit + 1
+        end
+      end
+      if final_code ne code_now
+        let code_next = final_code
+      end
+    else
+      * The first move lands one code short of the current at which the amplitude would reach
+      * the target, so that the search usually ends stepping up. Amplitude over current holds
+      * within a few percent along the codes, and the current settles faster than the amplitude.
+      let move = 1 - 2*passed
+      if step eq 0
+        let current_target = target*current_list[0]/amplitude
+        let move = floor((current_target - current_list[0])/current_step)
+      end
+      let move = max(min(move, 8), -8)
+      let code_next = code_now + move
+      let code_next = max(min(code_next, lowest_pass - 1), highest_fail + 1)
+      let code_next = max(min(code_next, 31), 0)
+      let settle = 4e-9 + 1e-9*abs(code_next - code_now)
+      let code_before = code_now
+    end
+
+  else
+    if phase eq 1
+      * top of the coarse range done, Class-B from its own operating point at coarse 32
+      let top_step = step
+      let phase = 2
+      let fresh = 1
+      let classb_first = step + 1
+      let classb_entry = max(final_code - 2, 0)
+      let code_next = min(classb_entry + 1, 31)
+      alter vmode dc=$&supply
+      let bit = 0
+      while bit < 5
+        alter vcoarse$&bit dc=0
+        let bit = bit + 1
+      end
+
+    else
+      * Class-B steps until two codes bracket Class-C's measured current
+      let classb_count = classb_count + 1
+      let current_c = current_list[final_step]
+      let current_b = -supply_avg
+      if classb_count ge 2
+        let current_before = current_list[step - 1]
+        if (current_before - current_c)*(current_b - current_c) le 0
+          let classb_last = 1
+        end
+      end
+      if classb_last or (classb_count ge 3)
+        let phase = 3
+      else
+        let settle = 8e-9
+        let code_next = code_now + 1 - 2*(current_b gt current_c)
+        if code_next < 0
+          let code_next = code_now + 1
+          let classb_last = 1
+        end
+        if code_next > 31
+          let code_next = code_now - 1
+          let classb_last = 1
+        end
+      end
+    end
+  end
+
+  * next window
+  if phase < 3
+    if code_next ne code_now
+      let code_now = code_next
+      let rest = code_now
+      let bit = 0
+      while bit < 5
+        let level = supply*(rest - 2*floor(rest/2))
+        alter vcurrent$&bit dc=$&level
+        let rest = floor(rest/2)
+        let bit = bit + 1
+      end
+    end
+    let step = step + 1
+    delete all
+    if fresh
+      * Class-B starts one code above its first reading and steps down at 14 ns, so that the
+      * first reading also follows a one-code step rather than the start.
+      let full = 1
+      let w0 = 24e-9
+      let w1 = w0 + 3.8e-9
+      stop when time > 14e-9
+      save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+      tran 4p 200n
+      let code_now = classb_entry
+      let rest = code_now
+      let bit = 0
+      while bit < 5
+        let level = supply*(rest - 2*floor(rest/2))
+        alter vcurrent$&bit dc=$&level
+        let rest = floor(rest/2)
+        let bit = bit + 1
+      end
+      delete all
+      stop when time > $&w1
+      resume
+    else
+      let w0 = w1 + settle
+      let full = (phase gt 0) or extend
+      let w1 = w0 + 1.9e-9 + 1.9e-9*full
+      stop when time > $&w1
+      resume
+    end
+  end
+end
+
+* Class-B at Class-C's measured current, on the line through the last two Class-B codes
+let low = step - 1
+let high = step
+let current_c = current_list[final_step]
+let fraction = (current_c - current_list[low])/(current_list[high] - current_list[low])
+let classb_code_equal = code_list[low] + fraction*(code_list[high] - code_list[low])
+let amplitude_classb_v = amplitude_list[low] + fraction*(amplitude_list[high] - amplitude_list[low])
+let share_classb = share_list[low] + fraction*(share_list[high] - share_list[low])
+let idd_classb_ma = 1e3*(current_list[low] + fraction*(current_list[high] - current_list[low]))
+let f_classb_ghz = 1e-9*(frequency_list[low] + fraction*(frequency_list[high] - frequency_list[low]))
+let ct_classb_v = ct_list[low] + fraction*(ct_list[high] - ct_list[low])
+let gate_classb_v = gate_list[low] + fraction*(gate_list[high] - gate_list[low])
+let trough_classb_v = trough_list[low] + fraction*(trough_list[high] - trough_list[low])
+let classb_code_low = code_list[low]
+let classb_code_high = code_list[high]
+let idd_classb_low_ma = 1e3*current_list[low]
+let idd_classb_high_ma = 1e3*current_list[high]
 
 * figures
-let current_code = $code_trim
-let amplitude_code4_v = $amplitude_low
-let amplitude_code20_v = $amplitude_high
-let amplitude_classc_v = $amplitude_classc
-let amplitude_classb_v = $amplitude_classb
-let idd_classc_ma = $current_classc*1e3
-let idd_classb_ma = $current_classb*1e3
+let current_code = final_code
+let search_windows = final_step + 1
+let amplitude_classc_v = amplitude_list[final_step]
+let idd_classc_ma = 1e3*current_c
 let amplitude_per_ma_classc = amplitude_classc_v/idd_classc_ma
 let amplitude_per_ma_classb = amplitude_classb_v/idd_classb_ma
 let amplitude_per_ma_ratio = amplitude_per_ma_classc/amplitude_per_ma_classb
-let conduction_classc_deg = $share_classc*360
-let conduction_classb_deg = $share_classb*360
+let conduction_classc_deg = 360*share_list[final_step]
+let conduction_classb_deg = 360*share_classb
 let conduction_narrowing_deg = conduction_classb_deg - conduction_classc_deg
-let ct_classc_v = $ct_classc
-let ct_classb_v = $ct_classb
-let vb_classc_v = $vb_classc
-let gate_classc_v = $gate_classc
-let gate_classb_v = $gate_classb
-let trough_classc_v = $trough_classc
-let trough_classb_v = $trough_classb
-let f_classc_ghz = $f_classc/1e9
-let f_classb_ghz = $f_classb/1e9
-let f_top_ghz = $f_top/1e9
-let amplitude_top_v = $amplitude_top
-let idd_top_ma = $current_top*1e3
-let pair_vdg_classc_v = $s0_classc
-let pair_vdg_classb_v = $s0_classb
-let pair_vdg_top_v = $s0_top
-let stress_classc_v = $stress_classc
-let stress_classb_v = $stress_classb
-let stress_top_v = $stress_top
+let ct_classc_v = ct_list[final_step]
+let vb_classc_v = vb_list[final_step]
+let gate_classc_v = gate_list[final_step]
+let trough_classc_v = trough_list[final_step]
+let f_classc_ghz = 1e-9*frequency_list[final_step]
+let code_top = code_list[top_step]
+let f_top_ghz = 1e-9*frequency_list[top_step]
+let amplitude_top_v = amplitude_list[top_step]
+let idd_top_ma = 1e3*current_list[top_step]
+let pair_vdg_classc_v = vdg_list[final_step]
+let pair_vdg_top_v = vdg_list[top_step]
+let stress_classc_v = stress_list[final_step]
+let stress_top_v = stress_list[top_step]
+let stress_classb_v = 0
+let pair_vdg_classb_v = 0
+let index = classb_first
+while index le step
+  let pair_vdg_classb_v = max(pair_vdg_classb_v, vdg_list[index])
+  let stress_classb_v = max(stress_classb_v, stress_list[index])
+  let index = index + 1
+end
 let stress_v = max(max(stress_classc_v, stress_classb_v), stress_top_v)
 let idd_ma = idd_classc_ma
-print current_code amplitude_code4_v amplitude_code20_v
-print amplitude_classc_v amplitude_classb_v idd_classc_ma idd_classb_ma
-print amplitude_per_ma_classc amplitude_per_ma_classb amplitude_per_ma_ratio
-print conduction_classc_deg conduction_classb_deg conduction_narrowing_deg
+
+* A window without the pair's drain current would read as zero conduction, so the run prints
+* no figure and every row of the bench fails.
+if valid eq 0
+  echo dco_core: pair drain current missing in a window
+  rusage time
+  quit 1
+end
+print current_code search_windows amplitude_classc_v idd_classc_ma amplitude_per_ma_classc conduction_classc_deg
+print classb_code_low classb_code_high idd_classb_low_ma idd_classb_high_ma classb_code_equal
+print amplitude_classb_v idd_classb_ma amplitude_per_ma_classb conduction_classb_deg
+print amplitude_per_ma_ratio conduction_narrowing_deg
 print ct_classc_v vb_classc_v gate_classc_v trough_classc_v ct_classb_v gate_classb_v trough_classb_v
-print f_classc_ghz f_classb_ghz f_top_ghz amplitude_top_v idd_top_ma
+print f_classc_ghz f_classb_ghz code_top f_top_ghz amplitude_top_v idd_top_ma
 print pair_vdg_classc_v pair_vdg_classb_v pair_vdg_top_v stress_classc_v stress_classb_v stress_top_v stress_v idd_ma
 rusage time
 .endc

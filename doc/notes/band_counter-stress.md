@@ -84,9 +84,31 @@ band_counter testbench, schematic, 300-cycle window at 2.75 GHz, stress over all
 | slow | 300 of 300 | 1.405 V | gate flop foot, -0.265 V | 0.270 mA | 0.054 mA | 219 / 144 ps | 46 s |
 | fast | 300 of 300 | 1.544 V | gate flop foot, -0.284 V | 0.340 mA | 0.067 mA | 186 / 177 ps | 46 s |
 
+## Static cells in place of the TSPC cells
+
+We then tried three designs without floating nodes, each on scratch copies of the testbench (the full 300-cycle window at 2.75 GHz, schematic, stress taken over every node of the new cells, 42 to 61 CPU s a run). The clock path, the clock gate and bits 1 to 11 stayed as they are.
+
+1. Both TSPC cells became static transmission-gate master-slave flops whose latches hold through a clocked feedback gate rather than a weak keeper. The gate flop made its own clock pair from pre_clk, and bit 0 took gated and gated_b.
+2. The gate flop became a latch that is open while pre_clk is high, with a 6 fF MIM on its storage node, 0.3 um gates and a 20 kohm rppd that slows enable into it. Its copy of the testbench moved enable to 0.1 of a period, so that enable reaches the latch early in the high phase. Bit 0 became a static toggle on the falling edge of gated with its own clock inverter, cleared by a NOR in the master's feedback.
+3. As 2, with bit 0's clock pair taken from an inverter and an always-on transmission gate so that both phases arrive together, 1 um PMOS in the master's gates, a clear NMOS on the master in place of the NOR and a weaker gate_on driver (0.7u/1.4u).
+
+| Attempt | Corner | Count | stress_v | Worst node |
+|---|---|---|---|---|
+| 1 | fast | 300 of 300 | 1.357 V | gate flop master, peak |
+| 1 | slow | 1 of 300 | 1.238 V | gate flop master, peak |
+| 2 | fast | 300 of 300 | 1.384 V | bit 0 master_fb (the NOR output), peak |
+| 2 | slow | 198 of 300 | 1.249 V | bit 0 master_fb, peak |
+| 3 | tt | 300 of 300 | 1.312 V | bit 0 clock_b, peak |
+| 3 | fast | 300 of 300 | 1.355 V | gate_on, peak |
+| 3 | slow | 199 of 300 | 1.237 V | tie, trough |
+
+The enable latch of attempts 2 and 3 works at every corner. Its storage node, its first inverter and the enable path stay within 1.30 V at fast, though the gate_on driver overshoots (1.331 V in attempt 2, and 1.355 V in attempt 3 even with a weaker driver). In attempt 1 the static gate flop could not open its master in the 90 ps that its delayed clock pair left of the low phase at slow. Bit 0 is what fails. At slow a static latch must pass its input and turn its loop through two inverters within gated's high phase, about 130 ps there, and in waveforms of attempt 3 the master reached only 0.86 to 0.94 V before its feedback gate closed. The previous count then changed q_b during the next high phase, so the master sampled a moving input. Wider transmission gates would speed this up, but at fast the clock feedthrough of the present 0.6 to 1 um gates already lifts the master and the slave 40 to 70 mV past a rail, and the limit leaves 60 mV there.
+
+None of the three keeps the count at slow, so the circuit stays as in the Fix section. The best figure of a design that counts at every corner is still the present one (1.507, 1.405 and 1.544 V at tt, slow and fast).
+
 ## Limits
 
-- The row band_counter_stress fails at every corner until both TSPC cells are replaced by cells without floating nodes that still toggle at 2.75 GHz at slow.
+- The row band_counter_stress fails at every corner until both TSPC cells are replaced by cells without floating nodes that still toggle at 2.75 GHz at slow. A static bit 0 needs to turn its latches within 130 ps at slow, and its clock feedthrough must stay under 60 mV at fast.
 - At slow, in a 20-cycle scratch deck, the count is right with pre_clk 236 ps high and 128 ps low and fails (0 of 20) at 253 ps high and 111 ps low. The 300-cycle testbench with its deck changed by hand counted right at 232 ps high and 132 ps low.
 - enable is asynchronous to pre_clk. With enable a quarter period before the sampling edge at slow, the window held 301 pulses, because its rise and fall were taken at different edges. All 301 gated pulses were whole (178 to 180 ps), so the error stays within one count.
 - pre_clk's own overshoot is set by the prescaler's output stage. The stand-in with sharper edges alone gave 1.318 V.

@@ -88,8 +88,8 @@ drain to gate, with 1.48 V of swing at 6.9 mA. At the code that the trim holds a
 above it, the same top code gives 0.99 V of swing and 1.25 V. The pair is therefore safe only while the
 trim holds the amplitude near amp_high, which is what the review's fix (CR-5) asks of the trim.
 
-These runs confirm the direction. Class-C conducts 16 to 27 degrees less than Class-B at equal current
-code and gives 17 to 26 % more amplitude per mA at every corner (core bench below). Two things cost more than the review's
+These runs confirm the direction. At equal measured core current Class-C conducts 18 to 32 degrees less
+than Class-B and gives 15 to 23 % more amplitude per mA at every corner (core bench below). Two things cost more than the review's
 stand-in deck showed. The coil's temperature coefficient (see the note on the coil) makes the slow corner
 need 5.5 mA, and the mode change from Class-B to Class-C settles slowly.
 
@@ -105,34 +105,44 @@ switch before it reads amp_high.
 ## Core bench
 
 The core bench runs the core with its coil, the fine bank, the AC-coupled inputs and the bias block at
-offset code 3 and target 5. It finds the trim code (the lowest code that reaches 0.75 V) from two Class-C
-probes at codes 4 and 20, runs both modes at that code at coarse 32, and runs Class-C one code higher at
-coarse 63 for the stress at the top of the range. The conduction angle is the share of the period in
-which one pair device's channel current exceeds 10 % of its peak, times 360.
+offset code 3 and target 5. Class-C runs at coarse 32 in one transient while the current code steps, as
+the logic's trim does, until it finds the lowest code that holds 0.75 V. The same transient then steps to
+one code higher at coarse 63 for the stress at the top of the range. Class-B runs in a second transient at
+two neighbouring codes whose currents bracket the Class-C current, and its figures are read between them
+at that current (see the note on Class-B). The conduction angle is the share of the period in which one
+pair device's channel current exceeds 10 % of its peak, times 360, over 16 periods.
 
-The figures below are for the 430 um pair (see the note on the coarse range).
+The amplitude follows a code step with a time constant of about 3.5 ns at tt. A run of the core alone at
+code 11 stepped to code 10 at 36 ns was still 13 mV high 4 ns after the step and 3 mV high after 8 ns,
+and a fresh start at code 11 took about 30 ns to come within 1 mV. The bench reads its search windows
+4 ns plus 1 ns a code after each step, so a code within a few mV of 0.75 V can read either way. At fast
+code 3 read 0.7499 V after a step up, and the trim went on to code 4. The figures below come from windows
+that start 8 to 11 ns after their last code step, and 6 ns at the top of the range.
 
-| Figure | tt | slow | fast |
+| Figure, schematic | tt | slow | fast |
 |---|---|---|---|
-| Current code | 11 | 17 | 4 |
-| Class-C amplitude (V) and current (mA) | 0.806, 3.78 | 0.762, 5.20 | 0.855, 2.91 |
-| Class-B amplitude (V) and current (mA) | 0.714, 4.08 | 0.695, 5.52 | 0.715, 3.14 |
-| Amplitude per mA, Class-C over Class-B | 1.22 | 1.16 | 1.29 |
-| Conduction, Class-C and Class-B (deg) | 146.5, 172.4 | 169.1, 186.9 | 132.2, 152.9 |
-| Narrowing (deg) | 25.9 | 17.8 | 20.7 |
-| ct, vb, gate DC in Class-C (V) | 0.634, 0.298, 0.292 | 0.648, 0.340, 0.338 | 0.585, 0.253, 0.253 |
-| Drain trough in Class-C (V) | 0.17 | 0.20 | 0.10 |
-| ct in Class-B (V) | 0.389 | 0.412 | 0.365 |
-| Frequency at coarse 32, Class-C and Class-B (GHz) | 4.824, 4.693 | 4.740, 4.624 | 4.888, 4.737 |
-| Top of the range, code 63 (GHz) and swing (V) | 5.227, 1.03 | 5.189, 1.00 | 5.238, 1.03 |
-| stress_v (V) | 1.29 | 1.25 | 1.28 |
+| Trim code | 10 | 17 | 4 |
+| Class-C amplitude (V) and current (mA) | 0.758, 3.58 | 0.766, 5.24 | 0.814, 2.82 |
+| Class-B codes read, and the code at equal current | 8 and 9, 8.61 | 15 and 16, 15.51 | 3 and 4, 3.05 |
+| Class-B amplitude at equal current (V) | 0.650 | 0.668 | 0.659 |
+| Amplitude per mA, Class-C and Class-B (V/mA) | 0.212, 0.182 | 0.146, 0.127 | 0.289, 0.234 |
+| Amplitude per mA, Class-C over Class-B | 1.167 | 1.148 | 1.234 |
+| Conduction, Class-C and Class-B (deg) | 148.5, 171.3 | 169.1, 187.0 | 132.9, 165.2 |
+| Narrowing (deg) | 22.8 | 17.9 | 32.3 |
+| ct, vb, gate DC in Class-C (V) | 0.639, 0.305, 0.305 | 0.645, 0.339, 0.336 | 0.583, 0.257, 0.260 |
+| Drain trough in Class-C (V) | 0.20 | 0.19 | 0.12 |
+| ct in Class-B (V) | 0.380 | 0.409 | 0.357 |
+| Frequency at coarse 32, Class-C and Class-B (GHz) | 4.822, 4.721 | 4.739, 4.634 | 4.887, 4.766 |
+| Top of the range, code 63 (GHz) and swing (V) | 5.228, 0.995 | 5.186, 1.002 | 5.240, 0.989 |
+| stress_v (V), set at the top of the range | 1.260 | 1.243 | 1.239 |
+| cpu_s | 202 | 208 | 284 |
 
-The conduction is averaged over 16 periods. With the 480 um pair the slow narrowing was 16.2 degrees, and
-the smaller pair raised it to 17.8. The stress rose by 0.01 to 0.03 V, and at every corner it is set at
-the top of the range.
+At equal current code the earlier bench gave ratios of 1.22, 1.16 and 1.29 and narrowings of 25.9, 17.8
+and 20.7 degrees, with Class-B drawing 0.2 to 0.3 mA more.
 
-A corner takes about 40 s of ngspice analysis time (the bench's cpu_s) and about 2.8 CPU minutes for the
-whole process, because each of the five runs reloads the circuit.
+The earlier bench printed cpu_s = 48.7 at tt, but each of its five runs reset the circuit, which also
+restarts ngspice's analysis timer, so cpu_s held only the last run. The whole process took 239 CPU s. The present bench never resets, so its cpu_s is the whole analysis. It simulates 95 to 125 ns of tank
+at about 2.2 CPU s a ns, most of it in the fine bank, and that is set by the settling above.
 
 ## Band coverage
 

@@ -42,6 +42,7 @@ step, though, and the step grew by about 35 % at slow, against 23 % in the AC ru
 capacitance to hold them, now swing far enough to leak charge through the off switch. The least overlap at slow fell to 16.5 % and the carry check to 9.5 MHz.
 
 A tap at 0.28 of the level-shift resistor gave Class-B a gate bias about 90 mV below ct (offset code 3). With a 450 um pair
-this reached 4.937 GHz in Class-B at fast, and the tap alone was worth 68 MHz there. The Class-B conduction at
-slow narrowed with it, and the narrowing fell to 12.4 degrees. A tap at half that depth still left only
-15.5 degrees.
+this reached 4.937 GHz in Class-B at fast, and the tap alone was worth 68 MHz there. We left it out because
+it moves Class-B's gates below ct and so makes the fallback part Class-C, while Class-B stays a conventional
+core with its gates at ct (see the note on Class-B). With the tap the Class-B conduction at slow narrowed
+until Class-C conducted only 12.4 degrees less, and 15.5 degrees with a tap at half that depth.
