@@ -6,7 +6,7 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test check signoff loop loop-transistors bench pending clean
+.PHONY: all rtl test check signoff loop loop-transistors loop-classb-slow bench pending clean
 
 all: rtl
 
@@ -28,6 +28,12 @@ loop: rtl
 loop-transistors: rtl
 	{ echo 'patience = 8'; cat signoff/livlo.toml; } > build/loop-transistors.toml
 	signoff sim build/loop-transistors.toml loop --corner tt -D loop_form=--all-transistors --out build/loop-transistors
+
+# Class-B at start code 8 on transistors at slow, twelve reference cycles, outside CI
+loop-classb-slow: rtl
+	mkdir -p build/loop
+	{ echo 'patience = 2'; cat signoff/livlo.toml; } > build/loop/classb-slow.toml
+	signoff sim build/loop/classb-slow.toml loop --corner slow -D loop_form=--classb --out build/loop/classb-slow
 
 bench:
 	signoff sim signoff/livlo.toml $(BENCH) --corner $(CORNER)

@@ -42,6 +42,107 @@ def tank_frequency(t, a, b, start, least_cycles=8):
     return (rising.size - 1) / (rising[-1] - rising[0])
 
 
+def coil_peaks(t, drop, start, least_cycles=8):
+    """Times after start at which the coil's differential current has a positive peak.
+
+    drop is the voltage across the coil's two inductances taken differentially,
+    L d(i_p - i_n)/dt, so a positive peak of the current is a falling zero crossing.
+    """
+    t = np.asarray(t, dtype=float)
+    drop = np.asarray(drop, dtype=float)
+    if t.size != drop.size:
+        raise ValueError("time and coil drop differ in length")
+    after = t >= start
+    if np.count_nonzero(after) < 2:
+        raise ValueError(f"no samples after {start:g} s")
+    try:
+        peaks = edges.crossings(t[after], drop[after], 0.0, "fall", hysteresis=0.05)
+    except ValueError as error:
+        raise ValueError(f"coil current does not oscillate after {start:g} s ({error})") from None
+    if peaks.size < least_cycles:
+        raise ValueError(f"only {peaks.size} coil current peaks after {start:g} s, {least_cycles} wanted")
+    return peaks
+
+
+def tank_state(t, voltages, coil, start, island, anchors=None):
+    """Node voltages that restart the tank at amplitude, from a settled run.
+
+    The state is read at the positive peaks of the coil's differential current.
+    There the differential inductance carries no voltage, so a DC operating
+    point with tank_p and tank_n held at these values drives the same
+    differential current through the coil resistance. The common-mode current
+    still changes there, and the held tank would put the coil's resistive drop
+    instead of that inductive voltage between ct and the tank. Every node in
+    island (the tank and the nodes coupled to it by capacitors) is therefore
+    moved together by the difference, so that ct and the charge on every
+    coupling capacitor keep their settled values.
+
+    A run from a kick still drifts where a node reaches its DC level through a
+    large resistance. anchors maps such a node to the level that its mean over
+    whole cycles must reach (a node name for that node's own mean, or a
+    voltage), and the node is moved by what its mean still lacks.
+
+    voltages maps node names to their waves and must hold tank_p, tank_n and
+    ct. coil maps coil_p and coil_n (the nodes between each inductance and its
+    resistance) and lp and ln (the inductor currents, tank side to ct) to their
+    waves. Returns (state, current, resistance): the node voltages, the
+    differential coil current and the resistance of one coil arm.
+    """
+    for name in ("tank_p", "tank_n", "ct"):
+        if name not in voltages:
+            raise ValueError(f"no wave for node {name}")
+    for name in ("coil_p", "coil_n", "lp", "ln"):
+        if name not in coil:
+            raise ValueError(f"no coil wave {name}")
+    anchors = dict(anchors or {})
+    missing = sorted((set(island) | set(anchors)) - set(voltages))
+    if missing:
+        raise ValueError(f"no wave for preset node {missing[0]}")
+    for name, level in anchors.items():
+        if isinstance(level, str):
+            if level not in voltages:
+                raise ValueError(f"node {name} is anchored to {level}, which has no wave")
+        elif not np.isfinite(level):
+            raise ValueError(f"node {name} is anchored to {level!r}")
+    t = np.asarray(t, dtype=float)
+    waves = {name: np.asarray(values, dtype=float) for name, values in {**voltages, **coil}.items()}
+    for name, values in waves.items():
+        if values.shape != t.shape:
+            raise ValueError(f"wave {name} has {values.size} samples, time has {t.size}")
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"wave {name} holds a non-finite value")
+
+    drop = (waves["tank_p"] - waves["coil_p"]) - (waves["tank_n"] - waves["coil_n"])
+    peaks = coil_peaks(t, drop, start)
+    at = {name: float(np.mean(np.interp(peaks, t, values))) for name, values in waves.items()}
+    current = (at["lp"] - at["ln"]) / 2
+    if not current > 0:
+        raise ValueError(f"the coil current at its peaks is {current:g} A, not positive")
+    resistance = (at["tank_p"] - at["tank_n"]) / (2 * current)
+    if not resistance > 0:
+        raise ValueError(f"the coil arm resistance comes out at {resistance:g} ohm")
+    common_current = (at["lp"] + at["ln"]) / 2
+    shift = at["ct"] + resistance * common_current - (at["tank_p"] + at["tank_n"]) / 2
+    state = {name: at[name] + (shift if name in island else 0.0) for name in voltages}
+
+    # DC levels not yet reached
+    grid = np.linspace(peaks[0], peaks[-1], 64 * (peaks.size - 1) + 1)
+    mean = {name: float(np.mean(np.interp(grid, t, waves[name]))) for name in set(anchors) | {
+        level for level in anchors.values() if isinstance(level, str)}}
+    for name, level in anchors.items():
+        state[name] += (mean[level] if isinstance(level, str) else level) - mean[name]
+    return state, current, resistance
+
+
+def blend(first, second, share):
+    """Node voltages a share of the way from one state to another."""
+    if set(first) != set(second):
+        raise ValueError("the two states hold different nodes")
+    if not 0 <= share <= 1:
+        raise ValueError(f"share {share!r} lies outside 0 to 1")
+    return {name: first[name] + share * (second[name] - first[name]) for name in first}
+
+
 def band_map(zero, bits, fine_zero, fine_full, direct=None):
     """Band tops and bottoms for every coarse code, by superposition in 1/f^2.
 

@@ -3,6 +3,8 @@
 
 import json
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,10 +21,30 @@ OFFSET_CODE = 4
 TARGET_CODE = 5
 
 STEP = 4e-12
-STOP = 16e-9
-SETTLED = 12e-9
-KICK = 0.5e-3
 CHANNEL_HZ = 4.80e9
+
+# The two end bands of each mode run from a kick, and their state at the end presets every run of the
+# map, which then needs only a few nanoseconds.
+KICK = 0.5e-3
+SETTLE_STOP = 24e-9
+SETTLE_READ = 18e-9
+STOP = 4e-9
+SETTLED = 1e-9
+PARALLEL = 2
+
+# preset nodes
+ISLAND = ["tank_p", "tank_n", "xcore.gate_p", "xcore.gate_n", "xfine.varactor_p", "xfine.varactor_n",
+          *(f"xcore.xbit{bit}_0.switch_{side}" for bit in range(6) for side in "pn")]
+HELD = ["ct", "xcore.vb", "xcore.gate_bias", "top_bias", "shift_bias", "xfine.gate_bias"]
+
+# The fine bank's bias and rails, the top mirror's gate and the coupled nodes still drift at the end of a
+# kick run (the top of the range still rose 13 MHz from 14 to 29 ns at fast), so each is moved to its DC
+# level: the gates to the core's gate bias, the coarse units to vss, the rest to their operating point
+# before the kick.
+AT_START = ["top_bias", "shift_bias", "xfine.gate_bias"]
+ANCHORS = {"xcore.gate_p": "xcore.gate_bias", "xcore.gate_n": "xcore.gate_bias",
+           **{f"xcore.xbit{bit}_0.switch_{side}": 0.0 for bit in range(6) for side in "pn"}}
+COIL = {"coil_p": "v(xcoil.coil_p)", "coil_n": "v(xcoil.coil_n)", "lp": "@l.xcoil.lp[i]", "ln": "@l.xcoil.ln[i]"}
 
 # Direct runs at the bottoms of bands 31 and 15 check the two carries into bits that were
 # themselves measured (31 to 32 and 15 to 16).
@@ -41,6 +63,11 @@ class Corner(runner.Corner):
     def __init__(self):
         super().__init__("dco_bands")
         self.seconds = 0.0
+        self.lock = threading.Lock()
+
+    def add(self, seconds):
+        with self.lock:
+            self.seconds += seconds
 
 
 def bits(value, width):
@@ -79,33 +106,77 @@ def kick_lines():
     return [f"ikick tank_n tank_p pulse(0 {KICK:g} 10p 10p 10p 100p)"]
 
 
+def preset_lines(coarse, state, units):
+    """Initial conditions for every preset node, each coarse unit taking the values of its own bit state."""
+    lines = [f".ic v({name})={value:.6g}" for name, value in state.items() if ".xbit" not in name]
+    for bit in range(6):
+        for unit in range(1 << bit):
+            for side in "pn":
+                value = units[(coarse >> bit) & 1][f"xcore.xbit{bit}_0.switch_{side}"]
+                lines.append(f".ic v(xcore.xbit{bit}_{unit}.switch_{side})={value:.6g}")
+    return lines
+
+
 def simulate(corner, name, lines, stop, saves, step=STEP):
     """One ngspice transient in the corner's folder; returns its saved vectors."""
-    table, _, seconds = runner.ngspice(corner, name, lines, stop, saves, step)
-    corner.seconds += seconds
+    models = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
+    table, _, seconds = runner.ngspice(corner, name, models + lines, stop, saves, step)
+    corner.add(seconds)
     return table
 
 
-def tank_run(corner, coarse, fine, mode_b):
-    """Frequency, differential peak amplitude and common mode of the tank with the codes held."""
-    name = f"tank_{'b' if mode_b else 'c'}_{coarse}_{fine}"
-    table = simulate(corner, name, tank_lines(corner, coarse, fine, mode_b) + kick_lines(), STOP, ["v(tank_p)", "v(tank_n)"])
+def side_by_side(jobs):
+    """Independent runs, PARALLEL at a time; the first failure stops the rest."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            runner.stop_children()
+            raise
+
+
+def measure(corner, name, table, start):
     t = waves.column(table, "time")
     p = waves.column(table, "v(tank_p)")
     n = waves.column(table, "v(tank_n)")
     try:
-        frequency = bands.tank_frequency(t, p, n, SETTLED)
+        frequency = bands.tank_frequency(t, p, n, start)
     except ValueError as error:
         raise SystemExit(f"{name}: {error}")
-    after = t >= SETTLED
+    after = t >= start
     amplitude = float((p - n)[after].max() - (p - n)[after].min()) / 2
     common = float(((p + n) / 2)[after].mean())
     print(f"{name}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V, common mode {common:.3f} V", file=sys.stderr)
     return frequency, amplitude, common
 
 
-def run(corner, coarse, fine, mode_b):
-    return tank_run(corner, coarse, fine, mode_b)[0]
+def settle_run(corner, coarse, fine, mode_b, stop=SETTLE_STOP, read=SETTLE_READ):
+    """Frequency, amplitude and common mode of a run from a kick, and the tank state at its end."""
+    name = f"settle_{'b' if mode_b else 'c'}_{coarse}_{fine}"
+    nodes = HELD + ISLAND
+    saves = [f"v({node})" for node in nodes] + list(COIL.values())
+    table = simulate(corner, name, tank_lines(corner, coarse, fine, mode_b) + kick_lines(), stop, saves)
+    figures = measure(corner, name, table, read)
+    try:
+        voltages = {node: waves.column(table, f"v({node})") for node in nodes}
+        start = {node: float(voltages[node][0]) for node in AT_START}
+        rails = {"xfine.varactor_p": start["xfine.gate_bias"], "xfine.varactor_n": start["xfine.gate_bias"]}
+        state, current, resistance = bands.tank_state(
+            waves.column(table, "time"), voltages, {key: waves.column(table, vector) for key, vector in COIL.items()},
+            read, ISLAND, ANCHORS | start | rails)
+    except ValueError as error:
+        raise SystemExit(f"{name}: {error}")
+    print(f"{name}: coil current {current * 1e3:.2f} mA at its peaks, arm {resistance:.3f} ohm", file=sys.stderr)
+    return figures, state
+
+
+def tank_run(corner, coarse, fine, mode_b, state, units):
+    """Frequency, amplitude and common mode of a run started at amplitude from a preset state."""
+    name = f"tank_{'b' if mode_b else 'c'}_{coarse}_{fine}"
+    lines = tank_lines(corner, coarse, fine, mode_b) + preset_lines(coarse, state, units)
+    table = simulate(corner, name, lines, STOP, ["v(tank_p)", "v(tank_n)"])
+    return measure(corner, name, table, SETTLED)
 
 
 def channel_band(top, bottom):
@@ -116,19 +187,29 @@ def channel_band(top, bottom):
 
 def mode_figures(corner, mode, mode_b):
     # Band k is the k-th band down from the top. If the coarse code raises the frequency, band k is code 63 - k.
-    ends = {code: run(corner, code, 0, mode_b) for code in (0, 63)}
-    code_of = (lambda band: band) if ends[0] > ends[63] else (lambda band: 63 - band)  # noqa: E731
+    ends = dict(zip((0, 63), side_by_side([lambda code=code: settle_run(corner, code, 0, mode_b) for code in (0, 63)])))
+    code_of = (lambda band: band) if ends[0][0][0] > ends[63][0][0] else (lambda band: 63 - band)  # noqa: E731
     print(f"dco_bands: {mode}: band k is coarse code {code_of(0)} {'+' if code_of(1) > code_of(0) else '-'} k", file=sys.stderr)
+    top_state, bottom_state = ends[code_of(0)][1], ends[code_of(63)][1]
+    # a coarse unit whose bit is set takes its switch nodes from the run at code 63, where every bit is set
+    units = {1: ends[63][1], 0: ends[0][1]}
 
-    def measure(band, fine):
-        code = code_of(band)
-        return ends[code] if fine == 0 and code in ends else run(corner, code, fine, mode_b)
+    def preset_run(band, fine):
+        try:
+            state = bands.blend(top_state, bottom_state, band / 63)
+        except ValueError as error:
+            raise SystemExit(f"dco_bands: {mode}: {error}")
+        return tank_run(corner, code_of(band), fine, mode_b, state, units)[0]
 
-    zero = measure(0, 0)
-    bit_runs = [measure(1 << bit, 0) for bit in range(6)]
-    fine_zero = measure(0, 63)
-    fine_full = (measure(63, 0), measure(63, 63))
-    direct = {band: measure(*band) for band in CHECKS}
+    # The ends run again from their own state, so that every figure of the map comes from the same kind of run.
+    wanted = [(0, 0)] + [(1 << bit, 0) for bit in range(6)] + [(0, 63), (63, 0), (63, 63)] + CHECKS
+    runs = dict(zip(wanted, side_by_side([lambda band=band: preset_run(*band) for band in wanted])))
+
+    zero = runs[(0, 0)]
+    bit_runs = [runs[(1 << bit, 0)] for bit in range(6)]
+    fine_zero = runs[(0, 63)]
+    fine_full = (runs[(63, 0)], runs[(63, 63)])
+    direct = {band: runs[band] for band in CHECKS}
     try:
         top, bottom, errors = bands.band_map(zero, bit_runs, fine_zero, fine_full, direct)
         overlap, pair = bands.least_overlap(top, bottom)

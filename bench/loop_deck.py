@@ -51,12 +51,6 @@ def ctrl_word(channel_n):
     return (0, 0x0001 | (4 if channel_n == 31 else 0))
 
 
-def gain_word(address, kp, ki_sixteenths):
-    if not (0 <= kp <= 63 and 0 <= ki_sixteenths <= 63):
-        raise SystemExit(f"loop: gain out of range (kp {kp}, ki {ki_sixteenths})")
-    return (address, (ki_sixteenths << 8) | kp)
-
-
 def test_writes(coarse, integrator, mode_b=0, current_code=31):
     """TEST words: codes, integrator in sixteenths, then entry into ACQUIRE."""
     sixteenths = round(integrator * 16)
@@ -66,22 +60,30 @@ def test_writes(coarse, integrator, mode_b=0, current_code=31):
     return [(8, codes), (8, (1 << 14) | sixteenths), (8, (2 << 14) | 5)]
 
 
-def preload(channel_n, coarse, integrator, current_code, gains):
-    """Every write of a run's preload, the entry last."""
-    words = [ctrl_word(channel_n)]
-    if gains is not None:
-        words += [gain_word(2, *gains["acquire"]), gain_word(3, *gains["track"])]
-    return words + test_writes(coarse, integrator, current_code=current_code)
+def preload(channel_n, coarse, integrator, current_code, mode_b=0):
+    """Every write of a run's preload, the entry last. The gain words keep their reset values."""
+    return [ctrl_word(channel_n)] + test_writes(coarse, integrator, mode_b, current_code)
 
 
-def compile_logic(folder, writes, restart_release, first_edge, done_cycles=0, turn_cycles=0):
+def compile_logic(folder, writes, restart_release, first_edge, done_cycles=0, turn_cycles=0, track_cycles=0,
+                  acquire_cycles=0, late=(0.0, [])):
+    """The harness with its writes; late is a time and the writes made then, on the preload clock."""
+    late_time, late_writes = late
+    if late_writes and not restart_release < late_time < first_edge + REFERENCE_PERIOD / 2 - 0.1e-9:
+        raise SystemExit(f"loop: late writes at {late_time:g} s fall outside the wait for the entry")
+    if not 0 <= acquire_cycles < 1024:
+        raise SystemExit(f"loop: {acquire_cycles} ACQUIRE cycles do not fit GEAR_CYCLES")
+    task = lambda name, words: [f"task automatic {name};",  # noqa: E731
+                                *(f"  write_register(4'd{address}, 16'h{data:04x});" for address, data in words),
+                                "endtask"]
     lines = [f"localparam integer RestartRelease = {round(restart_release * 1e12)};",
              f"localparam integer FirstEdge = {round(first_edge * 1e12)};",
              f"localparam integer DoneCycles = {done_cycles};",
              f"localparam integer TurnCycles = {turn_cycles};",
-             "task automatic writes;",
-             *(f"  write_register(4'd{address}, 16'h{data:04x});" for address, data in writes),
-             "endtask"]
+             f"localparam integer TrackCycles = {track_cycles};",
+             f"localparam integer AcquireCycles = {acquire_cycles};",
+             f"localparam integer LateTime = {round(late_time * 1e12) if late_writes else 0};",
+             *task("writes", writes), *task("late_writes", late_writes)]
     (folder / "loop_writes.svh").write_text("\n".join(lines) + "\n")
     sources = [str(ROOT / "bench" / "loop_harness.sv"), *sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))]
     done = subprocess.run(["iverilog", "-g2012", "-o", "loop.vvp", "-I", ".", *sources], cwd=folder,
@@ -119,39 +121,66 @@ def static_codes(corner, coarse, fine, codes, mode_b=0):
     return [f"vcode_{name} {name} 0 {corner.vdd * level:g}" for name, level in levels.items()]
 
 
+def statements(path):
+    """The netlist's statements, each with its continuation lines joined, in order."""
+    joined = []
+    for line in Path(path).read_text().split("\n"):
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
 def tank_top(corner):
     """The analog top less the counters, the reference buffer and the detector, for the band map."""
-    kept, skipping = [], False
-    for line in (ROOT / "ip" / "livlo.spice").read_text().split("\n"):
-        if line.split()[:1] in (["xswallow"], ["xband"], ["xref"], ["xbbpd"]):
-            skipping = True
-            continue
-        if skipping and line.startswith("+"):
-            continue
-        skipping = False
-        kept.append(line)
+    kept = [line for line in statements(ROOT / "ip" / "livlo.spice")
+            if line.split()[:1] not in (["xswallow"], ["xband"], ["xref"], ["xbbpd"])]
     path = corner.folder / "tank_top.spice"
     path.write_text("\n".join(kept))
     return path
 
 
-def settling_top(corner, channel, divider, channel_n, correction=0.0):
-    """Behavioural tank and dividers fitted at this corner, with the reference buffer and detector on transistors."""
-    ports = " ".join(TOP_PORTS)
+# The behavioural tank takes the place of the tank's instances and the behavioural divider that
+# of the dividers'. The band counter goes too, since the behavioural divider gives no pre_clk.
+TANK_INSTANCES = ("xcoil", "xcore", "xfine")
+DIVIDER_INSTANCES = ("xprescaler", "xswallow", "xband")
+
+# The bias block, the peak detector and the LO buffer keep their instance lines, and so their
+# wiring, but run as stand-ins: on transistors they made a settling run about 3.7 times slower.
+STANDINS = {"bias": "bias_standin", "peak_detector": "peak_detector_standin", "lo_buffer": "lo_buffer_standin"}
+
+
+def settling_top(corner, channel, divider, channel_n, correction=0.0, source=None):
+    """The analog top with the tank and dividers swapped for behavioural ones fitted at this corner."""
+    source = Path(source or ROOT / "ip" / "livlo.spice")
     coarse = " ".join(bus("coarse", 6))
     fine = " ".join(bus("fine", 64))
     bottom = channel["frequency_16"] + channel["unit"] * 16 - channel["band_step"] * channel["coarse"] + correction
     high_cycles = min(channel_n - 1, max(1, round(divider["duty"] * channel_n)))
-    lines = ["* settling top, written by bench/loop.py", f".subckt livlo {ports}",
-             f"xdco tank_p tank_n {coarse} {fine} vdd_dco vss dco_behavioural f_bottom={bottom:.9g} "
-             f"band_step={channel['band_step']:.6g} fine_unit={channel['unit']:.6g} amplitude={channel['amplitude']:.4g}",
-             f"xdivider tank_p tank_n div_p div_n vdd_div vss divider_behavioural n={channel_n} high_cycles={high_cycles} "
-             f"delay={max(divider['delay'] - 1e-12, 1e-12):.4g} skew={max(divider['skew'], 1e-12):.4g} "
-             f"high={divider['high']:.4g} low={divider['low']:.4g} edge={divider['edge'] / 0.6:.4g}",
-             "xref ref_in ref_clk vdd_aux vss ref_buffer", "xbbpd ref_clk div_p div_n early vdd_aux vss bbpd",
-             "cref_clk ref_clk vss 20f", "cdiv_p div_p vss 5f", "cdiv_n div_n vss 5f",
-             "rhigh amp_high vdd_aux 1k", "ralive amp_alive vdd_aux 1k", "rlo_p lo_p vdd_lo 1k", "rlo_n lo_n vdd_lo 1k",
-             *(f"rcount{bit} count{bit} vss 1k" for bit in range(12)), ".ends livlo"]
+    dco = (f"xdco tank_p tank_n {coarse} {fine} vdd_dco vss dco_behavioural f_bottom={bottom:.9g} "
+           f"band_step={channel['band_step']:.6g} fine_unit={channel['unit']:.6g} amplitude={channel['amplitude']:.4g}")
+    counter = (f"xdivider tank_p tank_n div_p div_n vdd_div vss divider_behavioural n={channel_n} "
+               f"high_cycles={high_cycles} delay={divider['delay']:.4g} skew={divider['skew']:.4g} "
+               f"high={divider['high']:.4g} low={divider['low']:.4g} edge={divider['edge'] / 0.6:.4g}")
+    lines, found = [], set()
+    for line in statements(source):
+        name = line.split()[0].lower() if line.split() else ""
+        if name in TANK_INSTANCES + DIVIDER_INSTANCES:
+            found.add(name)
+            if name == TANK_INSTANCES[0]:
+                lines.append(dco)
+            elif name == DIVIDER_INSTANCES[0]:
+                lines.append(counter)
+            continue
+        fields = line.split("$")[0].split()
+        if name.startswith("x") and fields[-1].lower() in STANDINS:
+            found.add(fields[-1].lower())
+            line = " ".join(fields[:-1] + [STANDINS[fields[-1].lower()]])
+        lines.append(line)
+    missing = set(TANK_INSTANCES + DIVIDER_INSTANCES + tuple(STANDINS)) - found
+    if missing:
+        raise SystemExit(f"loop: {source} has no instance {', '.join(sorted(missing))} to swap")
     path = corner.folder / f"settling_top_{channel_n}.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -165,7 +194,7 @@ def reference_source(corner, phase):
 def circuit(corner, reference_phase, presets, top, behavioural=False):
     lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"']
     if behavioural:
-        lines += [f'.include "{ROOT}/bench/behavioural/{name}.spice"' for name in ("dco", "dividers")]
+        lines += [f'.include "{ROOT}/bench/behavioural/{name}.spice"' for name in ("dco", "dividers", "standins")]
     lines.append(f'.include "{top}"')
     lines += [f"v{name} {name} 0 {corner.vdd:g}" for name in SUPPLIES]
     lines += reference_source(corner, reference_phase)
@@ -192,8 +221,9 @@ def logic_lines(corner, bridge_edge):
     ]
 
 
-def ngspice(corner, name, lines, stop, saves, step, options="", stop_when=None):
+def ngspice(corner, name, lines, stop, saves, step, options="", stop_when=None, settings=()):
     """One transient of the loop bench."""
     # KLU halves the run time of these transients; it is never used for .noise. The operating
     # point of the whole top converges only with a shunt on every node: 1 Gohm adds at most 1.3 nA.
-    return runner.ngspice(corner, name, lines, stop, saves, step, f"klu rshunt=1e9 {options}".rstrip(), stop_when)
+    return runner.ngspice(corner, name, lines, stop, saves, step, f"klu rshunt=1e9 {options}".rstrip(), stop_when,
+                          settings)

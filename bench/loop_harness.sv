@@ -37,11 +37,12 @@ module loop_harness (
   integer      cycle = 0;
   integer      held = 0;
   integer      turned = -1;
+  integer      tracked = 0;
   logic        first_early = 1'b0;
   logic        started = 1'b0;
   integer      log;
 
-  // the run's release time, done count and register writes, written by the bench
+  // the run's release time, done counts and register writes, written by the bench
   `include "loop_writes.svh"
 
   assign logic_clk = on_reference ? clk : preload_clk;
@@ -71,6 +72,12 @@ module loop_harness (
     reg_write = 1'b0;
   endtask
 
+  // gear shift after the given count of ACQUIRE cycles, BAND_UNITS kept at its reset value
+  task automatic shorten_acquire(input logic [9:0] cycles);
+    reg_address = 4'd5;
+    #1 write_register(4'd5, {reg_rdata[15:10], cycles});
+  endtask
+
   // Preload before the first reference edge, release the divider, then hand the logic's clock
   // to the reference. The logic takes its first reference clock at the second logged edge,
   // because the detector's decision on the first one is what that clock must act on.
@@ -81,12 +88,22 @@ module loop_harness (
     #1 rst_n = 1'b1;
     log = $fopen("harness.log", "w");
     $fwrite(log, "cycle time_ps early amp_alive state fine integrator lock mode_b coarse\n");
+    // Every pulse after the TEST entry is a loop step, so the gear word goes first.
     repeat (3) pulse;
+    if (AcquireCycles > 0)
+      shorten_acquire(AcquireCycles);
     writes;
     if ($time < RestartRelease) #(RestartRelease - $time);
     restart_hold = 1'b0;
     if ($time < FirstEdge) #(FirstEdge - $time);
     started = 1'b1;
+
+    // The corrected fine code goes in just before the entry edge, so the divider's edges up to
+    // the entry are those of the pre-run, which ran at the first code.
+    if (LateTime > 0) begin
+      if ($time < LateTime) #(LateTime - $time);
+      late_writes;
+    end
     @(posedge clk);
     @(negedge clk);
     on_reference = 1'b1;
@@ -99,6 +116,8 @@ module loop_harness (
               logic_core.state, $countones(fine), logic_core.integrator, lock, mode_b, coarse);
       $fflush(log);
       held <= (lock && logic_core.state == 4'd6) ? held + 1 : 0;
+      if (logic_core.state == 4'd6)
+        tracked <= tracked + 1;
       if (cycle == 1)
         first_early <= early;
       else if (cycle > 1 && turned < 0 && early != first_early)
@@ -107,6 +126,7 @@ module loop_harness (
     end
   end
 
-  // done once the hold has been seen, or some cycles after the detector's first turn
-  assign done = (DoneCycles > 0 && held >= DoneCycles) || (TurnCycles > 0 && turned >= 0 && cycle - turned >= TurnCycles);
+  // done once the hold has been seen, or some cycles after the detector's first turn and in TRACK
+  assign done = (DoneCycles > 0 && held >= DoneCycles)
+             || (TurnCycles > 0 && turned >= 0 && cycle - turned >= TurnCycles && tracked >= TrackCycles);
 endmodule

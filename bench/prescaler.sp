@@ -1,13 +1,7 @@
-prescaler testbench: division by 31 and 32 through the swallow counter at both ends of the band search range
+prescaler testbench: division by 31 and 32 through the swallow counter, both modes, from the low end to the corner's top frequency
 
 .option rshunt=1e9
-.param freq=4.1g
-
-* Tank swing a side and common mode: 0.41 V around 0.68 V at slow, 0.40 V around 0.63 V at tt,
-* 0.43 V around 0.585 V at fast. The corner is told apart by its supply, which is the only corner
-* value a deck sees.
-.param tank_amplitude={vdd < 1.17 ? 0.41 : (vdd < 1.23 ? 0.40 : 0.43)}
-.param tank_common={vdd < 1.17 ? 0.68 : (vdd < 1.23 ? 0.63 : 0.585)}
+.param freq=4.42g tank_amplitude=0.4 tank_common=0.6
 
 vdd vdd 0 {vdd}
 vdd32 vdd32 0 {vdd}
@@ -39,8 +33,8 @@ xpcml32 cml_bias32 pgate vdd_reference vdd_reference sg13_lv_pmos w=4u l=1u m=8
 xncml32 cml_bias32 cml_bias32 0 0 sg13_lv_nmos w=2u l=0.26u
 xcmcml32 cml_bias32 0 cap_cmim w=18u l=18u
 
-* restart, released after 2 ns of clocks
-vrestart restart 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
+* restart, released after 1.2 ns of clocks
+vrestart restart 0 pwl(0 {vdd} 1.2n {vdd} 1.25n 0)
 
 * N = 31, P = 15 and S = 1
 vp31_4 p31_4 0 0
@@ -86,78 +80,102 @@ cdiv32_n div32_n 0 10f
 
 .control
 set num_threads=1
-let run = 0
-foreach frequency 4.1g 5.5g
-  alterparam freq=$frequency
-  reset
-  let run = run + 1
-  let f = 4.1e9*(run = 1) + 5.5e9*(run = 2)
-  let step = 0.02/f
-  let stop = 6.5e-9 + 34/f
-  tran $&step $&stop
 
-  * one division period of each counter, from its first rising edge after restart
-  meas tran supply avg v(vdd) from=0 to=1n
-  let half = supply/2
+* corner from the supply
+* A deck sees no corner name, so the supply tells the corners apart, and a crossing of supply and
+* process would be misread. Amplitudes are a side, from tank runs with the real loads: Class-C at
+* the trimmed current code, Class-B at start code 8, each at coarse code 32 (low end) and 48 (top).
+* The top is 1.05 times the highest frequency that band search visits (code 48 at fine code 32,
+* or code 32 where the search never goes above it). The low end is the 4.65 GHz channel less 5 %.
+op
+let supply = v(vdd)
+if supply < 1.17
+  set values = ( 4.42e9 0.382 0.60 5.21e9 0.440 0.57 4.42e9 0.259 0.37 5.09e9 0.289 0.36 )
+else
+  if supply < 1.23
+    set values = ( 4.42e9 0.405 0.59 5.27e9 0.458 0.56 4.42e9 0.318 0.35 5.12e9 0.337 0.36 )
+  else
+    set values = ( 4.42e9 0.436 0.54 5.10e9 0.436 0.54 4.42e9 0.389 0.39 5.06e9 0.404 0.40 )
+  end
+end
+set stress_all = 0
+
+* frequency, amplitude and common mode of each case in turn
+set index = 0
+foreach end low_classc top_classc low_classb top_classb
+  let position = $index*3 + 1
+  set fset = $values[$&position]
+  let position = position + 1
+  set aset = $values[$&position]
+  let position = position + 1
+  set cset = $values[$&position]
+  alterparam freq=$fset
+  alterparam tank_amplitude=$aset
+  alterparam tank_common=$cset
+  reset
+  let f = $fset
+  let step = 0.02/f
+  let stop = 2n + 76/f
+  tran $&step $&stop
+  * the transient opens a new plot, so f and stop are set again there
+  let f = $fset
+  let stop = 2n + 76/f
+
+  * second division period of each counter after restart
+  meas tran supply_run avg v(vdd) from=0 to=1n
+  let half = supply_run/2
   let bad31 = 0
   let bad32 = 0
-  let r31_1 = -1
   let r31_2 = -1
-  let r32_1 = -1
+  let r31_3 = -1
   let r32_2 = -1
-  meas tran r31_1 when v(div_p)=$&half rise=1 td=2.05n
-  meas tran r31_2 when v(div_p)=$&half rise=2 td=2.05n
-  meas tran r32_1 when v(div32_p)=$&half rise=1 td=2.05n
-  meas tran r32_2 when v(div32_p)=$&half rise=2 td=2.05n
-  if r31_2 < 0
+  let r32_3 = -1
+  meas tran r31_2 when v(div_p)=$&half rise=2 td=1.25n
+  meas tran r31_3 when v(div_p)=$&half rise=3 td=1.25n
+  meas tran r32_2 when v(div32_p)=$&half rise=2 td=1.25n
+  meas tran r32_3 when v(div32_p)=$&half rise=3 td=1.25n
+  if r31_3 < 0
     let bad31 = 1
   end
-  if r32_2 < 0
+  if r32_3 < 0
     let bad32 = 1
   end
-  let n31 = (r31_2 - r31_1)*f
-  let n32 = (r32_2 - r32_1)*f
-  let mean32 = n32/16
+  let n31 = (r31_3 - r31_2)*f
+  let n32 = (r32_3 - r32_2)*f
 
-  * every pre_clk period in that division period
+  * divide by 2 on pre_clk itself, 16 periods from 6 ns, clear of the start-up
+  let d1 = -1
+  let d17 = -1
+  meas tran d1 when v(pre_clk32)=$&half rise=1 td=6n
+  meas tran d17 when v(pre_clk32)=$&half rise=17 td=6n
+  let bad_div2 = (d17 lt 0)
+  let mean_div2 = (d17 - d1)*f/16
+
+  * every pre_clk period in the N = 31 division period
   let longest31 = 0
   let shortest31 = 100
   let threes31 = 0
-  let longest32 = 0
-  let shortest32 = 100
   let k = 1
   while k <= 16
     let e31 = -1
-    let e32 = -1
-    meas tran e31 when v(pre_clk)=$&half rise=$&k td=$&r31_1
-    meas tran e32 when v(pre_clk32)=$&half rise=$&k td=$&r32_1
+    meas tran e31 when v(pre_clk)=$&half rise=$&k td=$&r31_2
     if e31 < 0
       let bad31 = 1
     end
-    if e32 < 0
-      let bad32 = 1
-    end
     if k > 1
       let p31 = (e31 - last31)*f
-      let p32 = (e32 - last32)*f
       let longest31 = longest31*(longest31 ge p31) + p31*(p31 gt longest31)
       let shortest31 = shortest31*(shortest31 le p31) + p31*(p31 lt shortest31)
       let threes31 = threes31 + (p31 gt 2.5)
-      let longest32 = longest32*(longest32 ge p32) + p32*(p32 gt longest32)
-      let shortest32 = shortest32*(shortest32 le p32) + p32*(p32 lt shortest32)
     end
     let last31 = e31
-    let last32 = e32
     let k = k + 1
   end
 
-  * supply, swings and stress from 4 ns, after start-up
+  * supply, swings and stress after start-up
   meas tran idd avg i(vdd) from=4n to=$&stop
-  meas tran idd32 avg i(vdd32) from=4n to=$&stop
   meas tran pre_clk_high max v(pre_clk) from=4n to=$&stop
   meas tran pre_clk_low min v(pre_clk) from=4n to=$&stop
-  meas tran pre_clk32_high max v(pre_clk32) from=4n to=$&stop
-  meas tran pre_clk32_low min v(pre_clk32) from=4n to=$&stop
   meas tran clock_high max v(xdut.clk_p) from=4n to=$&stop
   meas tran clock_low min v(xdut.clk_p) from=4n to=$&stop
   let track_gap = v(xdut.xmaster_a.track) - v(xdut.clk_p)
@@ -166,8 +184,8 @@ foreach frequency 4.1g 5.5g
   meas tran drive_low min v(xdut.convert_out) from=4n to=$&stop
   meas tran supply_high max v(vdd) from=4n to=$&stop
 
-  * stress after start-up: clock gates, tail drains, converter and output inverter
-  let stress = vecmax(clock_high)
+  * clock gates, tail drains, converter and output inverter
+  let stress = clock_high
   let stress = stress*(stress ge track_high) + track_high*(track_high gt stress)
   let stress = stress*(stress ge pre_clk_high) + pre_clk_high*(pre_clk_high gt stress)
   let stress_low = supply_high - pre_clk_low
@@ -175,20 +193,17 @@ foreach frequency 4.1g 5.5g
   let stress = stress*(stress ge drive_high) + drive_high*(drive_high gt stress)
   let stress_low = supply_high - drive_low
   let stress = stress*(stress ge stress_low) + stress_low*(stress_low gt stress)
+  let stress_before = $stress_all
+  let stress = stress*(stress ge stress_before) + stress_before*(stress_before gt stress)
+  set stress_all = "$&stress"
 
   let idd_ma = -idd*1e3
-  let idd32_ma = -idd32*1e3
   let pre_clk_swing = pre_clk_high - pre_clk_low
-  let pre_clk32_swing = pre_clk32_high - pre_clk32_low
   let clock_swing = clock_high - clock_low
-  if run = 1
-    set end = low
-    set stress_first = "$&stress"
-  else
-    set end = high
-    let stress_first = $stress_first
-    let stress = stress*(stress ge stress_first) + stress_first*(stress_first gt stress)
-  end
+  let f_ghz = f/1e9
+  let amplitude_v = $aset
+  echo "f_ghz_$end = $&f_ghz"
+  echo "tank_amplitude_v_$end = $&amplitude_v"
   if bad31 = 0
     echo "n31_$end = $&n31"
     echo "ratio_div3_$end = $&longest31"
@@ -197,23 +212,20 @@ foreach frequency 4.1g 5.5g
   end
   if bad32 = 0
     echo "n32_$end = $&n32"
-    echo "ratio_div2_$end = $&mean32"
-    echo "longest_div2_$end = $&longest32"
-    echo "shortest32_$end = $&shortest32"
+  end
+  if bad_div2 = 0
+    echo "ratio_div2_$end = $&mean_div2"
   end
   echo "idd_ma_$end = $&idd_ma"
-  echo "idd32_ma_$end = $&idd32_ma"
   echo "pre_clk_swing_v_$end = $&pre_clk_swing"
-  echo "pre_clk_swing_div2_v_$end = $&pre_clk32_swing"
   echo "clock_swing_v_$end = $&clock_swing"
+  * reset clears the analysis time, so each run prints its own
+  rusage time
+  let index = $index + 1
+  set index = "$&index"
 end
 
-meas tran tank_peak max v(tank_p)
-meas tran tank_trough min v(tank_p)
-let tank_amplitude_v = (tank_peak - tank_trough)/2
-print tank_amplitude_v
-echo "stress_v = $&stress"
-rusage time
+echo "stress_v = $stress_all"
 .endc
 
 .end

@@ -70,12 +70,15 @@ def stop_children():
             process.kill()
 
 
-def ngspice(corner, name, lines, stop, saves, step, options="klu", stop_when=None):
-    """One transient; returns the waves, the log's usage figures and the CPU seconds."""
+def ngspice(corner, name, lines, stop, saves, step, options="klu", stop_when=None, settings=()):
+    """One transient; returns the waves, the log's usage figures and the CPU seconds.
+
+    settings are extra control variables set before the run (for example xtrtol=7).
+    """
     deck = corner.folder / f"{name}.cir"
     data = corner.folder / f"{name}.txt"
     control = [".control", "set num_threads=1", "set numdgt=15", "set wr_singlescale", "set wr_vecnames",
-               "save " + " ".join(saves)]
+               *(f"set {setting}" for setting in settings), "save " + " ".join(saves)]
     if stop_when:
         control.append(f"stop when {stop_when}")
     control += [f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "rusage totiter traniter tranpoints trantime",

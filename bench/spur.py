@@ -22,6 +22,8 @@ STEP = 1 / CARRIER_HZ / 50
 COARSE = 32
 FINE = 32
 GAIN_CODES = (28, 36)
+SETTLE_STOP = 16e-9
+SETTLE_READ = 10e-9
 
 # edges, in the time of the clock source
 START = 1e-9
@@ -152,8 +154,12 @@ def main():
     corner = dco_bands.Corner()
 
     # DCO gain, transistors, at the lock-like codes
-    low = dco_bands.tank_run(corner, COARSE, GAIN_CODES[0], 0)
-    high = dco_bands.tank_run(corner, COARSE, GAIN_CODES[1], 0)
+    # Both gain runs start from the same state, so its settling drops out of their difference.
+    _, state = dco_bands.settle_run(corner, COARSE, FINE, 0, SETTLE_STOP, SETTLE_READ)
+    units = {0: state, 1: state}
+    low, high, align = dco_bands.side_by_side(
+        [lambda fine=fine: dco_bands.tank_run(corner, COARSE, fine, 0, state, units) for fine in GAIN_CODES]
+        + [lambda: alignment(corner)])
     gain_hz = (low[0] - high[0]) / (GAIN_CODES[1] - GAIN_CODES[0])
     amplitude = (low[1] + high[1]) / 2
     common = (low[2] + high[2]) / 2
@@ -161,7 +167,7 @@ def main():
         raise SystemExit(f"spur: the fine code does not lower the frequency ({gain_hz:.4g} Hz a unit)")
 
     # disturbance
-    lines, periods = disturbance_lines(corner, amplitude, common, alignment(corner))
+    lines, periods = disturbance_lines(corner, amplitude, common, align)
     saves = ["v(tank_p)", "v(tank_n)", "i(vtank_p)", "i(vtank_n)", "v(early)", "v(ref_clk)", "v(div_p)"]
     table = dco_bands.simulate(corner, "spur_disturbance", lines, periods * PERIOD + START, saves, step=STEP)
     t = waves.column(table, "time")

@@ -2,16 +2,8 @@ Swallow counter testbench
 .option rshunt=1e9
 
 * pre_clk comes from the prescaler itself, driven at the tank's own amplitude, because the
-* converter's duty at the slow corner (high for longer than low above 4.6 GHz) is what the
-* counter's flops have to tolerate. 5.5 GHz first (pre_clk 2.75 GHz, above the band search's
-* top), then 4.8 GHz (2.4 GHz).
-.param freq=5.5g
-
-* Tank swing a side and common mode: 0.41 V around 0.68 V at slow, 0.40 V around 0.63 V at tt,
-* 0.43 V around 0.585 V at fast. The corner is told apart by its supply, the only corner value a
-* deck sees.
-.param tank_amplitude={vdd < 1.17 ? 0.41 : (vdd < 1.23 ? 0.40 : 0.43)}
-.param tank_common={vdd < 1.17 ? 0.68 : (vdd < 1.23 ? 0.63 : 0.585)}
+* converter's duty at the slow corner is what the counter's flops have to tolerate.
+.param freq=4.8g tank_amplitude=0.4 tank_common=0.6
 
 vdd32 vdd32 0 {vdd}
 vdd31 vdd31 0 {vdd}
@@ -93,16 +85,43 @@ cw_d31_n d31_n 0 2f
 
 .control
 set num_threads=1
+
+* corner from the supply
+* A deck sees no corner name, so the supply tells the corners apart, and a crossing of supply and
+* process would be misread. The top is the prescaler testbench's Class-C top (1.05 times the
+* highest frequency that band search visits), at the Class-C amplitude of coarse code 48 (32 at
+* fast, where the search stays below it). The second case is the 4.80 GHz channel.
+op
+let supply_op = v(vdd32)
+if supply_op < 1.17
+  set values = ( 5.21e9 0.440 0.57 4.8e9 0.382 0.60 )
+else
+  if supply_op < 1.23
+    set values = ( 5.27e9 0.458 0.56 4.8e9 0.405 0.59 )
+  else
+    set values = ( 5.10e9 0.436 0.54 4.8e9 0.436 0.54 )
+  end
+end
+
 set top = 1
-foreach frequency 5.5g 4.8g
-  alterparam freq=$frequency
+set index = 0
+foreach case top channel
+  let position = $index*3 + 1
+  set fset = $values[$&position]
+  let position = position + 1
+  set aset = $values[$&position]
+  let position = position + 1
+  set cset = $values[$&position]
+  alterparam freq=$fset
+  alterparam tank_amplitude=$aset
+  alterparam tank_common=$cset
   reset
-  let f = 5.5e9*$top + 4.8e9*(1 - $top)
+  let f = $fset
   let step = 0.02/f
   let stop = 5.5e-9 + 70/f
   tran $&step $&stop
   * the transient opens a new plot, so f and stop are set again there
-  let f = 5.5e9*$top + 4.8e9*(1 - $top)
+  let f = $fset
   let stop = 5.5e-9 + 70/f
 
   meas tran supply find v(vdrive) at=1n
@@ -258,45 +277,62 @@ foreach frequency 5.5g 4.8g
     meas tran idd avg i(vdd31) from=$&r31_2 to=$&r31_3
     let idd_ma = -idd*1e3
 
-    * stress after restart: the largest voltage from any of the fastest nodes to either rail
-    meas tran peak_clock max v(xdut31.clock) from=2n to=$&stop
-    meas tran peak_count_clock max v(xdut31.count_clock) from=2n to=$&stop
-    meas tran peak_x max v(xdut31.x) from=2n to=$&stop
-    meas tran peak_mc max v(mc31) from=2n to=$&stop
-    meas tran peak_div_p max v(div31_p) from=2n to=$&stop
-    meas tran peak_div_n max v(div31_n) from=2n to=$&stop
-    meas tran peak_pin max v(pre_clk31) from=2n to=$&stop
-    meas tran trough_clock min v(xdut31.clock) from=2n to=$&stop
-    meas tran trough_count_clock min v(xdut31.count_clock) from=2n to=$&stop
-    meas tran trough_x min v(xdut31.x) from=2n to=$&stop
-    meas tran trough_mc min v(mc31) from=2n to=$&stop
-    meas tran trough_div_p min v(div31_p) from=2n to=$&stop
-    meas tran trough_div_n min v(div31_n) from=2n to=$&stop
-    meas tran trough_pin min v(pre_clk31) from=2n to=$&stop
-    let peaks = vector(7)
-    let peaks[0] = peak_clock
-    let peaks[1] = peak_count_clock
-    let peaks[2] = peak_x
-    let peaks[3] = peak_mc
-    let peaks[4] = peak_div_p
-    let peaks[5] = peak_div_n
-    let peaks[6] = peak_pin
-    let troughs = vector(7)
-    let troughs[0] = trough_clock
-    let troughs[1] = trough_count_clock
-    let troughs[2] = trough_x
-    let troughs[3] = trough_mc
-    let troughs[4] = trough_div_p
-    let troughs[5] = trough_div_n
-    let troughs[6] = trough_pin
-    let stress_high = vecmax(peaks)
-    let stress_low = supply - vecmin(troughs)
+    * stress after restart: the largest voltage from any node of the counter, its pins and
+    * every internal node of its cells, to either rail
+    set stress_nodes = ( )
+    set stress_nodes = ( $stress_nodes pre_clk31 mc31 div31_p div31_n xdut31.at_one xdut31.clock xdut31.clock_b xdut31.count_clock xdut31.count_clock_b xdut31.div )
+    set stress_nodes = ( $stress_nodes xdut31.div_b xdut31.enable xdut31.enable_b xdut31.first xdut31.first0_next xdut31.first1 xdut31.first1_next xdut31.first2 xdut31.first2_next xdut31.first3 )
+    set stress_nodes = ( $stress_nodes xdut31.first3_next xdut31.half1 xdut31.half2 xdut31.half3 xdut31.half_next xdut31.hold xdut31.hold2 xdut31.hold2_b xdut31.hold_b xdut31.latch_clock_b )
+    set stress_nodes = ( $stress_nodes xdut31.load xdut31.load_b xdut31.mc_early_b xdut31.mc_hold xdut31.mc_keep xdut31.out_clock xdut31.out_clock_b xdut31.out_n_b xdut31.out_p_b xdut31.p1_b )
+    set stress_nodes = ( $stress_nodes xdut31.p2_b xdut31.p3_b xdut31.p4_b xdut31.round1 xdut31.round2 xdut31.round3 xdut31.round4 xdut31.s0_b xdut31.s1_b xdut31.s2_b )
+    set stress_nodes = ( $stress_nodes xdut31.second xdut31.second0_next xdut31.second1 xdut31.second1_next xdut31.second2 xdut31.second2_next xdut31.second_flag xdut31.second_half xdut31.second_next xdut31.stretch )
+    set stress_nodes = ( $stress_nodes xdut31.stretch_b xdut31.stretch_next xdut31.sync_n xdut31.t1_b xdut31.t2_b xdut31.t3_b xdut31.two xdut31.two_b xdut31.v0 xdut31.v0_b )
+    set stress_nodes = ( $stress_nodes xdut31.v0_dyn xdut31.v0_next xdut31.v1 xdut31.v1_b xdut31.v1_dyn xdut31.v1_next xdut31.v2 xdut31.v2_b xdut31.v2_dyn xdut31.v2_next )
+    set stress_nodes = ( $stress_nodes xdut31.v3 xdut31.v3_b xdut31.v3_dyn xdut31.v3_next xdut31.x xdut31.x_b xdut31.x_hold xdut31.xcount_clock_b.mid xdut31.xdiv_b.mid xdut31.xdiv_b.stack )
+    set stress_nodes = ( $stress_nodes xdut31.xenable_b.foot xdut31.xenable_b.stack xdut31.xfirst0_flop.first xdut31.xfirst0_flop.foot xdut31.xfirst0_flop.second xdut31.xfirst0_flop.stack xdut31.xfirst0_flop.tail xdut31.xfirst0_next.mid_ab xdut31.xfirst0_next.mid_cd xdut31.xfirst0_next.top )
+    set stress_nodes = ( $stress_nodes xdut31.xfirst1_flop.first xdut31.xfirst1_flop.foot xdut31.xfirst1_flop.second xdut31.xfirst1_flop.stack xdut31.xfirst1_flop.tail xdut31.xfirst1_next.mid_ab xdut31.xfirst1_next.mid_cd xdut31.xfirst1_next.top xdut31.xfirst2_flop.first xdut31.xfirst2_flop.foot )
+    set stress_nodes = ( $stress_nodes xdut31.xfirst2_flop.second xdut31.xfirst2_flop.stack xdut31.xfirst2_flop.tail xdut31.xfirst2_next.mid_ab xdut31.xfirst2_next.mid_cd xdut31.xfirst2_next.top xdut31.xfirst3_flop.first xdut31.xfirst3_flop.foot xdut31.xfirst3_flop.second xdut31.xfirst3_flop.stack )
+    set stress_nodes = ( $stress_nodes xdut31.xfirst3_flop.tail xdut31.xfirst3_next.mid xdut31.xhalf1.mid xdut31.xhalf3.mid xdut31.xhalf_flop.first xdut31.xhalf_flop.foot xdut31.xhalf_flop.second xdut31.xhalf_flop.stack xdut31.xhalf_flop.tail xdut31.xhalf_next.mid )
+    set stress_nodes = ( $stress_nodes xdut31.xhalf_next.top xdut31.xload_b.mid xdut31.xmc_early.first xdut31.xmc_early.foot xdut31.xmc_early.mid_ab xdut31.xmc_early.mid_cd xdut31.xmc_early.second xdut31.xmc_early.tail xdut31.xmc_early.top xdut31.xmc_early.top_ab )
+    set stress_nodes = ( $stress_nodes xdut31.xmc_flop.first xdut31.xmc_flop.foot xdut31.xmc_flop.second xdut31.xmc_flop.stack xdut31.xmc_flop.tail xdut31.xn_flop.first xdut31.xn_flop.foot xdut31.xn_flop.second xdut31.xn_flop.stack xdut31.xn_flop.tail )
+    set stress_nodes = ( $stress_nodes xdut31.xone_flop.first xdut31.xone_flop.foot xdut31.xone_flop.second xdut31.xone_flop.stack xdut31.xone_flop.tail xdut31.xout_clock_b.mid xdut31.xp_flop.first xdut31.xp_flop.foot xdut31.xp_flop.second xdut31.xp_flop.stack )
+    set stress_nodes = ( $stress_nodes xdut31.xp_flop.tail xdut31.xround1.mid1 xdut31.xround1.mid2 xdut31.xround2.mid xdut31.xround2.stack xdut31.xround3.mid xdut31.xround3.top xdut31.xround4.mid1 xdut31.xround4.mid2 xdut31.xsecond0_flop.first )
+    set stress_nodes = ( $stress_nodes xdut31.xsecond0_flop.foot xdut31.xsecond0_flop.second xdut31.xsecond0_flop.stack xdut31.xsecond0_flop.tail xdut31.xsecond0_next.mid_ab xdut31.xsecond0_next.mid_cd xdut31.xsecond0_next.top xdut31.xsecond1_flop.first xdut31.xsecond1_flop.foot xdut31.xsecond1_flop.second )
+    set stress_nodes = ( $stress_nodes xdut31.xsecond1_flop.stack xdut31.xsecond1_flop.tail xdut31.xsecond1_next.mid_ab xdut31.xsecond1_next.mid_cd xdut31.xsecond1_next.top xdut31.xsecond2_flop.first xdut31.xsecond2_flop.foot xdut31.xsecond2_flop.second xdut31.xsecond2_flop.stack xdut31.xsecond2_flop.tail )
+    set stress_nodes = ( $stress_nodes xdut31.xsecond2_next.mid xdut31.xsecond_flop.first xdut31.xsecond_flop.foot xdut31.xsecond_flop.second xdut31.xsecond_flop.stack xdut31.xsecond_flop.tail xdut31.xsecond_next.mid_ab xdut31.xsecond_next.mid_cd xdut31.xsecond_next.top xdut31.xstretch_flop.first )
+    set stress_nodes = ( $stress_nodes xdut31.xstretch_flop.foot xdut31.xstretch_flop.second xdut31.xstretch_flop.stack xdut31.xstretch_flop.tail xdut31.xstretch_next.mid xdut31.xsync1.first xdut31.xsync1.foot xdut31.xsync1.second xdut31.xsync1.stack xdut31.xsync1.tail )
+    set stress_nodes = ( $stress_nodes xdut31.xsync2.first xdut31.xsync2.foot xdut31.xsync2.second xdut31.xsync2.stack xdut31.xsync2.tail xdut31.xsync3.first xdut31.xsync3.foot xdut31.xsync3.second xdut31.xsync3.stack xdut31.xsync3.tail )
+    set stress_nodes = ( $stress_nodes xdut31.xt1_b.mid_ab xdut31.xt1_b.mid_cd xdut31.xt1_b.top xdut31.xt2_b.mid_ab xdut31.xt2_b.mid_cd xdut31.xt2_b.top xdut31.xt3_b.mid_ab xdut31.xt3_b.mid_cd xdut31.xt3_b.top xdut31.xtwo_b.mid1 )
+    set stress_nodes = ( $stress_nodes xdut31.xtwo_b.mid2 xdut31.xtwo_b.mid3 xdut31.xv0_flop.first xdut31.xv0_flop.foot xdut31.xv0_flop.second xdut31.xv0_flop.stack xdut31.xv0_flop.tail xdut31.xv0_next.mid_ab xdut31.xv0_next.mid_cd xdut31.xv0_next.top )
+    set stress_nodes = ( $stress_nodes xdut31.xv1_flop.first xdut31.xv1_flop.foot xdut31.xv1_flop.second xdut31.xv1_flop.stack xdut31.xv1_flop.tail xdut31.xv1_next.mid_ab xdut31.xv1_next.mid_cd xdut31.xv1_next.top xdut31.xv2_flop.first xdut31.xv2_flop.foot )
+    set stress_nodes = ( $stress_nodes xdut31.xv2_flop.second xdut31.xv2_flop.stack xdut31.xv2_flop.tail xdut31.xv2_next.mid_ab xdut31.xv2_next.mid_cd xdut31.xv2_next.top xdut31.xv3_flop.first xdut31.xv3_flop.foot xdut31.xv3_flop.second xdut31.xv3_flop.stack )
+    set stress_nodes = ( $stress_nodes xdut31.xv3_flop.tail xdut31.xv3_next.mid_ab xdut31.xv3_next.mid_cd xdut31.xv3_next.top xdut31.xx_flop.first xdut31.xx_flop.foot xdut31.xx_flop.mid xdut31.xx_flop.second xdut31.xx_flop.stack xdut31.xx_flop.tail )
+    set stress_nodes = ( $stress_nodes xdut31.xx_flop.top xdut31.xy_flop.first xdut31.xy_flop.foot xdut31.xy_flop.second xdut31.xy_flop.stack xdut31.xy_flop.tail xdut31.xy_next.mid1 xdut31.xy_next.mid2 xdut31.xzero2.mid xdut31.xzero2_b.mid )
+    set stress_nodes = ( $stress_nodes xdut31.xzero3.mid1 xdut31.xzero3.mid2 xdut31.xzero3_b.mid1 xdut31.xzero3_b.mid2 xdut31.y xdut31.y_next xdut31.zero2 xdut31.zero2_b xdut31.zero3 xdut31.zero3_b )
+    let stress_high = 0
+    let stress_low = 0
+    set stress_node = none
+    foreach node $stress_nodes
+      meas tran node_peak max v($node) from=2n to=$&stop
+      meas tran node_trough min v($node) from=2n to=$&stop
+      let node_low = supply - node_trough
+      if node_peak > stress_high
+        let stress_high = node_peak
+        set high_node = $node
+      end
+      if node_low > stress_low
+        let stress_low = node_low
+        set low_node = $node
+      end
+    end
     let stress_v = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)
+    echo "stress above vss at $high_node, below vdd at $low_node"
 
     print period32_top_cycles period31_top_cycles dco32_top_cycles dco31_top_cycles mc32_top_peak mc31_top_cycles
     print mc_rise_top_ps mc_fall_top_ps mc_settle_top_ps mc_margin_top_ps
     print div_skew_top_ps div_rise_ps restart31_top_cycles idd_ma stress_v
-    print pre_clk_high_top_ps pre_clk_low_top_v
+    let f_top_ghz = f/1e9
+    print pre_clk_high_top_ps pre_clk_low_top_v f_top_ghz
     set skew_top = "$&div_skew_top_ps"
   else
     let mc32_low_peak = mc32_peak_share
@@ -318,8 +354,11 @@ foreach frequency 5.5g 4.8g
     print div_skew_low_ps div_skew_ps restart31_cycles
     print pre_clk_high_low_ps pre_clk_low_low_v
   end
+  * reset clears the analysis time, so each run prints its own
   rusage time
   set top = 0
+  let index = $index + 1
+  set index = "$&index"
 end
 .endc
 

@@ -4,11 +4,12 @@
 
 * clock lines, coupled straight from the tank
 * The clock devices are the latch tails, biased from a diode at their own current density. The
-* 100 fF couplers put about 0.2 V a side on them at the slow corner's 0.3 V tank swing, and load
-* the tank with about 26 fF a side. An inverter chain at the trip point has no gain left at 5.5 GHz
-* at the slow corner, so the clock is not squared first.
-xclock_couple_p tank_p clk_p cap_cmim w=8.2u l=8.2u
-xclock_couple_n tank_n clk_n cap_cmim w=8.2u l=8.2u
+* clock lines carry about 60 fF each, so the 300 fF couplers pass 0.83 of the tank swing. That
+* keeps Class-B at slow (0.26 V a side) counting, at the cost of about 50 fF of load a side on the
+* tank. An inverter chain at the trip point has no gain left above 5 GHz at the slow corner, so
+* the clock is not squared first.
+xclock_couple_p tank_p clk_p cap_cmim w=14.2u l=14.2u
+xclock_couple_n tank_n clk_n cap_cmim w=14.2u l=14.2u
 xclock_bias_p clk_p clock_bias vss rppd w=0.5u l=40u
 xclock_bias_n clk_n clock_bias vss rppd w=0.5u l=40u
 xclock_decouple clock_bias vss cap_cmim w=12u l=12u

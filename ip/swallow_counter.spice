@@ -9,8 +9,11 @@
 * The x flop needs most of the high phase and the enable latch most of the low phase at the
 * slow corner. A buffer skewed for a long low phase left clock high for only 165 ps of a 430 ps
 * period at 4.65 GHz. These sizes give about 190 ps high and 240 ps low there.
-xclock1 pre_clk clock_b vdd vss swallow_counter_inv wn=3.5u wp=7u
-xclock2 clock_b clock vdd vss swallow_counter_inv wn=14u wp=32u
+* The full-rate devices are drawn in fingers, because a single finger has nearly twice the drain
+* area per micron in this kit. That brought clock's rising edge from 170 to about 120 ps after
+* pre_clk at the slow corner, and the 3u/9u first stage keeps its low phase at 5.2 GHz.
+xclock1 pre_clk clock_b vdd vss swallow_counter_inv wn=3u wp=9u ng=2
+xclock2 clock_b clock vdd vss swallow_counter_inv wn=14u wp=32u ng=8
 
 * restart synchroniser and a third stage for the count
 xsync1 restart clock sync_n vdd vss swallow_counter_tspc
@@ -29,10 +32,10 @@ xx_flop x y hold_b clock x vdd vss swallow_counter_tspc_oai21 ws=6u
 xx_b x x_b vdd vss swallow_counter_inv wn=1u wp=2u
 * x floats while clock is low, and the precharge of the flop's second node lifts it above
 * vdd at the fast corner. The keeper's pull-up is cut off while clock is high, so it holds x
-* at vdd without fighting its fall.
+* at vdd without fighting its fall. It is 2u to clamp the larger lift of the fingered flop.
 xx_hold_n x x_b vss vss sg13_lv_nmos w=0.15u l=0.5u
-xx_hold_p x_hold x_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xx_hold_clock x clock x_hold vdd sg13_lv_pmos w=1u l=0.13u
+xx_hold_p x_hold x_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xx_hold_clock x clock x_hold vdd sg13_lv_pmos w=2u l=0.13u
 xy_next hold_b x stretch y_next vdd vss swallow_counter_nand3
 xy_flop y_next clock y vdd vss swallow_counter_tspc ws=2u
 
@@ -45,8 +48,8 @@ xenable_b x clock latch_clock_b enable_b vdd vss swallow_counter_latch
 xenable enable_b enable vdd vss swallow_counter_inv wn=2.5u wp=5u
 * Both gates are skewed for a fast rising count_clock. Balanced, they delayed it by 120 ps at
 * the slow corner and left the count flops a 120 ps pulse.
-xcount_clock_b clock enable count_clock_b vdd vss swallow_counter_nand2 wn=12u wp=4u
-xcount_clock count_clock_b count_clock vdd vss swallow_counter_inv wn=8u wp=24u
+xcount_clock_b clock enable count_clock_b vdd vss swallow_counter_nand2 wn=12u wp=4u ng=4
+xcount_clock count_clock_b count_clock vdd vss swallow_counter_inv wn=8u wp=24u ng=4
 
 * count, P/2 down to 1
 xv0_flop v0_next count_clock v0_dyn vdd vss swallow_counter_tspc_slow
@@ -140,9 +143,10 @@ xhalf_flop half_next clock second_half vdd vss swallow_counter_tspc
 xmc_early x first second_half second_flag clock mc_early_b vdd vss swallow_counter_tspc_aoi22
 xmc_flop mc_early_b pre_clk mc vdd vss swallow_counter_tspc_out
 xmc_keep mc mc_keep vdd vss swallow_counter_inv wn=0.3u wp=0.6u
-xmc_hold_n mc mc_keep vss vss sg13_lv_nmos w=0.15u l=0.5u
-xmc_hold_p mc_hold mc_keep vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmc_hold_clock mc pre_clk mc_hold vdd sg13_lv_pmos w=1u l=0.13u
+* The 0.3u/0.13u hold-down holds mc at vss against the dip of the faster output stage.
+xmc_hold_n mc mc_keep vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmc_hold_p mc_hold mc_keep vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmc_hold_clock mc pre_clk mc_hold vdd sg13_lv_pmos w=2u l=0.13u
 
 * divider output, high from the load while the count is 4 or more
 * Held low while the count loads, so the first rising edge after restart comes as many
@@ -155,8 +159,8 @@ xdiv div_b div vdd vss swallow_counter_inv
 * clock of their own for sharp edges. One flop's output rises while the other's falls, so the
 * flops are sized for equal rise and fall delay and cross-coupled inverters at both ends pull
 * the pair together.
-xout_clock_b clock enable out_clock_b vdd vss swallow_counter_nand2 wn=4u wp=1.5u
-xout_clock out_clock_b out_clock vdd vss swallow_counter_inv wn=2u wp=8u
+xout_clock_b clock enable out_clock_b vdd vss swallow_counter_nand2 wn=4u wp=1.5u ng=2
+xout_clock out_clock_b out_clock vdd vss swallow_counter_inv wn=2u wp=8u ng=2
 xp_flop div out_clock out_p_b vdd vss swallow_counter_tspc_even
 xn_flop div_b out_clock out_n_b vdd vss swallow_counter_tspc_even
 xcross_inner_p out_p_b out_n_b vdd vss swallow_counter_inv wn=0.5u wp=1u
@@ -288,18 +292,19 @@ cw_second second vss 1f
 * TSPC flop for mc, straight from pre_clk
 * qn dips while second discharges when qn stays high, so second discharges through wide
 * devices and the pull-down is kept under the pull-up. The clocked device sits at the foot,
-* so the pre_clk edge does not couple straight into mc. The output stage is sized for mc
-* settled within 150 ps of pre_clk at the slow corner, both ways.
+* so the pre_clk edge does not couple straight into mc. The output stage and the second stage
+* are drawn in fingers and sized for mc settled about 150 ps after pre_clk at the slow corner,
+* both ways (164 ps with these sizes).
 .subckt swallow_counter_tspc_out d clock qn vdd vss
 xp1 stack d vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xp2 first clock stack vdd sg13_lv_pmos w=1.5u l=0.13u
 xn1 first d vss vss sg13_lv_nmos w=1u l=0.13u
 xp3 second clock vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xn2 second first foot vss sg13_lv_nmos w=3u l=0.13u
-xn3 foot clock vss vss sg13_lv_nmos w=3u l=0.13u
-xp4 qn second vdd vdd sg13_lv_pmos w=3.4u l=0.13u
-xn5 qn second tail vss sg13_lv_nmos w=2u l=0.13u
-xn4 tail clock vss vss sg13_lv_nmos w=2u l=0.13u
+xn2 second first foot vss sg13_lv_nmos w=5u l=0.13u ng=2
+xn3 foot clock vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xp4 qn second vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xn5 qn second tail vss sg13_lv_nmos w=3u l=0.13u ng=2
+xn4 tail clock vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 cw_first first vss 1f
 cw_second second vss 1f
 .ends swallow_counter_tspc_out
@@ -315,36 +320,39 @@ xpclock first clock top vdd sg13_lv_pmos w=4.5u l=0.13u
 xna first a mid vss sg13_lv_nmos w=1u l=0.13u
 xnb first b mid vss sg13_lv_nmos w=1u l=0.13u
 xnc mid c vss vss sg13_lv_nmos w=1u l=0.13u
-xp3 second clock vdd vdd sg13_lv_pmos w=2u l=0.13u
+* The precharge is 3u because at 2u the second node reached only 0.94 V in the slow corner's
+* short low phase, and x then stopped at 0.3 V. A wider one lifts x further above vdd at fast.
+xp3 second clock vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 * second stage wide for the 6u output stage of x
 xn2 second first foot vss sg13_lv_nmos w=2.5u l=0.13u
 xn3 foot clock vss vss sg13_lv_nmos w=2.5u l=0.13u
-xp4 qn second vdd vdd sg13_lv_pmos w={1.6*ws} l=0.13u
-xn5 qn second tail vss sg13_lv_nmos w={ws} l=0.13u
-xn4 tail clock vss vss sg13_lv_nmos w={ws} l=0.13u
+xp4 qn second vdd vdd sg13_lv_pmos w={1.6*ws} l=0.13u ng=2
+xn5 qn second tail vss sg13_lv_nmos w={ws} l=0.13u ng=2
+xn4 tail clock vss vss sg13_lv_nmos w={ws} l=0.13u ng=2
 cw_first first vss 1f
 cw_second second vss 1f
 cw_qn qn vss 1f
 .ends swallow_counter_tspc_oai21
 
 * clocked inverter, open while clock is low
+* The 4u/5u pull-up lets enable_b rise within a 150 ps low phase at the slow corner.
 .subckt swallow_counter_latch d clock clock_b qn vdd vss
-xp1 stack d vdd vdd sg13_lv_pmos w=2u l=0.13u
-xp2 qn clock stack vdd sg13_lv_pmos w=2.5u l=0.13u
+xp1 stack d vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xp2 qn clock stack vdd sg13_lv_pmos w=5u l=0.13u ng=2
 xn2 qn clock_b foot vss sg13_lv_nmos w=1.5u l=0.13u
 xn1 foot d vss vss sg13_lv_nmos w=1.2u l=0.13u
 .ends swallow_counter_latch
 
-.subckt swallow_counter_inv a y vdd vss wn=0.4u wp=0.8u
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u
-xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.subckt swallow_counter_inv a y vdd vss wn=0.4u wp=0.8u ng=1
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+xp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
 .ends swallow_counter_inv
 
-.subckt swallow_counter_nand2 a b y vdd vss wn=0.8u wp=0.8u
-xna y a mid vss sg13_lv_nmos w={wn} l=0.13u
-xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u
-xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
-xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u
+.subckt swallow_counter_nand2 a b y vdd vss wn=0.8u wp=0.8u ng=1
+xna y a mid vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+xnb mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+xpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
+xpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
 .ends swallow_counter_nand2
 
 .subckt swallow_counter_nand3 a b c y vdd vss

@@ -1,10 +1,11 @@
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from analysis.bands import band_map, least_overlap, overlaps, tank_frequency
+from analysis.bands import band_map, blend, least_overlap, overlaps, tank_frequency, tank_state
 
 CASES = Path(__file__).parent / "cases"
 INDUCTANCE = 0.5e-9
@@ -261,3 +262,132 @@ def test_stopped_tank_fails():
         tank_frequency(t, a, b, 0.0)
     with pytest.raises(ValueError, match="no samples"):
         tank_frequency(t, a, b, 1.0)
+
+
+# tank state at the coil current's peaks
+
+ARM_L = 0.5e-9
+ARM_R = 1.5
+
+
+def coil_run(frequency=5e9, current=0.03, common=-0.004, ripple=0.003, periods=20, points=50):
+    """A tank whose coil arms obey v = L di/dt + R i exactly, with a 2f common-mode current."""
+    w = 2 * np.pi * frequency
+    t = np.arange(periods * points + 1) / (frequency * points)
+    phase = w * t + 0.9
+    cm = common + ripple * np.cos(2 * phase + 0.5)
+    cm_slope = -2 * w * ripple * np.sin(2 * phase + 0.5)
+    differential = current * np.cos(phase)
+    slope = -w * current * np.sin(phase)
+    ct = 0.6 + 0.002 * np.cos(2 * phase)
+    lp, ln = cm + differential, cm - differential
+    coil_p, coil_n = ct + ARM_R * lp, ct + ARM_R * ln
+    tank_p, tank_n = coil_p + ARM_L * (cm_slope + slope), coil_n + ARM_L * (cm_slope - slope)
+    voltages = {"tank_p": tank_p, "tank_n": tank_n, "ct": ct, "gate_p": tank_n - 0.35 + 0.1 * np.cos(phase),
+                "vb": ct - 0.34}
+    coil = {"coil_p": coil_p, "coil_n": coil_n, "lp": lp, "ln": ln}
+    # values at the positive peaks of the differential current, where the phase is a whole turn
+    at_peak = {"ct": 0.602, "cm": common + ripple * np.cos(0.5), "cm_slope": -2 * w * ripple * np.sin(0.5)}
+    return t, voltages, coil, at_peak
+
+
+def test_state_restarts_the_coil_current():
+    t, voltages, coil, at = coil_run()
+    state, current, resistance = tank_state(t, voltages, coil, 1e-9, {"tank_p", "tank_n", "gate_p"})
+    assert current == pytest.approx(0.03, rel=3e-3)
+    assert resistance == pytest.approx(ARM_R, rel=1e-3)
+    # the held tank drives the settled coil currents through the arms' resistance
+    assert state["tank_p"] == pytest.approx(at["ct"] + ARM_R * (at["cm"] + 0.03), abs=2e-4)
+    assert state["tank_n"] == pytest.approx(at["ct"] + ARM_R * (at["cm"] - 0.03), abs=2e-4)
+    # ct and the nodes tied to it keep their own values, the island moves by -L di_cm/dt
+    shift = -ARM_L * at["cm_slope"]
+    assert state["ct"] == pytest.approx(at["ct"], abs=2e-4)
+    assert state["vb"] == pytest.approx(at["ct"] - 0.34, abs=2e-4)
+    tank_n_at_peak = at["ct"] + ARM_R * (at["cm"] - 0.03) + ARM_L * at["cm_slope"]
+    assert state["gate_p"] == pytest.approx(tank_n_at_peak - 0.35 + 0.1 + shift, abs=2e-4)
+
+
+def test_state_scales_with_the_current():
+    t, voltages, coil, _ = coil_run(current=0.06)
+    assert tank_state(t, voltages, coil, 1e-9, set())[1] == pytest.approx(0.06, rel=3e-3)
+
+
+@pytest.mark.parametrize("level", [0.74, "bias"])
+def test_anchored_node_reaches_its_dc_level(level):
+    t, voltages, coil, _ = coil_run()
+    phase = 2 * np.pi * 5e9 * t + 0.9
+    voltages["rail"] = 0.72 + 0.1 * np.cos(phase)
+    voltages["bias"] = 0.74 + 0.003 * np.cos(2 * phase)
+    state = tank_state(t, voltages, coil, 1e-9, set(), {"rail": level})[0]
+    assert state["rail"] == pytest.approx(0.84, abs=5e-4)
+    assert state["bias"] == pytest.approx(0.743, abs=5e-4)
+
+
+@pytest.mark.parametrize("anchors, message", [
+    ({"rail": 0.74}, "preset node rail"),
+    ({"vb": "rail"}, "anchored to rail"),
+    ({"vb": float("nan")}, "anchored to nan"),
+])
+def test_bad_anchor_fails(anchors, message):
+    t, voltages, coil, _ = coil_run()
+    with pytest.raises(ValueError, match=message):
+        tank_state(t, voltages, coil, 1e-9, set(), anchors)
+
+
+def test_reversed_coil_fails():
+    t, voltages, coil, _ = coil_run()
+    coil["lp"], coil["ln"] = coil["ln"], coil["lp"]
+    with pytest.raises(ValueError, match="not positive"):
+        tank_state(t, voltages, coil, 1e-9, set())
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda voltages, coil: voltages.pop("ct"), "node ct"),
+    (lambda voltages, coil: coil.pop("lp"), "coil wave lp"),
+    (lambda voltages, coil: voltages.pop("gate_p"), "preset node gate_p"),
+    (lambda voltages, coil: voltages.update(vb=voltages["vb"][:-3]), "wave vb has"),
+    (lambda voltages, coil: coil["ln"].__setitem__(40, np.nan), "non-finite"),
+    (lambda voltages, coil: [coil.update({key: np.full_like(coil[key], 0.0)}) for key in ("lp", "ln")]
+     + [coil.update(coil_p=voltages["tank_p"], coil_n=voltages["tank_n"])], "does not oscillate"),
+])
+def test_garbled_state_fails(change, message):
+    t, voltages, coil, _ = coil_run()
+    change(voltages, coil)
+    with pytest.raises(ValueError, match=message):
+        tank_state(t, voltages, coil, 1e-9, {"gate_p"})
+
+
+def test_state_needs_enough_cycles():
+    t, voltages, coil, _ = coil_run()
+    with pytest.raises(ValueError, match="coil current peaks"):
+        tank_state(t, voltages, coil, t[-1] - 1e-9, set())
+
+
+def test_blend():
+    first, second = {"ct": 0.60, "tank_p": 0.70}, {"ct": 0.72, "tank_p": 0.50}
+    assert blend(first, second, 0.25) == pytest.approx({"ct": 0.63, "tank_p": 0.65})
+    assert blend(second, first, 0.25) == pytest.approx({"ct": 0.69, "tank_p": 0.55})
+    with pytest.raises(ValueError, match="different nodes"):
+        blend(first, {"ct": 0.7}, 0.5)
+    with pytest.raises(ValueError, match="outside"):
+        blend(first, second, 1.5)
+
+
+# preset lines of the bench
+
+def test_each_coarse_unit_takes_its_own_bit_state():
+    sys.path.insert(0, str(Path(__file__).parents[1] / "bench"))
+    import dco_bands
+
+    def units_at(level):
+        return {f"xcore.xbit{bit}_0.switch_{side}": level + (0.001 if side == "n" else 0.0)
+                for bit in range(6) for side in "pn"}
+    state = {"ct": 0.61, "tank_p": 0.64, **units_at(-1.0)}
+    lines = dco_bands.preset_lines(0b100101, state, {1: units_at(0.3), 0: units_at(0.2)})
+    values = dict(line.removeprefix(".ic v(").split(")=") for line in lines)
+    assert float(values["ct"]) == 0.61 and float(values["tank_p"]) == 0.64
+    assert float(values["xcore.xbit0_0.switch_p"]) == pytest.approx(0.3)
+    assert float(values["xcore.xbit1_1.switch_n"]) == pytest.approx(0.201)
+    assert float(values["xcore.xbit5_31.switch_p"]) == pytest.approx(0.3)
+    assert float(values["xcore.xbit4_15.switch_p"]) == pytest.approx(0.2)
+    assert len([name for name in values if ".xbit" in name]) == 2 * 63

@@ -13,7 +13,7 @@ FINE = " ".join(f"fine{line}" for line in range(63, -1, -1))
 COARSE = " ".join(f"coarse{bit}" for bit in range(5, -1, -1))
 
 
-def simulate(folder, coarse, fine, n=32, stop=30e-9):
+def simulate(folder, coarse, fine, n=32, stop=30e-9, skew=50e-12):
     lines = ["behavioural tank and divider", f'.include "{BEHAVIOURAL / "dco.spice"}"',
              f'.include "{BEHAVIOURAL / "dividers.spice"}"', "vdd vdd 0 1.2",
              *(f"vcoarse{bit} coarse{bit} 0 {1.2 * ((coarse >> bit) & 1)}" for bit in range(6)),
@@ -21,7 +21,7 @@ def simulate(folder, coarse, fine, n=32, stop=30e-9):
              f"xdco tank_p tank_n {COARSE} {FINE} vdd 0 dco_behavioural f_bottom=4.5e9 band_step=12e6 "
              "fine_unit=0.4e6 amplitude=0.7",
              f"xdivider tank_p tank_n div_p div_n vdd 0 divider_behavioural n={n} high_cycles={round(0.57 * n)} "
-             "delay=40p skew=50p high=1.1 low=0.02 edge=30p",
+             f"delay=40p skew={skew:g} high=1.1 low=0.02 edge=30p",
              ".ic v(xdco.x)=1 v(xdco.y)=0",
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
              f"tran 2p {stop:g} 0 2p", "wrdata out.txt v(tank_p) v(tank_n) v(div_p) v(div_n)", "quit", ".endc", ".end"]
@@ -55,3 +55,12 @@ def test_divider_counts_and_duty(tmp_path):
     falling = falling[falling > divider[0]]
     assert (falling[0] - divider[0]) / periods[0] == pytest.approx(18 / 31, abs=0.005)
     assert table["v(div_p)"].max() == pytest.approx(1.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("skew", [-1.9e-12, 20e-12, -20e-12])
+def test_divider_skew_is_signed(tmp_path, skew):
+    table = simulate(tmp_path, 20, 32, n=8, stop=8e-9, skew=skew)
+    rising = divider_rising(table["time"], table["v(div_p)"], 1.1)
+    falling = crossings(table["time"], table["v(div_n)"], 0.55, "fall")
+    measured = [falling[np.abs(falling - edge).argmin()] - edge for edge in rising]
+    assert np.median(measured) == pytest.approx(skew, abs=1e-12)

@@ -52,16 +52,23 @@ def test_read_harness_refuses_a_missing_log(tmp_path):
         bench.read_harness(tmp_path / "harness.log")
 
 
-def test_preload_enters_last_with_the_channel_and_gears_first():
-    words = bench.preload(31, 23, 46.7, 31, {"acquire": (12, 1), "track": (1, 1)})
+def test_preload_enters_last_with_the_channel_first_and_no_gain_word():
+    words = bench.preload(31, 23, 46.7, 31)
     assert words[0] == (0, 0x0005)
-    assert words[1:3] == [(2, 0x010C), (3, 0x0101)]
+    assert [address for address, _ in words] == [0, 8, 8, 8]
     assert words[-1] == (8, 0x8005)
-    assert bench.preload(32, 23, 46.7, 31, None)[0] == (0, 0x0001)
+    assert bench.preload(32, 23, 46.7, 31)[0] == (0, 0x0001)
+    assert bench.preload(31, 23, 46.7, 8, mode_b=1)[1] == (8, (1 << 11) | (8 << 6) | 23)
     with pytest.raises(SystemExit):
-        bench.preload(30, 23, 46.7, 31, None)
+        bench.preload(30, 23, 46.7, 31)
+
+
+def test_late_writes_must_fall_before_the_entry(tmp_path):
+    writes = bench.preload(31, 23, 46.7, 31)
     with pytest.raises(SystemExit):
-        bench.gain_word(2, 64, 0)
+        bench.compile_logic(tmp_path, writes, 0.6e-9, 8e-9, late=(12e-9, writes[-3:]))
+    with pytest.raises(SystemExit):
+        bench.compile_logic(tmp_path, writes, 0.6e-9, 8e-9, late=(0.5e-9, writes[-3:]))
 
 
 def test_within_keeps_the_runs_apart(tmp_path, monkeypatch):

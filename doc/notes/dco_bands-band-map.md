@@ -2,11 +2,11 @@
 
 The dco_bands bench needs both ends of all 64 coarse bands in both modes at every corner. A tank transient
 with the fine bank and the bias block costs about 25 s, so 256 direct runs a corner would take close to two
-hours. We run twelve transients a mode instead and build the map from them. Each run holds its codes from the
-operating point, with the bias block at current code 12 (4.0 mA), offset code 4 and target 5, starts the tank
-with a differential charge kick (so that the core sets its own common mode), runs 16 ns and takes the
-frequency from the rising zero crossings of the differential tank voltage after 12 ns. The core's centre tap
-settles in about 15 ns, and an 8 ns run read up to 4 MHz away from the settled frequency at tt.
+hours. We run twelve band edges a mode instead and build the map from them. Each run holds its codes, with
+the bias block at current code 12 (4.0 mA), offset code 4 and target 5. The two end bands first run for 24 ns
+from a differential charge kick (so that the core sets its own common mode). Every edge of the map is then a
+4 ns run that starts at amplitude from their state, and its frequency is taken from the rising zero crossings
+of the differential tank voltage after 1 ns (note "Band map bench time").
 
 Band k is the k-th band down from the top. The redesigned core raises its frequency with the coarse code, so
 band k is code 63 - k there, and the bench finds the direction from its first two runs.
@@ -72,20 +72,21 @@ The third part is settling. In Class-B at slow the frequency at band 0 settles w
 below its settled value and the run at band 63 is settled, so the 12 to 16 ns window adds about 0.9 MHz to
 the check at band 31. Reading after 32 ns would need runs of 40 ns, about 2.5 times the bench's CPU time.
 The early reading errs on the safe side for both ends of the range (f_high reads 5.037 against a settled
-5.045 GHz in Class-B, and f_low 4.306 against 4.304 GHz in Class-C).
+5.045 GHz in Class-B, and f_low 4.306 against 4.304 GHz in Class-C). The bench now starts every run at
+amplitude, which removes this part (note "Band map bench time").
 
 ## Results
 
 | dco_bands, schematic | tt, Class-C | tt, Class-B | slow, Class-C | slow, Class-B | fast, Class-C | fast, Class-B |
 |---|---|---|---|---|---|---|
-| Least overlap (band pair) | 54.7 % (0) | 56.8 % (7) | 44.9 % (62) | 45.3 % (62) | 63.0 % (7) | 67.5 % (0) |
-| f_low | 4.447 GHz | 4.353 GHz | 4.306 GHz | 4.256 GHz | 4.543 GHz | 4.369 GHz |
-| f_high | 5.220 GHz | 5.012 GHz | 5.186 GHz | 5.037 GHz | 5.177 GHz | 4.926 GHz |
-| Fine unit near 4.80 GHz | 0.434 MHz | 0.401 MHz | 0.406 MHz | 0.383 MHz | 0.427 MHz | 0.453 MHz |
-| Band step near 4.80 GHz | 11.9 MHz | 10.8 MHz | 13.9 MHz | 12.9 MHz | 9.4 MHz | 9.3 MHz |
-| Carry check error, bend in y | 0.83 MHz | 0.34 MHz | 2.14 MHz | 1.35 MHz | 0.67 MHz | 0.10 MHz |
-| Carry check error, bend in x, same runs | 1.52 MHz | 0.56 MHz | 1.13 MHz | 3.06 MHz | 0.68 MHz | 0.09 MHz |
-| CPU time, both modes | 679 s | | 704 s | | 672 s | |
+| Least overlap (band pair) | 58.4 % (0) | 58.7 % (0) | 46.7 % (62) | 46.4 % (62) | 64.9 % (0) | 68.9 % (7) |
+| f_low | 4.445 GHz | 4.360 GHz | 4.304 GHz | 4.256 GHz | 4.550 GHz | 4.375 GHz |
+| f_high | 5.225 GHz | 5.024 GHz | 5.185 GHz | 5.045 GHz | 5.194 GHz | 4.928 GHz |
+| Fine unit near 4.80 GHz | 0.434 MHz | 0.418 MHz | 0.438 MHz | 0.397 MHz | 0.457 MHz | 0.473 MHz |
+| Band step near 4.80 GHz | 8.3 MHz | 10.9 MHz | 14.1 MHz | 13.0 MHz | 9.5 MHz | 9.2 MHz |
+| Carry check error | 1.83 MHz | 0.79 MHz | 2.80 MHz | 1.99 MHz | 0.88 MHz | 0.10 MHz |
+| CPU time, both modes | 419 s | | 459 s | | 486 s | |
 
-Every overlap holds 20 % with room, and the worst corner is slow at 44.9 %. The tightest check is now Class-C
-at slow, where the fine range accounts for most of the 2.14 MHz.
+Every overlap holds 20 % with room, and the worst corner is slow at 46.4 %. The tightest check is Class-C at
+slow, at 2.80 MHz against 3 MHz. The band step at tt in Class-C is the step across the carry into bit 5,
+because the band nearest 4.80 GHz is now band 31.

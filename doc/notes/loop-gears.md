@@ -1,13 +1,13 @@
 # Gears of the loop filter
 
-The loop bench writes both gears in the logic's preload, so that the settling and transistor runs show the gears we propose for the reset values:
+The logic resets to the two gears below, and the loop bench writes no gain word in its preload, so every settling and transistor run verifies the reset values.
 
 | Gear | kp (fine units) | ki (sixteenths of a unit) | GAIN word |
 |---|---|---|---|
 | acquisition | 8 | 1 | 0x0108 |
 | tracking | 2 | 1 | 0x0102 |
 
-The reset values of the logic (acquisition kp 8 and ki 16, that is one unit a cycle) let the integral path outweigh the proportional one for a large step. From a start error E the proportional path alone slews the phase by kp g a cycle, where g is the phase step of one fine unit held for one reference cycle (g = unit / f_DCO / f_ref, 0.44 ps at tt with a 0.32 MHz unit). The error therefore reaches zero after about n = E / (kp g) cycles, while the integrator has walked ki n away from the channel's code. When that walk is larger than kp the DCO is still off frequency after the code flips at the crossing, and the loop overshoots and rings. At fast the first loop walked about one unit a cycle for 25 cycles before its first crossing, reached -65 ps from 110.7 ps and was still ringing when the hold window opened.
+The first reset values of the logic (acquisition kp 8 and ki 16, that is one unit a cycle) let the integral path outweigh the proportional one for a large step. From a start error E the proportional path alone slews the phase by kp g a cycle, where g is the phase step of one fine unit held for one reference cycle (g = unit / f_DCO / f_ref, 0.44 ps at tt with a 0.32 MHz unit). The error therefore reaches zero after about n = E / (kp g) cycles, while the integrator has walked ki n away from the channel's code. When that walk is larger than kp the DCO is still off frequency after the code flips at the crossing, and the loop overshoots and rings. At fast the first loop walked about one unit a cycle for 25 cycles before its first crossing, reached -65 ps from 110.7 ps and was still ringing when the hold window opened.
 
 With ki at 1/16 the walk over the slew is at most about 2 units for the largest start we allow (110 ps) at the smallest g of any corner (0.40 ps, a 0.29 MHz unit), against a proportional step of 8 units, so the first crossing is damped at every corner's measured fine unit. The integrator still follows a preset that is off by a unit or two, because the proportional path holds the error near zero while the integrator moves the mean code. The tracking gear's proportional step is 2 units rather than 1 (see below).
 

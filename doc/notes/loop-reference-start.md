@@ -9,3 +9,5 @@ The bench now runs the reference buffer alone, with the detector and a wire load
 The entry error of the transistor run sits close to the bench's tolerance of 5 ps. Three runs of the loop bench at tt (schematic) on the same day entered at 29.84, 29.38 and 30.13 ps against the wanted 25 ps, while the counter and detector netlists were being reworked between them. The last was refused ("the transistor run entered at 30.1 ps, not 25 ps"), so it printed no count, sign or power figure. The pre-run's reference edges fall far from the divider's, and in the run itself the reference edge comes 25 ps ahead of the divider edge, so the detector's load on div_p changes just as the divider switches. Cause not confirmed beyond that. Placing the pre-run's reference near the predicted divider edge, or a second short pre-run, would take the shift into the prediction.
 
 The transistor forms now make a second pre-run with the reference placed at the first estimate of the entry, and take the entry from its divider edge. At slow the loop bench's transistor run then entered at 25.6 ps against the wanted 25 ps, where the run before the change had entered at 32.5 ps and was refused (loop bench at slow, schematic, same day; the second pre-run cost 157 CPU s). The settling runs keep one pre-run, since their entry has no tolerance gate.
+
+The transistor run has since gone back to one pre-run, because its budget holds one. It places the reference 5 ps later for the kickback instead, and at tt it then entered at 24.2 ps against the wanted 25 ps. The settling runs now make the second pre-run, and there it measures the phase error at the entry edge and moves the reference by the difference, because their entry is checked as well (note "Settling runs that never read the analog top").

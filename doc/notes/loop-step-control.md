@@ -1,12 +1,33 @@
 # Step control of the transistor run
 
-The transistor run keeps ngspice's step control as it comes for a deck with XSPICE devices: reltol 1e-3 and trtol 1, with the time step capped at 1/50 of a DCO period. Note that trtol is 1 and not the default of 7. As soon as a deck holds an XSPICE device (here the bridges and d_cosim), ngspice lowers trtol to 1 for the whole circuit and says so in the log ("Reducing trtol to 1 for xspice 'A' devices"). An `.option trtol` does not undo this. Only the control variable xtrtol does (`set xtrtol=7` before the tran line). The tank runs of the characterisation hold no XSPICE device and run at trtol 7.
+The transistor run and its pre-run now run at trtol 7 (`set xtrtol=7`) with the time step capped at 1/40 of a DCO period. The settling runs take the same cap with the trtol of 1 that ngspice sets in a deck with XSPICE devices. Note that an `.option trtol` does not undo that lower trtol, because ngspice overrides it for the whole circuit as soon as a deck holds an XSPICE device ("Reducing trtol to 1 for xspice 'A' devices"). Only the control variable xtrtol does.
 
-This lower trtol is why the transistor run takes about 79 points a DCO period against the cap of 50. The settling runs run at trtol 1 as well, but their only transistors are the reference buffer and the detector, and they sit at the cap (50.5 points a period), so it costs them nothing.
+Trapezoidal integration runs an oscillator slow by about (2 pi / points a period)^2 / 12, so every step setting moves the DCO's free-running frequency. That used to rule out any looser setting, because the transistor run took its code from tank runs made at other settings. Its code now comes from its own pre-run at the same settings (note "Transistor run entered off frequency"), so the offset drops out, and what is left to check is the divider's timing and the loop's response.
 
-## Trials
+## Checks against tighter runs
 
-Every trial below was checked against the run at the bench's own setting on the same deck, and none was kept.
+We reran the transistor pre-run deck of the loop bench at tt (schematic, the run that met every row at tt) by hand at three settings, with nothing else changed. The frequency error is over the first reference cycle after the entry, at the characterisation's code.
+
+| Setting | Time points | Points a DCO period | Divider edge 2 (ns) | Frequency error (units) | Counts |
+|---|---|---|---|---|---|
+| trtol 1, cap 1/50 | 7,195 | 82 | 9.45604 | +15.89 | 31, 31 |
+| trtol 7, cap 1/50 | 4,362 | 50 | 9.45916 | +12.62 | 31, 31 |
+| trtol 7, cap 1/40 | 3,496 | 40 | 9.46569 | +5.05 | 31, 31 |
+
+Between the caps of 1/50 and 1/40 the DCO moved by 7.6 units (3.7 MHz), against 7.0 units from the formula, and the divider's second edge by 6.5 ps, which is the same frequency step over the 9 ns before it. The pre-run takes both into the code and the entry, so the run enters as it would at the tighter setting. The counts are exact at every setting.
+
+The settling run at N = 31 of the same bench was rerun by hand at a cap of 1/40, with the behavioural tank's offset fitted again at that cap (it moved by 3.44 MHz) and the same entry.
+
+| Setting | Time points | CPU s | Hold (ps) | Mean (ps) | Lock at cycle | Longest run | Mean run |
+|---|---|---|---|---|---|---|---|
+| cap 1/50 (bench) | 261,729 | 243 | 4.81 | -2.36 | 129 | 3 | 2.13 |
+| cap 1/40 | 211,513 | 199 | 8.17 | -2.93 | 129 | 4 | 2.91 |
+
+The errors of the two runs differed by up to 9.9 ps in a cycle (3.1 ps rms) once the limit cycle had started, and the hold moved from 4.81 to 8.17 ps, while the mean, the cycle of lock and the sign and count figures stayed. The hold of a bang-bang limit cycle depends on where in its cycle the 32-cycle window falls, and at the cap of 1/50 the two channels of the same bench run already held 4.81 and 9.66 ps. We therefore take the cap of 1/40 for the settling runs too, and read a hold as good to a few picoseconds. The settling runs then cost about 225 CPU s each at tt against 245 to 250.
+
+## Earlier trials
+
+Every trial below was checked against the run at the bench's own setting on the same deck, and none was kept at the time, because the code then came from runs at other settings.
 
 The first trial, on the transistor run of the first preloaded bench (16.5 cycles at tt, N = 31, acquisition kp 12 and ki 1/16, tracking kp 1 and ki 1/16), set reltol 2e-3 and `.option trtol=10`. ngspice overrode that trtol to 1, so the trial changed reltol alone. Its entry came one DCO period late, so the error slewed from +208 ps through zero and settled near -40 ps.
 
@@ -60,6 +81,6 @@ The second trial gave back trtol 7 with `set xtrtol=7`. We reran the deck of the
 | 11 | -25.96 | -11.33 | 14.63 |
 | 12 | -25.27 | -8.64 | 16.63 |
 
-The error drifted about 2 ps a cycle, so the DCO ran some 300 ppm slower in the trial. The crossing moved from cycle 3 to cycle 4 and the overshoot from 26.9 to 20.4 ps. Count errors (0), sign errors (0) and the analog power (25.52 against 25.50 mW) did not move. Trapezoidal integration runs an oscillator slow by about (2 pi / points a period)^2 / 12, 0.13 % at 50 points a period, so any step control that takes fewer points in the tank's period moves the DCO's free-running frequency, and the loop sees that as a frequency step. We therefore keep trtol 1.
+The error drifted about 2 ps a cycle, so the DCO ran some 300 ppm slower in the trial. The crossing moved from cycle 3 to cycle 4 and the overshoot from 26.9 to 20.4 ps. Count errors (0), sign errors (0) and the analog power (25.52 against 25.50 mW) did not move. At 50 points a period the trapezoidal error is 0.13 %, so the looser run's DCO sat at another frequency, and with the code taken from other runs the loop saw that as a frequency step. We therefore kept trtol 1 then.
 
 A third probe raised chgtol from 1e-14 to 1e-13 on the pre-run of the same deck (11.7 ns). It took 4,750 time points against 4,805, so the charge tolerance does not set the step here, and it was not taken further.

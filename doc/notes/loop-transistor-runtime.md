@@ -27,3 +27,20 @@ The order does not change what is simulated. At tt the tank, reference and settl
 Both were made with `signoff sim signoff/livlo.toml loop --corner tt` on a shared 8-core machine. Between the two runs the band counter's netlist changed, which moved the divider fit (delay 117.8 to 115.1 ps) and let the detector turn one cycle earlier in the transistor run, so that run logged 12 cycles rather than 13. The wall time is now set by characterisation of channel 31, the settle run, the transistor run and the slower settling run, in that order.
 
 Samples of the running ngspice processes (perf) put about 60 % of the time in the PSP model's evaluation in both the transistor run and the settling runs. The transistor run takes about 79 points a DCO period because ngspice lowers trtol to 1 in a deck with XSPICE devices (see the note on step control). The settling runs sit at the cap of 50 points a period, and their cost is the reference buffer and detector evaluated at every point over about 200 cycles, a number set by the lock detector's 128 cycles and the 32-cycle hold. The settle run's frequency at tt came within 0.2 fine units of its final value by 36 ns and within 0.1 by 44 ns. We kept 60 ns because a shorter run moves the settled fine code and the slow corner was not checked.
+
+## One pre-run
+
+The settle run and the refined pre-run have since gone (notes "Transistor run entered off frequency" and "Settling runs that never read the analog top"). The transistor run and the settling runs now run at a step cap of 1/40 of a DCO period, and the transistor run at trtol 7 (note "Step control of the transistor run"). The settling runs take the divider fit from the transistor run's pre-run, so they run beside the transistor run rather than after it.
+
+| Run at tt (schematic, tree of the final runs) | CPU s |
+|---|---|
+| characterisation, 6 tank runs | 151 |
+| reference buffer alone | 19 |
+| transistor pre-run | 129 |
+| transistor run (14 cycles, 3 in TRACK) | 643 |
+| settling_32 with its fit and pre-runs | 240 |
+| settling_31 with its fit and pre-runs | 234 |
+| bench, cpu_s | 1,421 |
+| bench, wall | 883 s |
+
+The bench is still about 220 CPU s over its budget of 1,200 at tt. The transistor run is most of it, and its length is set by the gear shift, which the logic makes only once the acquisition limit cycle has settled (cycle 11 at tt, although GEAR_CYCLES asks for 8).

@@ -17,3 +17,5 @@ These come from the prescaler testbench with mc and the division period from the
 The prescaler testbench now drives the tank at its own amplitude at each corner (0.41 V a side at slow, 0.40 V at tt, 0.43 V at fast) through 20 ohm. At slow (schematic, 62 CPU s) N = 31 and 32 hold at 4.1 GHz (30.98 and 32.00 input periods), and at 5.5 GHz the chain completes no division period although pre_clk swings from -0.02 to 1.08 V. In repro runs of the prescaler and the counter at slow (see the note on the swallow counter's wrong count at slow) N = 31 held from 4.1 to 4.9 GHz, and at 5.2 GHz the counter stopped with mc high. pre_clk was then high for about 240 ps of a 385 ps period, so the counter's clock low phase was too short as well. The top of the band search range (about 5.2 GHz at slow) is still not closed.
 
 We also drew the latches (12u at ng=4, the 8u clock devices at ng=2), the converter, the output driver and the mc steering pair in fingers, with the widths kept. The current fell from 4.77 to 4.46 mA at slow and from 5.91 to 5.53 mA at fast (prescaler testbench, schematic; tt not run), because the split tails are weaker at the same bias. The division held at both corners, but prescaler_divide_by_3 fell to 2.9876 at slow and 2.98564 at fast, against 2.99332 and 2.9921 before. The stretched period ends about 3 ps early and the next one is as much longer, so the count is exact and only the edge timing moved. The prescaler was left single-finger. The attempt is described with the counter's in the note on the swallow counter's wrong count at slow.
+
+The chain now counts at slow up to the corner's top frequency in both modes (note "Swallow counter at the top of band search, slow corner", and the note on the Class-B amplitude for the couplers).

@@ -6,7 +6,9 @@ tank from them at 150 MHz and its harmonics.
 
 The bench makes two kinds of run at the corner. The first is two tank transients (core, coil, fine bank,
 bias block and the tank's AC-coupled loads) at coarse 32 in Class-C, with the fine code at 28 and at 36.
-They give the DCO gain in Hz a unit, the tank's differential amplitude and its common mode.
+They give the DCO gain in Hz a unit, the tank's differential amplitude and its common mode. Both start at
+amplitude from the state of one 16 ns kick run at fine code 32, as the band map's runs do (note "Band map
+bench time"), so whatever that state still lacks drops out of the gain.
 
 The second run holds the tank nodes at 4.80 GHz (N = 32) with the measured swing and common mode, through
 5 ohm, and runs the fine bank and the detector in lock for six reference periods:
@@ -38,13 +40,16 @@ capacitance does.
 
 | spur bench, schematic, tt | Value |
 |---|---|
-| DCO gain at coarse 32 | 0.430 MHz a unit at 4.69 GHz |
-| Tank amplitude, differential peak | 0.84 V |
-| Unit capacitance at the carrier (both sides) | 0.828 fF |
-| ref_spur_dbc | -108.3 dBc, at 150 MHz |
-| dither_tone_dbc (75 MHz) | -54.8 dBc |
-| early toggles, divider leads | 1 of 1, +9.8 and -11.1 ps |
-| CPU time | 96 s |
+| DCO gain at coarse 32 | 0.497 MHz a unit at 4.81 GHz |
+| Tank amplitude, differential peak | 0.82 V |
+| Unit capacitance at the carrier (both sides) | 0.846 fF |
+| ref_spur_dbc | -106.0 dBc, at 150 MHz |
+| dither_tone_dbc (75 MHz) | -53.5 dBc |
+| early toggles, divider leads | 1 of 1, +10.2 and -12.3 ps |
+| CPU time | 112 s |
+
+The gain runs used to start from a kick and read the tank from 12 to 16 ns, while it still settled. On the
+same tree they gave 0.459 MHz a unit, 0.91 V and -110.1 dBc (at 300 MHz) in 115 CPU s.
 
 In a first version the divider edges lagged ref_clk by about 52 ps and early stayed low. The reference spur
 then read -123 dBc on the first core against -103 dBc with early toggling, so the detector's own switching

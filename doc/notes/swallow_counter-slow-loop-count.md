@@ -74,3 +74,5 @@ With all of these in place the benches gave (schematic):
 The slow run took 150 and 155 CPU s for the two halves of the counter testbench and 121 CPU s for the prescaler testbench; the fast run 149 and 137 CPU s and 111 CPU s. The tt run was not made. Two rows that pass today failed at fast, so the circuits were left as they were. Hand runs of the fast testbenches located both faults. With the prescaler as it was and the new counter, prescaler_divide_by_3 gave 2.99163 and the _high row 3.00126, so the fingered prescaler moves the pre_clk edge after the stretched period by about 3 ps. With the old mc flop and the old x precharge the counter's stress fell to 1.3198 V (mc 1.318 V, x 1.310 V), and with a 3u ng=2 x precharge x reached 1.326 V. A faster precharge turns the output PMOS off harder and lifts the floating output further. That mixed version divided at 4.9 GHz at slow but not at 5.2 GHz.
 
 What remains is to keep the x and mc lifts under 1.32 V at fast with the faster second stages (a stronger keeper during the low phase, or a smaller output PMOS with more fingers) and to find the prescaler change that moves the pre_clk edge.
+
+The fingered counter is now in the netlist, with the prescaler single-finger, and the counter's top rows run at the corner's top of band search (note "Swallow counter at the top of band search, slow corner").

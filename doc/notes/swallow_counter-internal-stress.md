@@ -1,0 +1,17 @@
+# Swallow counter: internal nodes past the rails
+
+The swallow_counter testbench used to take its stress figure from seven outer nodes (clock, count_clock, x, mc, div_p, div_n and pre_clk). The band counter's bench found kicks of up to 0.3 V past a rail on the internal nodes of its TSPC cells, so the counter's bench now takes the figure over its four pins and all 286 nodes of the counter at N = 31, internal nodes of every cell included, from 2 ns (after restart) to the end of the top-frequency run. It also prints the nodes where the highest and the lowest voltage were found.
+
+## What it shows
+
+| swallow_counter testbench, schematic, counter of the top-frequency note's attempt 3 | tt | slow | fast |
+|---|---|---|---|
+| Stress, largest voltage from a node to either rail | 1.719 V | 1.621 V | 1.794 V |
+| Node furthest above vss | second_half | second_half | second_half |
+| Node furthest below vdd | first1 | first1 | first1 |
+
+With the outer nodes only, the same counter's figure was 1.333 V at fast (attempt 1, mc's dip to -73 mV). second_half is the output of a full-rate TSPC flop and first1 the output of a count-clock TSPC flop of the mc window. Both float while their clock is low and drive only one or two small gates, so the precharge of the flop's second node and the clock edge couple into them through the output stage's gate overlap and lift or pull them well past the rails.
+
+## Still open
+
+A keeper on each floating output (as on x and mc), or static flops where the timing allows, would hold these nodes. The band counter found that static flops lost counts at slow there, and this counter has less timing room than the band counter, so the change has to be made flop by flop with the slow corner's counts checked each time. It has not been made.
