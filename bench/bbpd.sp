@@ -1,6 +1,6 @@
 Bang-bang detector offset search
 vdd vdd 0 {vdd}
-* reference buffer, counter and clock driver on their own supplies, out of idd
+* reference buffer, counter and clock driver on their own supplies
 vdd_ref vdd_ref 0 {vdd}
 vdd_div vdd_div 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -10,9 +10,9 @@ vdrv vdrv 0 {vdd}
 * edge, so the first run already counts in the search. Mismatch moves
 * the first run's skew with a sigma of about 10 ps at slow. A run that lands far off realigns
 * both.
-.param ref_delay={vdd < 1.17 ? 0.2927n : vdd < 1.23 ? 0.2881n : 0.3152n}
+.param ref_delay={vdd < 1.17 ? 0.2461n : vdd < 1.23 ? 0.2228n : 0.2226n}
 .param restart_at=1.4667n
-.param clk_lag={vdd < 1.17 ? 3.607n : vdd < 1.23 ? 3.482n : 3.367n}
+.param clk_lag={vdd < 1.17 ? 3.666n : vdd < 1.23 ? 3.561n : 3.466n}
 .param fine={ref_delay + clk_lag - 100p}
 
 * 150 MHz reference behind 50 ohm
@@ -21,6 +21,10 @@ vdrv vdrv 0 {vdd}
 vosc osc 0 sin(0 0.4 150meg {ref_delay} 0 180)
 xrsrc osc ref_in 0 rppd w=10u l=1.65u
 xref ref_in clk vdd_ref 0 ref_buffer
+* The coupling capacitor starts with its steady charge, as the loop's reference buffer has it.
+* From a plain operating point the switching first stage pumps it by 20 to 35 mV, and the first
+* clk edge then comes 60 to 100 ps early with another edge shape.
+.ic v(xref.gate)={vdd < 1.17 ? 0.5376 : vdd < 1.23 ? 0.562 : 0.5868}
 * peak detector, logic and wire on ref_clk
 cclk clk 0 25f
 
@@ -115,7 +119,6 @@ while ($narrow eq 0) and ($pass lt 6)
   * sentinels, since a failed measure keeps no value here
   let supply = -1e9
   let clk_edge = -1e9
-  let clk_fall = -1e9
   let dp_edge = -1e9
   let dn_edge = -1e9
   let div_edge = -1e9
@@ -123,11 +126,10 @@ while ($narrow eq 0) and ($pass lt 6)
   let half = supply/2
   let search = delay + 2.5n
   meas tran clk_edge when v(clk)=$&half rise=1 from=$&search
-  meas tran clk_fall when v(clk)=$&half fall=1 from=$&delay
   * the last edges, since the counter can glitch once after restart at slow
   meas tran dp_edge when v(d_p)=$&half rise=last from=$&restart_at
   meas tran dn_edge when v(d_n)=$&half fall=last from=$&restart_at
-  if (supply lt 0) or (clk_edge lt 0) or (clk_fall lt 0) or (dp_edge lt 0) or (dn_edge lt 0)
+  if (supply lt 0) or (clk_edge lt 0) or (dp_edge lt 0) or (dn_edge lt 0)
     echo "bbpd: run $pass lost the clk or divider edges (restart at $&restart_at s, stop $&stop s)"
     quit 1
   end
@@ -227,13 +229,6 @@ if ($lower_found eq 0) or ($upper_found eq 0)
   quit 1
 end
 
-* supply current, last run
-* The charge runs from the clk fall to the decision, one precharge and one evaluation, so over a
-* reference period it gives the mean current less the flop's share on the falling edge.
-let from = clk_fall - 50p
-meas tran charge integ i(vdd) from=$&from to=$&read
-let idd_ma = -charge/6.6667e-9*1e3
-
 * stress on the pins after start-up
 let after = time gt 2.5n
 let high = (v(clk) + v(d_p) + abs(v(clk) - v(d_p)))/2
@@ -259,7 +254,6 @@ let div_skew_ps = (dn_edge - dp_edge)*1e12
 let offset_ps = ($lower + $upper)/2
 let bracket_ps = $upper - $lower
 echo "div_skew_ps = $&div_skew_ps"
-echo "idd_ma = $&idd_ma"
 echo "stress_v = $&stress_v"
 echo "inner_peak_v = $&inner_peak_v"
 echo "bracket_ps = $&bracket_ps"

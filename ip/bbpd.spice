@@ -13,8 +13,9 @@ xbuf_n_n in_n d_p vss vss sg13_lv_nmos w=4u l=0.13u
 xbuf_n_p in_n d_p vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * StrongARM tail
-* A wider tail lifts the offset at slow more than at tt (20 um against 15 um, +2.9 ps at slow
-* and +0.9 ps at tt), so it sets the balance between the two. Every um adds about 1 fF on clk.
+* With the NAND latch on set_b and reset_b a wider tail lifted slow more than tt (20 um against
+* 15 um, +2.9 ps at slow and +0.9 ps at tt). Behind the latch buffer 21 um moved slow by only
+* +0.2 ps. Every um adds about 1 fF on clk.
 xtail tail clk vss vss sg13_lv_nmos w=19u l=0.13u
 
 * input pair
@@ -26,9 +27,10 @@ xinn right in_n tail vss sg13_lv_nmos w=8u l=0.2u
 * The inputs swing rail to rail, so one pair device is off when the latch resolves. These
 * always-on devices let the losing side finish falling instead of stopping at mid supply.
 * Their strength sets the decision time. A longer channel pulls slow down more than tt, so
-* 0.34 um is the longest we use, and it keeps the area near 0.3 um2 for matching.
-xleak_p left vdd tail vss sg13_lv_nmos w=0.9u l=0.34u
-xleak_n right vdd tail vss sg13_lv_nmos w=0.9u l=0.34u
+* 0.34 um is the longest we use. After the latch buffer went in, the width is the knob that
+* centres slow (0.9, 1 and 1.2 um gave -2.4, -1.2 and +0.8 ps there).
+xleak_p left vdd tail vss sg13_lv_nmos w=1.1u l=0.34u
+xleak_n right vdd tail vss sg13_lv_nmos w=1.1u l=0.34u
 
 * regeneration
 * nmos wider than the pmos, since the fall of set_b or reset_b decides
@@ -43,15 +45,23 @@ xlatp_n reset_b set_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 * precharge while clk is low
 * They still conduct while clk rises and the tail starts the decision, so their mismatch adds
-* to the offset. A longer channel weakens and matches them better, and they still reset the
-* nodes well within the 3.3 ns low phase.
-xpre_set set_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.3u
-xpre_reset reset_b clk vdd vdd sg13_lv_pmos w=0.5u l=0.3u
+* to the offset, and a longer channel matches them better. At 0.5 um on set_b and reset_b the
+* low phase left them short of vdd at slow by an amount that followed the last decision, and
+* the detector leaned 1.7 ps towards it, so those two are twice as wide. Left and right stay
+* at 0.5 um, because at 1.5 um the clk edge kicked left to 1.46 V at tt.
+xpre_set set_b clk vdd vdd sg13_lv_pmos w=1u l=0.3u
+xpre_reset reset_b clk vdd vdd sg13_lv_pmos w=1u l=0.3u
 xpre_left left clk vdd vdd sg13_lv_pmos w=0.5u l=0.3u
 xpre_right right clk vdd vdd sg13_lv_pmos w=0.5u l=0.3u
 
-* SR latch
-xsr decision decision_b set_b reset_b vdd vss bbpd_nand_pair
+* SR latch behind a buffer
+* A NAND latch on set_b and reset_b loaded them by its state and gave the decision a memory.
+* An inverter on each node now takes the same load whatever the latch holds.
+xset_n set set_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xset_p set set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xreset_n reset reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xreset_p reset reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xsr decision decision_b set reset vdd vss bbpd_sr_latch
 
 * clock phases for the flop
 * one small inverter, 2 fF on clk
@@ -67,25 +77,27 @@ cw_in_p in_p vss 1f
 cw_in_n in_n vss 1f
 cw_left left vss 1f
 cw_right right vss 1f
-cw_set set_b vss 1.5f
-cw_reset reset_b vss 1.5f
+cw_set_b set_b vss 1.5f
+cw_reset_b reset_b vss 1.5f
+cw_set set vss 0.5f
+cw_reset reset vss 0.5f
 cw_decision decision vss 1f
 cw_decision_b decision_b vss 1f
 cw_clk_b clk_b vss 2f
 
 .ends bbpd
 
-* Cross-coupled NAND latch, 1 um devices, loads kept equal on both outputs
-.subckt bbpd_nand_pair q q_b set_b reset_b vdd vss
-xq_n1 q set_b q_mid vss sg13_lv_nmos w=1u l=0.13u
-xq_n2 q_mid q_b vss vss sg13_lv_nmos w=1u l=0.13u
-xq_p1 q set_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xq_p2 q q_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xqb_n1 q_b reset_b qb_mid vss sg13_lv_nmos w=1u l=0.13u
-xqb_n2 qb_mid q vss vss sg13_lv_nmos w=1u l=0.13u
-xqb_p1 q_b reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xqb_p2 q_b q vdd vdd sg13_lv_pmos w=1u l=0.13u
-.ends bbpd_nand_pair
+* Cross-coupled inverters, set and reset by pull-downs
+* No series pair, so no inner node floats and gets kicked past a rail.
+.subckt bbpd_sr_latch q q_b set reset vdd vss
+xq_n q q_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xq_p q q_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xqb_n q_b q vss vss sg13_lv_nmos w=0.5u l=0.13u
+xqb_p q_b q vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* three times the pmos that holds against them
+xset q_b set vss vss sg13_lv_nmos w=1.5u l=0.13u
+xreset q reset vss vss sg13_lv_nmos w=1.5u l=0.13u
+.ends bbpd_sr_latch
 
 * Static master-slave flop, master open while clk is high
 .subckt bbpd_flop d q clk clk_b vdd vss

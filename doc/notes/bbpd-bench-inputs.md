@@ -30,7 +30,7 @@ The counter has since been reworked with a balanced clock buffer. Behind the rea
 
 ## Start of a run
 
-A run is kept short because the counter costs about 2.5 ms a Newton iteration. The reference buffer's coupling capacitor would need about 40 ns to settle from a wrong charge, so the sine starts at zero going negative. The operating point then leaves the capacitor with its steady charge, and the first clean rising edge of clk comes half a reference period after the sine starts. Restart is held over the first pre_clk edges, so the first divider edge comes a fixed number of cycles after its release.
+A run is kept short because the counter costs about 2.5 ms a Newton iteration. The reference buffer's coupling capacitor would need about 40 ns to settle from a wrong charge, so the sine starts at zero going negative and the buffer's gate node starts from an initial condition at its settled value (see the note on the reference buffer at the first edge). The first clean rising edge of clk comes half a reference period after the sine starts. Restart is held over the first pre_clk edges, so the first divider edge comes a fixed number of cycles after its release.
 
 The first run takes its sine start, restart release and time-step window from a table for the corner, so that the divider edge lands near the clk edge and the run already counts. With mismatch at slow the first run lands within about 10 ps of its aim (sigma over 30 samples, mean -13 ps before the slow entry was moved by that much). A run whose skew is more than 30 ps off realigns the restart release by whole pre_clk periods and the sine start by the rest, at the cost of one run. The table must be refreshed when the reference buffer's delay or the counter's latency changes, or every sample pays that run. With later versions of the reworked counter, some mismatch samples at slow gave their first edge 0.55 ns early, and after the realignment no edge came before the end of the run, so those samples failed loudly.
 
@@ -68,4 +68,4 @@ Gmin stepping took about 1500 iterations on this netlist, and source stepping ab
 
 ## Supply current and stress
 
-The offset search prints idd_ma from the detector's charge between the clk fall and the decision, which holds one precharge and one evaluation, spread over one reference period. The block testbench integrates a full reference period. stress_v is taken on the detector's pins after start-up. The StrongARM's inner nodes are printed apart as inner_peak_v, because the clk edge kicks them above the supply for a few ps through the tail and the precharge devices.
+With the settled start, clk is low from the operating point to its first rising edge, so the single-edge testbenches see no clk fall before their decision. The two-edge testbench (bbpd_memory) now prints idd_ma instead, over a whole reference period between two later edges of its last run. stress_v is taken on the detector's pins after start-up. The StrongARM's inner nodes are printed apart as inner_peak_v, because the clk edge kicks them above the supply for a few ps through the tail and the precharge devices. The two-edge testbench takes bbpd_stress over every node of the detector (see the note on detector stress).

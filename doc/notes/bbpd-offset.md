@@ -137,3 +137,25 @@ With the present sizes and the latest counter, the offset testbench gave -0.76 p
 | idd_ma | 0.0370 mA | 0.0282 mA | 0.0378 mA |
 
 The larger latch, input buffer and tail cost supply current. On the offset testbench at slow, idd_ma rose from 0.0234 mA with the sizes before this rework (sharper clk, counter then committed) to 0.0331 mA with the present ones (latest counter), so the detector now draws about 10 uA more. This must be won back, for example with a narrower latch pmos, before the sizes are final.
+
+## After the memory fix
+
+The memory fix (note "Detector memory from precharge and latch loading") put an inverter on set_b and reset_b, doubled their precharge devices and replaced the NAND latch. The testbenches also began to start the reference buffer settled (note "Detector testbenches: reference buffer not settled at the first edge"). Together these moved the slow offset down, and the tail had lost most of its pull on it:
+
+| bbpd, nominal, schematic | slow | tt | fast |
+|---|---|---|---|
+| tail 19 um, always-on 0.9/0.34 um | -2.44 ps | -0.04 ps | -0.26 ps |
+| tail 21 um, always-on 0.9/0.34 um | -2.23 ps | | |
+| tail 19 um, always-on 1/0.34 um | -1.16 ps | | |
+| tail 19 um, always-on 1.05/0.34 um | -1.81 ps | | |
+| tail 19 um, always-on 1.2/0.34 um | +0.78 ps | | |
+| tail 19 um, always-on 1.1/0.3 um | +0.78 ps | | |
+
+The search's last bracket is 0.6 to 0.8 ps wide, so single runs differ by up to that much (1 and 1.05 um above). The always-on width is the knob again, at about 10 ps a um.
+
+| bbpd, 30 samples at slow, schematic | Range | Mean | Sigma | CPU in all |
+|---|---|---|---|---|
+| always-on 1/0.34 um | -3.07 to +0.97 ps | -1.14 ps | 1.02 ps | 1154 s |
+| always-on 1.1/0.34 um (present) | -2.32 to +2.28 ps | -0.05 ps | 1.04 ps | 1202 s |
+
+Both meet the row, and the present sizes also meet the mean plus and minus three sigma (-3.17 to +3.07 ps). The spread is half that of the last run before the fix (sigma 2.01 ps). We have not split the change between the settled reference start and the latch buffer.
