@@ -21,8 +21,9 @@ covers it today. "Not yet covered" means that no test or run of the project exer
      - Breaks lock
      - 128-cycle counts, a seventh count keeping the nearer band, band hops of BAND_UNITS when the
        integrator stays outside the window, a hop limit and a watchdog.
-     - tests/rtl/tb_sequencer.sv (both channels at eight positions across a band, behavioural DCO in
-       the testbench); tests/rtl/tb_lock.sv (hops up and down). The model's lock time is not built.
+     - tests/rtl/tb_sequencer.sv (both channels at eight positions across a band), tests/rtl/tb_band_hop.sv
+       (a hop at each corner's band step) and tests/rtl/tb_lock_cases.sv (cold starts at each corner's
+       fine unit and band step with a wrapped phase). The model's lock time is not built.
    * - DR-2
      - A rising-edge retiming flop and a registered PI output give two cycles of latency, and the
        acquisition limit cycle then exceeds the hold row.
@@ -35,7 +36,8 @@ covers it today. "Not yet covered" means that no test or run of the project exer
        presets.
      - Breaks lock_tt
      - The TEST register loads state, mode, codes and integrator and enters ACQUIRE without restart.
-       The loop runs 24 cycles or more in acquisition, shifts and holds the last 32 of 80 cycles.
+       The transistor run enters at N = 31 with about 25 ps of error and runs three or four cycles into
+       TRACK; the settling runs run until a 32-cycle hold follows lock.
      - tests/rtl/tb_test_entry.sv; the closed-loop bench (loop).
    * - DR-4
      - The Class-C amplitude target was out of reach and trimming in Class-B could not reach it.
@@ -91,7 +93,8 @@ covers it today. "Not yet covered" means that no test or run of the project exer
        the wrong band.
      - Breaks band search
      - Static flops for the slow upper bits.
-     - bench/band_counter.sp at tt (count, then a long hold). The fast and hot run is not yet made.
+     - bench band_counter at every corner (slow is 125 °C): a 300-cycle count read 14.8 ns after the
+       window closes.
    * - SR-4
      - A lost oscillation in HAND_OVER, BAND or ACQUIRE never led to the Class-B fallback.
      - Breaks fallback
@@ -119,7 +122,7 @@ doc/notes/tank-classc-direction.md.
      - The hv pair was not in Class-C (about 160 degrees, 208 against 209 ohm of amplitude per mA), and
        raising vb cannot help, because conduction is set by the pair's width, current and swing.
      - Breaks the Class-C technique
-     - An lv pair of 480 um with its sources at vss, a PMOS top source into ct with 9.6 pF, gates
+     - An lv pair of 430 um with its sources at vss, a PMOS top source into ct with 9.6 pF, gates
        AC-coupled through 4.8 pF and biased through 3 kohm.
      - bench dco_core at every corner: rows dco_conduction_narrowing and dco_amplitude_per_ma.
    * - CR-2, CR-3
@@ -144,7 +147,8 @@ doc/notes/tank-classc-direction.md.
      - Stress at fast
      - The trim stops at the lowest code that holds amp_high, the start code is 8, and the offset
        follows the lv threshold.
-     - Row dco_stress (Class-C one code above the trim, coarse 63, every corner).
+     - Row dco_stress (Class-C one code above the trim at coarse 63, Class-B at equal current, every
+       corner).
    * - LR-2
      - The trim walked down a curve that rises the other way, sampled amp_high before the bias settled,
        and never checked it again, so it could hand over below target.
@@ -175,18 +179,18 @@ doc/notes/tank-classc-direction.md.
      - The prescaler did not divide at slow above 4.2 GHz.
      - No divided clock at slow
      - Two-high CML latches with 600 ohm loads, clocked straight from the tank.
-     - bench prescaler at every corner from 4.1 to 5.5 GHz with the swallow counter driving mc. At slow it
-       divides with the counter only up to about 4.8 GHz, which stays open in signoff/pending.
+     - bench prescaler at every corner in both modes, from 4.42 GHz to the corner's top frequency (see
+       RC-6 and RC-7), with the swallow counter driving mc.
    * - LR-7
      - The swallow counter failed at 2.7 GHz at tt and at 2.4 GHz at slow, and N = 31 was never run in
        the loop.
      - No lock at slow
      - A divide-by-2/3 stage every pre_clk cycle with a gated count clock, and mc decided two cycles
        ahead.
-     - bench swallow_counter at every corner (N = 31 and 32 behind the real prescaler at 5.5 and 4.8 GHz,
-       mc margin); the loop bench's transistor run at N = 31, which counts right at every corner. At slow
-       the counter does not divide at 5.5 GHz, which voids the bench there and stays open in
-       signoff/pending.
+     - bench swallow_counter at every corner (N = 31 and 32 behind the real prescaler at the corner's
+       top frequency and at 4.8 GHz, mc margin); the loop bench's transistor run at N = 31. At slow the
+       first period after a restart at N = 31 is one pre_clk cycle long and the mc margin is -14 ps,
+       which stay open in signoff/pending.
    * - LR-8
      - div_n was div_p through one more inverter, 56 ps of skew.
      - Detector gain undefined at lock
@@ -201,7 +205,7 @@ doc/notes/tank-classc-direction.md.
    * - LR-10
      - The LO buffer gave 0.67 V pp at slow.
      - Misses its own row at slow
-     - Three CML stages with cross-coupled loads.
+     - Three CML stages of fingered pairs with rppd loads and no cross-coupled loads.
      - bench lo_buffer at every corner from 0.30 V a side.
    * - LR-11
      - Benches biased blocks from stand-ins, read stress from t = 0, and hard-coded 1.2 V thresholds.
@@ -223,16 +227,15 @@ doc/notes/tank-classc-direction.md.
    * - LR-14
      - CI took 43 to 105 minutes, with the fast transistor run as its critical path.
      - CI limit
-     - Logic preloaded before the first reference edge, the transistor run stopped once its first
-       crossing and overshoot show, the reference buffer started in its steady state. A looser step
-       control saved 16 % of the points and moved the phase error by up to 10 ps, so it was not taken.
-     - Every bench prints cpu_s; doc/notes/loop-step-control.md. The loop bench took 1,378 CPU s at tt
-       (bench loop by hand, schematic).
+     - Logic preloaded before the first reference edge, the reference buffer started in its steady
+       state, one whole-top pre-run, settling runs beside the transistor run. See RC-9.
+     - Every bench prints cpu_s; doc/notes/loop-step-control.md; the CI time in the README.
    * - LR-15, LR-16
      - force_classb is ignored outside START_B, and a channel outside the range loops for ever.
      - Hang, wrong mode
-     - Not yet fixed.
-     - Not yet covered.
+     - A change of force_classb restarts through START_B from every state after RESET. Three band
+       searches in a row that end at coarse 0 or 63 set range_fail in STATUS and stop in STOPPED.
+     - tests/rtl/tb_ctrl.sv (force_classb in each state, a channel above and below the range).
    * - LR-17
      - .ci/run installed only part of what the project uses and checked no tool.
      - A fresh machine fails
@@ -242,9 +245,121 @@ doc/notes/tank-classc-direction.md.
      - At fast the acquisition overshot and was still swinging when the hold window opened.
      - Breaks lock at fast
      - Acquisition ki cut to 1/16 of a unit so that the proportional path dominates a large step, and
-       the tracking gear's kp raised to 2 so that the detector's decisions change sign within the lock
-       detector's 8 cycles. The bench writes both gears; the logic's reset values still hold the old
-       ones.
-     - The loop bench's settling run at every corner; doc/notes/loop-gears.md. At slow the N = 32
-       settling run still holds one sign for up to 17 cycles in the tracking gear and never asserts
-       lock, which stays open in signoff/pending.
+       the tracking gear's kp raised to 2. These are the logic's reset values (RC-2).
+     - The loop bench's settling runs at every corner; doc/notes/loop-gears.md.
+
+Review of the corners
+---------------------
+
+The corners were read again after they landed, with runs on copies: a two-edge run of the detector, a
+phase-domain model of the logic's arithmetic, Icarus probes of the sequencer in TRACK, mutations of the
+lock measurements, the divider decks at Class-B's own amplitude, held-out settling runs and a whole CI run
+on a clean clone. The faults are RC-1 to RC-11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 34 10 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - At slow the N = 32 settling run never asserted lock. The detector's decisions came in runs of 9 to
+       17 cycles where a memoryless detector gives 3 to 4, because the detector carried 0.72 ps (tt) and
+       1.72 ps (slow) of its last decision: set_b and reset_b were not fully precharged, and the NAND
+       SR latch loaded them by its state. The lock detector wanted a sign change every 8 cycles, and the
+       watchdog tore a tracking loop down every 4,095 cycles. With history the detector's inner nodes
+       reach well past the supply.
+     - Lock at slow fails; the product drops a tracking loop
+     - Wider precharge on set_b and reset_b, and a latch behind two inverters that load both nodes
+       equally; offset re-centred with the tail. Lock is judged by the balance of decisions over 64-cycle
+       windows with the integrator inside its window, and the watchdog in TRACK is cleared while the
+       integrator stays inside.
+     - Row detector_memory (bench bbpd_memory) at every corner and the fault bbpd_precharge_small;
+       tests/rtl/tb_lock_cases.sv with the recorded slow run lengths, a frozen and a drifting loop, and
+       the planted lock_sign_window, lock_window_only and watchdog_track patches; the loop bench's
+       settling runs at slow, which lock at both channels with runs of at most 5 in the hold. Row
+       bbpd_stress is not met (signoff/pending).
+   * - RC-2
+     - The logic reset to gears that the loop bench never ran (GAIN_ACQ 0x1008, GAIN_TRK 0x0101), the
+       bench wrote its own, and BAND_UNITS reset to 40 against a measured band step of 20 to 34 units.
+     - The shipped logic is unverified
+     - Reset values 0x0108 and 0x0102 and BAND_UNITS 27; the loop bench writes no gain word.
+     - The loop bench at every corner; tests/rtl/tb_registers.sv (every reset word);
+       tests/rtl/tb_band_hop.sv with tests/faults/band_units_forty.patch.
+   * - RC-3
+     - The transistor run's preset came from the tank alone, so the DCO entered 10.5 (tt), 14.8 (slow)
+       and 6.6 (fast) units fast, and the printed overshoot was mostly preset error. The run never
+       reached TRACK.
+     - Count and sign judged on a wrong entry
+     - One whole-top pre-run sets the code. The run prints its entry frequency error in fine units,
+       is refused above 2 units, and runs three or four cycles into TRACK.
+     - The loop bench's transistor_entry_frequency_error_units at every corner.
+   * - RC-4
+     - Seven of fourteen mutations of the lock measurements survived their tests.
+     - The proof of lock can drift
+     - Known-answer cases with lock asserted before the crossing, a chattering lock flag, a hold whose
+       figures change with a shift of one cycle, a plateau at the turn and a runt at half width; the
+       cycles to lock are taken from the lock run that lasts into the hold.
+     - tests/test_loop_lock.py; tests/test_lock_mutants.py applies each mutant of
+       tests/faults/lock_mutants.toml to a copy of the measurement and checks that its test fails.
+   * - RC-5
+     - The logic's testbench modelled a 0.3 MHz unit, 12 MHz bands, an ideal detector and a phase that
+       never wraps, so cold start was verified nowhere.
+     - lock_time unknown
+     - The testbench model takes each corner's fine unit, band step and divider duty, a wrapped phase
+       and a detector memory.
+     - tests/rtl/tb_lock_cases.sv (cold starts at each corner, both channels). The model's lock_time is
+       not built (signoff/pending).
+   * - RC-6
+     - The Class-B fallback could not divide at slow: at start code 8 the tank gives 0.26 V a side and
+       the prescaler's tank-fed latch tails followed it down.
+     - Fallback fails at slow
+     - Clock couplers of 300 fF in place of 100 fF, so the latch clocks take 0.83 of the tank swing.
+       A limiting pre-amplifier was tried and gave too little swing for its current.
+     - Prescaler rows in both modes at each mode's amplitude at every corner; make loop-classb-slow, run
+       once (doc/notes/loop-classb-slow.md).
+   * - RC-7
+     - The 5.5 GHz divider rows tested a frequency that the loop never visits, while Class-B's own
+       amplitude was never driven.
+     - Effort off the operating range
+     - The rows run at 4.42 GHz and at the corner's top frequency, at least 1.05 times the highest that
+       band search visits (5.27, 5.21 and 5.10 GHz in Class-C and 5.12, 5.09 and 5.06 GHz in Class-B at
+       tt, slow and fast), in both modes. Divide-by-2 is measured on pre_clk.
+     - Rows prescaler_* and swallow_counter_*.
+   * - RC-8
+     - Class-C and Class-B were compared at equal current code, not equal current, and a Class-B gate tap
+       was dropped for the sake of the narrowing row.
+     - A relative row could steer the reference
+     - The core bench compares at equal measured current (Class-B interpolated between two codes) and
+       prints both absolute conduction angles. Class-B stays conventional because it is the fallback's
+       best design.
+     - bench dco_core at every corner; doc/notes/tank-classb-conventional.md. The FoM from the noise
+       budget is not built.
+   * - RC-9
+     - A test compared a child's CPU seconds with a fixed figure and failed on a slower machine, and
+       the whole CI took 69:48 and 395 CPU minutes with dco_bands at its limit.
+     - CI red on a clean machine
+     - The runner's CPU test reads a known rusage. dco_bands starts its runs from settled end states,
+       and the loop bench makes one pre-run and runs its settling runs beside the transistor run.
+     - tests/test_runner.py; the CI time and each bench's CPU in the README.
+   * - RC-10
+     - Records disagreed with the tree, and analysis/loop.py held condemned measures under live names.
+     - Misleading records
+     - Records re-derived; the dead measures and their tests deleted; one corner and ngspice runner
+       (bench/runner.py) for every command bench.
+     - This table, doc/registers.md and the datasheet.
+   * - RC-11
+     - The settling runs never read the analog top, so a top with the detector's inputs crossed still
+       met every settling-based lock row. The settling entry carried +3.3 ps unchecked, and the divider
+       fit read a -1.9 ps skew as a 6,660 ps delay.
+     - A slip in the top signs off the lock rows
+     - The settling top is ip/livlo.spice with the tank and divider instances swapped for behavioural
+       ones. The bias block, peak detector and LO buffer keep their lines but are bound to stand-ins
+       (on transistors they made the run 3.7 times slower). Sign, count and power print even when a run
+       is refused, the settling entry is refined and checked, and the skew is fitted signed and
+       bounded.
+     - tests/test_loop_top.py with tests/faults/bbpd_inputs_crossed.patch; tests/test_loop_lock.py
+       (divider fit).
