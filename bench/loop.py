@@ -74,8 +74,10 @@ CLASSB_CODE = 8
 CLASSB_CYCLES = 12
 
 # step control of the closed-loop runs, checked against tighter runs in doc/notes/loop-step-control.md
+# At trtol 7 the fast corner's transistor run stopped with a time step too small on a fine-bank
+# varactor as 16 units switched at once; trtol 3 ran through (note "Transistor run stopped at fast").
 TRANSISTOR_OPTIONS = ""
-TRANSISTOR_SETTINGS = ("xtrtol=7",)
+TRANSISTOR_SETTINGS = ("xtrtol=3",)
 TRANSISTOR_POINTS = 40
 SETTLING_POINTS = 40
 

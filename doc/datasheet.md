@@ -79,13 +79,15 @@ Figures are from the whole CI run of commit 3ed4a31 unless a row names another r
 ## Closed loop (bench loop, schematic)
 
 The loop bench first measures the tank with its real loads at the corner and finds the coarse band and
-fine code of both channels. The transistor run has every analog block on transistors and the logic in
-ngspice through d_cosim. It is entered in lock at N = 31 with about +25 ps of phase error, and runs until
-the first zero crossing and the overshoot after it show. The settling runs, one a channel, have the tank
-and dividers behavioural and fitted at the corner (the dividers from the transistor run's own div_p and
-div_n), the reference buffer and detector on transistors, and run from about 80 ps until a 32-cycle hold
-follows lock. Both runs write the gears in the logic's preload: acquisition kp 8 and ki 1/16, tracking kp 2
-and ki 1/16.
+fine code of both channels. One pre-run of the whole top at channel 31's code measures the DCO's own
+frequency there and corrects the code. The transistor run has every analog block on transistors and the
+logic in ngspice through d_cosim. It is entered at N = 31 with about +25 ps of phase error, is refused if
+the DCO enters more than 2 fine units off frequency, shifts gear after 8 cycles of ACQUIRE and runs three
+or four cycles in TRACK. The settling runs, one a channel, take the analog top from ip/livlo.spice with the
+tank and dividers swapped for behavioural models fitted at the corner (the bias block, peak detector and LO
+buffer bound to stand-ins), the reference buffer and detector on transistors, and run from about 80 ps
+until a 32-cycle hold follows lock. The logic runs at its reset gears: acquisition kp 8 and ki 1/16,
+tracking kp 2 and ki 1/16. The bench writes no gain word.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|

@@ -11,6 +11,11 @@ Because the bench exits non-zero on a failed simulation, no row of the loop benc
 
 These figures were not printed by the bench, so they sign off nothing. The transistor run had logged 7 cycles by then, at 58 ms a time point against 36 ms at tt.
 
-## Next step
+## Fix
 
-The transistor run at fast should be rerun at trtol 1 (no xtrtol), which the bench used at every corner before, with the 1/40 cap kept, and the step note's comparison repeated at fast. If trtol 7 is kept, the fine bank's NQS channel nodes need a check at fast (for example the bridge edge into the bank's drivers). This was not run.
+The same deck at fast ran through at trtol 3 (26,879 time points, 669 CPU s, hand run of the failed deck). A
+run with the sparse solver in place of KLU was far slower and was stopped, and runs at trtol 1 and with
+gear integration were stopped once trtol 3 had passed. The transistor runs and their pre-run now use trtol 3
+at every corner, with the step cap of 1/40 of a DCO period kept. The loop bench then met every loop row at
+slow (1,307 CPU s, entry error +1.36 units) and fast (1,290 CPU s, entry error -0.21 units, hold 11.8 ps).
+tt was not rerun at trtol 3 before the whole CI run.
