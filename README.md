@@ -29,58 +29,80 @@ the peak detector reports the target amplitude, then finds the coarse band by co
 
 Nothing is drawn yet, so every figure is from the schematic. The model, the noise budget and the logic's
 flow are not built, so the jitter, phase-noise, lock-time, agreement and slack rows stand in
-signoff/pending. The closed loop runs in the specification's two-run form: a settling run at each channel
-with the tank and dividers behavioural, fitted at the corner, and a transistor run with every analog block
-on transistors, entered in lock at N = 31. The logic runs in ngspice through d_cosim in both.
+signoff/pending. The closed loop runs in the specification's two-run form. A settling run at each channel
+takes the analog top with the tank and dividers behavioural, fitted at the corner, and runs from about
+80 ps until a 32-cycle hold follows lock. A transistor run with every analog block on transistors is
+entered at N = 31 with about 25 ps of error, shifts gear after 8 cycles and runs three cycles in TRACK. The
+logic runs in ngspice through d_cosim in both, at its reset gears.
 
-All figures below are schematic, from the whole CI run of commit 3ed4a31 on a clean clone (bench and
-corner named). Its verdict was SIGNOFF FAIL only because the three lock rows at slow had been taken off
-signoff/pending before the run; they stand there again (commit f9442ed).
+All figures below are schematic, from the whole CI run of commit 471aecf on a clean clone with an empty
+HOME (bench named). It ended SIGNOFF OPEN for both configurations, with every failure on signoff/pending.
 
-| Row | Figure | Limit | tt | slow | fast | Run |
+| Row | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
-| band_overlap_classc / classb | least overlap of adjacent coarse bands | at least 20 % | 54.7 / 56.8 % | 44.9 / 45.3 % | 63.0 / 67.5 % | dco_bands |
-| range_low_classc / classb | lowest frequency | at most 4.62 GHz | 4.447 / 4.353 | 4.306 / 4.256 | 4.543 / 4.369 | dco_bands |
-| range_high_classc / classb | highest frequency | at least 4.83 GHz | 5.220 / 5.012 | 5.186 / 5.037 | 5.177 / 4.926 | dco_bands |
-| ref_spur | reference spur at 150 MHz | at most -40 dBc | -110.1 dBc | | | spur |
-| lock_tt, lock | phase error peak to peak over the 32-cycle hold after lock, worse channel | at most 20 ps | 10.9 ps | N = 31: 11.2 ps; N = 32: no lock flag (pending) | 6.4 ps | loop, settling runs |
-| lock_start | phase error at the entry, smaller channel | at least 60 ps | 83.2 ps | pending | 78.0 ps | loop, settling runs |
+| band_overlap_classc / classb | least overlap of adjacent coarse bands | at least 20 % | 58.4 / 58.7 % | 46.7 / 46.4 % | 64.9 / 68.9 % | dco_bands |
+| range_low_classc / classb | lowest frequency | at most 4.62 GHz | 4.445 / 4.360 | 4.304 / 4.256 | 4.550 / 4.375 | dco_bands |
+| range_high_classc / classb | highest frequency | at least 4.83 GHz | 5.225 / 5.024 | 5.185 / 5.045 | 5.194 / 4.928 | dco_bands |
+| ref_spur | reference spur at 150 MHz | at most -40 dBc | -106.0 dBc | | | spur |
+| detector_offset | detector offset, 30 mismatch samples | within 4 ps | | -1.97 to +2.21 ps | | bbpd |
+| power | every supply with the LO buffer loaded, plus the logic's synthesised estimate | at most 50 mW | 28.8 mW (21.3 + 7.5 estimate) | 26.3 mW | 32.1 mW | loop, transistor run |
+| lock_tt, lock | phase error peak to peak over the 32-cycle hold after lock, worse channel | at most 20 ps | 11.1 ps | 7.9 ps | 11.8 ps | loop, settling runs |
+| lock_start | phase error at the entry, smaller channel | at least 60 ps | 79.8 ps | 82.1 ps | 77.7 ps | loop, settling runs |
+| lock_mean_error | mean phase error over the hold, worse channel | within 10 ps | -3.3 ps | -1.2 ps | -2.1 ps | loop, settling runs |
 | lock_count | reference cycles whose DCO count is not 31 | 0 | 0 | 0 | 0 | loop, transistor run |
 | lock_sign | wrong-way moves with more than 5 ps of error | 0 | 0 | 0 | 0 | loop, transistor run |
-| lock_mean_error | mean phase error over the hold, worse channel | within 10 ps | -2.7 ps | N = 31: 0.8 ps (pending) | -2.1 ps | loop, settling runs |
-| power | every supply with the LO buffer loaded, plus the logic's synthesised estimate | at most 50 mW | 28.0 mW (20.9 + 7.1 estimate) | 25.8 mW | 30.8 mW | loop, transistor run |
-| detector_offset | detector offset, 30 mismatch samples | within 4 ps | | -2.82 to +4.37 ps, 1 outside (pending) | | bbpd |
 | reset_test | logic outputs unknown after reset | 0 | 0 | | | reset |
-| Class-C against Class-B | conduction narrowing / amplitude per mA ratio | at least 15° / 1.0 | 25.9° / 1.22 | 17.8° / 1.16 | 20.7° / 1.29 | dco_core |
+| detector_memory | half the gap between the flip points after late and after early history | within 0.5 ps | +0.025 ps | +0.028 ps | +0.065 ps | bbpd_memory |
+| Class-C against Class-B | conduction narrowing / amplitude per mA ratio, at equal measured current | at least 15° / 1.0 | 22.8° / 1.17 | 17.9° / 1.15 | 32.3° / 1.23 | dco_core |
 
-At slow the settling run at N = 32 holds its phase error within about 8 ps of zero from cycle 40 on, but
-the lock flag never asserts, because the track gear's limit cycle keeps one detector sign for longer than
-the lock detector's 8-cycle window (note "Loop: no lock flag at slow in the track gear"). The transistor
-runs entered at 26.3, 26.0 and 26.1 ps at tt, slow and fast against the wanted 25 ps.
+Both settling runs at every corner asserted lock at cycle 129, the first cycle the logic's 64-cycle
+balance windows allow. The longest run of equal detector decisions in a hold was 6 cycles (tt and fast)
+and 5 at slow. The transistor run entered 0.49, 1.36 and -0.21 fine units off frequency at tt, slow and
+fast (a run above 2 units is refused). The block rows not listed here, and the rows that are missed (the
+prescaler's divide-by-3 figure, the swallow counter at slow, and the stress of the counters and the
+detector), are in doc/datasheet.md and signoff/pending.
 
 The whole loop on transistors at tt was run once with `make loop-transistors` (commit f3f5465, schematic):
-every analog block on transistors and the logic in d_cosim at N = 32, entered through TEST with 80.1 ps of
-phase error. The logic declared lock at cycle 178, and the 32-cycle hold after it gave 8.39 ps peak to peak
-with a mean of -3.33 ps, no count errors and no sign errors over 214 reference cycles, in 11,756 CPU s. That
-form prints no power figure and no agreement, so its power and model_agreement rows are reported as not
-measured and the command exits non-zero. The blocks have changed since, and it has not been run again.
-
-Every row, its state at each corner and the run that made it are in doc/datasheet.md. Rows not met stand
-in signoff/pending with their reasons.
+entered at 80.1 ps, lock at cycle 178, 8.39 ps peak to peak over the hold, no count or sign errors, in
+11,756 CPU s. The blocks and the logic have changed since, and it has not been run again.
 
 ## Running it
 
 Two commands do all the set-up on a fresh machine. `.ci/run` installs the packages the project imports
 (make, rsync and patch from Debian, pytest, numpy, scipy and matplotlib from PyPI), checks each
-preinstalled tool and the PDK, and calls `make check`.
+preinstalled tool and the PDK, and calls `make check`. `make loop` runs the main job, the closed loop at the
+typical corner.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make loop` | the closed loop at the typical corner: tank characterisation, the transistor run and both settling runs, up to three runs at a time | 1,916 CPU s and about 23 minutes (whole CI run of commit 3ed4a31) |
-| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 37 minutes (2,224 s) for the whole CI run of commit f9442ed on a clean clone with an empty HOME, which ended SIGNOFF OPEN for both configurations; about 183 CPU minutes in all, over the 150-minute aim, with the loop bench at about 58 % |
-| `make test` | the project's own tests: pytest on the measurements, the logic's Icarus testbenches and reset test | about 1 minute |
-| `make bench BENCH=prescaler CORNER=tt` | one bench at one corner | 1 to 10 CPU minutes |
-| `make loop-transistors` | the whole loop on transistors at tt from a phase error to a settled hold, with the time-outs multiplied by 8 | 11,756 CPU s (3.3 hours), not run in CI |
+| `make loop` | the closed loop at the typical corner: tank characterisation, one pre-run, the transistor run and both settling runs, up to three runs at a time | 1,276 CPU s in the whole CI run of commit 471aecf |
+| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 38.3 minutes (2,298 s) and 211 CPU minutes (12,678 s) for the whole CI run of commit 471aecf on a clean clone with an empty HOME and nothing else running |
+| `make test` | the project's own tests: pytest on the measurements, the logic's Icarus testbenches, planted patches and reset test | about 1 minute |
+| `make bench BENCH=prescaler CORNER=tt` | one bench at one corner | 1 to 21 CPU minutes |
+| `make loop-transistors` | the whole loop on transistors at tt from a phase error to a settled hold, with the time-outs multiplied by 8 | 11,756 CPU s (3.3 hours) at commit f3f5465, not run in CI |
+| `make loop-classb-slow` | ten or more reference cycles on transistors in Class-B at slow | 827 CPU s, run once, refused (note "Class-B transistor run at slow"), not run in CI |
+
+The CI run is over the 150 CPU-minute aim, which stands in signoff/pending (bench-cpu). Its CPU seconds by
+bench, from each bench's own cpu_s:
+
+| Bench | tt | slow | fast |
+|---|---|---|---|
+| loop | 1,276 | 1,261 | 1,230 |
+| prescaler | 518 | 524 | 518 |
+| dco_bands | 332 | 340 | 352 |
+| bbpd_memory | 348 | 263 | 359 |
+| swallow_counter | 346 | 321 | 208 |
+| dco_core | 196 | 220 | 271 |
+| fine_bank | 89 | 77 | 89 |
+| peak_detector | 63 | 64 | 63 |
+| band_counter | 41 | 37 | 48 |
+| bbpd_block | 25 | 24 | 32 |
+| bias, lo_buffer, ref_buffer | under 5 each | under 5 each | under 5 each |
+| spur | 94 | | |
+| bbpd, 30 mismatch samples | | 1,093 in all | |
+
+The three planted faults took 849 s of wall time after the rows, rerunning the prescaler and bbpd_memory
+benches at every corner and the logic's testbenches.
 
 The project needs these tools, which come preinstalled on this kind of machine and are checked by
 `.ci/run`: ngspice 45 with KLU, XSPICE d_cosim and the Icarus bridge (ivlng), Icarus Verilog 13, Yosys with
@@ -95,8 +117,8 @@ lists every row, bench, cell and fault not yet met or built.
 |---|---|
 | ip/ | one block a file, and the analog top (ip/livlo.spice) |
 | rtl/ | the logic |
-| bench/ | one bench a block, dco_bands, spur, the closed-loop bench (bench/loop.py, bench/loop_deck.py) and its d_cosim harness |
-| bench/behavioural/ | behavioural tank and dividers for the settling run |
+| bench/ | one bench a block, dco_bands, spur, the closed-loop bench (bench/loop.py, bench/loop_deck.py) and its d_cosim harness, and the corner and ngspice runner of the command benches (bench/runner.py) |
+| bench/behavioural/ | behavioural tank and dividers for the settling runs, and stand-ins for the blocks they do not need |
 | analysis/ | measurements of the loop, band map and spur |
 | tests/ | tests of the measurements and of the logic; cases/ holds their inputs and faults/ the planted bugs |
 | signoff/ | the configurations, the locked limits and the pending list |
