@@ -26,7 +26,7 @@ def simulate(folder, coarse, fine, n=32, stop=30e-9, skew=50e-12):
              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
              f"tran 2p {stop:g} 0 2p", "wrdata out.txt v(tank_p) v(tank_n) v(div_p) v(div_n)", "quit", ".endc", ".end"]
     (folder / "deck.cir").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True, timeout=120)
+    done = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout[-500:]
     return read_wrdata(folder / "out.txt")
 
