@@ -15,3 +15,7 @@ The loop bench's measurements live in analysis/lock.py (with the edge and count 
 Every mutation made pytest exit with 1. The behavioural tests run ngspice on the behavioural tank and divider (about a second each), so they fail when ngspice is missing, as a check that cannot run must.
 
 The frozen loop is kept as tests/cases/loop_frozen_cycles.txt: the settling run at tt at N = 32 with kp = ki = 0 in both gears, 401 cycles from 83.4 ps of start error. Its last 32 cycles hold 8.6 ps peak to peak around +10.6 ps, which a peak-to-peak figure alone would pass. The run was made once by hand through the bench's own settling run with both GAIN words written as zero (486 CPU s, 649,081 points). The error never crosses zero and lock is never asserted, so the bench refuses the run ("the error never crossed zero in 401 cycles"), and test_frozen_loop_record_is_refused checks that the judging code refuses the record.
+
+## Mutants that survived the first cases
+
+A later mutation run found seven more mutants that the tests let through (the design review's RC-4): a hold that starts before the first crossing, lock cycles that need not be consecutive, a hold shifted by one cycle, the hold start taken as the cycles to lock, a stall counted as a turn and the runt filter at half width. Recorded cycle tables with lock before the crossing, a chattering lock flag and a hold whose figures change with a one-cycle shift now kill them, with a stall and a plateau at the turn and a 1.2 ns runt. tests/test_lock_mutants.py applies each mutant of tests/faults/lock_mutants.toml to a copy of analysis/lock.py in memory and checks that its named test fails, so the list is rerun by make test.
