@@ -17,14 +17,14 @@ vdrive vdrive 0 {vdd}
 vmaster_p master_p 0 pulse({vdd-swing} {vdd} 0 25p 25p {master_high-25p} {period})
 vmaster_n master_n 0 pulse({vdd} {vdd-swing} 0 25p 25p {master_high-25p} {period})
 itail tail 0 600u
-xconvert_in_p mirror master_n tail 0 sg13_lv_nmos w=6u l=0.13u
-xconvert_in_n convert_out master_p tail 0 sg13_lv_nmos w=6u l=0.13u
-xconvert_mirror mirror mirror vdrive vdrive sg13_lv_pmos w=6u l=0.13u
-xconvert_out convert_out mirror vdrive vdrive sg13_lv_pmos w=6u l=0.13u
+xconvert_in_p mirror master_n tail 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xconvert_in_n convert_out master_p tail 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xconvert_mirror mirror mirror vdrive vdrive sg13_lv_pmos w=6u l=0.13u ng=2
+xconvert_out convert_out mirror vdrive vdrive sg13_lv_pmos w=9u l=0.13u ng=2
 cmirror mirror 0 1f
 cconvert_out convert_out 0 1f
-xdrive_n pre_clk convert_out 0 0 sg13_lv_nmos w=4u l=0.13u
-xdrive_p pre_clk convert_out vdrive vdrive sg13_lv_pmos w=8u l=0.13u
+xdrive_n pre_clk convert_out 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+xdrive_p pre_clk convert_out vdrive vdrive sg13_lv_pmos w=12u l=0.13u ng=2
 * swallow counter's clock input and the wire to both counters
 cpre_clk pre_clk 0 23f
 

@@ -87,19 +87,25 @@ rfine fine_steps 0 1k
 set num_threads=1
 
 * search on the pin skew, clk minus the d_p and d_n crossing, positive when the divider leads
-* Runs halve a 20 ps bracket until it is 1 ps wide, six runs at most. Each decision is the
-* StrongARM's, read from set_b and reset_b 400 ps after the clk edge. Any lost measure ends the
-* bench at once.
-set lower = -10
-set upper = 10
+* The flip point is bracketed until the bracket is 1 ps wide, eight runs at most. Each run aims
+* at zero skew while zero lies more than a step inside what is known of the bracket, and else a
+* step in from the end nearer zero, never past the middle. The step is 0.9 ps for three runs and
+* then doubles. It is short of 1 ps so that a run landing a little wide still closes the
+* bracket. Each decision is the StrongARM's, read from set_b and reset_b 400 ps after the clk
+* edge. Any lost measure ends the bench at once.
+set lower = 0
+set upper = 0
 set lower_found = 0
 set upper_found = 0
+set step = 0.9
+set aim = 0
 set narrow = 0
 set pass = 0
 set last_delay = 0
 set last_skew = 0
 set have_last = 0
-while ($narrow eq 0) and ($pass lt 6)
+set steps_taken = 0
+while ($narrow eq 0) and ($pass lt 8)
 
   * present start, release and window
   let sine = @vosc[sin]
@@ -152,7 +158,7 @@ while ($narrow eq 0) and ($pass lt 6)
       let next_restart = restart_at + shift*416.667p
     end
     let first_div = div_edge + shift*416.667p
-    let next_delay = first_div + ($lower + $upper)/2*1e-12 - lag
+    let next_delay = first_div + $aim*1e-12 - lag
     if next_delay lt 50p
       let next_restart = next_restart + 416.667p
       let next_delay = next_delay + 416.667p
@@ -184,7 +190,7 @@ while ($narrow eq 0) and ($pass lt 6)
         quit 1
       end
     end
-    if (skew gt $lower) and (skew lt $upper)
+    if (($lower_found eq 0) or (skew gt $lower)) and (($upper_found eq 0) or (skew lt $upper))
       if early
         set upper = "$&skew"
         set upper_found = 1
@@ -205,7 +211,38 @@ while ($narrow eq 0) and ($pass lt 6)
         let slope = 1
       end
     end
-    let next_delay = delay + (($lower + $upper)/2 - skew)/slope*1e-12
+    * next aim
+    let low_end = -1e3
+    let high_end = 1e3
+    if $lower_found eq 1
+      let low_end = $lower
+    end
+    if $upper_found eq 1
+      let high_end = $upper
+    end
+    if (low_end + $step lt 0) and (high_end - $step gt 0)
+      let next_aim = 0
+    else
+      if abs(low_end) lt abs(high_end)
+        let next_aim = low_end + $step
+        if next_aim gt (low_end + high_end)/2
+          let next_aim = (low_end + high_end)/2
+        end
+      else
+        let next_aim = high_end - $step
+        if next_aim lt (low_end + high_end)/2
+          let next_aim = (low_end + high_end)/2
+        end
+      end
+      let taken = $steps_taken + 1
+      set steps_taken = "$&taken"
+      if taken ge 3
+        let next_step = 2*$step
+        set step = "$&next_step"
+      end
+    end
+    set aim = "$&next_aim"
+    let next_delay = delay + ($aim - skew)/slope*1e-12
     let next_restart = restart_at
     set last_delay = "$&delay"
     set last_skew = "$&skew"
@@ -224,8 +261,8 @@ while ($narrow eq 0) and ($pass lt 6)
   set pass = "$&pass_count"
 end
 
-if ($lower_found eq 0) or ($upper_found eq 0)
-  echo "bbpd: offset search failed, no flip inside +-10 ps (last bracket $lower to $upper ps)"
+if $narrow eq 0
+  echo "bbpd: offset search did not close in $pass runs (lower $lower ps found $lower_found, upper $upper ps found $upper_found)"
   quit 1
 end
 

@@ -17,6 +17,16 @@ vdrv vdrv 0 {vdd}
 .csparam restart_start={restart_at}
 .csparam clk_lag_start={clk_lag}
 
+* first aim of both test edges, and where the first run lands them against it, in ps
+* The aim is the flip point that the last full search found at the corner. Refresh these
+* when the detector or its inputs change, since a flip point further away costs more runs.
+.param flip_guess={vdd < 1.17 ? 1.955 : vdd < 1.23 ? 3.03 : 1.99}
+.param landing_3={vdd < 1.17 ? -0.62 : vdd < 1.23 ? 0.09 : 1.50}
+.param landing_7={vdd < 1.17 ? -1.00 : vdd < 1.23 ? -0.62 : 0.79}
+.csparam flip_guess_start={flip_guess}
+.csparam landing_3_start={landing_3}
+.csparam landing_7_start={landing_7}
+
 * sine delay in ps, edge by edge
 * Edges 0 to 2 keep the divider ahead, edge 3 is the first test, edges 4 to 6 keep it behind
 * and edge 7 is the second test. Each step ramps over the 3.7 ns between the edges.
@@ -108,39 +118,52 @@ rfine fine_steps 0 1k
 set num_threads=1
 
 * Each run gives three edges with the divider about 20 ps ahead, a test edge, three edges
-* with it about 20 ps behind and a second test edge. Both tests halve their own bracket on
-* the skew they measure, clk minus the d_p and d_n crossing, until each is 0.25 ps wide.
+* with it about 20 ps behind and a second test edge. Each test brackets its own flip point on
+* the skew it measures, clk minus the d_p and d_n crossing, until the bracket is 0.25 ps wide.
+* The first run aims both tests at the guess from the table. A test with one end of its
+* bracket aims 0.2 ps past it, twice at that step and then at twice the last step, and a test
+* with both ends halves its bracket. Once the late test is done, a run stops after the early one.
 * State lives in the constants plot, made before the first run, so that it outlives each run.
 * No state vector may share a node's name, since the run's own vector of that name hides it.
 let period = 6.666667e-9
 let delay = ref_delay_start
 let restart_at = restart_start
 let lag = clk_lag_start
+let guess = flip_guess_start
 let shifts = vector(8)*0
 let base = vector(8)*0
 let aim = vector(8)*0
 let edges = vector(8)*0
 let skews = vector(8)*0
 let calls = vector(8)*0
-let lower = vector(2)*0 - 8
-let upper = vector(2)*0 + 8
+let lower = vector(2)*0
+let upper = vector(2)*0
 let lower_found = vector(2)*0
 let upper_found = vector(2)*0
-let stress_peak = 0
+let step = vector(2)*0 + 0.2
+let last_shift = vector(2)*0
+let last_skew = vector(2)*0
+let have_last = vector(2)*0
+let done = vector(2)*0
+let stress_v = -1
+let idd_ma = -1
 let narrow = 0
 let pass = 0
+let edge_count = 8
 set worst_node = none
 
 * first aims, on the table's start
 let aim[0] = 20
 let aim[1] = 20
 let aim[2] = 20
-let aim[3] = 0
+let aim[3] = guess
 let aim[4] = -20
 let aim[5] = -20
 let aim[6] = -20
-let aim[7] = 0
+let aim[7] = guess
 let base = vector(8)*0 + 20 - delay*1e12
+let base[3] = base[3] + landing_3_start
+let base[7] = base[7] + landing_7_start
 
 while (narrow eq 0) and (pass lt 12)
 
@@ -170,6 +193,9 @@ while (narrow eq 0) and (pass lt 12)
   alterparam window_7 = $&window_7
   reset
   let stop = window_7 + 600p
+  if edge_count eq 4
+    let stop = window_3 + 600p
+  end
   tran 10p $&stop 0 40p
   rusage time
 
@@ -184,7 +210,7 @@ while (narrow eq 0) and (pass lt 12)
   set skew_line = ""
   set call_line = ""
   let k = 0
-  while k lt 8
+  while k lt edge_count
     let clk_edge = -1e9
     let dp_edge = -1e9
     let div_edge = -1e9
@@ -229,18 +255,6 @@ while (narrow eq 0) and (pass lt 12)
   echo "run $&pass: skews$skew_line ps"
   echo "run $&pass: early$call_line"
 
-  * stress over every node of the detector after start-up, taken in every run
-  let after = time gt 2.5n
-  foreach node clk d_p d_n early xdut.in_p xdut.in_n xdut.tail xdut.left xdut.right xdut.set_b xdut.reset_b xdut.decision xdut.decision_b xdut.set xdut.reset xdut.clk_b xdut.xflop.master xdut.xflop.master_b xdut.xflop.master_keep xdut.xflop.slave xdut.xflop.slave_b xdut.xflop.slave_keep
-    let top = vecmax(v($node)*after)
-    let bottom = vecmin(v($node)*after + supply*(1 - after))
-    let node_stress = (top + supply - bottom + abs(top - supply + bottom))/2
-    if node_stress gt stress_peak
-      let stress_peak = node_stress
-      set worst_node = $node
-    end
-  end
-
   if abs(skews[0] - 20) gt 30
     * realign: restart by whole pre_clk periods, then the sine start by the rest
     let moved = floor((edges[0] + 50p - (edges[0] - skews[0]*1e-12))/416.667p + 0.5)
@@ -259,17 +273,13 @@ while (narrow eq 0) and (pass lt 12)
     let restart_at = next_restart
     let delay = next_delay
     let base = vector(8)*0 + 20 - delay*1e12
+    let have_last = vector(2)*0
   else
-    let k = 0
-    while k lt 8
-      let base[k] = skews[k] - shifts[k] - delay*1e12
-      let k = k + 1
-    end
 
     * history that landed far from 20 ps does not count; history that did must decide its way
     let history = 1
     let k = 0
-    while k lt 8
+    while k lt edge_count
       if (k ne 3) and (k ne 7)
         let target = 20 - 40*(k gt 3)
         if abs(skews[k] - target) gt 5
@@ -278,8 +288,18 @@ while (narrow eq 0) and (pass lt 12)
       end
       let k = k + 1
     end
+    * History that missed takes new shifts for every edge. Once it counts, its shifts stay, so
+    * that only the test edges move from run to run.
+    if history eq 0
+      let k = 0
+      while k lt edge_count
+        let base[k] = skews[k] - shifts[k] - delay*1e12
+        let k = k + 1
+      end
+      let have_last = vector(2)*0
+    end
     let k = 0
-    while (k lt 8) and (history eq 1)
+    while (k lt edge_count) and (history eq 1)
       if (k ne 3) and (k ne 7) and (calls[k] ne (k lt 3))
         let skew_now = skews[k]
         echo "bbpd_memory: run $&pass, edge $&k at $&skew_now ps decided against its history"
@@ -288,9 +308,33 @@ while (narrow eq 0) and (pass lt 12)
       let k = k + 1
     end
 
+    * stress over every node of the detector after start-up, and the supply current over the
+    * reference period from edge 5 to edge 6, both from the first run that counts
+    if (history eq 1) and (stress_v lt 0)
+      let after = time gt 2.5n
+      foreach node clk d_p d_n early xdut.in_p xdut.in_n xdut.tail xdut.left xdut.right xdut.set_b xdut.reset_b xdut.decision xdut.decision_b xdut.set xdut.reset xdut.clk_b xdut.xflop.master xdut.xflop.master_b xdut.xflop.master_keep xdut.xflop.slave xdut.xflop.slave_b xdut.xflop.slave_keep
+        let top = vecmax(v($node)*after)
+        let bottom = vecmin(v($node)*after + supply*(1 - after))
+        let node_stress = (top + supply - bottom + abs(top - supply + bottom))/2
+        if node_stress gt stress_v
+          let stress_v = node_stress
+          set worst_node = $node
+        end
+      end
+      let from = edges[5] - 50p
+      let to = edges[6] - 50p
+      let charge = 1e9
+      meas tran charge integ i(vdd) from=$&from to=$&to
+      if charge gt 1e8
+        echo "bbpd_memory: run $&pass lost the supply charge"
+        quit 1
+      end
+      let idd_ma = -charge/(to - from)*1e3
+    end
+
     if history eq 1
       let side = 0
-      while side lt 2
+      while side*4 + 3 lt edge_count
         let k = 3 + 4*side
         let skew = skews[k]
         * a decision against a found bracket end by more than the landing error means the
@@ -306,28 +350,69 @@ while (narrow eq 0) and (pass lt 12)
             quit 1
           end
         end
-        if (skew gt lower[side]) and (skew lt upper[side])
-          if calls[k]
-            let upper[side] = skew
-            let upper_found[side] = 1
+        let inside = ((lower_found[side] eq 0) or (skew gt lower[side])) and ((upper_found[side] eq 0) or (skew lt upper[side]))
+        if inside and calls[k]
+          let upper[side] = skew
+          let upper_found[side] = 1
+        end
+        if inside and (calls[k] eq 0)
+          let lower[side] = skew
+          let lower_found[side] = 1
+        end
+
+        * Repeated decisions disagree within about 0.2 ps of the flip point. An early test at
+        * most 0.25 ps below a late one, or the other way round, closes the bracket on the two.
+        if (inside eq 0) and calls[k] and lower_found[side] and (skew le lower[side]) and (skew ge lower[side] - 0.25)
+          let upper[side] = lower[side]
+          let lower[side] = skew
+          let upper_found[side] = 1
+        end
+        if (inside eq 0) and (calls[k] eq 0) and upper_found[side] and (skew ge upper[side]) and (skew le upper[side] + 0.25)
+          let lower[side] = upper[side]
+          let upper[side] = skew
+          let lower_found[side] = 1
+        end
+        if lower_found[side] and upper_found[side]
+          let aim[k] = (lower[side] + upper[side])/2
+          if upper[side] - lower[side] le 0.25
+            let done[side] = 1
+          end
+        else
+          if upper_found[side]
+            let aim[k] = upper[side] - step[side]
           else
-            let lower[side] = skew
-            let lower_found[side] = 1
+            let aim[k] = lower[side] + step[side]
+          end
+          if pass gt 0
+            let step[side] = step[side]*2
           end
         end
-        let aim[k] = (lower[side] + upper[side])/2
+
+        * the next shift by the slope of skew against shift over the last two runs
+        let slope = 1
+        if have_last[side] and (abs(shifts[k] - last_shift[side]) gt 0.05)
+          let slope = (skews[k] - last_skew[side])/(shifts[k] - last_shift[side])
+        end
+        if (slope lt 0.5) or (slope gt 2)
+          let slope = 1
+        end
+        let last_shift[side] = shifts[k]
+        let last_skew[side] = skews[k]
+        let have_last[side] = 1
+        let base[k] = aim[k] - shifts[k] - (aim[k] - skew)/slope - delay*1e12
         let side = side + 1
       end
-      let widths = upper - lower
-      if (lower_found[0] and upper_found[0] and lower_found[1] and upper_found[1])
-        if vecmax(widths) le 0.25
-          let narrow = 1
-        end
+      if done[0] and done[1]
+        let narrow = 1
       end
+      let edge_count = 8 - 4*done[1]
     end
 
-    * the next sine start puts edge 0 back on 20 ps
-    let delay = delay + (20 - skews[0])*1e-12
+    * The next sine start puts edge 0 back on 20 ps if it is more than 2 ps off. Leave it
+    * otherwise, since moving it moves where the test edges land by up to 0.1 ps.
+    if abs(skews[0] - 20) gt 2
+      let delay = delay + (20 - skews[0])*1e-12
+    end
   end
   let pass = pass + 1
 end
@@ -341,18 +426,11 @@ if narrow eq 0
   quit 1
 end
 
-* supply current over the reference period from edge 5 to edge 6 of the last run
-let from = edges[5] - 50p
-let to = edges[6] - 50p
-meas tran charge integ i(vdd) from=$&from to=$&to
-let idd_ma = -charge/(to - from)*1e3
-
 * figures
 let flip_early_ps = (lower[0] + upper[0])/2
 let flip_late_ps = (lower[1] + upper[1])/2
 let memory_ps = (flip_late_ps - flip_early_ps)/2
 let bracket_ps = vecmax(upper - lower)
-let stress_v = stress_peak
 echo "bbpd_memory: worst node for stress $worst_node"
 echo "flip_early_ps = $&flip_early_ps"
 echo "flip_late_ps = $&flip_late_ps"

@@ -157,9 +157,14 @@ vfine2 fine2 0 {fcode > 2 ? vdd : 0}
 vfine1 fine1 0 {fcode > 1 ? vdd : 0}
 vfine0 fine0 0 {fcode > 0 ? vdd : 0}
 
-* start kick, 4 fC across the tank
-* Each run starts from its own operating point, where the pair carries the top current, and grows from the kick.
-ikick tank_p tank_n pulse(0 20u 1n 20p 20p 200p 1)
+* start, ct preset near its running level and a 0.3 pC kick across the tank
+* At the operating point ct sits about 0.17 V above its running level. A start from there pulls ct
+* down within 2 ns, the top device's gate-drain capacitance kicks top_bias, and the amplitude then
+* takes over 20 ns to come back from an overshoot of 0.1 to 0.3 V. With ct preset and the tank
+* started near its swing, a run comes within a few mV in about 12 ns.
+.param ct_start={modeb > 0.5 ? (vdd < 1.17 ? 0.41 : (vdd > 1.23 ? 0.36 : 0.38)) : (vdd < 1.17 ? 0.645 : (vdd > 1.23 ? 0.585 : 0.63))}
+.ic v(ct)={ct_start}
+ikick tank_p tank_n pulse(0 15m 1n 10p 10p 10p 1)
 
 .control
 set num_threads=1
@@ -170,13 +175,20 @@ save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
 * The trim ends at the lowest current code that holds amp_high (0.75 V at target 5), as the logic's
 * own trim does. The tank keeps running while the code steps, and the amplitude follows a step
 * with a time constant of about 3.5 ns, so each step waits 4 ns plus 1 ns a code moved. A search
-* window read early is still low after a step up and high after a step down. The first move
-* takes 0.2 mA a code, which allows for the high current of the first window, and every later
-* move is one code.
+* window read early is still low after a step up and high after a step down.
+* The search starts one code under the code that the trim reached at the corner in earlier runs
+* (10 at tt, 17 at slow and 3 at fast, told apart by the supply) and steps one code at a time, so it
+* usually ends after two windows. A wrong start only costs windows.
 let target = 0.75
-let current_step = 0.2e-3
-let code_now = 12
-let code_before = 0
+let start_code = 10
+if supply lt 1.17
+  let start_code = 17
+end
+if supply gt 1.23
+  let start_code = 3
+end
+let code_now = max(start_code - 1, 0)
+let code_before = code_now
 let lowest_pass = 99
 let highest_fail = -1
 let final_code = -1
@@ -190,25 +202,34 @@ let phase = 0
 let fresh = 0
 let valid = 1
 
-let code_list = vector(20)
-let amplitude_list = vector(20)
-let current_list = vector(20)
-let share_list = vector(20)
-let frequency_list = vector(20)
-let ct_list = vector(20)
-let vb_list = vector(20)
-let gate_list = vector(20)
-let trough_list = vector(20)
-let vdg_list = vector(20)
-let stress_list = vector(20)
+* a value never measured stays at -1
+let code_list = vector(20)*0 - 1
+let amplitude_list = vector(20)*0 - 1
+let current_list = vector(20)*0 - 1
+let share_list = vector(20)*0 - 1
+let frequency_list = vector(20)*0 - 1
+let ct_list = vector(20)*0 - 1
+let vb_list = vector(20)*0 - 1
+let gate_list = vector(20)*0 - 1
+let trough_list = vector(20)*0 - 1
+let vdg_list = vector(20)*0 - 1
+let stress_list = vector(20)*0 - 1
 
-* A search window of 1.9 ns reads amplitude and current only. The code that ends the search is
-* held 4 ns longer and read again over 3.8 ns, which holds 16 periods down to 4.5 GHz, as are
-* the windows at the top of the range and in Class-B.
+* The first window is read 12 ns after the start. A search window of 1.9 ns reads amplitude and
+* current only. The code that ends the search is held 4 ns longer and read again over 3.8 ns, which
+* holds 16 periods down to 4.5 GHz, as do the windows at the top of the range and in Class-B.
 let step = 0
 let full = 0
-let w0 = 14e-9
+let w0 = 12e-9
 let w1 = w0 + 1.9e-9
+let rest = code_now
+let bit = 0
+while bit < 5
+  let level = supply*(rest - 2*floor(rest/2))
+  alter vcurrent$&bit dc=$&level
+  let rest = floor(rest/2)
+  let bit = bit + 1
+end
 stop when time > $&w1
 tran 4p 200n
 
@@ -329,15 +350,7 @@ while phase < 3
         let code_next = final_code
       end
     else
-      * The first move lands one code short of the current at which the amplitude would reach
-      * the target, so that the search usually ends stepping up. Amplitude over current holds
-      * within a few percent along the codes, and the current settles faster than the amplitude.
       let move = 1 - 2*passed
-      if step eq 0
-        let current_target = target*current_list[0]/amplitude
-        let move = floor((current_target - current_list[0])/current_step)
-      end
-      let move = max(min(move, 8), -8)
       let code_next = code_now + move
       let code_next = max(min(code_next, lowest_pass - 1), highest_fail + 1)
       let code_next = max(min(code_next, 31), 0)
@@ -347,50 +360,22 @@ while phase < 3
 
   else
     if phase eq 1
-      * top of the coarse range done, Class-B from its own operating point at coarse 32
+      * top of the coarse range done, Class-B next
       let top_step = step
       let phase = 2
       let fresh = 1
       let classb_first = step + 1
-      let classb_entry = max(final_code - 2, 0)
-      let code_next = min(classb_entry + 1, 31)
-      alter vmode dc=$&supply
-      let bit = 0
-      while bit < 5
-        alter vcoarse$&bit dc=0
-        let bit = bit + 1
-      end
+      let classb_entry = max(final_code - 1, 0)
 
     else
       * Class-B steps until two codes bracket Class-C's measured current
-      let classb_count = classb_count + 1
-      let current_c = current_list[final_step]
-      let current_b = -supply_avg
-      if classb_count ge 2
-        let current_before = current_list[step - 1]
-        if (current_before - current_c)*(current_b - current_c) le 0
-          let classb_last = 1
-        end
-      end
-      if classb_last or (classb_count ge 3)
-        let phase = 3
-      else
-        let settle = 8e-9
-        let code_next = code_now + 1 - 2*(current_b gt current_c)
-        if code_next < 0
-          let code_next = code_now + 1
-          let classb_last = 1
-        end
-        if code_next > 31
-          let code_next = code_now - 1
-          let classb_last = 1
-        end
-      end
+.include dco_core_classb_step.inc
+      let settle = 8e-9
     end
   end
 
   * next window
-  if phase < 3
+  if (phase < 3) and (fresh eq 0)
     if code_next ne code_now
       let code_now = code_next
       let rest = code_now
@@ -404,58 +389,40 @@ while phase < 3
     end
     let step = step + 1
     delete all
-    if fresh
-      * Class-B starts one code above its first reading and steps down at 14 ns, so that the
-      * first reading also follows a one-code step rather than the start.
-      let full = 1
-      let w0 = 24e-9
-      let w1 = w0 + 3.8e-9
-      stop when time > 14e-9
-      save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
-      tran 4p 200n
-      let code_now = classb_entry
-      let rest = code_now
-      let bit = 0
-      while bit < 5
-        let level = supply*(rest - 2*floor(rest/2))
-        alter vcurrent$&bit dc=$&level
-        let rest = floor(rest/2)
-        let bit = bit + 1
-      end
-      delete all
-      stop when time > $&w1
-      resume
-    else
-      let w0 = w1 + settle
-      let full = (phase gt 0) or extend
-      let w1 = w0 + 1.9e-9 + 1.9e-9*full
-      stop when time > $&w1
-      resume
-    end
+    let w0 = w1 + settle
+    let full = (phase gt 0) or extend
+    let w1 = w0 + 1.9e-9 + 1.9e-9*full
+    stop when time > $&w1
+    resume
+  end
+
+  * Class-B from its own start, at coarse 32
+  * Class-B starts one code under the Class-C code, where it draws about the Class-C current at
+  * every corner. The circuit is read in again, so that ct is preset at its Class-B level, and
+  * the reset also restarts ngspice's analysis time, so the Class-C part prints its own.
+  if fresh
+    rusage time
+    delete all
+    let code_now = classb_entry
+    alterparam modeb=1
+    alterparam code=$&code_now
+    reset
+    let step = step + 1
+    let full = 1
+    let w0 = 10e-9
+    let w1 = w0 + 3.8e-9
+    save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
+    stop when time > $&w1
+    tran 4p 200n
   end
 end
 
-* Class-B at Class-C's measured current, on the line through the last two Class-B codes
-let low = step - 1
-let high = step
-let current_c = current_list[final_step]
-let fraction = (current_c - current_list[low])/(current_list[high] - current_list[low])
-let classb_code_equal = code_list[low] + fraction*(code_list[high] - code_list[low])
-let amplitude_classb_v = amplitude_list[low] + fraction*(amplitude_list[high] - amplitude_list[low])
-let share_classb = share_list[low] + fraction*(share_list[high] - share_list[low])
-let idd_classb_ma = 1e3*(current_list[low] + fraction*(current_list[high] - current_list[low]))
-let f_classb_ghz = 1e-9*(frequency_list[low] + fraction*(frequency_list[high] - frequency_list[low]))
-let ct_classb_v = ct_list[low] + fraction*(ct_list[high] - ct_list[low])
-let gate_classb_v = gate_list[low] + fraction*(gate_list[high] - gate_list[low])
-let trough_classb_v = trough_list[low] + fraction*(trough_list[high] - trough_list[low])
-let classb_code_low = code_list[low]
-let classb_code_high = code_list[high]
-let idd_classb_low_ma = 1e3*current_list[low]
-let idd_classb_high_ma = 1e3*current_list[high]
+.include dco_core_equal_current.inc
 
 * figures
 let current_code = final_code
 let search_windows = final_step + 1
+let current_c = current_list[final_step]
 let amplitude_classc_v = amplitude_list[final_step]
 let idd_classc_ma = 1e3*current_c
 let amplitude_per_ma_classc = amplitude_classc_v/idd_classc_ma

@@ -25,7 +25,7 @@ from loop_deck import (REFERENCE_HZ, REFERENCE_PERIOD, SUPPLIES, Corner, child, 
 # the analog top) and the start of the characterisation itself. A new core changes only this table.
 # The current codes are those that the trim reaches in bench dco_core at each corner (schematic).
 CORE = {
-    "codes": {"current_code": {"tt": 11, "slow": 17, "fast": 4}, "offset_code": 3, "target": 5},
+    "codes": {"current_code": {"tt": 10, "slow": 17, "fast": 3}, "offset_code": 3, "target": 5},
     "settled_nodes": ["xcore.gate_p", "xcore.gate_n", "xcore.gate_bias", "xcore.vb", "ct", "top_bias", "shift_bias",
                       "xfine.varactor_p", "xfine.varactor_n", "xfine.gate_bias"],
     "cold_presets": {"ct": 0.63, "xcore.vb": 0.30, "xcore.gate_bias": 0.30, "xcore.gate_p": 0.30, "xcore.gate_n": 0.30},
@@ -39,7 +39,7 @@ REFERENCE_SETTLE = 30
 
 CHANNELS = {32: 4.80e9, 31: 4.65e9}
 # Channel 31's band where the search ended at each corner; a wrong guess only costs runs.
-COARSE_GUESS = {"tt": 21, "slow": 28, "fast": 13}
+COARSE_GUESS = {"tt": 21, "slow": 29, "fast": 13}
 COARSE_GUESS_OTHER = 18
 BAND_STEP_GUESS = 11e6
 LOCK_WINDOW = (4, 59)
@@ -74,12 +74,19 @@ CLASSB_CODE = 8
 CLASSB_CYCLES = 12
 
 # step control of the closed-loop runs, checked against tighter runs in doc/notes/loop-step-control.md
-# At trtol 7 the fast corner's transistor run stopped with a time step too small on a fine-bank
-# varactor as 16 units switched at once; trtol 3 ran through (note "Transistor run stopped at fast").
+# At fast the transistor runs stopped with a time step too small on a fine-bank varactor as many
+# units switched at once, at trtol 7 and again at trtol 5, so fast keeps trtol 3 (notes "Transistor
+# run stopped at fast" and "Step control of the transistor run").
 TRANSISTOR_OPTIONS = ""
-TRANSISTOR_SETTINGS = ("xtrtol=3",)
+TRANSISTOR_TRTOL = {"fast": 3}
+TRANSISTOR_TRTOL_OTHER = 5
 TRANSISTOR_POINTS = 40
 SETTLING_POINTS = 40
+TANK_POINTS = 40
+
+
+def transistor_settings(corner):
+    return (f"xtrtol={TRANSISTOR_TRTOL.get(corner.name, TRANSISTOR_TRTOL_OTHER)}",)
 
 
 class Refused(Exception):
@@ -102,6 +109,17 @@ def core_codes(corner, mode_b=0):
     codes = dict(CORE["codes"])
     codes["current_code"] = CLASSB_CODE if mode_b else CORE["codes"]["current_code"][corner.name]
     return codes
+
+
+def prescaler_state(vdd):
+    """One state of the prescaler's latches, which have no balanced operating point.
+
+    Left to the operating point, the pre-run and the run can start the divide-by-2 in opposite
+    phases, and the restart then lands one pre_clk cycle apart in the two.
+    """
+    high, low = vdd, vdd - 0.4
+    latches = {"qa_p": high, "qa_n": low, "ma_p": low, "ma_n": high, "mb_p": high, "mb_n": low, "qb_p": low, "qb_n": high}
+    return {f"xtop.xprescaler.{node}": value for node, value in latches.items()}
 
 
 def tank_kick(presets):
@@ -140,7 +158,7 @@ def characterise(corner, channel_n, guess, runs, pool, mode_b=0, presets_needed=
     def measure(coarse, fine, stop=8e-9):
         lines = circuit(corner, 0.0, presets | kick, top) + static_codes(corner, coarse, fine, core_codes(corner, mode_b),
                                                                          mode_b)
-        table, usage, seconds = ngspice(corner, f"tank_{coarse}_{fine}", lines, stop, saves, step(target))
+        table, usage, seconds = ngspice(corner, f"tank_{coarse}_{fine}", lines, stop, saves, step(target, TANK_POINTS))
         frequency, amplitude = dco_frequency(table, 4e-9, 8e-9)
         print(f"characterise: coarse {coarse} fine {fine}: {frequency / 1e9:.5f} GHz, {amplitude:.3f} V, {seconds:.0f} s",
               file=sys.stderr)
@@ -255,6 +273,12 @@ def check_states(harness, mode_b=0):
 def check_entry(name, errors, lead):
     if abs(errors[0] - lead) > ENTRY_TOLERANCE:
         raise SystemExit(f"loop: the run {name} entered at {errors[0] * 1e12:.1f} ps, not {lead * 1e12:.0f} ps")
+
+
+def check_entry_frequency(units):
+    """Refuses a transistor run that entered further off the channel than ENTRY_UNITS fine units."""
+    if not abs(units) <= ENTRY_UNITS:
+        raise SystemExit(f"loop: the transistor run entered {units:+.2f} fine units off the channel")
 
 
 def pre_run(corner, name, top, behavioural, presets, writes, frequency, reference, entry, extra=0.0, options="",
@@ -374,11 +398,11 @@ def transistor_entry(corner, channel, reference, runs, n=31, mode_b=0):
     kick = tank_kick(channel["presets"])
     current_code = core_codes(corner, mode_b)["current_code"]
     writes_at = lambda fine: preload(n, channel["coarse"], fine, current_code, mode_b)  # noqa: E731
-    presets = channel["presets"] | kick
+    presets = channel["presets"] | kick | prescaler_state(corner.vdd)
     acquire_cycles = 0 if mode_b else TRANSISTOR_ACQUIRE
     placement = place_entry(corner, "transistors", ROOT / "ip" / "livlo.spice", False, presets, writes_at(channel["fine"]),
                             TRANSISTOR_LEAD, channel["target"], reference, extra=REFERENCE_PERIOD + 0.3e-9,
-                            options=TRANSISTOR_OPTIONS, settings=TRANSISTOR_SETTINGS, saves=TRANSISTOR_SAVES,
+                            options=TRANSISTOR_OPTIONS, settings=transistor_settings(corner), saves=TRANSISTOR_SAVES,
                             acquire_cycles=acquire_cycles, points=TRANSISTOR_POINTS)
     runs += placement["runs"]
     pre = placement["pre_run"]
@@ -406,7 +430,7 @@ def transistor_run(corner, channel, reference, runs, entry_state, cycles=TRANSIS
     fine, preset_units = entry_state["fine"], entry_state["preset_units"]
     table, harness, run = closed_loop(
         corner, "transistors", top, False, presets, entry_state["writes"], placement, cycles, channel["target"],
-        reference, TRANSISTOR_OPTIONS, TRANSISTOR_SETTINGS, turn_cycles=0 if mode_b else TURN_CYCLES,
+        reference, TRANSISTOR_OPTIONS, transistor_settings(corner), turn_cycles=0 if mode_b else TURN_CYCLES,
         track_cycles=0 if mode_b else TRACK_CYCLES, acquire_cycles=acquire_cycles, late=late,
         saves=saves, points=TRANSISTOR_POINTS)
     runs.append(run)
@@ -434,8 +458,7 @@ def transistor_run(corner, channel, reference, runs, entry_state, cycles=TRANSIS
     try:
         check_states(harness, mode_b)
         check_entry("transistors", errors, TRANSISTOR_LEAD)
-        if abs(entry_units) > ENTRY_UNITS:
-            raise SystemExit(f"loop: the transistor run entered {entry_units:+.2f} fine units off the channel")
+        check_entry_frequency(entry_units)
         try:
             crossing, turn, overshoot = lock.entry_response(errors)
         except ValueError as error:
@@ -520,15 +543,15 @@ def all_transistor_run(corner, channel, reference, runs):
     current_code = core_codes(corner)["current_code"]
     writes_at = lambda fine: preload(32, channel["coarse"], fine, current_code)  # noqa: E731
     top = ROOT / "ip" / "livlo.spice"
-    presets = channel["presets"] | kick
+    presets = channel["presets"] | kick | prescaler_state(corner.vdd)
     placement = place_entry(corner, "all_transistors", top, False, presets, writes_at(channel["fine"]), START_ERROR,
                             channel["target"], reference, extra=REFERENCE_PERIOD + 0.3e-9, options=TRANSISTOR_OPTIONS,
-                            settings=TRANSISTOR_SETTINGS, points=TRANSISTOR_POINTS)
+                            settings=transistor_settings(corner), points=TRANSISTOR_POINTS)
     runs += placement["runs"]
     fine, preset_units, late, placement = corrected_entry(corner, channel, placement, writes_at, START_ERROR)
     table, harness, run = closed_loop(
         corner, "all_transistors", top, False, presets, writes_at(channel["fine"]), placement, SETTLING_CYCLES,
-        channel["target"], reference, TRANSISTOR_OPTIONS, TRANSISTOR_SETTINGS, done_cycles=HOLD_CYCLES + 4, late=late,
+        channel["target"], reference, TRANSISTOR_OPTIONS, transistor_settings(corner), done_cycles=HOLD_CYCLES + 4, late=late,
         points=TRANSISTOR_POINTS)
     runs.append(run)
     times, errors, divider = phase_record(corner, table, harness)

@@ -1,6 +1,7 @@
 prescaler testbench: division by 31 and 32 through the swallow counter, both modes, from the low end to the corner's top frequency
 
-.option rshunt=1e9
+* KLU, checked against the sparse solver (note "Prescaler bench time")
+.option rshunt=1e9 klu
 .param freq=4.42g tank_amplitude=0.4 tank_common=0.6
 
 vdd vdd 0 {vdd}
@@ -87,8 +88,7 @@ set num_threads=1
 * the trimmed current code, Class-B at start code 8, each at coarse code 32 (low end) and 48 (top).
 * The top is 1.05 times the highest frequency that band search visits (code 48 at fine code 32,
 * or code 32 where the search never goes above it). The low end is the 4.65 GHz channel less 5 %.
-op
-let supply = v(vdd)
+let supply = @vdd[dc]
 if supply < 1.17
   set values = ( 4.42e9 0.382 0.60 5.21e9 0.440 0.57 4.42e9 0.259 0.37 5.09e9 0.289 0.36 )
 else
@@ -114,7 +114,8 @@ foreach end low_classc top_classc low_classb top_classb
   alterparam tank_common=$cset
   reset
   let f = $fset
-  let step = 0.02/f
+  * 20 points an input period, checked against 50 (note "Prescaler bench time")
+  let step = 0.05/f
   let stop = 2n + 76/f
   tran $&step $&stop
   * the transient opens a new plot, so f and stop are set again there

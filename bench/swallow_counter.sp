@@ -90,42 +90,67 @@ set num_threads=1
 * A deck sees no corner name, so the supply tells the corners apart, and a crossing of supply and
 * process would be misread. The top is the prescaler testbench's Class-C top (1.05 times the
 * highest frequency that band search visits), at the Class-C amplitude of coarse code 48 (32 at
-* fast, where the search stays below it). The second case is the 4.80 GHz channel.
-op
-let supply_op = v(vdd32)
+* fast, where the search stays below it). The second case is the 4.80 GHz channel. Each case
+* gives frequency, amplitude, common mode and the largest time step in input periods.
+* The top at slow keeps 0.02 of an input period. There x is at mid-supply on the first pre_clk
+* rise after the load, and coarser steps resolve it the other way round from runs at 0.02 and 0.01.
+let supply_op = @vdd32[dc]
 if supply_op < 1.17
-  set values = ( 5.21e9 0.440 0.57 4.8e9 0.382 0.60 )
+  set values = ( 5.21e9 0.440 0.57 0.02 4.8e9 0.382 0.60 0.07 )
 else
   if supply_op < 1.23
-    set values = ( 5.27e9 0.458 0.56 4.8e9 0.405 0.59 )
+    set values = ( 5.27e9 0.458 0.56 0.07 4.8e9 0.405 0.59 0.07 )
   else
-    set values = ( 5.10e9 0.436 0.54 4.8e9 0.436 0.54 )
+    set values = ( 5.10e9 0.436 0.54 0.07 4.8e9 0.436 0.54 0.07 )
   end
 end
 
 set top = 1
 set index = 0
 foreach case top channel
-  let position = $index*3 + 1
+  let position = $index*4 + 1
   set fset = $values[$&position]
   let position = position + 1
   set aset = $values[$&position]
   let position = position + 1
   set cset = $values[$&position]
+  let position = position + 1
+  set stepset = $values[$&position]
   alterparam freq=$fset
   alterparam tank_amplitude=$aset
   alterparam tank_common=$cset
   reset
   let f = $fset
-  let step = 0.02/f
+  let step = $stepset/f
   let stop = 5.5e-9 + 70/f
+  let check = 1.6e-9 + 64/f
+  stop when time > $&check
   tran $&step $&stop
-  * the transient opens a new plot, so f and stop are set again there
+  * the transient opens a new plot, so f, stop and check are set again there
   let f = $fset
   let stop = 5.5e-9 + 70/f
-
+  let check = 1.6e-9 + 64/f
   meas tran supply find v(vdrive) at=1n
   let half = supply/2
+
+  * end of the run
+  * The run pauses every 0.2 ns from the earliest possible third div_p rise and ends once both
+  * counters have given it, so stop only caps a counter that never gets there.
+  let ended = 0
+  while ended < 1
+    let third32 = -1
+    let third31 = -1
+    meas tran third32 when v(div32_p)=$&half rise=3 td=1.6n
+    meas tran third31 when v(div31_p)=$&half rise=3 td=1.6n
+    let ended = (third32 gt 0)*(third31 gt 0) + (check gt stop)
+    if ended < 1
+      let check = check + 0.2n
+      delete all
+      stop when time > $&check
+      resume
+    end
+  end
+  delete all
   let settled_high = 0.9*supply
   let settled_low = 0.1*supply
   * mc must settle within 150 ps of the pre_clk edge (prescaler testbench at 5.4 GHz)
@@ -159,7 +184,8 @@ foreach case top channel
   let from[3] = r31_2
   let until[3] = r31_3
   meas tran restart_clock when v(pre_clk31)=$&half rise=1 td=1.55n
-  let from[4] = restart_clock - 1p
+  * half an input period before the restart clock, so that a coarse step cannot miss its edge
+  let from[4] = restart_clock - 0.5/f
   let until[4] = r31_1
   let j = 0
   while j < 5
@@ -309,28 +335,49 @@ foreach case top channel
     set stress_nodes = ( $stress_nodes xdut31.xv3_flop.tail xdut31.xv3_next.mid_ab xdut31.xv3_next.mid_cd xdut31.xv3_next.top xdut31.xx_flop.first xdut31.xx_flop.foot xdut31.xx_flop.mid xdut31.xx_flop.second xdut31.xx_flop.stack xdut31.xx_flop.tail )
     set stress_nodes = ( $stress_nodes xdut31.xx_flop.top xdut31.xy_flop.first xdut31.xy_flop.foot xdut31.xy_flop.second xdut31.xy_flop.stack xdut31.xy_flop.tail xdut31.xy_next.mid1 xdut31.xy_next.mid2 xdut31.xzero2.mid xdut31.xzero2_b.mid )
     set stress_nodes = ( $stress_nodes xdut31.xzero3.mid1 xdut31.xzero3.mid2 xdut31.xzero3_b.mid1 xdut31.xzero3_b.mid2 xdut31.y xdut31.y_next xdut31.zero2 xdut31.zero2_b xdut31.zero3 xdut31.zero3_b )
+    * stress over the listed nodes
+    * A node that is not in the plot leaves its sentinel, and then no stress_v is printed, so a
+    * misspelled or empty list cannot pass.
+    let stress_window = time ge 2n
     let stress_high = 0
     let stress_low = 0
-    set stress_node = none
+    let stress_count = 0
+    let stress_missing = 0
     foreach node $stress_nodes
-      meas tran node_peak max v($node) from=2n to=$&stop
-      meas tran node_trough min v($node) from=2n to=$&stop
-      let node_low = supply - node_trough
-      if node_peak > stress_high
-        let stress_high = node_peak
-        set high_node = $node
-      end
-      if node_low > stress_low
-        let stress_low = node_low
-        set low_node = $node
+      let node_peak = -1e3
+      let node_trough = 1e3
+      let node_peak = vecmax(v($node)*stress_window - 1e3*(1 - stress_window))
+      let node_trough = vecmin(v($node)*stress_window + 1e3*(1 - stress_window))
+      if node_peak < -100
+        let stress_missing = stress_missing + 1
+      else
+        let stress_count = stress_count + 1
+        let node_low = supply - node_trough
+        if node_peak > stress_high
+          let stress_high = node_peak
+          set high_node = $node
+        end
+        if node_low > stress_low
+          let stress_low = node_low
+          set low_node = $node
+        end
       end
     end
-    let stress_v = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)
-    echo "stress above vss at $high_node, below vdd at $low_node"
+    let stress_ready = (stress_count gt 0)*(stress_missing eq 0)
+    print stress_count stress_missing
+    if stress_ready > 0
+      let stress_v = stress_high*(stress_high ge stress_low) + stress_low*(stress_low gt stress_high)
+      echo "stress above vss at $high_node, below vdd at $low_node"
+      print stress_v
+    else
+      echo "stress not taken: the node list is empty or names a node that is not in the plot"
+    end
+
+    * top-case figures
 
     print period32_top_cycles period31_top_cycles dco32_top_cycles dco31_top_cycles mc32_top_peak mc31_top_cycles
     print mc_rise_top_ps mc_fall_top_ps mc_settle_top_ps mc_margin_top_ps
-    print div_skew_top_ps div_rise_ps restart31_top_cycles idd_ma stress_v
+    print div_skew_top_ps div_rise_ps restart31_top_cycles idd_ma
     let f_top_ghz = f/1e9
     print pre_clk_high_top_ps pre_clk_low_top_v f_top_ghz
     set skew_top = "$&div_skew_top_ps"

@@ -296,7 +296,8 @@ on a clean clone. The faults are RC-1 to RC-11.
      - Count and sign judged on a wrong entry
      - One whole-top pre-run sets the code. The run prints its entry frequency error in fine units,
        is refused above 2 units, and runs three or four cycles into TRACK.
-     - The loop bench's transistor_entry_frequency_error_units at every corner.
+     - The loop bench's transistor_entry_frequency_error_units at every corner; tests/test_loop_entry.py
+       (entries of 6.6 and 14.8 units, as the old preset gave, are refused).
    * - RC-4
      - Seven of fourteen mutations of the lock measurements survived their tests.
      - The proof of lock can drift
@@ -327,8 +328,11 @@ on a clean clone. The faults are RC-1 to RC-11.
      - Effort off the operating range
      - The rows run at 4.42 GHz and at the corner's top frequency, at least 1.05 times the highest that
        band search visits (5.27, 5.21 and 5.10 GHz in Class-C and 5.12, 5.09 and 5.06 GHz in Class-B at
-       tt, slow and fast), in both modes. Divide-by-2 is measured on pre_clk.
-     - Rows prescaler_* and swallow_counter_*.
+       tt, slow and fast), in both modes. Divide-by-2 is measured on pre_clk. At the new tops the
+       divide-by-3 period read up to 3.051 input periods, because pre_clk's rising edge after the
+       long low phase came late; a faster converter and output stage and a full-width modulus input
+       put it back within 2.99 to 3.01.
+     - Rows prescaler_* and swallow_counter_*; doc/notes/prescaler-divide-by-3-edge.md.
    * - RC-8
      - Class-C and Class-B were compared at equal current code, not equal current, and a Class-B gate tap
        was dropped for the sake of the narrowing row.
@@ -336,14 +340,17 @@ on a clean clone. The faults are RC-1 to RC-11.
      - The core bench compares at equal measured current (Class-B interpolated between two codes) and
        prints both absolute conduction angles. Class-B stays conventional because it is the fallback's
        best design.
-     - bench dco_core at every corner; doc/notes/tank-classb-conventional.md. The FoM from the noise
-       budget is not built.
+     - bench dco_core at every corner; doc/notes/tank-classb-conventional.md;
+       tests/test_dco_core_equal_current.py runs the bench's Class-B search and equal-current reading on
+       known values. The FoM from the noise budget is not built.
    * - RC-9
      - A test compared a child's CPU seconds with a fixed figure and failed on a slower machine, and
        the whole CI took 69:48 and 395 CPU minutes with dco_bands at its limit.
      - CI red on a clean machine
      - The runner's CPU test reads a known rusage. dco_bands starts its runs from settled end states,
-       and the loop bench makes one pre-run and runs its settling runs beside the transistor run.
+       and the loop bench makes one pre-run and runs its settling runs beside the transistor run at
+       trtol 5. The prescaler, swallow counter, detector and core benches take coarser steps or fewer
+       search runs, each checked against the tighter bench in its note.
      - tests/test_runner.py; the CI time and each bench's CPU in the README.
    * - RC-10
      - Records disagreed with the tree, and analysis/loop.py held condemned measures under live names.

@@ -48,10 +48,11 @@ xslave_a ma_p ma_n clk_n clk_p qa_p qa_n vdd vss prescaler_latch
 
 * second flip-flop, D = qa and mc
 * The gate sits in the slave, which samples half an input period later than the master would. Its
-* mc_low input is 6u to halve the level shifter's load, and at vdd it still outweighs the 12u
-* reference device.
+* mc_low input is as wide as the reference device, so qb is held well below the reference while mc
+* is low. A 6u input left qb only about 0.15 V low in divide-by-2, and the first master then woke
+* 1 to 2.5 ps later after qa fell than after qb fell, which stretched the divide-by-3 period.
 xmaster_b qa_p qa_n clk_p clk_n mb_p mb_n vdd vss prescaler_latch
-xslave_b mb_n mc_low reference clk_n clk_p qb_p qb_n vdd vss prescaler_nor_latch width_b=6u
+xslave_b mb_n mc_low reference clk_n clk_p qb_p qb_n vdd vss prescaler_nor_latch
 cwire_ma_p ma_p vss 3f
 cwire_ma_n ma_n vss 3f
 cwire_qa_p qa_p vss 3f
@@ -64,17 +65,21 @@ cwire_qb_n qb_n vss 2f
 * CML to CMOS from the first master, pre_clk = ma
 * Reading the master rather than qa makes pre_clk rise half an input period earlier, which gives mc
 * two input periods from the pre_clk edge to the slave that it gates.
+* pre_clk is low for one input period in divide-by-2 and two in divide-by-3, so whatever the
+* converter has not settled in one period moves the next rising edge. The 1:1.5 mirror brings
+* convert_out to vdd well inside one period, and the 12u pull-up makes pre_clk's rise stiff
+* against the counter's clock buffer, which kicks pre_clk just before it rises in divide-by-2.
 * 600 uA converter tail, PMOS mirror load
 xconvert_tail convert_tail cml_bias vss vss sg13_lv_nmos w=2u l=0.26u m=12
-xconvert_in_p mirror ma_n convert_tail vss sg13_lv_nmos w=6u l=0.13u
-xconvert_in_n convert_out ma_p convert_tail vss sg13_lv_nmos w=6u l=0.13u
-xconvert_mirror mirror mirror vdd vdd sg13_lv_pmos w=6u l=0.13u
-xconvert_out convert_out mirror vdd vdd sg13_lv_pmos w=6u l=0.13u
+xconvert_in_p mirror ma_n convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xconvert_in_n convert_out ma_p convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2
+xconvert_mirror mirror mirror vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xconvert_out convert_out mirror vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2
 cwire_mirror mirror vss 1f
 cwire_convert_out convert_out vss 1f
 
-xdrive_n pre_clk convert_out vss vss sg13_lv_nmos w=4u l=0.13u
-xdrive_p pre_clk convert_out vdd vdd sg13_lv_pmos w=8u l=0.13u
+xdrive_n pre_clk convert_out vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdrive_p pre_clk convert_out vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
 .ends prescaler
 
 .subckt prescaler_latch d_p d_n clk_track clk_hold q_p q_n vdd vss
@@ -82,12 +87,14 @@ xdrive_p pre_clk convert_out vdd vdd sg13_lv_pmos w=8u l=0.13u
 * The clock devices are the tails, so the stack is two high and the data pair keeps its drain
 * headroom at 1.14 V. The wide pairs hold the overdrive low, which keeps the hold pair's loop gain
 * well above one at the slow corner.
-xclock_track track clk_track vss vss sg13_lv_nmos w=8u l=0.13u
-xclock_hold hold clk_hold vss vss sg13_lv_nmos w=8u l=0.13u
-xtrack_p q_n d_p track vss sg13_lv_nmos w=12u l=0.13u
-xtrack_n q_p d_n track vss sg13_lv_nmos w=12u l=0.13u
-xhold_p q_n q_p hold vss sg13_lv_nmos w=12u l=0.13u
-xhold_n q_p q_n hold vss sg13_lv_nmos w=12u l=0.13u
+* Every device is drawn as two fingers with a shared drain, which halves the drain area on the
+* outputs and brings the first master's clock-to-output delay at the slow top from 67 to 61 ps.
+xclock_track track clk_track vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xclock_hold hold clk_hold vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xtrack_p q_n d_p track vss sg13_lv_nmos w=12u l=0.13u ng=2
+xtrack_n q_p d_n track vss sg13_lv_nmos w=12u l=0.13u ng=2
+xhold_p q_n q_p hold vss sg13_lv_nmos w=12u l=0.13u ng=2
+xhold_n q_p q_n hold vss sg13_lv_nmos w=12u l=0.13u ng=2
 xload_p vdd q_p vss rppd w=1u l=2.1u
 xload_n vdd q_n vss rppd w=1u l=2.1u
 cwire_q_p q_p vss 2f
@@ -96,15 +103,16 @@ cwire_track track vss 1f
 cwire_hold hold vss 1f
 .ends prescaler_latch
 
-.subckt prescaler_nor_latch a b reference clk_track clk_hold q_p q_n vdd vss width_b=12u
+.subckt prescaler_nor_latch a b reference clk_track clk_hold q_p q_n vdd vss
 * q_p = not (a or b), each input compared with the common-mode reference
-xclock_track track clk_track vss vss sg13_lv_nmos w=8u l=0.13u
-xclock_hold hold clk_hold vss vss sg13_lv_nmos w=8u l=0.13u
-xtrack_a q_p a track vss sg13_lv_nmos w=12u l=0.13u
-xtrack_b q_p b track vss sg13_lv_nmos w={width_b} l=0.13u
-xtrack_reference q_n reference track vss sg13_lv_nmos w=12u l=0.13u
-xhold_p q_n q_p hold vss sg13_lv_nmos w=12u l=0.13u
-xhold_n q_p q_n hold vss sg13_lv_nmos w=12u l=0.13u
+* two fingers a device, as in prescaler_latch
+xclock_track track clk_track vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xclock_hold hold clk_hold vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xtrack_a q_p a track vss sg13_lv_nmos w=12u l=0.13u ng=2
+xtrack_b q_p b track vss sg13_lv_nmos w=12u l=0.13u ng=2
+xtrack_reference q_n reference track vss sg13_lv_nmos w=12u l=0.13u ng=2
+xhold_p q_n q_p hold vss sg13_lv_nmos w=12u l=0.13u ng=2
+xhold_n q_p q_n hold vss sg13_lv_nmos w=12u l=0.13u ng=2
 xload_p vdd q_p vss rppd w=1u l=2.1u
 xload_n vdd q_n vss rppd w=1u l=2.1u
 cwire_q_p q_p vss 2f

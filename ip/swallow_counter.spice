@@ -165,8 +165,10 @@ xp_flop div out_clock out_p_b vdd vss swallow_counter_tspc_even
 xn_flop div_b out_clock out_n_b vdd vss swallow_counter_tspc_even
 xcross_inner_p out_p_b out_n_b vdd vss swallow_counter_inv wn=0.5u wp=1u
 xcross_inner_n out_n_b out_p_b vdd vss swallow_counter_inv wn=0.5u wp=1u
-xdrive_p out_p_b div_p vdd vss swallow_counter_inv wn=1.5u wp=3u
-xdrive_n out_n_b div_n vdd vss swallow_counter_inv wn=1.5u wp=3u
+* The drivers' pull-down sets where the skew sits. At the slow corner it moves by about 3.3 ps
+* for each 0.1u, and 1.565u puts the skew near the middle of its window there.
+xdrive_p out_p_b div_p vdd vss swallow_counter_inv wn=1.565u wp=3u
+xdrive_n out_n_b div_n vdd vss swallow_counter_inv wn=1.565u wp=3u
 xcross_outer_p div_p div_n vdd vss swallow_counter_inv wn=0.5u wp=1u
 xcross_outer_n div_n div_p vdd vss swallow_counter_inv wn=0.5u wp=1u
 

@@ -38,9 +38,9 @@ The skew is clk at half the supply minus the crossing of d_p and d_n, positive w
 
 ## Offset search
 
-The offset search halves a bracket of -10 to +10 ps until it is 1 ps wide, six runs at most. Only a run inside the bracket narrows it, and each start is corrected by the slope of the skew against the sine start through the last two runs. The decision is the StrongARM's own, the sign of reset_b minus set_b 400 ps after the clk edge.
+The offset search brackets the flip point until the bracket is 1 ps wide, eight runs at most, starting from zero skew and stepping out from it (see the note on the detector testbench time). Each start is corrected by the slope of the skew against the sine start through the last two runs. The decision is the StrongARM's own, the sign of reset_b minus set_b 400 ps after the clk edge.
 
-The earlier search had two faults. Its alignment run measured the edges outside the fine time-step window, so the next run landed up to 6.5 ps from its aim (-6.5 ps for an aim of 0 at tt), and one of its four halvings was lost. And four halvings of a -6 to +6 ps bracket reach at most 5.25 ps, less after landing errors, so samples above about 4.5 ps got no offset at all (5 of 30 at tt). The present search reaches about 9 ps.
+The earlier search had two faults. Its alignment run measured the edges outside the fine time-step window, so the next run landed up to 6.5 ps from its aim (-6.5 ps for an aim of 0 at tt), and one of its four halvings was lost. And four halvings of a -6 to +6 ps bracket reach at most 5.25 ps, less after landing errors, so samples above about 4.5 ps got no offset at all (5 of 30 at tt). The present search has no fixed reach, and a flip point far from zero costs more runs.
 
 ## Block testbench
 

@@ -4,7 +4,7 @@ A bang-bang detector should decide each edge on that edge alone. Ours leaned tow
 
 ## Measuring it
 
-The two-edge testbench (bbpd_memory) feeds the detector as the offset search does, through the reference buffer and the swallow counter's own edges, and steps the phase of the 150 MHz sine from edge to edge. Each run gives three edges with the divider about 20 ps ahead, a test edge, three edges with it about 20 ps behind and a second test edge. Each test halves its own bracket (from -8 to +8 ps) on the skew measured at the pins until it is 0.25 ps wide. The decision is the StrongARM's own, read from set_b and reset_b 400 ps after the clk edge.
+The two-edge testbench (bbpd_memory) feeds the detector as the offset search does, through the reference buffer and the swallow counter's own edges, and steps the phase of the 150 MHz sine from edge to edge. Each run gives three edges with the divider about 20 ps ahead, a test edge, three edges with it about 20 ps behind and a second test edge. Each test brackets its own flip point on the skew measured at the pins until the bracket is 0.25 ps wide, starting from the flip point found last at the corner (see the note on the detector testbench time). The decision is the StrongARM's own, read from set_b and reset_b 400 ps after the clk edge.
 
 The memory is half the flip point after late history minus the flip point after early history. It is positive when the detector repeats its last decision, as a dead zone would. For example, flip points of -1.70 ps after early history and +1.74 ps after late history give +1.72 ps.
 
@@ -31,4 +31,4 @@ The search at fast before the fix stopped after 10 runs with its late bracket 0.
 
 The fix moved the offset, and the always-on devices were widened to centre it again (see the note on the detector offset).
 
-The fault bbpd_precharge_small puts the precharge devices on set_b and reset_b back at 0.5 um. By hand on the two-edge deck at slow it gave a memory of +1.07 ps (flip points +1.24 and +3.37 ps), so detector_memory catches it. It has not yet run through the fault check at every corner.
+The fault bbpd_precharge_small puts the precharge devices on set_b and reset_b back at 0.5 um. By hand on the two-edge deck at slow it gave a memory of +1.07 ps (flip points +1.24 and +3.37 ps), so detector_memory catches it. Through the present two-edge testbench on a patched copy of the tree it gave +1.10 ps at slow and -0.02 ps at tt, where the earlier search gave +0.035 ps, so it is caught at slow only. It was not run at fast.

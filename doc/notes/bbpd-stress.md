@@ -1,6 +1,6 @@
 # Detector stress at the clk edge
 
-The offset search and the block testbench take their stress figure on the detector's pins and print the StrongARM's inner nodes apart, over a single decision. The two-edge testbench (bbpd_memory) runs eight decisions with the divider 20 ps ahead and behind, and takes bbpd_stress over every node of the detector (pins, StrongARM, latch buffer, latch and flop) after start-up, in every run of its search. Several nodes go well past a rail there.
+The offset search and the block testbench take their stress figure on the detector's pins and print the StrongARM's inner nodes apart, over a single decision. The two-edge testbench (bbpd_memory) runs eight decisions with the divider 20 ps ahead and behind, and takes bbpd_stress over every node of the detector (pins, StrongARM, latch buffer, latch and flop) after start-up, in the first run of its search that counts. Several nodes go well past a rail there.
 
 ## Cause
 
@@ -15,9 +15,10 @@ The NAND SR latch added a second fault. Its series nodes floated whenever the ou
 | before | 1.430 V (latch qb_mid, left 1.360 V) | 1.329 V (latch qb_mid) | |
 | variant a, precharge 1.5/0.3 um on all four nodes, NOR latch | 1.463 V (left) | 1.344 V (left) | 1.583 V (left) |
 | variant b, precharge 1/0.3 um on set_b and reset_b only, latch of cross-coupled inverters | 1.382 V (left) | | 1.526 V (left) |
-| present, variant b with always-on devices at 1.1 um and a later swallow counter | 1.501 V (left) | 1.393 V (left) | 1.583 V (left) |
+| variant b with always-on devices at 1.1 um and a later swallow counter | 1.501 V (left) | 1.393 V (left) | 1.583 V (left) |
+| present, commit 12310b4 | 1.373 V (left) | 1.266 V (in_p) | 1.526 V (left) |
 
-The search at fast before the fix stopped without a figure, and the variant rows were hand runs of the same deck. The present latch has no series nodes. Left is the worst node at every corner, and at fast it sits 0.32 V above the 1.26 V supply, where the specification's 1.32 V leaves 60 mV for any kick. The rise from variant b to the present sizes at tt came with two changes at once (wider always-on devices and a new counter), and we have not split it.
+The search at fast before the fix stopped without a figure, and the variant rows were hand runs of the same deck. The present latch has no series nodes. Left is the worst node at tt and fast (in_p at slow, where the row is now met), and at fast it sits 0.27 V above the 1.26 V supply, where the specification's 1.32 V leaves 60 mV for any kick. The rise from variant b to the present sizes at tt came with two changes at once (wider always-on devices and a new counter), and we have not split it.
 
 ## Open
 

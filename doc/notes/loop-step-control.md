@@ -84,3 +84,9 @@ The second trial gave back trtol 7 with `set xtrtol=7`. We reran the deck of the
 The error drifted about 2 ps a cycle, so the DCO ran some 300 ppm slower in the trial. The crossing moved from cycle 3 to cycle 4 and the overshoot from 26.9 to 20.4 ps. Count errors (0), sign errors (0) and the analog power (25.52 against 25.50 mW) did not move. At 50 points a period the trapezoidal error is 0.13 %, so the looser run's DCO sat at another frequency, and with the code taken from other runs the loop saw that as a frequency step. We therefore kept trtol 1 then.
 
 A third probe raised chgtol from 1e-14 to 1e-13 on the pre-run of the same deck (11.7 ns). It took 4,750 time points against 4,805, so the charge tolerance does not set the step here, and it was not taken further.
+
+## Transistor run at trtol 5, tank runs at 1/40
+
+To bring the loop bench inside its 20 CPU minutes a corner, the transistor run and its pre-run now take trtol 5 in place of 3 at tt and slow, and the tank runs that characterise the channels take the 1/40 cap of the other runs in place of 1/50. The tank runs' frequencies move with the cap as the formula above says, and the pre-run takes the difference into the code.
+
+fast keeps trtol 3. With the earlier prescaler and current code 4, a run at fast at trtol 5 went through (18,274 points against 21,968 at trtol 3, entry -0.44 units, no count or sign error). With the prescaler's new output stage and current code 3, the pre-run at fast at trtol 5 stopped at 5.09 ns: "Timestep too small; trouble with node xtop.xfine.xunit30.channel", the same varactor channel that stopped trtol 7 (note "Transistor run stopped at fast"). tt and slow ran through at trtol 7 before, and at trtol 5 now, so only fast goes back to trtol 3.

@@ -17,3 +17,5 @@ The divide-by-2 figure is taken on pre_clk of the N = 32 chain, over 16 periods 
 | Both | 805 | 900 | 775 |
 
 Each transient takes 100 to 170 CPU s on this machine while other runs share it. Both benches simulate two prescalers and two counters for three division periods, and together they take 13 to 15 CPU minutes a corner, most of the 15 minutes that the CI budget in the architecture's "After the corners" gives all the block benches together. The prescaler bench's Class-C top case repeats the circuit of the counter bench's top case, so merging the two is the first saving to make.
+
+The prescaler bench has since moved to a coarser step and KLU (note "Prescaler bench time").

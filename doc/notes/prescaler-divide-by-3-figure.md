@@ -10,6 +10,8 @@ The prescaler_divide_by_3 rows take the longest pre_clk period in one division p
 
 This run drives the tank at 0.40 V a side through 20 ohm (71 CPU s). With the earlier bench drive (0.375 V through 150 ohm, 72 CPU s) the figures were 2.98979 and 3.01091.
 
-At 5.5 GHz the stretched period is 2.7 ps long and the period after it 2.6 ps short, so the two add up to 5.0005 input periods. The edge that ends the stretched period is late. That edge follows a low phase of two input periods instead of one, and it is also the edge at which mc falls, so the load that pre_clk sees through the mc flop and its keeper is different at that edge. The count is unaffected (n31 and n32 hold at every corner where the chain divides), and div_p is launched at the same point of every division period.
+At 5.5 GHz the stretched period is 2.7 ps long and the period after it 2.6 ps short, so the two add up to 5.0005 input periods. The edge that ends the stretched period is late. That edge follows a low phase of two input periods instead of one. The count is unaffected (n31 and n32 hold at every corner where the chain divides), and div_p is launched at the same point of every division period.
 
 The row's window is 1.8 ps at 5.5 GHz and 2.4 ps at 4.1 GHz, less than this edge-to-edge variation of pre_clk, so the figure reports pre_clk edge timing more than the division ratio. We have left the row's measure as it is. The sum of the stretched period and the one after it would measure the division itself.
+
+The late edge came from the converter not settling within one input period, from the counter's clock buffer kicking pre_clk just before it rises in divide-by-2, and from the modulus slave's shallow qb. All three are mended, and the rows are met at every corner (note "Prescaler: late pre_clk edge after a divide-by-3 period").

@@ -12,3 +12,5 @@ The mc pulse from the counter lasts one pre_clk period and follows each pre_clk 
 With D between 1.5 and 2 input periods both its own period and the next one are stretched, so N = 31 gave 32. We now drive the steering pair's on side from mc itself and its off side from mc_b, and the converter has one inverter. These delays were measured in scratch runs of the prescaler testbench with the swallow counter as it stood at the time.
 
 pre_clk is now high for one input period and low for one or two. The counter must clock from that waveform and keep mc within the window above.
+
+Since the fix of the late divide-by-3 edge, a cut-down prescaler testbench (N = 31 chain, schematic) at the slow top gives 190 ps from the clock crossing to pre_clk, 98 ps from pre_clk to mc and 58 ps from mc to mc_low in Class-C (346 ps in all, 357 ps before), and 195, 99 and 58 ps in Class-B (351 ps, 364 ps before).

@@ -31,5 +31,10 @@ current. For example, at tt Class-C at code 10 draws 3.58 mA, Class-B draws 3.54
 | Conduction, Class-C and Class-B (deg) | 148.5, 171.3 | 169.1, 187.0 | 132.9, 165.2 |
 | Narrowing (deg) | 22.8 | 17.9 | 32.3 |
 
-The margin at slow (17.9 degrees against the row's 15) is thin, and only the noise budget will show
+The table comes from the earlier form of the core bench. The present bench (see the note on the core
+bench time) reads Class-B at codes 9 and 8 at tt, 16 and 15 at slow and 2 and 3 at fast, and gives ratios
+of 1.165, 1.140 and 1.207 and narrowings of 26.0, 17.3 and 30.1 degrees. One window reads the Class-B
+angle to about ±2.5 degrees.
+
+The margin at slow (17.3 degrees against the row's 15) is thin, and only the noise budget will show
 what the narrower conduction buys.

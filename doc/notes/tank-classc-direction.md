@@ -116,8 +116,10 @@ The amplitude follows a code step with a time constant of about 3.5 ns at tt. A 
 code 11 stepped to code 10 at 36 ns was still 13 mV high 4 ns after the step and 3 mV high after 8 ns,
 and a fresh start at code 11 took about 30 ns to come within 1 mV. The bench reads its search windows
 4 ns plus 1 ns a code after each step, so a code within a few mV of 0.75 V can read either way. At fast
-code 3 read 0.7499 V after a step up, and the trim went on to code 4. The figures below come from windows
-that start 8 to 11 ns after their last code step, and 6 ns at the top of the range.
+code 3 read 0.7499 V after a step up, and the trim went on to code 4. The figures below come from that
+form of the bench, whose windows start 8 to 11 ns after their last code step, and 6 ns at the top of the
+range. The bench now presets ct, starts near the code it ends on, trims to code 3 at fast and takes about
+100 to 120 CPU s a corner (see the notes on the core bench time and on the fast trim).
 
 | Figure, schematic | tt | slow | fast |
 |---|---|---|---|
