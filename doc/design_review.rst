@@ -280,7 +280,7 @@ on a clean clone. The faults are RC-1 to RC-11.
      - Row detector_memory (bench bbpd_memory) at every corner and the fault bbpd_precharge_small;
        tests/rtl/tb_lock_cases.sv with the recorded slow run lengths, a frozen and a drifting loop, and
        the planted lock_sign_window, lock_window_only and watchdog_track patches; the loop bench's
-       settling runs at slow, which lock at both channels with runs of at most 5 in the hold. Row
+       settling runs at slow, which lock at both channels with runs of at most 6 in the hold. Row
        bbpd_stress is not met (signoff/pending).
    * - RC-2
      - The logic reset to gears that the loop bench never ran (GAIN_ACQ 0x1008, GAIN_TRK 0x0101), the

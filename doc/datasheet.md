@@ -11,7 +11,7 @@ buffered reference, and a two-gear PI filter in the logic drives the fine bank f
 Every figure below names the run that made it. "Schematic" means the hand-written netlists under ip/ with
 estimated wire loads. Nothing is drawn or extracted yet, and the model and noise budget are not built, so
 there are no model, noise or extracted figures. Unless a table says otherwise, the figures come from the
-whole CI run of commit 471aecf on a clean clone (`signoff run signoff/livlo.toml`, corners tt: tt, 1.2 V,
+whole CI run of commit 0350d15 on a clean clone (`signoff run signoff/livlo.toml`, corners tt: tt, 1.2 V,
 27 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, -40 °C).
 
 ## Ports
@@ -38,15 +38,19 @@ one pair device's channel current exceeds 10 % of its peak, times 360.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Current code reached by the trim | 10 | 17 | 4 |
-| Class-C amplitude (differential peak) / core current | 0.758 V / 3.58 mA | 0.766 V / 5.24 mA | 0.814 V / 2.82 mA |
-| Class-B code at equal current | 8.61 | 15.51 | 3.05 |
-| Class-B amplitude at equal current | 0.650 V | 0.668 V | 0.659 V |
-| Amplitude per mA, Class-C over Class-B | 1.17 | 1.15 | 1.23 |
-| Conduction, Class-C / Class-B | 148.5° / 171.3° | 169.1° / 187.0° | 132.9° / 165.2° |
-| Conduction narrowing | 22.8° | 17.9° | 32.3° |
-| ct, vb in Class-C | 0.639 / 0.305 V | 0.645 / 0.339 V | 0.583 / 0.257 V |
-| Largest thin-oxide voltage after start-up (row dco_stress) | 1.26 V | 1.24 V | 1.24 V |
+| Current code reached by the trim | 10 | 17 | 3 |
+| Class-C amplitude (differential peak) / core current | 0.764 V / 3.61 mA | 0.759 V / 5.19 mA | 0.780 V / 2.70 mA |
+| Class-B code at equal current | 8.78 | 15.19 | 2.05 |
+| Class-B amplitude at equal current | 0.656 V | 0.666 V | 0.646 V |
+| Amplitude per mA, Class-C over Class-B | 1.17 | 1.14 | 1.21 |
+| Conduction, Class-C / Class-B | 147.8° / 173.8° | 169.8° / 187.1° | 134.2° / 164.3° |
+| Conduction narrowing | 26.0° | 17.3° | 30.1° |
+| ct, vb in Class-C | 0.630 / 0.302 V | 0.643 / 0.339 V | 0.583 / 0.262 V |
+| Largest thin-oxide voltage after start-up (row dco_stress) | 1.25 V | 1.23 V | 1.22 V |
+
+The bench starts ct near its running level and the tank near its swing, and starts its search one code
+below each corner's trimmed code (note "Core bench time"). At fast the trim now stops at code 3, which the
+earlier bench read as a fail 5 ns after a step (note "Trim code at fast").
 
 ## Bands (bench dco_bands, schematic)
 
@@ -73,24 +77,29 @@ and fast.
 |---|---|---|---|---|---|
 | prescaler | input periods a division period, N = 31 / 32, both modes, low end and top | exact (30.9996 to 32.0002) | exact | exact | prescaler |
 | | divide by 2 on pre_clk, both modes, low end and top | 1.99997 to 2.00001 | 1.99999 to 2.00003 | 1.99996 to 1.99999 | prescaler |
-| | longest pre_clk period at N = 31 (window 2.99 to 3.01), C low / B low / C top / B top | 3.004 / 2.997 / 3.023 / 3.011 | 3.013 / 3.012 / 3.045 / 3.051 | 3.002 / 3.000 / 3.007 / 3.005 | prescaler |
-| | largest thin-oxide voltage | 1.22 V | 1.16 V | 1.28 V | prescaler |
-| swallow_counter | pre_clk cycles a period at N = 32 / 31 at the top frequency | 16 / 15 | 16 / 16 | 16 / 15 | swallow_counter |
-| | mc margin at the top / at 4.8 GHz | +31.1 / +29.6 ps | -14.0 / -14.4 ps | +53.8 / +54.4 ps | swallow_counter |
-| | div_p against div_n skew | -0.77 ps | -1.00 ps | -0.72 ps | swallow_counter |
-| | largest node voltage, every internal node | 1.72 V | 1.62 V | 1.79 V | swallow_counter |
-| band_counter | 300-cycle count at 2.75 GHz / largest node voltage | exact / 1.51 V | exact / 1.40 V | exact / 1.54 V | band_counter |
+| | longest pre_clk period at N = 31 (window 2.99 to 3.01), C low / B low / C top / B top | 2.999 / 2.992 / 3.007 / 2.998 | 2.999 / 2.995 / 2.992 / 2.994 | 2.999 / 2.997 / 3.000 / 2.998 | prescaler |
+| | supply current, Class-C, low end / top | 5.56 / 5.81 mA | 4.77 / 4.92 mA | 6.43 / 6.46 mA | prescaler |
+| | largest thin-oxide voltage | 1.23 V | 1.16 V | 1.28 V | prescaler |
+| swallow_counter | pre_clk cycles a period at N = 32 / 31 at the top frequency | 16 / 15 | 16 / 15 | 16 / 15 | swallow_counter |
+| | mc margin at the top / at 4.8 GHz | +36.3 / +35.7 ps | -2.0 / -3.5 ps | +59.6 / +58.9 ps | swallow_counter |
+| | div_p against div_n skew | +1.11 ps | -1.41 ps | -0.49 ps | swallow_counter |
+| | largest node voltage, every internal node | 1.95 V | 1.63 V | 2.08 V | swallow_counter |
+| band_counter | 300-cycle count at 2.75 GHz / largest node voltage | exact / 1.44 V | exact / 1.33 V | exact / 1.57 V | band_counter |
 | lo_buffer | swing at the mixer port from 0.30 V a side / stress | 1.132 V pp / 1.26 V | 0.945 V pp / 1.23 V | 1.188 V pp / 1.30 V | lo_buffer |
 | peak_detector | amp_high / amp_alive thresholds at target 5 | 0.754 / 0.314 V | 0.748 / 0.288 V | 0.767 / 0.334 V | peak_detector |
 | ref_buffer | ref_clk rise into 70 fF | 21.6 ps | 29.8 ps | 15.7 ps | ref_buffer |
 | bbpd | decision with the divider 3 ps ahead / behind | early / late | early / late | early / late | bbpd_block |
-| | memory, flip point after late less after early history, halved | +0.025 ps | +0.028 ps | +0.065 ps | bbpd_memory |
-| | largest node voltage with decision history | 1.37 V | 1.27 V | 1.53 V | bbpd_memory |
-| | offset over 30 mismatch samples | | -1.97 to +2.21 ps | | bbpd |
+| | memory, flip point after late less after early history, halved | -0.003 ps | +0.013 ps | +0.018 ps | bbpd_memory |
+| | largest node voltage with decision history | 1.39 V | 1.27 V | 1.54 V | bbpd_memory |
+| | offset over 30 mismatch samples | | -2.15 to +2.23 ps | | bbpd |
 | bias | top current at codes 0 and 31 | 2.04 / 6.47 mA | 2.31 / 7.31 mA | 2.12 / 6.67 mA | bias |
 | spur | reference spur at 150 MHz | -106.0 dBc | | | spur |
 
-The detector's memory was +0.72, +1.72 and about +0.53 ps at tt, slow and fast before its precharge and
+The prescaler's divide-by-3 period read up to 3.051 input periods at the slow top before its converter,
+output stage and modulus input were mended (note "Prescaler: late pre_clk edge after a divide-by-3 period"). The
+swallow counter's stress rose from 1.72 to 1.95 V at tt and from 1.79 to 2.08 V at fast with the faster
+pre_clk, and its mc margin at slow improved from -14 to -2 ps. The detector's memory was +0.72, +1.72 and
+about +0.53 ps at tt, slow and fast before its precharge and
 latch were mended (bench bbpd_memory on the earlier detector, note "Detector memory from precharge and latch
 loading").
 
@@ -100,8 +109,10 @@ The loop bench first measures the tank with its real loads at the corner and fin
 fine code of both channels. One pre-run of the whole top at channel 31's code measures the DCO's own
 frequency there and corrects the code. The transistor run has every analog block on transistors and the
 logic in ngspice through d_cosim. It is entered at N = 31 with about +25 ps of phase error, is refused if
-the DCO enters more than 2 fine units off frequency, shifts gear after 8 cycles of ACQUIRE and runs three
-or four cycles in TRACK. The settling runs, one a channel, take the analog top from ip/livlo.spice with the
+the DCO enters more than 2 fine units off frequency, shifts gear once ACQUIRE has settled (GEAR_CYCLES 8
+for this run) and runs three or four cycles in TRACK. Every transistor run presets the prescaler's latches,
+so the pre-run and the run start the divide-by-2 in the same phase (note "Transistor run entered one
+pre_clk cycle off"). The settling runs, one a channel, take the analog top from ip/livlo.spice with the
 tank and dividers swapped for behavioural models fitted at the corner (the bias block, peak detector and LO
 buffer bound to stand-ins), the reference buffer and detector on transistors, and run from about 80 ps
 until a 32-cycle hold follows lock. The logic runs at its reset gears: acquisition kp 8 and ki 1/16,
@@ -109,27 +120,30 @@ tracking kp 2 and ki 1/16. The bench writes no gain word.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| channel 31 / 32 coarse code | 21 / 34 | 29 / 40 | 13 / 29 | characterisation |
-| fine unit / band step at 4.80 GHz | 0.49 / 12.0 MHz | 0.46 / 14.2 MHz | 0.53 / 10.1 MHz | characterisation |
-| phase error at the entry, smaller channel | 79.8 ps | 82.1 ps | 77.7 ps | settling runs |
+| channel 31 / 32 coarse code | 21 / 34 | 28 / 39 | 13 / 29 | characterisation |
+| fine unit / band step at 4.80 GHz | 0.50 / 12.1 MHz | 0.46 / 13.9 MHz | 0.54 / 10.3 MHz | characterisation |
+| phase error at the entry, smaller channel | 79.0 ps | 78.0 ps | 81.1 ps | settling runs |
 | cycles to lock, both channels | 129 | 129 | 129 | settling runs |
-| phase error peak to peak over the hold, N = 32 / N = 31 | 11.1 / 11.1 ps | 7.9 / 7.1 ps | 5.5 / 11.8 ps | settling runs |
-| mean phase error over the hold, N = 32 / N = 31 | -3.3 / -3.2 ps | -0.8 / -1.2 ps | -2.1 / -1.7 ps | settling runs |
-| longest run of equal decisions in the hold, N = 32 / N = 31 | 5 / 6 | 5 / 4 | 4 / 6 | settling runs |
-| DCO error at the tank's code, corrected by the pre-run | +8.3 units | +16.5 units | -0.2 units | pre-run |
-| entry frequency error (refused above 2 units) | +0.49 units | +1.36 units | -0.21 units | transistor run |
-| phase error at the transistor entry | 24.4 ps | 25.7 ps | 22.9 ps | transistor run |
-| first crossing, overshoot after it | cycle 4, 15.4 ps | cycle 4, 11.8 ps | cycle 4, 10.7 ps | transistor run |
-| cycles logged, of them in TRACK | 15, 3 | 14, 3 | 13, 3 | transistor run |
+| phase error peak to peak over the hold, N = 32 / N = 31 | 7.6 / 7.4 ps | 8.4 / 11.0 ps | 7.5 / 10.7 ps | settling runs |
+| mean phase error over the hold, N = 32 / N = 31 | -1.3 / -1.4 ps | -0.7 / -0.7 ps | -1.8 / -0.6 ps | settling runs |
+| longest run of equal decisions in the hold, N = 32 / N = 31 | 3 / 3 | 4 / 6 | 4 / 3 | settling runs |
+| DCO error at the tank's code, corrected by the pre-run | +13.9 units | +20.5 units | +7.4 units | pre-run |
+| entry frequency error (refused above 2 units) | +0.20 units | +1.80 units | +1.26 units | transistor run |
+| phase error at the transistor entry | 22.8 ps | 23.5 ps | 22.5 ps | transistor run |
+| first crossing, overshoot after it | cycle 4, 9.5 ps | cycle 4, 8.7 ps | cycle 4, 17.9 ps | transistor run |
+| cycles logged, of them in TRACK | 13, 4 | 13, 4 | 17, 3 | transistor run |
 | cycles whose DCO count is not 31 | 0 | 0 | 0 | transistor run |
 | wrong-way moves with more than 5 ps of error | 0 | 0 | 0 | transistor run |
-| power, analog supplies | 21.3 mW | 20.4 mW | 22.6 mW | transistor run |
+| power, analog supplies | 20.7 mW | 20.2 mW | 21.6 mW | transistor run |
 | power, logic (synthesised, OpenSTA at the corner's Liberty, estimate) | 7.5 mW | 5.9 mW | 9.5 mW | scripts/logic_power.sh |
-| power, total | 28.8 mW | 26.3 mW | 32.1 mW | transistor run and estimate |
-| CPU seconds of the bench | 1,276 | 1,261 | 1,230 | |
+| power, total | 28.2 mW | 26.1 mW | 31.1 mW | transistor run and estimate |
+| CPU seconds of the bench | 1,283 | 1,330 | 1,676 | |
 
-The transistor runs use trtol 3 with the step capped at 1/40 of a DCO period. At trtol 7 the fast run
-stopped on a fine-bank varactor node (note "Transistor run stopped at fast with a time step too small").
+The transistor runs use trtol 5 at tt and slow and trtol 3 at fast, with the step capped at 1/40 of a DCO
+period, and the tank runs take the same cap. At fast the run stopped on a fine-bank varactor node at
+trtol 7 and again at trtol 5 (notes "Transistor run stopped at fast with a time step too small" and "Step
+control of the transistor run"). The preset error grew because the tank runs now take the coarser cap,
+and the pre-run takes it into the code.
 
 `make loop-classb-slow` ran ten or more cycles on transistors in Class-B at slow once, during the repairs
 with the prescaler's 300 fF couplers in place, and has not been rerun on the landed tree: 13 cycles with no count or sign error, entered 27.9 ps and -1.60 units off, but refused,
@@ -151,13 +165,12 @@ bands are the hold windows.
 
 | Item | State | Run |
 |---|---|---|
-| Prescaler divide-by-3 figure | the longest pre_clk period at N = 31 reads up to 3.051 input periods at slow (window 2.99 to 3.01) while every count is exact; it reflects where pre_clk's edges fall | prescaler |
-| Swallow counter at slow | the first period after a restart at N = 31 has 16 pre_clk cycles (the second is exact), and mc settles 164 ps after pre_clk (margin -14 ps) | swallow_counter |
-| Counter and detector stress | internal nodes reach 1.79 V (swallow counter), 1.54 V (band counter) and 1.53 V (detector) at fast against 1.32 V | swallow_counter, band_counter, bbpd_memory |
+| Swallow counter at slow | mc settles 152 ps after pre_clk at the top and 153 ps at 4.8 GHz (margins -2.0 and -3.5 ps); x is still near mid-supply on the first pre_clk rise after the load at the top, so the first period after restart is decided by a race | swallow_counter |
+| Counter and detector stress | internal nodes reach 2.08 V (swallow counter), 1.57 V (band counter) and 1.54 V (detector) at fast against 1.32 V | swallow_counter, band_counter, bbpd_memory |
 | Detector offset on the first edge | the offset search decides on the first clk edge, about 2 ps below the flip point in steady state | bbpd_memory, bbpd |
 | Reference buffer stress | 1.336 V at fast, no row holds it | ref_buffer |
 | Settling runs | the bias block, peak detector and LO buffer are stand-ins there (3.7 times the CPU on transistors) | loop |
 | Class-B on transistors at slow | the one recorded run drifted off frequency and was refused | make loop-classb-slow |
 | Range margin | 98 MHz at the top (Class-B, fast) and 70 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
-| CI CPU | 211 CPU minutes against the 150-minute aim | whole CI run of 471aecf |
+| CI CPU | 193 CPU minutes against the 150-minute aim, and the loop bench 1,283 to 1,676 CPU s a corner against 1,200 | whole CI run of 0350d15 |
 | Model, noise, jitter, lock time, layout, flow, crossings | not built or not run | |

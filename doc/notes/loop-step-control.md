@@ -90,3 +90,14 @@ A third probe raised chgtol from 1e-14 to 1e-13 on the pre-run of the same deck 
 To bring the loop bench inside its 20 CPU minutes a corner, the transistor run and its pre-run now take trtol 5 in place of 3 at tt and slow, and the tank runs that characterise the channels take the 1/40 cap of the other runs in place of 1/50. The tank runs' frequencies move with the cap as the formula above says, and the pre-run takes the difference into the code.
 
 fast keeps trtol 3. With the earlier prescaler and current code 4, a run at fast at trtol 5 went through (18,274 points against 21,968 at trtol 3, entry -0.44 units, no count or sign error). With the prescaler's new output stage and current code 3, the pre-run at fast at trtol 5 stopped at 5.09 ns: "Timestep too small; trouble with node xtop.xfine.xunit30.channel", the same varactor channel that stopped trtol 7 (note "Transistor run stopped at fast"). tt and slow ran through at trtol 7 before, and at trtol 5 now, so only fast goes back to trtol 3.
+
+| Loop bench, whole CI runs (schematic) | trtol | Transistor run points | Points a DCO period | Cycles | Entry (units) | Counts, signs |
+|---|---|---|---|---|---|---|
+| tt, commit 471aecf | 3 | 24,870 | 52.0 | 15 | +0.49 | 0, 0 |
+| tt, commit 0350d15 | 5 | 17,184 | 41.0 | 13 | +0.20 | 0, 0 |
+| slow, commit 471aecf | 3 | 22,064 | 49.1 | 14 | +1.36 | 0, 0 |
+| slow, commit 0350d15 | 5 | 16,985 | 40.4 | 13 | +1.80 | 0, 0 |
+| fast, commit 471aecf | 3 | 21,968 | 52.8 | 13 | -0.21 | 0, 0 |
+| fast, commit 0350d15 | 3 | 27,878 | 51.5 | 17 | +1.26 | 0, 0 |
+
+Between the two commits the prescaler, the swallow counter's drivers and the current codes (tt 11 to 10, fast 4 to 3) changed too, so the cycle counts are not the step setting's alone. At fast the run now takes 17 cycles before the gear shift and three in TRACK, and the bench took 1,676 CPU s there.
