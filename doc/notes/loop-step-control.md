@@ -89,7 +89,7 @@ A third probe raised chgtol from 1e-14 to 1e-13 on the pre-run of the same deck 
 
 To bring the loop bench inside its 20 CPU minutes a corner, the transistor run and its pre-run now take trtol 5 in place of 3 at tt and slow, and the tank runs that characterise the channels take the 1/40 cap of the other runs in place of 1/50. The tank runs' frequencies move with the cap as the formula above says, and the pre-run takes the difference into the code.
 
-fast keeps trtol 3. With the earlier prescaler and current code 4, a run at fast at trtol 5 went through (18,274 points against 21,968 at trtol 3, entry -0.44 units, no count or sign error). With the prescaler's new output stage and current code 3, the pre-run at fast at trtol 5 stopped at 5.09 ns: "Timestep too small; trouble with node xtop.xfine.xunit30.channel", the same varactor channel that stopped trtol 7 (note "Transistor run stopped at fast"). tt and slow ran through at trtol 7 before, and at trtol 5 now, so only fast goes back to trtol 3.
+fast keeps trtol 3. A run at fast at trtol 5 with current code 4, made while the prescaler was being changed (which version of its netlist it read was not kept), went through (18,274 points against 21,968 at trtol 3, entry -0.44 units, no count or sign error). With the prescaler's new output stage and current code 3, the pre-run at fast at trtol 5 stopped at 5.09 ns: "Timestep too small; trouble with node xtop.xfine.xunit30.channel", the same varactor channel that stopped trtol 7 (note "Transistor run stopped at fast"). tt and slow ran through at trtol 7 before, and at trtol 5 now, so only fast goes back to trtol 3.
 
 | Loop bench, whole CI runs (schematic) | trtol | Transistor run points | Points a DCO period | Cycles | Entry (units) | Counts, signs |
 |---|---|---|---|---|---|---|
