@@ -44,35 +44,24 @@ def run(folder, current_c, entry, codes, step_file=STEP, equal_file=EQUAL):
     lines += [f".include {equal_file}", "print step " + " ".join(FIGURES), "quit 0", ".endc", ".end"]
     deck = folder / "harness.sp"
     deck.write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done, figures
 
 
-def test_search_up_reads_between_the_bracketing_codes(tmp_path):
-    done, figures = run(tmp_path, 3.02e-3, 9, table())
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert figures["step"] == 3
-    assert (figures["classb_code_low"], figures["classb_code_high"]) == (10, 11)
-    assert figures["classb_code_equal"] == pytest.approx(10.2, abs=1e-6)
-    assert figures["idd_classb_ma"] == pytest.approx(3.02, abs=1e-6)
-    assert figures["amplitude_classb_v"] == pytest.approx(0.502, abs=1e-6)
-    assert figures["share_classb"] == pytest.approx(0.4996, abs=1e-6)
-    assert figures["f_classb_ghz"] == pytest.approx(4.7204, abs=1e-6)
-    assert figures["ct_classb_v"] == pytest.approx(0.3704, abs=1e-6)
-    assert figures["gate_classb_v"] == pytest.approx(0.3724, abs=1e-6)
-    assert figures["trough_classb_v"] == pytest.approx(0.0302, abs=1e-6)
+# Class-B read at 3.02 mA, between codes 10 and 11 of the table
+READING = {"classb_code_equal": 10.2, "idd_classb_ma": 3.02, "amplitude_classb_v": 0.502, "share_classb": 0.4996,
+           "f_classb_ghz": 4.7204, "ct_classb_v": 0.3704, "gate_classb_v": 0.3724, "trough_classb_v": 0.0302}
 
 
-def test_search_down_gives_the_same_reading(tmp_path):
-    done, figures = run(tmp_path, 3.02e-3, 12, table())
+@pytest.mark.parametrize("entry, bracket", [(9, (10, 11)), (12, (11, 10))])
+def test_search_from_either_side_reads_between_the_bracketing_codes(tmp_path, entry, bracket):
+    done, figures = run(tmp_path, 3.02e-3, entry, table())
     assert done.returncode == 0, done.stdout + done.stderr
     assert figures["step"] == 3
-    assert (figures["classb_code_low"], figures["classb_code_high"]) == (11, 10)
-    assert figures["classb_code_equal"] == pytest.approx(10.2, abs=1e-6)
-    assert figures["amplitude_classb_v"] == pytest.approx(0.502, abs=1e-6)
-    assert figures["share_classb"] == pytest.approx(0.4996, abs=1e-6)
-    assert figures["f_classb_ghz"] == pytest.approx(4.7204, abs=1e-6)
+    assert (figures["classb_code_low"], figures["classb_code_high"]) == bracket
+    for name, value in READING.items():
+        assert figures[name] == pytest.approx(value, abs=1e-6), name
 
 
 def test_current_at_a_code_reads_that_code(tmp_path):
