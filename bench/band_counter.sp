@@ -7,7 +7,7 @@ vdrive vdrive 0 {vdd}
 .param open={8.5*period}
 .param close={open+300*period}
 
-* pre_clk from the prescaler's converter and output inverter, 600 uA tail, fed with the first
+* pre_clk from the prescaler's converter and output inverter, 1 mA tail, fed with the first
 * master's CML swing
 * The master is high for 55 % of the period, so that pre_clk is high for longer than low at
 * every corner (51 % at fast, 60 % at slow), the harder case for the low phase that the gate
@@ -16,11 +16,11 @@ vdrive vdrive 0 {vdd}
 .param master_high={0.55*period}
 vmaster_p master_p 0 pulse({vdd-swing} {vdd} 0 25p 25p {master_high-25p} {period})
 vmaster_n master_n 0 pulse({vdd} {vdd-swing} 0 25p 25p {master_high-25p} {period})
-itail tail 0 600u
-xconvert_in_p mirror master_n tail 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xconvert_in_n convert_out master_p tail 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xconvert_mirror mirror mirror vdrive vdrive sg13_lv_pmos w=6u l=0.13u ng=2
-xconvert_out convert_out mirror vdrive vdrive sg13_lv_pmos w=9u l=0.13u ng=2
+itail tail 0 1m
+xconvert_in_p mirror master_n tail 0 sg13_lv_nmos w=10u l=0.13u ng=2
+xconvert_in_n convert_out master_p tail 0 sg13_lv_nmos w=10u l=0.13u ng=2
+xconvert_mirror mirror mirror vdrive vdrive sg13_lv_pmos w=10u l=0.13u ng=2
+xconvert_out convert_out mirror vdrive vdrive sg13_lv_pmos w=12.5u l=0.13u ng=2
 cmirror mirror 0 1f
 cconvert_out convert_out 0 1f
 xdrive_n pre_clk convert_out 0 0 sg13_lv_nmos w=4u l=0.13u ng=2

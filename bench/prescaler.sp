@@ -115,12 +115,15 @@ foreach end low_classc top_classc low_classb top_classb
   reset
   let f = $fset
   * 20 points an input period, checked against 50 (note "Prescaler bench time")
+  * The run must reach the first pre_clk rise after the stretch that follows the third div_p rise.
+  * At ss and -40 C the second div_p rise comes up to 1.2 ns later than at the corners, so 76 input
+  * periods left that edge outside the run.
   let step = 0.05/f
-  let stop = 2n + 76/f
+  let stop = 2n + 82/f
   tran $&step $&stop
   * the transient opens a new plot, so f and stop are set again there
   let f = $fset
-  let stop = 2n + 76/f
+  let stop = 2n + 82/f
 
   * second division period of each counter after restart
   meas tran supply_run avg v(vdd) from=0 to=1n

@@ -370,3 +370,8 @@ on a clean clone. The faults are RC-1 to RC-11.
        bounded.
      - tests/test_loop_top.py with tests/faults/bbpd_inputs_crossed.patch; tests/test_loop_lock.py
        (divider fit).
+   * - RC-12
+     - At ss, -40 °C and 1.14 V the divider chain miscounted N = 31 and stopped in Class-B.
+     - Breaks lock
+     - cml_bias halves there, so mc now switches a resistor divider and the converter tail is 20 units.
+     - bench divider_crossing (whole top at that crossing).

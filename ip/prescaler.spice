@@ -24,18 +24,14 @@ cwire_clk_p clk_p vss 5f
 cwire_clk_n clk_n vss 5f
 
 * modulus control to CML level
-* mc_low is high (vdd) while mc is low and 0.6 V below vdd while mc is high. A steered 400 uA
-* tail moves it about 65 ps after mc at the slow corner, where a switched tail would first have to
-* recharge its own node. mc drives the on side itself to keep an inverter out of that delay.
-xmc_b_n mc_b mc vss vss sg13_lv_nmos w=1u l=0.13u
-xmc_b_p mc_b mc vdd vdd sg13_lv_pmos w=2u l=0.13u
-cwire_mc_b mc_b vss 1f
-xmc_on mc_low mc mc_tail vss sg13_lv_nmos w=4u l=0.13u
-xmc_off vdd mc_b mc_tail vss sg13_lv_nmos w=4u l=0.13u
-xmc_tail mc_tail cml_bias vss vss sg13_lv_nmos w=2u l=0.26u m=8
+* mc_low is at vdd while mc is low. While mc is high the switch pulls it down the divider to about
+* 0.45 of vdd, a ratio of two rppd, so its swing follows the supply and not cml_bias, whose unit
+* falls to 32 uA at ss and -40 C.
 xmc_load vdd mc_low vss rppd w=1u l=5.6u
+xmc_down mc_low mc_foot vss rppd w=1u l=5.2u
+xmc_switch mc_foot mc vss vss sg13_lv_nmos w=4u l=0.13u
 cwire_mc_low mc_low vss 2f
-cwire_mc_tail mc_tail vss 1f
+cwire_mc_foot mc_foot vss 1f
 
 * NOR reference, the common mode of qa
 xreference_p qa_p reference vss rppd w=0.5u l=20u
@@ -66,15 +62,18 @@ cwire_qb_n qb_n vss 2f
 * Reading the master rather than qa makes pre_clk rise half an input period earlier, which gives mc
 * two input periods from the pre_clk edge to the slave that it gates.
 * pre_clk is low for one input period in divide-by-2 and two in divide-by-3, so whatever the
-* converter has not settled in one period moves the next rising edge. The 1:1.5 mirror brings
-* convert_out to vdd well inside one period, and the 12u pull-up makes pre_clk's rise stiff
-* against the counter's clock buffer, which kicks pre_clk just before it rises in divide-by-2.
-* 600 uA converter tail, PMOS mirror load
-xconvert_tail convert_tail cml_bias vss vss sg13_lv_nmos w=2u l=0.26u m=12
-xconvert_in_p mirror ma_n convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2
-xconvert_in_n convert_out ma_p convert_tail vss sg13_lv_nmos w=6u l=0.13u ng=2
-xconvert_mirror mirror mirror vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xconvert_out convert_out mirror vdd vdd sg13_lv_pmos w=9u l=0.13u ng=2
+* converter has not settled in one period moves the next rising edge. The tail is 20 units because
+* a cml_bias unit carries only 32 uA at ss and -40 C. The 1:1.25 mirror keeps pre_clk's high phase
+* near one input period at Class-B's small master swing there. A larger ratio shortens it and a
+* smaller one stretches it, and either stops the counter at the crossing's 5.09 GHz top.
+* The 12u pull-up makes pre_clk's rise stiff against the counter's clock buffer, which kicks
+* pre_clk just before it rises in divide-by-2.
+* 1 mA converter tail, PMOS mirror load
+xconvert_tail convert_tail cml_bias vss vss sg13_lv_nmos w=2u l=0.26u m=20
+xconvert_in_p mirror ma_n convert_tail vss sg13_lv_nmos w=10u l=0.13u ng=2
+xconvert_in_n convert_out ma_p convert_tail vss sg13_lv_nmos w=10u l=0.13u ng=2
+xconvert_mirror mirror mirror vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xconvert_out convert_out mirror vdd vdd sg13_lv_pmos w=12.5u l=0.13u ng=2
 cwire_mirror mirror vss 1f
 cwire_convert_out convert_out vss 1f
 
