@@ -11,7 +11,7 @@ buffered reference, and a two-gear PI filter in the logic drives the fine bank f
 Every figure below names the run that made it. "Schematic" means the hand-written netlists under ip/ with
 estimated wire loads. Nothing is drawn or extracted yet, and the model and noise budget are not built, so
 there are no model, noise or extracted figures. Unless a table says otherwise, the figures come from the
-whole CI run of commit 0350d15 on a clean clone (`signoff run signoff/livlo.toml`, corners tt: tt, 1.2 V,
+whole CI run of commit f2e6a25 on a clean clone (`signoff run signoff/livlo.toml`, corners tt: tt, 1.2 V,
 27 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, -40 °C).
 
 ## Ports
@@ -76,15 +76,15 @@ and fast.
 | Block | Figure | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | prescaler | input periods a division period, N = 31 / 32, both modes, low end and top | exact (30.9996 to 32.0002) | exact | exact | prescaler |
-| | divide by 2 on pre_clk, both modes, low end and top | 1.99997 to 2.00001 | 1.99999 to 2.00003 | 1.99996 to 1.99999 | prescaler |
-| | longest pre_clk period at N = 31 (window 2.99 to 3.01), C low / B low / C top / B top | 2.999 / 2.992 / 3.007 / 2.998 | 2.999 / 2.995 / 2.992 / 2.994 | 2.999 / 2.997 / 3.000 / 2.998 | prescaler |
-| | supply current, Class-C, low end / top | 5.56 / 5.81 mA | 4.77 / 4.92 mA | 6.43 / 6.46 mA | prescaler |
+| | divide by 2 on pre_clk, both modes, low end and top | 1.99995 to 1.99999 | 1.99997 to 1.99999 | 1.99995 to 1.99998 | prescaler |
+| | longest pre_clk period at N = 31 (window 2.99 to 3.01), C low / B low / C top / B top | 3.001 / 2.996 / 3.013 / 3.004 | 3.008 / 3.007 / 3.031 / 3.028 | 3.000 / 2.998 / 3.004 / 3.002 | prescaler |
+| | supply current, Class-C, low end / top | 5.52 / 5.76 mA | 4.68 / 4.84 mA | 6.41 / 6.44 mA | prescaler |
 | | largest thin-oxide voltage | 1.23 V | 1.16 V | 1.28 V | prescaler |
 | swallow_counter | pre_clk cycles a period at N = 32 / 31 at the top frequency | 16 / 15 | 16 / 15 | 16 / 15 | swallow_counter |
-| | mc margin at the top / at 4.8 GHz | +36.3 / +35.7 ps | -2.0 / -3.5 ps | +59.6 / +58.9 ps | swallow_counter |
-| | div_p against div_n skew | +1.11 ps | -1.41 ps | -0.49 ps | swallow_counter |
-| | largest node voltage, every internal node | 1.95 V | 1.63 V | 2.08 V | swallow_counter |
-| band_counter | 300-cycle count at 2.75 GHz / largest node voltage | exact / 1.44 V | exact / 1.33 V | exact / 1.57 V | band_counter |
+| | mc margin at the top / at 4.8 GHz | +46.0 / +44.6 ps | +12.2 / +15.2 ps | +70.1 / +69.2 ps | swallow_counter |
+| | div_p against div_n skew | -1.07 ps | -1.85 ps | -0.76 ps | swallow_counter |
+| | largest node voltage, every internal node | 1.72 V | 1.62 V | 2.07 V | swallow_counter |
+| band_counter | 300-cycle count at 2.75 GHz / largest node voltage | exact / 1.43 V | exact / 1.36 V | exact / 1.52 V | band_counter |
 | lo_buffer | swing at the mixer port from 0.30 V a side / stress | 1.132 V pp / 1.26 V | 0.945 V pp / 1.23 V | 1.188 V pp / 1.30 V | lo_buffer |
 | peak_detector | amp_high / amp_alive thresholds at target 5 | 0.754 / 0.314 V | 0.748 / 0.288 V | 0.767 / 0.334 V | peak_detector |
 | ref_buffer | ref_clk rise into 70 fF | 21.6 ps | 29.8 ps | 15.7 ps | ref_buffer |
@@ -95,13 +95,25 @@ and fast.
 | bias | top current at codes 0 and 31 | 2.04 / 6.47 mA | 2.31 / 7.31 mA | 2.12 / 6.67 mA | bias |
 | spur | reference spur at 150 MHz | -106.0 dBc | | | spur |
 
-The prescaler's divide-by-3 period read up to 3.051 input periods at the slow top before its converter,
-output stage and modulus input were mended (note "Prescaler: late pre_clk edge after a divide-by-3 period"). The
-swallow counter's stress rose from 1.72 to 1.95 V at tt and from 1.79 to 2.08 V at fast with the faster
-pre_clk, and its mc margin at slow improved from -14 to -2 ps. The detector's memory was +0.72, +1.72 and
+The prescaler's converter carries 20 cml_bias units, because a unit falls to 32 uA at the slow-cold
+crossing. Its divide-by-3 period at the top frequency ends 3 to 6 ps late at tt and slow, with every count
+exact (note "Prescaler at the slow-cold crossing"). The detector's memory was +0.72, +1.72 and
 about +0.53 ps at tt, slow and fast before its precharge and
 latch were mended (bench bbpd_memory on the earlier detector, note "Detector memory from precharge and latch
 loading").
+
+## Slow-cold crossing (bench divider_crossing, schematic)
+
+The whole analog top runs at ss, -40 °C and 1.14 V with wcs passives, its codes held at coarse 33 and fine
+43, and counts DCO cycles between div_p edges at N = 31 and then N = 32, in Class-C at current code 26 and
+in Class-B at start code 8. The figure is the period furthest from N of the two read after each restart.
+
+| Figure | Class-C | Class-B |
+|---|---|---|
+| DCO cycles a division period, N = 31 / N = 32 | 31 / 32 | 31 / 32 |
+| differential peak, mean after 5 ns | 0.744 V | 0.435 V |
+| DCO frequency | 4.719 GHz | 4.677 GHz |
+| CPU seconds, both runs | 819 | |
 
 ## Closed loop (bench loop, schematic)
 
@@ -122,22 +134,22 @@ tracking kp 2 and ki 1/16. The bench writes no gain word.
 |---|---|---|---|---|
 | channel 31 / 32 coarse code | 21 / 34 | 28 / 39 | 13 / 29 | characterisation |
 | fine unit / band step at 4.80 GHz | 0.50 / 12.1 MHz | 0.46 / 13.9 MHz | 0.54 / 10.3 MHz | characterisation |
-| phase error at the entry, smaller channel | 79.0 ps | 78.0 ps | 81.1 ps | settling runs |
+| phase error at the entry, smaller channel | 79.4 ps | 77.1 ps | 76.5 ps | settling runs |
 | cycles to lock, both channels | 129 | 129 | 129 | settling runs |
-| phase error peak to peak over the hold, N = 32 / N = 31 | 7.6 / 7.4 ps | 8.4 / 11.0 ps | 7.5 / 10.7 ps | settling runs |
-| mean phase error over the hold, N = 32 / N = 31 | -1.3 / -1.4 ps | -0.7 / -0.7 ps | -1.8 / -0.6 ps | settling runs |
-| longest run of equal decisions in the hold, N = 32 / N = 31 | 3 / 3 | 4 / 6 | 4 / 3 | settling runs |
-| DCO error at the tank's code, corrected by the pre-run | +13.9 units | +20.5 units | +7.4 units | pre-run |
-| entry frequency error (refused above 2 units) | +0.20 units | +1.80 units | +1.26 units | transistor run |
-| phase error at the transistor entry | 22.8 ps | 23.5 ps | 22.5 ps | transistor run |
-| first crossing, overshoot after it | cycle 4, 9.5 ps | cycle 4, 8.7 ps | cycle 4, 17.9 ps | transistor run |
-| cycles logged, of them in TRACK | 13, 4 | 13, 4 | 17, 3 | transistor run |
+| phase error peak to peak over the hold, N = 32 / N = 31 | 7.0 / 9.4 ps | 7.3 / 7.2 ps | 7.5 / 10.4 ps | settling runs |
+| mean phase error over the hold, N = 32 / N = 31 | -2.6 / -3.3 ps | +0.0 / -0.4 ps | -1.3 / -0.9 ps | settling runs |
+| longest run of equal decisions in the hold, N = 32 / N = 31 | 4 / 5 | 5 / 3 | 3 / 6 | settling runs |
+| DCO error at the tank's code, corrected by the pre-run | +13.8 units | +20.5 units | +7.5 units | pre-run |
+| entry frequency error (refused above 2 units) | +0.13 units | +1.82 units | +0.33 units | transistor run |
+| phase error at the transistor entry | 24.1 ps | 23.7 ps | 22.7 ps | transistor run |
+| first crossing, overshoot after it | cycle 4, 14.6 ps | cycle 4, 8.0 ps | cycle 4, 17.3 ps | transistor run |
+| cycles logged, of them in TRACK | 15, 3 | 13, 4 | 16, 3 | transistor run |
 | cycles whose DCO count is not 31 | 0 | 0 | 0 | transistor run |
 | wrong-way moves with more than 5 ps of error | 0 | 0 | 0 | transistor run |
-| power, analog supplies | 20.7 mW | 20.2 mW | 21.6 mW | transistor run |
+| power, analog supplies | 20.6 mW | 20.1 mW | 21.6 mW | transistor run |
 | power, logic (synthesised, OpenSTA at the corner's Liberty, estimate) | 7.5 mW | 5.9 mW | 9.5 mW | scripts/logic_power.sh |
-| power, total | 28.2 mW | 26.1 mW | 31.1 mW | transistor run and estimate |
-| CPU seconds of the bench | 1,283 | 1,330 | 1,676 | |
+| power, total | 28.1 mW | 26.0 mW | 31.1 mW | transistor run and estimate |
+| CPU seconds of the bench | 1,517 | 1,473 | 1,737 | |
 
 The transistor runs use trtol 5 at tt and slow and trtol 3 at fast, with the step capped at 1/40 of a DCO
 period, and the tank runs take the same cap. At fast the run stopped on a fine-bank varactor node at
@@ -165,12 +177,13 @@ bands are the hold windows.
 
 | Item | State | Run |
 |---|---|---|
-| Swallow counter at slow | mc settles 152 ps after pre_clk at the top and 153 ps at 4.8 GHz (margins -2.0 and -3.5 ps); x is still near mid-supply on the first pre_clk rise after the load at the top, so the first period after restart is decided by a race | swallow_counter |
+| Prescaler divide-by-3 at the top | the stretched period ends late, 3.013 at tt and 3.031 and 3.028 at slow against 3.01, with every count exact | prescaler |
+| Swallow counter at slow | x is still near mid-supply on the first pre_clk rise after the load at the top, so the first period after restart is decided by a race | swallow_counter |
 | Counter and detector stress | internal nodes reach 2.08 V (swallow counter), 1.57 V (band counter) and 1.54 V (detector) at fast against 1.32 V | swallow_counter, band_counter, bbpd_memory |
 | Detector offset on the first edge | the offset search decides on the first clk edge, about 2 ps below the flip point in steady state | bbpd_memory, bbpd |
 | Reference buffer stress | 1.336 V at fast, no row holds it | ref_buffer |
 | Settling runs | the bias block, peak detector and LO buffer are stand-ins there (3.7 times the CPU on transistors) | loop |
 | Class-B on transistors at slow | the one recorded run drifted off frequency and was refused | make loop-classb-slow |
 | Range margin | 98 MHz at the top (Class-B, fast) and 70 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
-| CI CPU | 193 CPU minutes against the 150-minute aim, and the loop bench 1,283 to 1,676 CPU s a corner against 1,200 | whole CI run of 0350d15 |
-| Model, noise, jitter, lock time, layout, flow, crossings | not built or not run | |
+| CI CPU | 226 CPU minutes against the 150-minute aim, and the loop bench 1,473 to 1,737 CPU s a corner against 1,200 | whole CI run of f2e6a25 |
+| Model, noise, jitter, lock time, layout, flow, other crossings | not built or not run; of the crossings only slow-cold has rows (divider_crossing) | |
