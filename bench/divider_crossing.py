@@ -15,7 +15,7 @@ from analysis import lock, loop as loop_figures, waves  # noqa: E402
 from loop import (REFERENCE_PERIOD, cpu_seconds, dco_edges, prescaler_state, print_runs, step,  # noqa: E402
                   top_node, transistor_settings)
 from loop_deck import bits, circuit, ngspice, static_codes, stop_children  # noqa: E402
-from runner import Corner  # noqa: E402
+from runner import Corner, pwl  # noqa: E402
 
 # held codes, about 4.73 GHz at slow and cold
 COARSE = 33
@@ -68,10 +68,6 @@ def schedule(frequency=FREQUENCY):
         windows[n] = (release, end)
         release = end + RESTART_HOLD
     return windows
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
 def control_sources(corner, windows):

@@ -70,6 +70,11 @@ def stop_children():
             process.kill()
 
 
+def pwl(points):
+    """A piecewise-linear source of (time, value) points."""
+    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+
+
 def ngspice(corner, name, lines, stop, saves, step, options="klu", stop_when=None, settings=()):
     """One transient; returns the waves, the log's usage figures and the CPU seconds.
 

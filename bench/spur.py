@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import dco_bands  # noqa: E402
 from analysis import edges, spur, waves  # noqa: E402
+from runner import pwl  # noqa: E402
 
 REFERENCE_HZ = 150e6
 PERIOD = 1 / REFERENCE_HZ
@@ -38,10 +39,6 @@ LINE_EDGE = 50e-12
 SUPPLY_OHMS = 2.0
 RETURN_OHMS = 0.5
 SOURCE_OHMS = 5.0
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
 def clock_source(corner, periods):
