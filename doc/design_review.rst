@@ -375,3 +375,8 @@ on a clean clone. The faults are RC-1 to RC-11.
      - Breaks lock
      - cml_bias halves there, so mc now switches a resistor divider and the converter tail is 20 units.
      - bench divider_crossing (whole top at that crossing).
+   * - RC-13
+     - At ss, -40 °C, 1.14 V the peak detector's nmos high comparator did not resolve; amp_high was always high.
+     - Breaks the Class-C trim
+     - Both comparators have pmos pairs; replica capacitors halved for equal kickback.
+     - Rows at that crossing; fault peak_detector_compare_nmos.

@@ -33,10 +33,10 @@ xrscale_alive_up vdd gate_alive vss rppd w=0.5u l=787.4u
 xrscale_alive_down gate_alive vss vss rppd w=0.5u l=787.4u
 xrep_high_a vdd gate_high replica_high vss sg13_lv_nmos w=2u l=0.26u $ matches the rectifier
 xrep_high_b vdd gate_high replica_high vss sg13_lv_nmos w=2u l=0.26u
-xcrep_high replica_high vss cap_cmim w=8.16u l=8.16u $ 0.1 pF
+xcrep_high replica_high vss cap_cmim w=5.77u l=5.77u $ 50 fF: one comparator kicks it, two kick hold
 xrep_alive_a vdd gate_alive replica_alive vss sg13_lv_nmos w=2u l=0.26u
 xrep_alive_b vdd gate_alive replica_alive vss sg13_lv_nmos w=2u l=0.26u
-xcrep_alive replica_alive vss cap_cmim w=8.16u l=8.16u
+xcrep_alive replica_alive vss cap_cmim w=5.77u l=5.77u $ 50 fF
 
 * discharge currents, 0.5 uA a unit
 xpref sink_gate vss vdd vdd sg13_lv_pmos w=0.3u l=5.3u $ about 2 uA
@@ -46,14 +46,14 @@ xsink_high replica_high sink_gate vss vss sg13_lv_nmos w=1u l=2u m=3
 xsink_alive replica_alive sink_gate vss vss sg13_lv_nmos w=1u l=2u m=6
 
 * comparators decide on the falling edge of clk
-* The hold node sits near 0.6 V at the high threshold and near 0.4 V at the alive one,
-* so the high comparator has an nmos pair and the alive comparator a pmos pair.
-xinv_clk_n clk_eval clk vss vss sg13_lv_nmos w=0.5u l=0.13u $ 2 fF on ref_clk
-xinv_clk_p clk_eval clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-xinv_eval_n clk_pmos clk_eval vss vss sg13_lv_nmos w=1u l=0.13u
-xinv_eval_p clk_pmos clk_eval vdd vdd sg13_lv_pmos w=2u l=0.13u
-xcompare_high hold replica_high clk_eval amp_high vdd vss peak_detector_compare_n
-xcompare_alive hold replica_alive clk_pmos amp_alive vdd vss peak_detector_compare_p
+* Both have pmos pairs. At the high threshold hold sits near 0.41 V with ss and -40 C, where
+* an nmos pair did not resolve within its half period.
+xinv_clk_n clk_inverted clk vss vss sg13_lv_nmos w=0.5u l=0.13u $ 2 fF on ref_clk
+xinv_clk_p clk_inverted clk vdd vdd sg13_lv_pmos w=1u l=0.13u
+xinv_buffer_n clk_buffered clk_inverted vss vss sg13_lv_nmos w=1u l=0.13u
+xinv_buffer_p clk_buffered clk_inverted vdd vdd sg13_lv_pmos w=2u l=0.13u
+xcompare_high hold replica_high clk_buffered amp_high vdd vss peak_detector_compare
+xcompare_alive hold replica_alive clk_buffered amp_alive vdd vss peak_detector_compare
 
 * wire
 cwire_gate_p gate_p vss 1f $ wire
@@ -65,51 +65,13 @@ cwire_replica_alive replica_alive vss 2f $ wire
 cwire_gate_high gate_high vss 1f $ wire
 cwire_gate_alive gate_alive vss 1f $ wire
 cwire_sink_gate sink_gate vss 2f $ wire
-cwire_clk_eval clk_eval vss 3f $ wire
-cwire_clk_pmos clk_pmos vss 3f $ wire
+cwire_clk_inverted clk_inverted vss 3f $ wire
+cwire_clk_buffered clk_buffered vss 3f $ wire
 
 .ends peak_detector
 
-* nmos StrongARM, out high when in_p is above in_n
-.subckt peak_detector_compare_n in_p in_n clk_eval out vdd vss
-xtail tail clk_eval vss vss sg13_lv_nmos w=2u l=0.13u
-xinput_p drain_p in_p tail vss sg13_lv_nmos w=2u l=0.26u $ longer for lower offset
-xinput_n drain_n in_n tail vss sg13_lv_nmos w=2u l=0.26u
-xcross_np latch_p latch_n drain_p vss sg13_lv_nmos w=1u l=0.13u
-xcross_nn latch_n latch_p drain_n vss sg13_lv_nmos w=1u l=0.13u
-xcross_pp latch_p latch_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcross_pn latch_n latch_p vdd vdd sg13_lv_pmos w=1u l=0.13u
-xreset_lp latch_p clk_eval vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xreset_ln latch_n clk_eval vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xreset_dp drain_p clk_eval vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xreset_dn drain_n clk_eval vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-
-* The inverters give both latch nodes the same load whatever the held state. A NOR latch
-* on them directly biased slow decisions towards the previous one.
-xinv_set_n set latch_p vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinv_set_p set latch_p vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-xinv_clear_n clear latch_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-xinv_clear_p clear latch_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-
-* hold the decision through the reset phase
-xlatch_set set held held_n vdd vss peak_detector_nor
-xlatch_clear clear held_n held vdd vss peak_detector_nor
-xout_n out held_n vss vss sg13_lv_nmos w=0.5u l=0.13u $ 5 fF logic input
-xout_p out held_n vdd vdd sg13_lv_pmos w=1u l=0.13u
-
-cwire_tail tail vss 1f $ wire
-cwire_drain_p drain_p vss 1f $ wire
-cwire_drain_n drain_n vss 1f $ wire
-cwire_latch_p latch_p vss 1f $ wire
-cwire_latch_n latch_n vss 1f $ wire
-cwire_set set vss 1f $ wire
-cwire_clear clear vss 1f $ wire
-cwire_held held vss 1f $ wire
-cwire_held_n held_n vss 1f $ wire
-.ends peak_detector_compare_n
-
 * pmos StrongARM, out high when in_p is above in_n
-.subckt peak_detector_compare_p in_p in_n clk out vdd vss
+.subckt peak_detector_compare in_p in_n clk out vdd vss
 xtail tail clk vdd vdd sg13_lv_pmos w=4u l=0.13u
 xinput_p drain_p in_p tail vdd sg13_lv_pmos w=4u l=0.26u $ longer for lower offset
 xinput_n drain_n in_n tail vdd sg13_lv_pmos w=4u l=0.26u
@@ -142,7 +104,7 @@ cwire_set_b set_b vss 1f $ wire
 cwire_clear_b clear_b vss 1f $ wire
 cwire_held held vss 1f $ wire
 cwire_held_n held_n vss 1f $ wire
-.ends peak_detector_compare_p
+.ends peak_detector_compare
 
 .subckt peak_detector_nand a b y vdd vss
 xn_a y a stack vss sg13_lv_nmos w=0.6u l=0.13u
@@ -150,10 +112,3 @@ xn_b stack b vss vss sg13_lv_nmos w=0.6u l=0.13u
 xp_a y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xp_b y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends peak_detector_nand
-
-.subckt peak_detector_nor a b y vdd vss
-xp_a stack a vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-xp_b y b stack vdd sg13_lv_pmos w=1.2u l=0.13u
-xn_a y a vss vss sg13_lv_nmos w=0.3u l=0.13u
-xn_b y b vss vss sg13_lv_nmos w=0.3u l=0.13u
-.ends peak_detector_nor

@@ -86,7 +86,7 @@ and fast.
 | | largest node voltage, every internal node | 1.72 V | 1.62 V | 2.07 V | swallow_counter |
 | band_counter | 300-cycle count at 2.75 GHz / largest node voltage | exact / 1.43 V | exact / 1.36 V | exact / 1.52 V | band_counter |
 | lo_buffer | swing at the mixer port from 0.30 V a side / stress | 1.132 V pp / 1.26 V | 0.945 V pp / 1.23 V | 1.188 V pp / 1.30 V | lo_buffer |
-| peak_detector | amp_high / amp_alive thresholds at target 5 | 0.754 / 0.314 V | 0.748 / 0.288 V | 0.767 / 0.334 V | peak_detector |
+| peak_detector | amp_high / amp_alive thresholds at target 5 | 0.768 / 0.301 V | 0.748 / 0.295 V | 0.787 / 0.294 V | peak_detector |
 | ref_buffer | ref_clk rise into 70 fF | 21.6 ps | 29.8 ps | 15.7 ps | ref_buffer |
 | bbpd | decision with the divider 3 ps ahead / behind | early / late | early / late | early / late | bbpd_block |
 | | memory, flip point after late less after early history, halved | -0.003 ps | +0.013 ps | +0.018 ps | bbpd_memory |
@@ -102,7 +102,7 @@ about +0.53 ps at tt, slow and fast before its precharge and
 latch were mended (bench bbpd_memory on the earlier detector, note "Detector memory from precharge and latch
 loading").
 
-## Slow-cold crossing (bench divider_crossing, schematic)
+## Slow-cold crossing (schematic)
 
 The whole analog top runs at ss, -40 °C and 1.14 V with wcs passives, its codes held at coarse 33 and fine
 43, and counts DCO cycles between div_p edges at N = 31 and then N = 32, in Class-C at current code 26 and
@@ -114,6 +114,9 @@ in Class-B at start code 8. The figure is the period furthest from N of the two 
 | differential peak, mean after 5 ns | 0.744 V | 0.435 V |
 | DCO frequency | 4.719 GHz | 4.677 GHz |
 | CPU seconds, both runs | 819 | |
+
+The peak detector testbench runs at the same crossing on a clean 4.8 GHz sine. At target 5, amp_high turns
+on at 0.715 V and amp_alive at 0.282 V (bench peak_detector, schematic).
 
 ## Closed loop (bench loop, schematic)
 
