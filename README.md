@@ -36,7 +36,7 @@ entered at N = 31 with about 25 ps of error, shifts gear once ACQUIRE has settle
 cycles in TRACK. The
 logic runs in ngspice through d_cosim in both, at its reset gears.
 
-All figures below are schematic, from the whole CI run of commit f2e6a25 on a clean clone with an empty
+All figures below are schematic, from the whole CI run of commit c9d9153 on a clean clone with an empty
 HOME (bench named). It ended SIGNOFF OPEN for both configurations, with every failure on signoff/pending.
 
 | Row | Figure | Limit | tt | slow | fast | Bench |
@@ -47,21 +47,25 @@ HOME (bench named). It ended SIGNOFF OPEN for both configurations, with every fa
 | ref_spur | reference spur at 150 MHz | at most -40 dBc | -106.0 dBc | | | spur |
 | detector_offset | detector offset, 30 mismatch samples | within 4 ps | | -2.15 to +2.23 ps | | bbpd |
 | power | every supply with the LO buffer loaded, plus the logic's synthesised estimate | at most 50 mW | 28.1 mW (20.6 + 7.5 estimate) | 26.0 mW | 31.1 mW | loop, transistor run |
-| lock_tt, lock | phase error peak to peak over the 32-cycle hold after lock, worse channel | at most 20 ps | 9.4 ps | 7.3 ps | 10.4 ps | loop, settling runs |
-| lock_start | phase error at the entry, smaller channel | at least 60 ps | 79.4 ps | 77.1 ps | 76.5 ps | loop, settling runs |
-| lock_mean_error | mean phase error over the hold, worse channel | within 10 ps | -3.3 ps | -0.4 ps | -1.3 ps | loop, settling runs |
+| lock_tt, lock | phase error peak to peak over the 32-cycle hold after lock, worse channel | at most 20 ps | 11.1 ps | 10.7 ps | 11.2 ps | loop, settling runs |
+| lock_start | phase error at the entry, smaller channel | at least 60 ps | 79.4 ps | 77.1 ps | 77.9 ps | loop, settling runs |
+| lock_mean_error | mean phase error over the hold, worse channel | within 10 ps | -2.5 ps | -0.7 ps | -1.0 ps | loop, settling runs |
 | lock_count | reference cycles whose DCO count is not 31 | 0 | 0 | 0 | 0 | loop, transistor run |
 | lock_sign | wrong-way moves with more than 5 ps of error | 0 | 0 | 0 | 0 | loop, transistor run |
 | reset_test | logic outputs unknown after reset | 0 | 0 | | | reset |
 | detector_memory | half the gap between the flip points after late and after early history | within 0.5 ps | -0.003 ps | +0.013 ps | +0.018 ps | bbpd_memory |
 | prescaler_divide_by_3, _classb, _top, _top_classb | longest pre_clk period at N = 31, both modes, 4.42 GHz and the corner's top | 2.99 to 3.01 | 2.9959 to 3.0134 (top missed) | 3.0074 to 3.0308 (both tops missed) | 3.0004 to 3.0036 | prescaler |
 | divider_crossing_31 / _32, both modes | DCO cycles a division period, whole top at ss, -40 °C, 1.14 V | N ± 0.05 | | 31 / 32 in Class-C and Class-B | | divider_crossing |
+| peak_detector_high / _alive, and _crossing at ss, -40 °C, 1.14 V | amplitude at which amp_high / amp_alive turns on, target 5 | 0.70 to 0.80 / 0.25 to 0.35 V | 0.768 / 0.301 V | 0.748 / 0.295 V; 0.715 / 0.282 V at -40 °C | 0.787 / 0.294 V | peak_detector |
 | Class-C against Class-B | conduction narrowing / amplitude per mA ratio, at equal measured current | at least 15° / 1.0 | 26.0° / 1.17 | 17.3° / 1.14 | 30.1° / 1.21 | dco_core |
 
 Both settling runs at every corner asserted lock at cycle 129, the first cycle the logic's 64-cycle
-balance windows allow. The longest run of equal detector decisions in a hold was 5 cycles at tt, 5 at
-slow and 6 at fast. The transistor run entered +0.13, +1.82 and +0.33 fine units off frequency at tt,
-slow and fast (a run above 2 units is refused). The block rows not listed here, and the rows that are
+balance windows allow. The longest run of equal detector decisions in a hold was 6 cycles at each
+corner. The transistor run entered -0.12, +1.80 and +0.34 fine units off frequency at tt, slow and fast
+(a run above 2 units is refused). The hold figures differ from those of the run of commit f2e6a25 (9.4,
+7.3 and 10.4 ps), although the settling runs bind the same stand-ins. The tank characterisation runs with
+the real peak detector on the tank, and the DCO error it leaves at tt moved from +13.8 to +13.6 units; how
+that reaches the hold figures was not traced. The block rows not listed here, and the rows that are
 missed (the prescaler's divide-by-3 period at the top at tt and slow, and the stress of the counters and the
 detector), are in doc/datasheet.md and signoff/pending.
 
@@ -78,8 +82,8 @@ typical corner.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make loop` | the closed loop at the typical corner: tank characterisation, one pre-run, the transistor run and both settling runs, up to three runs at a time | 1,517 CPU s in the whole CI run of commit f2e6a25 |
-| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 37.4 minutes (2,247 s) and 226 CPU minutes (13,538 s) for the whole CI run of commit f2e6a25 on a clean clone with an empty HOME and nothing else running |
+| `make loop` | the closed loop at the typical corner: tank characterisation, one pre-run, the transistor run and both settling runs, up to three runs at a time | 1,294 CPU s in the whole CI run of commit c9d9153 |
+| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 31.4 minutes (1,886 s) and 188 CPU minutes (11,266 s) for the whole CI run of commit c9d9153 on a clean clone with an empty HOME and nothing else running |
 | `make test` | the project's own tests: pytest on the measurements, the logic's Icarus testbenches, planted patches and reset test | about 1 minute |
 | `make bench BENCH=prescaler CORNER=tt` | one bench at one corner | 1 to 28 CPU minutes |
 | `make loop-transistors` | the whole loop on transistors at tt from a phase error to a settled hold, with the time-outs multiplied by 8 | 11,756 CPU s (3.3 hours) at commit f3f5465, not run in CI |
@@ -90,27 +94,27 @@ bench, from each bench's own cpu_s:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| loop | 1,517 | 1,473 | 1,737 |
-| dco_bands | 492 | 507 | 529 |
-| prescaler | 430 | 400 | 452 |
-| swallow_counter | 179 | 288 | 204 |
-| bbpd_memory | 329 | 251 | 266 |
-| dco_core | 242 | 252 | 240 |
-| fine_bank | 145 | 144 | 153 |
-| band_counter | 97 | 69 | 82 |
-| peak_detector | 77 | 73 | 100 |
-| bbpd_block | 40 | 36 | 44 |
-| bias, lo_buffer, ref_buffer | under 7 each | under 7 each | under 7 each |
-| spur | 145 | | |
-| divider_crossing (slow transistors, supply and passives at -40 °C) | | 819 | |
-| bbpd, 30 mismatch samples | | 1,105 in all | |
+| loop | 1,294 | 1,246 | 1,505 |
+| dco_bands | 365 | 384 | 393 |
+| prescaler | 375 | 350 | 385 |
+| swallow_counter | 164 | 300 | 170 |
+| bbpd_memory | 286 | 210 | 200 |
+| dco_core | 175 | 160 | 149 |
+| fine_bank | 102 | 97 | 88 |
+| band_counter | 63 | 57 | 61 |
+| peak_detector | 67 | 65 | 62 |
+| bbpd_block | 39 | 30 | 45 |
+| bias, lo_buffer, ref_buffer | under 5 each | under 5 each | under 5 each |
+| spur | 96 | | |
+| divider_crossing (slow transistors, supply and passives at -40 °C) | | 779 | |
+| peak_detector (slow transistors, supply and passives at -40 °C) | | 62 | |
+| bbpd, 30 mismatch samples | | 786 in all | |
 
-The three planted faults took 490 s of wall time after the rows, rerunning the prescaler and bbpd_memory
-benches at every corner and the logic's testbenches. The new divider_crossing bench added about 819 CPU s.
-Benches whose netlists and decks did not change since the run of commit 0350d15 (dco_bands, dco_core,
-fine_bank, bbpd_memory) took 5 to 59 % more CPU seconds in this run. We take that to come from more
-benches running at once on the eight cores, which was not measured apart, so CPU seconds from different
-runs compare only roughly.
+The four planted faults took 381 s of wall time after the rows, rerunning the prescaler and bbpd_memory
+benches at every corner, the peak detector bench at slow with -40 °C, and the logic's testbenches.
+Benches whose netlists and decks did not change since the run of commit f2e6a25 (dco_bands, dco_core,
+fine_bank, band_counter, spur) took 17 to 42 % fewer CPU seconds in this run, at every corner. The cause
+was not measured, so CPU seconds from different runs compare only roughly.
 
 The project needs these tools, which come preinstalled on this kind of machine and are checked by
 `.ci/run`: ngspice 45 with KLU, XSPICE d_cosim and the Icarus bridge (ivlng), Icarus Verilog 13, Yosys with

@@ -11,7 +11,7 @@ buffered reference, and a two-gear PI filter in the logic drives the fine bank f
 Every figure below names the run that made it. "Schematic" means the hand-written netlists under ip/ with
 estimated wire loads. Nothing is drawn or extracted yet, and the model and noise budget are not built, so
 there are no model, noise or extracted figures. Unless a table says otherwise, the figures come from the
-whole CI run of commit f2e6a25 on a clean clone (`signoff run signoff/livlo.toml`, corners tt: tt, 1.2 V,
+whole CI run of commit c9d9153 on a clean clone (`signoff run signoff/livlo.toml`, corners tt: tt, 1.2 V,
 27 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, -40 °C).
 
 ## Ports
@@ -113,7 +113,7 @@ in Class-B at start code 8. The figure is the period furthest from N of the two 
 | DCO cycles a division period, N = 31 / N = 32 | 31 / 32 | 31 / 32 |
 | differential peak, mean after 5 ns | 0.744 V | 0.435 V |
 | DCO frequency | 4.719 GHz | 4.677 GHz |
-| CPU seconds, both runs | 819 | |
+| CPU seconds, both runs | 779 | |
 
 The peak detector testbench runs at the same crossing on a clean 4.8 GHz sine. At target 5, amp_high turns
 on at 0.715 V and amp_alive at 0.282 V (bench peak_detector, schematic).
@@ -137,22 +137,22 @@ tracking kp 2 and ki 1/16. The bench writes no gain word.
 |---|---|---|---|---|
 | channel 31 / 32 coarse code | 21 / 34 | 28 / 39 | 13 / 29 | characterisation |
 | fine unit / band step at 4.80 GHz | 0.50 / 12.1 MHz | 0.46 / 13.9 MHz | 0.54 / 10.3 MHz | characterisation |
-| phase error at the entry, smaller channel | 79.4 ps | 77.1 ps | 76.5 ps | settling runs |
+| phase error at the entry, smaller channel | 79.4 ps | 77.1 ps | 77.9 ps | settling runs |
 | cycles to lock, both channels | 129 | 129 | 129 | settling runs |
-| phase error peak to peak over the hold, N = 32 / N = 31 | 7.0 / 9.4 ps | 7.3 / 7.2 ps | 7.5 / 10.4 ps | settling runs |
-| mean phase error over the hold, N = 32 / N = 31 | -2.6 / -3.3 ps | +0.0 / -0.4 ps | -1.3 / -0.9 ps | settling runs |
-| longest run of equal decisions in the hold, N = 32 / N = 31 | 4 / 5 | 5 / 3 | 3 / 6 | settling runs |
-| DCO error at the tank's code, corrected by the pre-run | +13.8 units | +20.5 units | +7.5 units | pre-run |
-| entry frequency error (refused above 2 units) | +0.13 units | +1.82 units | +0.33 units | transistor run |
-| phase error at the transistor entry | 24.1 ps | 23.7 ps | 22.7 ps | transistor run |
-| first crossing, overshoot after it | cycle 4, 14.6 ps | cycle 4, 8.0 ps | cycle 4, 17.3 ps | transistor run |
+| phase error peak to peak over the hold, N = 32 / N = 31 | 9.2 / 11.1 ps | 10.4 / 10.7 ps | 5.8 / 11.2 ps | settling runs |
+| mean phase error over the hold, N = 32 / N = 31 | -2.4 / -2.5 ps | +0.7 / -0.7 ps | -1.0 / -0.4 ps | settling runs |
+| longest run of equal decisions in the hold, N = 32 / N = 31 | 5 / 6 | 5 / 6 | 4 / 6 | settling runs |
+| DCO error at the tank's code, corrected by the pre-run | +13.6 units | +20.5 units | +7.6 units | pre-run |
+| entry frequency error (refused above 2 units) | -0.12 units | +1.80 units | +0.34 units | transistor run |
+| phase error at the transistor entry | 24.3 ps | 23.7 ps | 22.7 ps | transistor run |
+| first crossing, overshoot after it | cycle 4, 16.8 ps | cycle 4, 7.9 ps | cycle 4, 16.4 ps | transistor run |
 | cycles logged, of them in TRACK | 15, 3 | 13, 4 | 16, 3 | transistor run |
 | cycles whose DCO count is not 31 | 0 | 0 | 0 | transistor run |
 | wrong-way moves with more than 5 ps of error | 0 | 0 | 0 | transistor run |
 | power, analog supplies | 20.6 mW | 20.1 mW | 21.6 mW | transistor run |
 | power, logic (synthesised, OpenSTA at the corner's Liberty, estimate) | 7.5 mW | 5.9 mW | 9.5 mW | scripts/logic_power.sh |
 | power, total | 28.1 mW | 26.0 mW | 31.1 mW | transistor run and estimate |
-| CPU seconds of the bench | 1,517 | 1,473 | 1,737 | |
+| CPU seconds of the bench | 1,294 | 1,246 | 1,505 | |
 
 The transistor runs use trtol 5 at tt and slow and trtol 3 at fast, with the step capped at 1/40 of a DCO
 period, and the tank runs take the same cap. At fast the run stopped on a fine-bank varactor node at
@@ -188,5 +188,5 @@ bands are the hold windows.
 | Settling runs | the bias block, peak detector and LO buffer are stand-ins there (3.7 times the CPU on transistors) | loop |
 | Class-B on transistors at slow | the one recorded run drifted off frequency and was refused | make loop-classb-slow |
 | Range margin | 98 MHz at the top (Class-B, fast) and 70 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
-| CI CPU | 226 CPU minutes against the 150-minute aim, and the loop bench 1,473 to 1,737 CPU s a corner against 1,200 | whole CI run of f2e6a25 |
-| Model, noise, jitter, lock time, layout, flow, other crossings | not built or not run; of the crossings only slow-cold has rows (divider_crossing) | |
+| CI CPU | 188 CPU minutes against the 150-minute aim, and the loop bench 1,246 to 1,505 CPU s a corner against 1,200 | whole CI run of c9d9153 |
+| Model, noise, jitter, lock time, layout, flow, other crossings | not built or not run; of the crossings only slow-cold has rows (divider_crossing, peak_detector) | |
