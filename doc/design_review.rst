@@ -379,4 +379,4 @@ on a clean clone. The faults are RC-1 to RC-11.
      - At ss, -40 °C, 1.14 V the peak detector's nmos high comparator did not resolve; amp_high was always high.
      - Breaks the Class-C trim
      - Both comparators have pmos pairs; replica capacitors halved for equal kickback.
-     - Rows at that crossing; fault peak_detector_compare_nmos.
+     - Rows at that crossing; faults peak_detector_compare_nmos, _alive_nmos.

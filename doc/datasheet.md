@@ -187,6 +187,7 @@ bands are the hold windows.
 | Reference buffer stress | 1.336 V at fast, no row holds it | ref_buffer |
 | Settling runs | the bias block, peak detector and LO buffer are stand-ins there (3.7 times the CPU on transistors) | loop |
 | Class-B on transistors at slow | the one recorded run drifted off frequency and was refused | make loop-classb-slow |
+| Peak detector at ff, 1.26 V, 125 °C | amp_high first turns on at 0.85 V, above the 0.80 V of its window; this is not a corner of the rows (hand run, schematic) | peak_detector |
 | Range margin | 98 MHz at the top (Class-B, fast) and 70 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
 | CI CPU | 188 CPU minutes against the 150-minute aim, and the loop bench 1,246 to 1,505 CPU s a corner against 1,200 | whole CI run of c9d9153 |
 | Model, noise, jitter, lock time, layout, flow, other crossings | not built or not run; of the crossings only slow-cold has rows (divider_crossing, peak_detector) | |

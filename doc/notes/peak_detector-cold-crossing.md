@@ -10,7 +10,7 @@ The high comparator was an nmos StrongARM. Its inputs, hold and replica_high, si
 
 - Both comparators now use the pmos StrongARM that the alive comparator already had, clocked from the same buffered clock. At the lowest common modes the pmos pair has the most overdrive. From the falling clock edge to a changed output takes 0.57 to 1.43 ns at the four corners, against the 3.33 ns half period.
 - The replica capacitors are 50 fF, half of hold's 0.1 pF. Hold takes the kickback of both comparators and each replica that of one, so equal charges now give equal steps on both inputs of each comparator.
-- The rows peak_detector_high_crossing and peak_detector_alive_crossing run the testbench at slow with -40 °C and hold it to the same windows as the other corners. The planted fault peak_detector_compare_nmos puts the nmos comparator back, and that row then gives no value.
+- The rows peak_detector_high_crossing and peak_detector_alive_crossing run the testbench at slow with -40 °C and hold it to the same windows as the other corners. The planted fault peak_detector_compare_nmos puts the nmos comparator back, and that row then gives no value. The fault peak_detector_alive_nmos gives the alive comparator an nmos pair. amp_alive is then high from the start of the ramp at the crossing, and the alive row gives no value.
 
 ## Attempts
 
