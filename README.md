@@ -36,8 +36,9 @@ entered at N = 31 with about 25 ps of error, shifts gear once ACQUIRE has settle
 cycles in TRACK. The
 logic runs in ngspice through d_cosim in both, at its reset gears.
 
-All figures below are schematic, from the whole CI run of commit c9d9153 on a clean clone with an empty
-HOME (bench named). It ended SIGNOFF OPEN for both configurations, with every failure on signoff/pending.
+All figures below are schematic, from the whole CI run of commit 327ea6d on a clean clone with an empty
+HOME (bench named); the run of commit c9d9153 gave the same figures. It ended SIGNOFF OPEN for both
+configurations, with every failure on signoff/pending.
 
 | Row | Figure | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -82,8 +83,8 @@ typical corner.
 
 | Command | What it does | Time on 8 cores |
 |---|---|---|
-| `make loop` | the closed loop at the typical corner: tank characterisation, one pre-run, the transistor run and both settling runs, up to three runs at a time | 1,294 CPU s in the whole CI run of commit c9d9153 |
-| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 31.4 minutes (1,886 s) and 188 CPU minutes (11,266 s) for the whole CI run of commit c9d9153 on a clean clone with an empty HOME and nothing else running |
+| `make loop` | the closed loop at the typical corner: tank characterisation, one pre-run, the transistor run and both settling runs, up to three runs at a time | 1,303 CPU s in the whole CI run of commit 327ea6d |
+| `make check` | builds the logic, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending | 35.1 minutes (2,103 s) and 190 CPU minutes (11,430 s) for the whole CI run of commit 327ea6d on a clean clone with an empty HOME and nothing else running |
 | `make test` | the project's own tests: pytest on the measurements, the logic's Icarus testbenches, planted patches and reset test | about 1 minute |
 | `make bench BENCH=prescaler CORNER=tt` | one bench at one corner | 1 to 28 CPU minutes |
 | `make loop-transistors` | the whole loop on transistors at tt from a phase error to a settled hold, with the time-outs multiplied by 8 | 11,756 CPU s (3.3 hours) at commit f3f5465, not run in CI |
@@ -94,26 +95,26 @@ bench, from each bench's own cpu_s:
 
 | Bench | tt | slow | fast |
 |---|---|---|---|
-| loop | 1,294 | 1,246 | 1,505 |
-| dco_bands | 365 | 384 | 393 |
-| prescaler | 375 | 350 | 385 |
-| swallow_counter | 164 | 300 | 170 |
-| bbpd_memory | 286 | 210 | 200 |
-| dco_core | 175 | 160 | 149 |
-| fine_bank | 102 | 97 | 88 |
-| band_counter | 63 | 57 | 61 |
-| peak_detector | 67 | 65 | 62 |
-| bbpd_block | 39 | 30 | 45 |
+| loop | 1,303 | 1,256 | 1,505 |
+| dco_bands | 386 | 403 | 413 |
+| prescaler | 402 | 382 | 424 |
+| swallow_counter | 148 | 310 | 192 |
+| bbpd_memory | 274 | 204 | 205 |
+| dco_core | 165 | 149 | 149 |
+| fine_bank | 98 | 91 | 87 |
+| band_counter | 63 | 56 | 61 |
+| peak_detector | 71 | 69 | 71 |
+| bbpd_block | 36 | 21 | 30 |
 | bias, lo_buffer, ref_buffer | under 5 each | under 5 each | under 5 each |
-| spur | 96 | | |
-| divider_crossing (slow transistors, supply and passives at -40 °C) | | 779 | |
-| peak_detector (slow transistors, supply and passives at -40 °C) | | 62 | |
-| bbpd, 30 mismatch samples | | 786 in all | |
+| spur | 107 | | |
+| divider_crossing (slow transistors, supply and passives at -40 °C) | | 711 | |
+| peak_detector (slow transistors, supply and passives at -40 °C) | | 68 | |
+| bbpd, 30 mismatch samples | | 869 in all | |
 
-The four planted faults took 381 s of wall time after the rows, rerunning the prescaler and bbpd_memory
-benches at every corner, the peak detector bench at slow with -40 °C, and the logic's testbenches.
+The five planted faults took 619 s of wall time after the rows, rerunning the prescaler and bbpd_memory
+benches at every corner, the peak detector bench twice at slow with -40 °C, and the logic's testbenches.
 Benches whose netlists and decks did not change since the run of commit f2e6a25 (dco_bands, dco_core,
-fine_bank, band_counter, spur) took 17 to 42 % fewer CPU seconds in this run, at every corner. The cause
+fine_bank, band_counter, spur) took 19 to 43 % fewer CPU seconds in this run, at every corner. The cause
 was not measured, so CPU seconds from different runs compare only roughly.
 
 The project needs these tools, which come preinstalled on this kind of machine and are checked by

@@ -11,7 +11,7 @@ buffered reference, and a two-gear PI filter in the logic drives the fine bank f
 Every figure below names the run that made it. "Schematic" means the hand-written netlists under ip/ with
 estimated wire loads. Nothing is drawn or extracted yet, and the model and noise budget are not built, so
 there are no model, noise or extracted figures. Unless a table says otherwise, the figures come from the
-whole CI run of commit c9d9153 on a clean clone (`signoff run signoff/livlo.toml`, corners tt: tt, 1.2 V,
+whole CI run of commit 327ea6d on a clean clone (`signoff run signoff/livlo.toml`, corners tt: tt, 1.2 V,
 27 °C; slow: ss, 1.14 V, 125 °C; fast: ff, 1.26 V, -40 °C).
 
 ## Ports
@@ -113,7 +113,7 @@ in Class-B at start code 8. The figure is the period furthest from N of the two 
 | DCO cycles a division period, N = 31 / N = 32 | 31 / 32 | 31 / 32 |
 | differential peak, mean after 5 ns | 0.744 V | 0.435 V |
 | DCO frequency | 4.719 GHz | 4.677 GHz |
-| CPU seconds, both runs | 779 | |
+| CPU seconds, both runs | 711 | |
 
 The peak detector testbench runs at the same crossing on a clean 4.8 GHz sine. At target 5, amp_high turns
 on at 0.715 V and amp_alive at 0.282 V (bench peak_detector, schematic).
@@ -152,7 +152,7 @@ tracking kp 2 and ki 1/16. The bench writes no gain word.
 | power, analog supplies | 20.6 mW | 20.1 mW | 21.6 mW | transistor run |
 | power, logic (synthesised, OpenSTA at the corner's Liberty, estimate) | 7.5 mW | 5.9 mW | 9.5 mW | scripts/logic_power.sh |
 | power, total | 28.1 mW | 26.0 mW | 31.1 mW | transistor run and estimate |
-| CPU seconds of the bench | 1,294 | 1,246 | 1,505 | |
+| CPU seconds of the bench | 1,303 | 1,256 | 1,505 | |
 
 The transistor runs use trtol 5 at tt and slow and trtol 3 at fast, with the step capped at 1/40 of a DCO
 period, and the tank runs take the same cap. At fast the run stopped on a fine-bank varactor node at
@@ -189,5 +189,5 @@ bands are the hold windows.
 | Class-B on transistors at slow | the one recorded run drifted off frequency and was refused | make loop-classb-slow |
 | Peak detector at ff, 1.26 V, 125 °C | amp_high first turns on at 0.85 V, above the 0.80 V of its window; this is not a corner of the rows (hand run, schematic) | peak_detector |
 | Range margin | 98 MHz at the top (Class-B, fast) and 70 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
-| CI CPU | 188 CPU minutes against the 150-minute aim, and the loop bench 1,246 to 1,505 CPU s a corner against 1,200 | whole CI run of c9d9153 |
+| CI CPU | 190 CPU minutes against the 150-minute aim, and the loop bench 1,256 to 1,505 CPU s a corner against 1,200 | whole CI run of 327ea6d |
 | Model, noise, jitter, lock time, layout, flow, other crossings | not built or not run; of the crossings only slow-cold has rows (divider_crossing, peak_detector) | |
