@@ -171,12 +171,13 @@ set num_threads=1
 let supply = @vdd[dc]
 save all @n.xcore.xpair_p.nsg13_lv_nmos[ids]
 
-* Class-C trim search
-* The trim ends at the lowest current code that holds amp_high (0.75 V at target 5), as the logic's
-* own trim does. The tank keeps running while the code steps, and the amplitude follows a step
-* with a time constant of about 3.5 ns, so each step waits 4 ns plus 1 ns a code moved. A search
-* window read early is still low after a step up and high after a step down.
-* The search starts one code under the code that the trim reached at the corner in earlier runs
+* Class-C current search
+* The search ends at the lowest current code at which this deck's amplitude measure reaches 0.75 V
+* (target 5). The logic's trim reads amp_high on the loaded tank and stops higher. The tank keeps
+* running while the code steps, and the amplitude follows a step with a time constant of about
+* 3.5 ns, so each step waits 4 ns plus 1 ns a code moved. A search window read early is still low
+* after a step up and high after a step down.
+* The search starts one code under the code that it ended on at the corner in earlier runs
 * (10 at tt, 17 at slow and 3 at fast, told apart by the supply) and steps one code at a time, so it
 * usually ends after two windows. A wrong start only costs windows.
 let target = 0.75

@@ -23,7 +23,7 @@ FINE = 43
 FREQUENCY = 4.73e9
 CODES = {"offset_code": 3, "target": 5}
 
-# Class-C at the code the amplitude trim reaches at slow and cold, Class-B at the logic's start code
+# Class-C at code 26, which settles just under 0.75 V here; Class-B at the logic's start code
 MODES = {"classc": {"mode_b": 0, "current_code": 26}, "classb": {"mode_b": 1, "current_code": 8}}
 
 # Nodes of the top in each mode after 23 ns at slow and cold with these codes held (this bench's

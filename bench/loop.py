@@ -23,7 +23,8 @@ from loop_deck import (REFERENCE_HZ, REFERENCE_PERIOD, SUPPLIES, Corner, child, 
 
 # DCO core: the codes it runs at, the nodes preset from the tank characterisation (names inside
 # the analog top) and the start of the characterisation itself. A new core changes only this table.
-# The current codes are those that the trim reaches in bench dco_core at each corner (schematic).
+# The current codes are the lowest at which bench dco_core's own measure reaches 0.75 V (schematic),
+# below the codes at which the logic's trim stops on the loaded tank.
 CORE = {
     "codes": {"current_code": {"tt": 10, "slow": 17, "fast": 3}, "offset_code": 3, "target": 5},
     "settled_nodes": ["xcore.gate_p", "xcore.gate_n", "xcore.gate_bias", "xcore.vb", "ct", "top_bias", "shift_bias",

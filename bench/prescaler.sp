@@ -85,7 +85,8 @@ set num_threads=1
 * corner from the supply
 * A deck sees no corner name, so the supply tells the corners apart, and a crossing of supply and
 * process would be misread. Amplitudes are a side, from tank runs with the real loads: Class-C at
-* the trimmed current code, Class-B at start code 8, each at coarse code 32 (low end) and 48 (top).
+* the lowest code at which bench dco_core's own measure then reached 0.75 V (11, 17 and 4), Class-B
+* at start code 8, each at coarse code 32 (low end) and 48 (top).
 * The top is 1.05 times the highest frequency that band search visits (code 48 at fine code 32,
 * or code 32 where the search never goes above it). The low end is the 4.65 GHz channel less 5 %.
 let supply = @vdd[dc]

@@ -147,8 +147,8 @@ doc/notes/tank-classc-direction.md.
      - Stress at fast
      - The trim stops at the lowest code that holds amp_high, the start code is 8, and the offset
        follows the lv threshold.
-     - Row dco_stress (Class-C one code above the trim at coarse 63, Class-B at equal current, every
-       corner).
+     - Row dco_stress (Class-C one code above the bench's lowest code reaching 0.75 V at coarse 63,
+       Class-B at equal current, every corner).
    * - LR-2
      - The trim walked down a curve that rises the other way, sampled amp_high before the bias settled,
        and never checked it again, so it could hand over below target.
@@ -234,7 +234,8 @@ doc/notes/tank-classc-direction.md.
      - force_classb is ignored outside START_B, and a channel outside the range loops for ever.
      - Hang, wrong mode
      - A change of force_classb restarts through START_B from every state after RESET. Three band
-       searches in a row that end at coarse 0 or 63 set range_fail in STATUS and stop in STOPPED.
+       searches in a row that end at coarse 0 or 63 set range_fail in STATUS and stop in STOPPED, for
+       a channel just outside the range.
      - tests/rtl/tb_ctrl.sv (force_classb in each state, a channel above and below the range).
    * - LR-17
      - .ci/run installed only part of what the project uses and checked no tool.

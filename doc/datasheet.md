@@ -30,15 +30,15 @@ The logic's ports and registers are in doc/registers.md.
 
 ## DCO core, both modes (bench dco_core, schematic)
 
-The bench finds the lowest current code that reaches 0.75 V in Class-C at coarse code 32, as the logic's
-trim does, and then runs Class-B at the same measured core current, interpolated between the two Class-B
-codes whose currents bracket it. Class-B keeps its gates at ct, the conventional bias, because it is the
-fallback's best design (note "Class-B stays conventional"). Conduction is the share of the period in which
-one pair device's channel current exceeds 10 % of its peak, times 360.
+The bench finds the lowest current code at which its own amplitude measure reaches 0.75 V in Class-C at
+coarse code 32, and then runs Class-B at the same measured core current, interpolated between the two
+Class-B codes whose currents bracket it. Class-B keeps its gates at ct, the conventional bias, because it
+is the fallback's best design (note "Class-B stays conventional"). Conduction is the share of the period
+in which one pair device's channel current exceeds 10 % of its peak, times 360.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Current code reached by the trim | 10 | 17 | 3 |
+| Lowest code reaching 0.75 V (bench measure) | 10 | 17 | 3 |
 | Class-C amplitude (differential peak) / core current | 0.764 V / 3.61 mA | 0.759 V / 5.19 mA | 0.780 V / 2.70 mA |
 | Class-B code at equal current | 8.78 | 15.19 | 2.05 |
 | Class-B amplitude at equal current | 0.656 V | 0.666 V | 0.646 V |
@@ -48,9 +48,16 @@ one pair device's channel current exceeds 10 % of its peak, times 360.
 | ct, vb in Class-C | 0.630 / 0.302 V | 0.643 / 0.339 V | 0.583 / 0.262 V |
 | Largest thin-oxide voltage after start-up (row dco_stress) | 1.25 V | 1.23 V | 1.22 V |
 
+The logic's trim reads the peak detector's amp_high with every block loading the tank, and it stops at a
+higher code and current than the first row. At tt and fast, amp_high turns on at 0.768 and 0.787 V
+(bench peak_detector), above the second row's amplitude even on this bench's lighter load. The trim's own
+codes on the loaded tank have not been run. The loop bench runs the core at the first row's codes, and
+row dco_stress runs Class-C one code above them at coarse 63, so the stress at a trim code further up has
+not been measured.
+
 The bench starts ct near its running level and the tank near its swing, and starts its search one code
-below each corner's trimmed code (note "Core bench time"). At fast the trim now stops at code 3, which the
-earlier bench read as a fail 5 ns after a step (note "Trim code at fast").
+below the code it ends on at each corner (note "Core bench time"). At fast its search now ends at code 3,
+which the earlier bench read as a fail 5 ns after a step (note "Trim code at fast").
 
 ## Bands (bench dco_bands, schematic)
 
@@ -188,6 +195,8 @@ bands are the hold windows.
 | Settling runs | the bias block, peak detector and LO buffer are stand-ins there (3.7 times the CPU on transistors) | loop |
 | Class-B on transistors at slow | the one recorded run drifted off frequency and was refused | make loop-classb-slow |
 | Peak detector at ff, 1.26 V, 125 °C | amp_high first turns on at 0.85 V, above the 0.80 V of its window; this is not a corner of the rows (hand run, schematic) | peak_detector |
+| Trim code on the loaded tank | not run; the loop bench and row dco_stress use the lower codes at which bench dco_core's own measure reaches 0.75 V | dco_core, loop |
+| Channel far outside the coarse range, or DIVIDER override far from the channel | the band search aims at the CTRL channel, and lock can be reported with the DCO far off; range_fail covers only a channel just outside the range | logic (read from the RTL) |
 | Range margin | 98 MHz at the top (Class-B, fast) and 70 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
 | CI CPU | 190 CPU minutes against the 150-minute aim, and the loop bench 1,256 to 1,505 CPU s a corner against 1,200 | whole CI run of 327ea6d |
 | Model, noise, jitter, lock time, layout, flow, other crossings | not built or not run; of the crossings only slow-cold has rows (divider_crossing, peak_detector) | |

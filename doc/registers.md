@@ -7,7 +7,7 @@ The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv
 | Addr | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0 | CTRL | read/write | 0x0001 | 0 enable, 1 force_classb, 2 channel, 3 restart (strobe, reads 0) |
-| 1 | DIVIDER | read/write | 0x0010 | 4:0 manual P, 7:5 manual S, 15 override |
+| 1 | DIVIDER | read/write | 0x0010 | 4:0 manual P, 7:5 manual S, 15 override (the band search still aims at the CTRL channel) |
 | 2 | GAIN_ACQ | read/write | 0x0108 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
 | 3 | GAIN_TRK | read/write | 0x0102 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
 | 4 | TRIM | read/write | 0xE21D | 2:0 amplitude target, 5:3 offset_code, 10:6 start code, 15:11 ceiling (see Trim) |
@@ -23,7 +23,7 @@ The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv
 
 The reset values give acquisition kp = 8 and ki = 1/16, tracking kp = 2 and ki = 1/16, GEAR = 24, BAND_UNITS = 27, amplitude target 5 (0.75 V), offset_code 3, start code 8, ceiling 28 and a settling wait of 40 cycles. The gears are the ones that the loop bench runs with, so its settling runs verify the reset values. The start code, the ceiling and the settling wait come from the dco_core bench (start code 8 starts Class-B at slow and cold, and 40 cycles cover the level shift's 55 ns time constant). The read-only registers give the values in the Reset column while the sequencer is in RESET.
 
-channel = 0 selects N = 32 (P = 16, S = 0) and channel = 1 selects N = 31 (P = 15, S = 1). With the DIVIDER override set, P and S come from DIVIDER instead, except during the band search, which always drives P = 16 and S = 0 so that the prescaler stays at divide by 2.
+channel = 0 selects N = 32 (P = 16, S = 0) and channel = 1 selects N = 31 (P = 15, S = 1). With the DIVIDER override set, P and S come from DIVIDER instead, except during the band search, which always drives P = 16 and S = 0 so that the prescaler stays at divide by 2. The band search always aims at the count of the channel in CTRL (2048 or 1984), whatever DIVIDER holds, so it picks the band for that channel. An override far from that channel is therefore not reached, and lock can be reported while the DCO is far off, because a loop that slips whole reference cycles can look balanced (see Lock and band hops).
 
 A write to CTRL acts on the sequencer as follows, in this order of priority:
 
@@ -77,7 +77,7 @@ For example, with amp_high first reached at code 6 and the start code 8, the sea
 
 The coarse code is found by a binary search from bit 5 down to bit 0. Each step holds count_clear for 8 settling cycles, raises count_enable for exactly 128 cycles and reads count two cycles after count_enable has fallen. The band counter counts pre_clk, which is the DCO divided by 2, so the target count is 64 N (2048 for N = 32, 1984 for N = 31). A count above the target clears the trial bit. The seventh count measures the neighbour of the searched code that was not measured at the last step, and the code whose count lies nearer the target is kept (the neighbour on a tie). For example, with 4800 MHz wanted and bands 37 and 38 at 4794 and 4806 MHz, the counts are 2045 and 2050, so band 38 is kept.
 
-A channel outside the coarse range cannot be held. The search then ends at code 0 or 63, and the loop gives up there, through a hop past the end, a third hop or the watchdog. When that happens three times in a row without lock in between, the sequencer sets range_fail and waits in STOPPED instead of searching again. STOPPED keeps coarse at the end code, centres the fine code, holds count_enable low and ignores amp_alive until a CTRL write. For example, with band 63 at 4784 MHz at fine code 32 (tt), even fine code 0 leaves the DCO below 4800 MHz, and the logic's testbench stops 5,673 cycles after reset.
+A channel just outside the coarse range cannot be held. The search then ends at code 0 or 63, and the loop gives up there, through a hop past the end, a third hop or the watchdog. When that happens three times in a row without lock in between, the sequencer sets range_fail and waits in STOPPED instead of searching again. STOPPED keeps coarse at the end code, centres the fine code, holds count_enable low and ignores amp_alive until a CTRL write. For example, with band 63 at 4784 MHz at fine code 32 (tt), even fine code 0 leaves the DCO below 4800 MHz, and the logic's testbench stops 5,673 cycles after reset. A channel further outside need not end this way: the loop can slip whole reference cycles with balanced decisions, which the lock detector can take for lock, and each lock clears the watchdog, so the logic may stay in ACQUIRE or report lock, without range_fail.
 
 ## PI filter
 
@@ -104,7 +104,7 @@ Lock is judged in windows of 64 cycles, which start when the loop enters ACQUIRE
 
 Lock is asserted at the end of the second good window in a row, so 128 cycles after entry at the earliest. It drops at the end of a window whose decisions are out of balance, and at once when the integer part leaves the window or a run passes 24 cycles. It is only ever asserted in ACQUIRE and TRACK, and in ACQUIRE it also brings the gear shift forward.
 
-A tracking loop limit-cycles around zero, and its decisions balance however long its runs are. Only the part-runs at the two ends of a window count, so the runs of 9 to 17 cycles recorded at the slow corner leave an imbalance of at most 17. A loop whose fine code does not move the DCO, or whose DCO drifts away faster than the proportional step can pull it back, holds one sign for hundreds of cycles and never locks. Note that a loop slipping whole reference cycles faster than once every 48 cycles would look balanced, but that needs the DCO some 200 fine units (about 100 MHz) off, which no band and fine code reach after a band search.
+A tracking loop limit-cycles around zero, and its decisions balance however long its runs are. Only the part-runs at the two ends of a window count, so the runs of 9 to 17 cycles recorded at the slow corner leave an imbalance of at most 17. A loop whose fine code does not move the DCO, or whose DCO drifts away faster than the proportional step can pull it back, holds one sign for hundreds of cycles and never locks. Note that a loop slipping whole reference cycles faster than once every 48 cycles would look balanced, but that needs the DCO some 200 fine units (about 100 MHz) off, which no band and fine code reach after a band search for a channel inside the coarse range. For a channel outside it, or a DIVIDER override far from the CTRL channel, lock can be reported with the DCO that far off.
 
 When the integer part stays outside the window for 32 cycles in a row, a band hop follows at the next edge. An integrator that is high means the DCO is still fast with much fine capacitance, so coarse steps down by one band and the integrator moves down by BAND_UNITS. A low integrator steps coarse up and moves the integrator up. A hop restarts the divider and re-enters ACQUIRE, so that the loop does not have to slew the phase that was lost while the integrator was pinned. The third hop, or a hop past either end of the coarse range, starts a new band search instead.
 
