@@ -50,10 +50,9 @@ in which one pair device's channel current exceeds 10 % of its peak, times 360.
 
 The logic's trim reads the peak detector's amp_high with every block loading the tank, and it stops at a
 higher code and current than the first row. At tt and fast, amp_high turns on at 0.768 and 0.787 V
-(bench peak_detector), above the second row's amplitude even on this bench's lighter load. The trim's own
-codes on the loaded tank have not been run. The loop bench runs the core at the first row's codes, and
-row dco_stress runs Class-C one code above them at coarse 63, so the stress at a trim code further up has
-not been measured.
+(bench peak_detector, schematic), above the second row's amplitude even on this bench's lighter load. The
+trim's own codes have not been run, so the loop bench and row dco_stress use the first row's codes (see
+Known limits).
 
 The bench starts ct near its running level and the tank near its swing, and starts its search one code
 below the code it ends on at each corner (note "Core bench time"). At fast its search now ends at code 3,
@@ -195,7 +194,7 @@ bands are the hold windows.
 | Settling runs | the bias block, peak detector and LO buffer are stand-ins there (3.7 times the CPU on transistors) | loop |
 | Class-B on transistors at slow | the one recorded run drifted off frequency and was refused | make loop-classb-slow |
 | Peak detector at ff, 1.26 V, 125 °C | amp_high first turns on at 0.85 V, above the 0.80 V of its window; this is not a corner of the rows (hand run, schematic) | peak_detector |
-| Trim code on the loaded tank | not run; the loop bench and row dco_stress use the lower codes at which bench dco_core's own measure reaches 0.75 V | dco_core, loop |
+| Trim code on the loaded tank | not run; the loop bench, and row dco_stress one code up, use the lower codes at which bench dco_core's own measure reaches 0.75 V, so the current, power and stress at the trim's code are not measured | dco_core, loop |
 | Channel far outside the coarse range, or DIVIDER override far from the channel | the band search aims at the CTRL channel, and lock can be reported with the DCO far off; range_fail covers only a channel just outside the range | logic (read from the RTL) |
 | Range margin | 98 MHz at the top (Class-B, fast) and 70 MHz at the bottom (Class-C, fast), against the 100 MHz planned | dco_bands |
 | CI CPU | 190 CPU minutes against the 150-minute aim, and the loop bench 1,256 to 1,505 CPU s a corner against 1,200 | whole CI run of 327ea6d |

@@ -7,7 +7,7 @@ The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv
 | Addr | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0 | CTRL | read/write | 0x0001 | 0 enable, 1 force_classb, 2 channel, 3 restart (strobe, reads 0) |
-| 1 | DIVIDER | read/write | 0x0010 | 4:0 manual P, 7:5 manual S, 15 override (the band search still aims at the CTRL channel) |
+| 1 | DIVIDER | read/write | 0x0010 | 4:0 manual P, 7:5 manual S, 15 override |
 | 2 | GAIN_ACQ | read/write | 0x0108 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
 | 3 | GAIN_TRK | read/write | 0x0102 | 5:0 kp in fine units, 13:8 ki in sixteenths of a unit |
 | 4 | TRIM | read/write | 0xE21D | 2:0 amplitude target, 5:3 offset_code, 10:6 start code, 15:11 ceiling (see Trim) |
@@ -23,7 +23,7 @@ The logic (rtl/livlo_logic.sv with livlo_pi_filter.sv and livlo_lock_detector.sv
 
 The reset values give acquisition kp = 8 and ki = 1/16, tracking kp = 2 and ki = 1/16, GEAR = 24, BAND_UNITS = 27, amplitude target 5 (0.75 V), offset_code 3, start code 8, ceiling 28 and a settling wait of 40 cycles. The gears are the ones that the loop bench runs with, so its settling runs verify the reset values. The start code, the ceiling and the settling wait come from the dco_core bench (start code 8 starts Class-B at slow and cold, and 40 cycles cover the level shift's 55 ns time constant). The read-only registers give the values in the Reset column while the sequencer is in RESET.
 
-channel = 0 selects N = 32 (P = 16, S = 0) and channel = 1 selects N = 31 (P = 15, S = 1). With the DIVIDER override set, P and S come from DIVIDER instead, except during the band search, which always drives P = 16 and S = 0 so that the prescaler stays at divide by 2. The band search always aims at the count of the channel in CTRL (2048 or 1984), whatever DIVIDER holds, so it picks the band for that channel. An override far from that channel is therefore not reached, and lock can be reported while the DCO is far off, because a loop that slips whole reference cycles can look balanced (see Lock and band hops).
+channel = 0 selects N = 32 (P = 16, S = 0) and channel = 1 selects N = 31 (P = 15, S = 1). With the DIVIDER override set, P and S come from DIVIDER instead, except during the band search, which always drives P = 16 and S = 0 so that the prescaler stays at divide by 2. The band search always aims at the count of the channel in CTRL (2048 or 1984), whatever DIVIDER holds, so it picks the band for that channel. An override far from that channel is therefore not reached, and lock can be reported while the DCO is far off (see Lock and band hops).
 
 A write to CTRL acts on the sequencer as follows, in this order of priority:
 
