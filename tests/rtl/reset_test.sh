@@ -23,4 +23,10 @@ if [ -z "$line" ]; then
   exit 1
 fi
 echo "$line"
+
+# CPU of the compile and the simulation, from the shell's children
+times >"$work/times.txt"
+awk 'NR == 2 { total = 0
+               for (i = 1; i <= 2; i++) { split($i, part, "m"); total += 60 * part[1] + part[2] }
+               printf "cpu_s = %.3g\n", total }' "$work/times.txt"
 [ "${line##* }" -eq 0 ]
